@@ -1,0 +1,53 @@
+# towchannelfilter: make targets. `make run` is the main job (the whole filter at typical);
+# `make check` is the test command that CI runs (tests, then signoff run on every configuration).
+CONFIG := signoff/towchannelfilter.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIM := signoff sim $(CONFIG)
+
+.PHONY: deps run check test signoff dac kitcheck vcmlag codestep clean
+
+# What the project uses: ngspice (Debian) and the Python packages of requirements.txt. signoff
+# and the SKY130A kit are the machine's; their absence fails here, plainly.
+deps:
+	@command -v ngspice >/dev/null || { apt-get update -qq && apt-get install -y -qq ngspice; }
+	@command -v signoff >/dev/null || { echo "signoff is not installed: the project's sign-off needs it"; exit 1; }
+	@test -d "$${PDK_ROOT:-/opt/pdk}/sky130A" || { echo "the sky130A kit is missing under PDK_ROOT"; exit 1; }
+	@python3 -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
+
+# The whole filter at typical: its response over codes and its figures, then the plots.
+run: deps
+	$(SIM) cutoff --corner tt
+	$(SIM) function --corner tt
+	$(SIM) power --corner tt
+	$(SIM) thd --corner tt
+	$(SIM) noise --corner tt
+	$(SIM) cmloop --corner tt
+	$(SIM) gyrator --corner tt
+	$(SIM) dac --corner tt
+	python3 docs/plots.py build/signoff/towchannelfilter.sim.cutoff/spec/cutoff/tt build/signoff/towchannelfilter.sim.function/spec/function/tt
+
+# The test command: the measurement code's tests, the pending list, then every configuration.
+check: deps test signoff
+
+test:
+	python3 -m pytest -q tests
+
+signoff:
+	@echo "== signoff/pending (figures not yet met and parts not yet built)"
+	@cat signoff/pending
+	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
+
+dac:
+	python3 cells/gen_dac.py
+
+clean:
+	rm -rf build
+
+# Kit check (DR-9), outside CI: single-device operating points at ss_cold, ff_hot and tt.
+kitcheck:
+	bash benches/kitcheck.sh
+
+# Recorded runs outside CI (results in docs/records.md): vcm lagging vdd (DR-11) and code
+# changes while running (DR-12), at the three corners, one folder each.
+vcmlag codestep:
+	for c in tt ss_cold ff_hot; do $(SIM) $@ --corner $$c --out build/rec_$@_$$c || exit 1; done

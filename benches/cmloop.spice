@@ -1,0 +1,56 @@
+* cmloop: common-mode loop gain of each node's CMFB by Tian's probe, on the whole filter (DR-2, DR-3)
+* The probe breaks one node's loop at a time between the CMFB output vcnK and the load gates vcnK_fb,
+* the other two loops closed, at codes 0 and 63; benches/cmloop_post.py turns the runs into margins.
+* Probe per node: VpK's + terminal on the CMFB output, IpK injecting into that node (measure/loop.py).
+.include $ROOT/cells/gyrator.spice
+.include $ROOT/cells/tcf_core.spice
+.include $ROOT/benches/fixture.spice
+vdd vdd 0 {vdd}
+vcm vcm 0 {vdd-0.2}
+iref vdd iref dc 1u
+vsp sp vcm dc 0
+vsn sn vcm dc 0
+X1 inp inn outp outn iref d5 d4 d3 d2 d1 d0 vcm vdd 0 vcn1 vcn1_fb vcnx vcnx_fb vcn3 vcn3_fb tcf_core
+Vp1 vcn1 vcn1_fb dc 0 ac 0
+Ip1 0 vcn1 dc 0 ac 0
+Vpx vcnx vcnx_fb dc 0 ac 0
+Ipx 0 vcnx dc 0 ac 0
+Vp3 vcn3 vcn3_fb dc 0 ac 0
+Ip3 0 vcn3 dc 0 ac 0
+.control
+set num_threads=1
+set wr_singlescale
+set numdgt=10
+foreach c 0 63
+  alterparam code=$c
+  reset
+  op
+  echo "code $c: V(node 1, x, 3) - vcm in mV"
+  print (v(x1.n1p)+v(x1.n1n))/2e-3-v(vcm)/1e-3 (v(x1.xgy.xp)+v(x1.xgy.xn))/2e-3-v(vcm)/1e-3 (v(outp)+v(outn))/2e-3-v(vcm)/1e-3
+  alter vp1 acmag=1
+  ac dec 20 100 1g
+  wrdata cm_c{$c}_n1_v.txt v(vcn1) i(vp1)
+  alter vp1 acmag=0
+  alter ip1 acmag=1
+  ac dec 20 100 1g
+  wrdata cm_c{$c}_n1_i.txt v(vcn1) i(vp1)
+  alter ip1 acmag=0
+  alter vpx acmag=1
+  ac dec 20 100 1g
+  wrdata cm_c{$c}_nx_v.txt v(vcnx) i(vpx)
+  alter vpx acmag=0
+  alter ipx acmag=1
+  ac dec 20 100 1g
+  wrdata cm_c{$c}_nx_i.txt v(vcnx) i(vpx)
+  alter ipx acmag=0
+  alter vp3 acmag=1
+  ac dec 20 100 1g
+  wrdata cm_c{$c}_n3_v.txt v(vcn3) i(vp3)
+  alter vp3 acmag=0
+  alter ip3 acmag=1
+  ac dec 20 100 1g
+  wrdata cm_c{$c}_n3_i.txt v(vcn3) i(vp3)
+  alter ip3 acmag=0
+end
+.endc
+.end

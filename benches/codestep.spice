@@ -1,0 +1,41 @@
+* codestep: code changes while the filter runs (hand-written bench, DR-12; a make target, not CI)
+* Code 32 until 40 us, then 0 until 70 us, then 63 to 100 us; code pins through 1 kOhm with 1 ns
+* edges; a 100 mVpp differential 200 kHz tone throughout. Prints the output CM's largest excursion
+* from vcm after each step and its level 10 us and 25 us after each.
+.include $ROOT/cells/gyrator.spice
+.include $ROOT/cells/tcf_core.spice
+.include $ROOT/cells/towchannelfilter.spice
+vdd vdd 0 {vdd}
+vcm vcm 0 {vdd-0.2}
+iref vdd iref dc 1u
+rsp sp inp 1k
+rsn sn inn 1k
+vsp sp vcm dc 0 sin(0 25m 200k)
+vsn sn vcm dc 0 sin(0 -25m 200k)
+* d5: 1 (code 32) until 40 us, 0 (code 0) until 70 us, then 1; d4..d0: 0, 0, then 1 from 70 us
+vb5 b5 0 pwl(0 {vdd} 40u {vdd} 40.001u 0 70u 0 70.001u {vdd})
+vb4 b4 0 pwl(0 0 70u 0 70.001u {vdd})
+rb5 b5 d5 1k
+rb4 b4 d4 1k
+rb3 b4 d3 1k
+rb2 b4 d2 1k
+rb1 b4 d1 1k
+rb0 b4 d0 1k
+cop outp 0 0.5p
+con outn 0 0.5p
+X1 inp inn outp outn iref d5 d4 d3 d2 d1 d0 vcm vdd 0 towchannelfilter
+.control
+set num_threads=1
+tran 10n 100u 0 20n
+let ocm = 1000*((v(outp)+v(outn))/2-v(vcm))
+meas tran cm_before_mv find ocm at=39u
+meas tran cm_peak_step1_mv max ocm from=40u to=70u
+meas tran cm_min_step1_mv min ocm from=40u to=70u
+meas tran cm_10us_step1_mv find ocm at=50u
+meas tran cm_25us_step1_mv find ocm at=65u
+meas tran cm_peak_step2_mv max ocm from=70u to=100u
+meas tran cm_min_step2_mv min ocm from=70u to=100u
+meas tran cm_10us_step2_mv find ocm at=80u
+meas tran cm_25us_step2_mv find ocm at=95u
+.endc
+.end

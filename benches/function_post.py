@@ -1,0 +1,61 @@
+"""Post-processing of benches/function.spice: the filter from power-up, its gain and CM levels.
+
+Reads function_tran.txt from $SIGNOFF_DIR and prints `name = number` lines:
+  gain_db        gain at 200 kHz, output over input pins (differential), over 40 to 60 us
+  vocm_err_mv    output CM minus vcm, mean over 90 to 100 us (after the 70 us CM kick)
+  kick_peak_mv   the largest output CM excursion from vcm after the kick (70 to 100 us)
+  node1_cm_mv, nodex_cm_mv, node3_cm_mv   V(node) - vcm, means over 40 to 60 us (DR-10)
+  growth_db      output amplitude over 80 to 100 us against 40 to 60 us (a growing mode shows, DR-1)
+  iref_v, iref_headroom_v   the iref pin's level and what is left across the source (compliance)
+  idd_ua         mean supply current over 40 to 60 us
+"""
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
+from measure.spectrum import resample_uniform, thd_dbc  # noqa: E402
+from measure.spice_io import read_wrdata  # noqa: E402
+
+F0 = 200e3
+FS = 64 * F0
+NAMES = ["v(inp)", "v(inn)", "v(outp)", "v(outn)", "v(vcm)", "v(x1.xcore.n1p)",
+         "v(x1.xcore.n1n)", "v(x1.xcore.xgy.xp)", "v(x1.xcore.xgy.xn)", "v(iref)", "v(vdd)", "i(vdd)"]
+
+
+def window(d, t0, cycles, expr):
+    """expr(d) resampled on `cycles` whole tone periods from t0."""
+    return resample_uniform(d.scale, expr(d), t0, int(cycles * FS / F0), FS)
+
+
+def main():
+    d = read_wrdata(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "function_tran.txt"), NAMES,
+                    single_scale=True)
+    vin = lambda x: x["v(inp)"] - x["v(inn)"]  # noqa: E731
+    vout = lambda x: x["v(outp)"] - x["v(outn)"]  # noqa: E731
+    a_in = thd_dbc(window(d, 40e-6, 4, vin), FS, F0).fund_amp
+    a_out = thd_dbc(window(d, 40e-6, 4, vout), FS, F0).fund_amp
+    a_late = thd_dbc(window(d, 80e-6, 4, vout), FS, F0).fund_amp
+    print(f"gain_db = {20 * np.log10(a_out / a_in):.3f}")
+    print(f"growth_db = {20 * np.log10(a_late / a_out):.3f}")
+
+    def cm_err(p, n, t0, cycles):
+        return 1e3 * float(np.mean(window(d, t0, cycles, lambda x: (x[p] + x[n]) / 2 - x["v(vcm)"])))
+
+    print(f"node1_cm_mv = {cm_err('v(x1.xcore.n1p)', 'v(x1.xcore.n1n)', 40e-6, 4):.3f}")
+    print(f"nodex_cm_mv = {cm_err('v(x1.xcore.xgy.xp)', 'v(x1.xcore.xgy.xn)', 40e-6, 4):.3f}")
+    print(f"node3_cm_mv = {cm_err('v(outp)', 'v(outn)', 40e-6, 4):.3f}")
+    print(f"vocm_err_mv = {cm_err('v(outp)', 'v(outn)', 90e-6, 2):.3f}")
+    after = (d.scale >= 70e-6)
+    ocm = (d["v(outp)"] + d["v(outn)"]) / 2 - d["v(vcm)"]
+    print(f"kick_peak_mv = {1e3 * float(np.max(np.abs(ocm[after]))):.3f}")
+    iref = window(d, 40e-6, 4, lambda x: x["v(iref)"])
+    vdd = window(d, 40e-6, 4, lambda x: x["v(vdd)"])
+    print(f"iref_v = {float(np.mean(iref)):.4f}")
+    print(f"iref_headroom_v = {float(np.min(vdd - iref)):.4f}")
+    print(f"idd_ua = {-1e6 * float(np.mean(window(d, 40e-6, 4, lambda x: x['i(vdd)']))):.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,44 @@
+#!/bin/bash
+# Kit check (design review DR-9): runs benches/kitcheck.spice at ss_cold, ff_hot and tt, one run at
+# a time, and prints each corner's `name = number` lines. Outside CI; results in docs/kitcheck.md.
+# Each run is plain ngspice: the corner header first, the body second, e.g.
+#   ngspice -D ngbehavior=hsa -D ng_nomodcheck -b benches/kitcheck_corner_ss.spice benches/kitcheck.spice
+# (ngbehavior=hsa is the kit's own spinit setting). Fails on any ngspice error, failed measure,
+# failed operating point or missing value.
+set -euo pipefail
+
+here=$(cd "$(dirname "$0")" && pwd)
+work=${KITCHECK_WORK:-/tmp/kitcheck_work}
+mkdir -p "$work"
+
+# tt is for reference only: its three-line header is written here rather than kept in the tree.
+cat > "$work/kitcheck_corner_tt.spice" <<'EOF'
+* kitcheck corner header: tt (process tt, vdd 0.60 V, 27 C), reference only.
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd = 0.60
+.temp 27
+EOF
+
+expected=$(grep -c '^echo "[a-z0-9_]* = ' "$here/kitcheck.spice")
+status=0
+for corner in ss_cold ff_hot tt; do
+    case $corner in
+        ss_cold) header=$here/kitcheck_corner_ss.spice ;;
+        ff_hot)  header=$here/kitcheck_corner_ff.spice ;;
+        tt)      header=$work/kitcheck_corner_tt.spice ;;
+    esac
+    log=$work/kitcheck_$corner.log
+    rc=0
+    (cd "$work" && ngspice -D ngbehavior=hsa -D ng_nomodcheck -b "$header" "$here/kitcheck.spice") \
+        > "$log" 2>&1 || rc=$?
+    values=$(grep -E '^[a-z0-9_]+ = ' "$log" || true)
+    got=$(printf '%s\n' "$values" | grep -cE '^[a-z0-9_]+ = [-+0-9.eE]+$' || true)
+    echo "# $corner"
+    printf '%s\n' "$values"
+    if [ "$rc" -ne 0 ] || grep -qiE 'error|failed|transient op|timestep too small' "$log" \
+        || [ "$got" -ne "$expected" ]; then
+        echo "kitcheck: $corner failed (ngspice rc $rc, $got of $expected values); see $log" >&2
+        status=1
+    fi
+done
+exit $status

@@ -1,0 +1,51 @@
+"""power: command bench. Supply power at the code nearest 2.0 MHz (searched here at this corner):
+a 60 us transient with the inputs at vcm, the supply current averaged over 40 to 60 us, times vdd.
+The 1 uA iref source hangs from vdd and is counted. Prints power_uw, the code and its cutoff.
+"""
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
+from measure.spice_io import read_wrdata  # noqa: E402
+from tcfbench import codes_near, deck, run, run_dir  # noqa: E402
+
+TRAN = """
+vdd vdd 0 {{vdd}}
+vcm vcm 0 {{vdd-0.2}}
+iref vdd iref dc 1u
+.param code={code}
+vsp sp vcm dc 0
+vsn sn vcm dc 0
+X1 inp inn outp outn iref d5 d4 d3 d2 d1 d0 vcm vdd 0 towchannelfilter
+.control
+set num_threads=1
+set wr_singlescale
+set numdgt=12
+tran 10n 60u 0 100n
+wrdata power_c{code}.txt v(vdd) i(vdd)
+.endc
+"""
+
+
+def main():
+    near, _ = codes_near(targets=(2.0e6,))
+    code = near[0].code
+    run("power", deck(f"power at code {code}", TRAN.format(code=code)))
+    d = read_wrdata(os.path.join(run_dir(), f"power_c{code}.txt"), ["v(vdd)", "i(vdd)"],
+                    single_scale=True)
+    t = d.scale
+    w = (t >= 40e-6) & (t <= 60e-6)
+    if w.sum() < 10:
+        raise SystemExit("power: too few time points in the averaging window")
+    # time-weighted mean of the power drawn from the supply source
+    p = -d["v(vdd)"] * d["i(vdd)"]
+    mean = np.trapezoid(p[w], t[w]) / (t[w][-1] - t[w][0])
+    print(f"code_2mhz = {code}")
+    print(f"fc_2mhz_mhz = {near[0].fc_hz / 1e6:.4f}")
+    print(f"power_uw = {1e6 * mean:.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,38 @@
+* tcf_core: the whole filter with the CMFB loop-break ports brought out (hand-written).
+* Doubly terminated third-order Butterworth ladder, per side R = 1/G, C1 = C3 = G/wc, L = 2/(G wc).
+* Gm_in (two cores, inputs crossed so the filter is non-inverting) drives node 1 with 2 G vin;
+* Rs and RL are cores whose wells sit on their own outputs (a conductance G); DC gain 0 dB.
+.subckt tcf_core inp inn outp outn iref d5 d4 d3 d2 d1 d0 vcm vdd vss vcn1 vcn1_fb vcnx vcnx_fb vcn3 vcn3_fb
+* Gm_in: three cores in parallel, inputs crossed. Two would give 0 dB with ideal cores; each core's
+* output conductance (about G/7) loads nodes 1, x and 3 and costs about 5 dB, which the third core
+* buys back (docs/failures.md).
+XGI1 inn inp n1p n1n vbp vcn1_fb vdd vss gm_core
+XGI2 inn inp n1p n1n vbp vcn1_fb vdd vss gm_core
+XGI3 inn inp n1p n1n vbp vcn1_fb vdd vss gm_core
+* Rs at node 1, RL at node 3 (the output)
+XRS n1p n1n n1p n1n vbp vcn1_fb vdd vss gm_core
+XRL outp outn outp outn vbp vcn3_fb vdd vss gm_core
+* Floating inductor and the three CMFBs
+XGY n1p n1n outp outn vbp vcm vdd vss vcn1 vcn1_fb vcnx vcnx_fb vcn3 vcn3_fb gyrator
+* Bias and DAC: vbp follows the code through the replica
+XB iref vbn vdd vss bias
+XD d5 d4 d3 d2 d1 d0 vbn vcm vbp vdd vss dac
+* Node capacitances (per side) are those of a third-order Butterworth predistorted for the cores'
+* output conductance (G/7 each; docs/design.md): C1 = 2.53, Cx = 1.97, C3 = 2.48 pF at G = 18.8 uS.
+* C1: the devices give 1.89 pF (two input wells at 0.47, five core outputs at 0.15, the CMFB's
+* sense wells 0.15, wiring), so 0.64 pF a side of MIM, grounded (it adds CM capacitance too).
+XC1P n1p vss sky130_fd_pr__cap_mim_m3_1 w=17.74 l=17.74
+XC1N n1n vss sky130_fd_pr__cap_mim_m3_1 w=17.74 l=17.74
+* C3: the devices give 1.42 pF and the ADC 0.5 pF, so 0.56 pF a side of MIM, grounded.
+XC3P outp vss sky130_fd_pr__cap_mim_m3_1 w=16.58 l=16.58
+XC3N outn vss sky130_fd_pr__cap_mim_m3_1 w=16.58 l=16.58
+* vbp decoupling to vdd (vbp is a Vsg below vdd): 4 pF, with the replica's 1/gm (about 50 kOhm at
+* code 32) a 0.2 us time constant, so a code change settles in about 1 us (DR-12).
+XCB vdd vbp sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
+* Estimated wiring until drawn: node 1 and node 3 (about 200 um a side), vbp (about 1 mm).
+CW1P n1p vss 20f
+CW1N n1n vss 20f
+CW3P outp vss 20f
+CW3N outn vss 20f
+CWB vbp vss 100f
+.ends tcf_core

@@ -1,0 +1,38 @@
+"""The one exception type of the measurement package, and the input checks that raise it."""
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    """An input that cannot be measured: missing, empty, garbled, non-finite, or with no answer."""
+
+
+def as_finite_1d(name, values, *, complex_ok=False, min_len=1):
+    """Return ``values`` as a 1-D float (or complex) array; raise if empty, short or non-finite."""
+    try:
+        arr = np.asarray(values)
+    except Exception as exc:  # ragged or otherwise unconvertible input
+        raise MeasurementError(f"{name}: cannot be read as an array ({exc})") from None
+    if arr.ndim != 1:
+        raise MeasurementError(f"{name}: expected a 1-D array, got shape {arr.shape}")
+    if arr.size < min_len:
+        raise MeasurementError(f"{name}: needs at least {min_len} values, got {arr.size}")
+    kind = arr.dtype.kind
+    if kind == "c" and not complex_ok:
+        raise MeasurementError(f"{name}: complex values where real ones are expected")
+    if kind not in "biufc":
+        raise MeasurementError(f"{name}: non-numeric values (dtype {arr.dtype})")
+    arr = arr.astype(complex if kind == "c" else float)
+    bad = ~np.isfinite(arr)
+    if bad.any():
+        raise MeasurementError(f"{name}: non-finite value at index {int(np.argmax(bad))}")
+    return arr
+
+
+def check_increasing(name, x):
+    """Raise unless ``x`` is strictly increasing."""
+    steps = np.diff(x)
+    if (steps <= 0).any():
+        k = int(np.argmax(steps <= 0))
+        raise MeasurementError(
+            f"{name}: not strictly increasing at index {k + 1} ({x[k]!r} then {x[k + 1]!r})")

@@ -1,0 +1,183 @@
+"""Loop gain by Tian's method and its stability margins.
+
+Method: M. Tian, V. Visvanathan, J. Hantgan, K. Kundert, "Striving for small-signal stability",
+IEEE Circuits and Devices Magazine, 2001. The loop is broken at one wire, from node A (driving side)
+to node B (driven side), by a 0 V voltage source; a 0 A current source injects into the node at
+the voltage source's positive terminal. Two AC runs, one with each source excited, give the loop
+gain of a bilateral loop without knowing the impedances on either side of the break.
+
+Probe netlist that ``tian_loop_gain`` expects (here A = vcn1, B = vcn1_fb; any names will do)::
+
+    * Tian probe: Vprobe's + terminal on the driving node A, Iprobe injecting into that same node
+    Vprobe vcn1 vcn1_fb DC 0 AC 1
+    Iprobe 0 vcn1 DC 0 AC 0
+
+and the two runs, in the deck's control section::
+
+    set num_threads=1
+    ac dec 50 10 1g
+    wrdata tian1.txt v(vcn1) i(Vprobe)
+    alter Vprobe acmag=0
+    alter Iprobe acmag=1
+    ac dec 50 10 1g
+    wrdata tian2.txt v(vcn1) i(Vprobe)
+
+``v`` is the voltage of node A (Vprobe's + node, where Iprobe injects) and ``i`` is ngspice's
+``i(Vprobe)``: the current that flows into Vprobe's + terminal from node A, through the source and
+out of its - terminal into node B. ``Iprobe 0 vcn1`` drives its current from ground into vcn1.
+Run 1 has AC 1 on Vprobe only, run 2 AC 1 on Iprobe only. With these conventions the formula below
+gives T with the sign of a negative-feedback loop positive at DC (closed-loop poles at 1 + T = 0);
+this was checked against a solved admittance network for all four probe orientations (only the two
+with Iprobe on Vprobe's + node give T) and against ngspice (tests/test_loop.py). The same formula
+holds with both sources turned round (Vprobe's + terminal on B and Iprobe into B), but the
+benches use the lines above.
+"""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from .errors import MeasurementError, as_finite_1d, check_increasing
+from .spice_io import read_wrdata
+
+
+def tian_loop_gain(v1, i1, v2, i2):
+    """Complex loop gain T from Tian's two runs: T = -1 / (1 - 1/(2 (i1 v2 - v1 i2) + v1 + i2)).
+
+    v1, i1: node A's voltage and i(Vprobe) with AC 1 on Vprobe (run 1); v2, i2: the same with AC 1
+    on Iprobe (run 2), on the same frequency grid, as complex arrays. Probe and sign conventions are
+    in the module's docstring. T is positive at DC for negative feedback. Raises
+    ``MeasurementError`` on empty, mismatched or non-finite input, or a non-finite T.
+    """
+    arrays = [as_finite_1d(name, x, complex_ok=True)
+              for name, x in (("v1", v1), ("i1", i1), ("v2", v2), ("i2", i2))]
+    if len({a.size for a in arrays}) != 1:
+        raise MeasurementError(f"v1, i1, v2, i2 differ in length: {[a.size for a in arrays]}")
+    v1, i1, v2, i2 = (a.astype(complex) for a in arrays)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        t = -1.0 / (1.0 - 1.0 / (2.0 * (i1 * v2 - v1 * i2) + v1 + i2))
+    bad = ~np.isfinite(t)
+    if bad.any():
+        raise MeasurementError(f"loop gain is not finite at point {int(np.argmax(bad))}; check the probe")
+    return t
+
+
+def read_tian(path1, path2, node, vsource="Vprobe", *, single_scale=False):
+    """Read the two runs' ``wrdata`` files (``v(node) i(vsource)``, complex); return (freq, T).
+
+    Each file must hold exactly the two vectors ``v(node)`` and ``i(vsource)`` in that order, and
+    both runs must share one frequency grid. Raises ``MeasurementError`` otherwise.
+    """
+    names = [f"v({node})", f"i({vsource})"]
+    run1 = read_wrdata(path1, names, complex_values=True, single_scale=single_scale)
+    run2 = read_wrdata(path2, names, complex_values=True, single_scale=single_scale)
+    if not np.array_equal(run1.scale, run2.scale):
+        raise MeasurementError(f"{path1} and {path2} have different frequency grids")
+    t = tian_loop_gain(run1[names[0]], run1[names[1]], run2[names[0]], run2[names[1]])
+    return run1.scale, t
+
+
+@dataclass(frozen=True)
+class LoopMargin:
+    """Stability margins of a loop gain T(f) (see ``phase_margin``)."""
+
+    dc_gain_db: float       # 20 log10 |T| at the lowest frequency
+    dc_sign: int            # sign of Re T there: +1 negative feedback, -1 positive feedback
+    fu_hz: float | None     # first crossing of |T| = 1; None if there is none
+    pm_deg: float           # worst phase margin over all crossings; 180 with no crossover
+    crossings_hz: tuple     # every crossing of |T| = 1, in order
+    pm_at_crossings_deg: tuple
+    gm_db: float | None     # -20 log10 |T| where the phase first reaches -180; None if not reached
+    f180_hz: float | None   # where the phase first reaches -180
+    no_crossover: bool      # |T| < 1 over the whole sweep
+    positive_feedback: bool  # Re T < 0 at the lowest frequency
+    starts_below_unity: bool  # |T| < 1 at the lowest frequency
+
+    @property
+    def flags(self):
+        """Names of the conditions set, for a report line."""
+        names = ("no_crossover", "positive_feedback", "starts_below_unity")
+        return [n for n in names if getattr(self, n)]
+
+
+def _cross(x, y, k, level):
+    """Fraction of the way from point k to k+1 where y (linear in x) reaches level."""
+    return (level - y[k]) / (y[k + 1] - y[k])
+
+
+def phase_margin(freq, loop_gain):
+    """Phase and gain margins of the loop gain T(f) (positive at DC for negative feedback).
+
+    Definitions, all interpolated linearly in log10(f):
+
+    * DC loop gain: 20 log10 |T| at the lowest frequency, with ``dc_sign`` the sign of Re T there.
+    * Phase: angle(T) in degrees, unwrapped from the lowest frequency, where it starts in
+      (-180, 180] if Re T > 0 there, and in (-270, -90] if Re T < 0 (a sign inversion counts as
+      180 degrees of lag, so a positive-feedback loop shows a margin near or below 0, never near
+      360).
+    * Unity-gain frequency ``fu_hz``: the first crossing of |T| = 1 (linear in dB).
+    * Phase margin: 180 + phase at a crossing. ``pm_deg`` is the smallest over every crossing (for
+      the usual loop with one crossover it is the margin at ``fu_hz``); all are listed.
+    * Gain margin: -20 log10 |T| where the phase first falls to -180 (positive = margin); if the
+      phase starts at or below -180 it is taken at the lowest frequency; None if the sweep never
+      reaches -180.
+
+    ``starts_below_unity`` is set when |T| < 1 at the lowest frequency. If |T| < 1 over the whole
+    sweep the loop has no crossover: ``no_crossover`` is set, ``fu_hz`` is None and ``pm_deg`` is 180 (no phase condition applies; the DC gain says how weak the loop
+    is). If |T| > 1 over the whole sweep the crossover is beyond it and this raises
+    ``MeasurementError``, as it does for a garbled, unsorted or non-finite input.
+    """
+    f = as_finite_1d("freq", freq, min_len=2)
+    t = as_finite_1d("loop_gain", loop_gain, complex_ok=True, min_len=2).astype(complex)
+    if f.shape != t.shape:
+        raise MeasurementError(f"freq has {f.size} points but loop_gain {t.size}")
+    if (f <= 0).any():
+        raise MeasurementError("freq: frequencies must be positive")
+    check_increasing("freq", f)
+    if (t == 0).any():
+        raise MeasurementError(f"loop gain is zero at point {int(np.argmax(t == 0))}")
+
+    x = np.log10(f)
+    mag_db = 20 * np.log10(np.abs(t))
+    start = np.degrees(np.angle(t[0]))
+    positive_feedback = bool(t[0].real < 0)
+    if positive_feedback and start > 0:
+        start -= 360.0
+    phase = start + np.degrees(np.unwrap(np.angle(t)) - np.angle(t[0]))
+
+    above = mag_db > 0
+    idx = np.flatnonzero(above[:-1] != above[1:])
+    if idx.size == 0 and above[0]:
+        raise MeasurementError(
+            f"|T| stays above 1 up to {f[-1]:g} Hz: the crossover is beyond the sweep")
+    crossings, pms = [], []
+    for k in idx:
+        frac = _cross(x, mag_db, k, 0.0)
+        crossings.append(float(10 ** (x[k] + frac * (x[k + 1] - x[k]))))
+        pms.append(float(180.0 + phase[k] + frac * (phase[k + 1] - phase[k])))
+
+    if phase[0] <= -180.0:
+        gm_db, f180 = float(-mag_db[0]), float(f[0])
+    else:
+        down = np.flatnonzero((phase[:-1] > -180.0) & (phase[1:] <= -180.0))
+        if down.size:
+            k = int(down[0])
+            frac = _cross(x, phase, k, -180.0)
+            gm_db = float(-(mag_db[k] + frac * (mag_db[k + 1] - mag_db[k])))
+            f180 = float(10 ** (x[k] + frac * (x[k + 1] - x[k])))
+        else:
+            gm_db, f180 = None, None
+
+    return LoopMargin(
+        dc_gain_db=float(mag_db[0]),
+        dc_sign=-1 if positive_feedback else 1,
+        fu_hz=crossings[0] if crossings else None,
+        pm_deg=min(pms) if pms else 180.0,
+        crossings_hz=tuple(crossings),
+        pm_at_crossings_deg=tuple(pms),
+        gm_db=gm_db,
+        f180_hz=f180,
+        no_crossover=not crossings,
+        positive_feedback=positive_feedback,
+        starts_below_unity=not bool(above[0]),
+    )

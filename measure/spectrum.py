@@ -1,0 +1,92 @@
+"""Coherent spectrum of a transient: uniform resampling and total harmonic distortion."""
+
+from collections import namedtuple
+
+import numpy as np
+
+from .errors import MeasurementError, as_finite_1d, check_increasing
+
+COHERENCE_TOL = 1e-6
+"""f0 * n / fs may differ from an integer by at most this many cycles."""
+
+
+def resample_uniform(t, v, t0, n, fs):
+    """Values of ``v(t)`` at t0 + k / fs, k = 0 .. n-1, by linear interpolation.
+
+    ``t`` are ngspice's transient time points (non-uniform, strictly increasing). The whole new
+    grid must lie within ``t``: nothing is extrapolated. Raises ``MeasurementError`` on unsorted,
+    repeated, non-finite or mismatched input, n < 2, fs <= 0, or a grid that leaves the record.
+    """
+    t = as_finite_1d("t", t, min_len=2)
+    v = as_finite_1d("v", v, min_len=2)
+    if t.shape != v.shape:
+        raise MeasurementError(f"t has {t.size} points but v {v.size}")
+    check_increasing("t", t)
+    if int(n) != n or n < 2:
+        raise MeasurementError(f"n must be an integer of at least 2, not {n!r}")
+    if not (np.isfinite(fs) and fs > 0):
+        raise MeasurementError(f"fs must be positive, not {fs!r}")
+    grid = t0 + np.arange(int(n)) / fs
+    # a grid end may sit on the record's end within the rounding of the printed time (1e-9 of it)
+    slack = 1e-9 * (t[-1] - t[0])
+    if grid[0] < t[0] - slack or grid[-1] > t[-1] + slack:
+        raise MeasurementError(
+            f"grid {grid[0]:.6g} to {grid[-1]:.6g} s leaves the record {t[0]:.6g} to {t[-1]:.6g} s")
+    return np.interp(grid, t, v)
+
+
+ThdResult = namedtuple("ThdResult", "thd_dbc fund_amp harmonics_dbc excluded cycles")
+ThdResult.__doc__ = """Result of thd_dbc.
+
+thd_dbc: 10 log10(sum of harmonic powers / fundamental power), harmonics 2..nharm below Nyquist.
+fund_amp: amplitude (peak, in the unit of v) of the fundamental.
+harmonics_dbc: {h: 20 log10(A_h / A_1)} for each harmonic counted.
+excluded: harmonic orders left out because they fall at or above Nyquist (bin >= n/2).
+cycles: the integer number of fundamental cycles in the record.
+"""
+
+
+def thd_dbc(v, fs, f0, nharm=9):
+    """THD of a coherently sampled record, rectangular window, exact bins.
+
+    ``v`` is uniformly sampled at ``fs`` and must hold an integer number of cycles of ``f0``:
+    m = f0 * n / fs within 1e-6 of an integer, else ``MeasurementError`` (a rectangular window on
+    a non-coherent record leaks). The fundamental is bin m and harmonic h is bin h*m of the real
+    FFT; the amplitude of bin k (0 < k < n/2) is 2 |X_k| / n. Harmonics h = 2 .. nharm whose bin is
+    at or above n/2 are excluded (not folded) and listed in ``excluded``; DC is ignored.
+    THD = 10 log10(sum A_h^2 / A_1^2). Returns ``ThdResult``. Raises on an empty, short or
+    non-finite record, a non-coherent one, a fundamental at or above Nyquist, or a zero
+    fundamental.
+    """
+    v = as_finite_1d("v", v, min_len=4)
+    n = v.size
+    if not (np.isfinite(fs) and fs > 0 and np.isfinite(f0) and f0 > 0):
+        raise MeasurementError(f"fs and f0 must be positive, got fs={fs!r}, f0={f0!r}")
+    if int(nharm) != nharm or nharm < 2:
+        raise MeasurementError(f"nharm must be an integer of at least 2, not {nharm!r}")
+    cycles = f0 * n / fs
+    m = int(round(cycles))
+    if m < 1 or abs(cycles - m) > COHERENCE_TOL:
+        raise MeasurementError(
+            f"record is not coherent: f0*n/fs = {cycles:.9g} cycles, not an integer "
+            f"(n={n}, fs={fs:g}, f0={f0:g})")
+    if 2 * m >= n:
+        raise MeasurementError(f"fundamental bin {m} is at or above Nyquist (n={n})")
+    spectrum = np.fft.rfft(v)
+    amp = 2.0 * np.abs(spectrum) / n
+    a1 = amp[m]
+    if a1 == 0:
+        raise MeasurementError("fundamental amplitude is zero")
+    harmonics, excluded = {}, []
+    for h in range(2, int(nharm) + 1):
+        if 2 * h * m >= n:
+            excluded.append(h)
+        else:
+            harmonics[h] = amp[h * m]
+    if not harmonics:
+        raise MeasurementError(f"no harmonic below Nyquist (n={n}, fundamental bin {m})")
+    power = sum(a ** 2 for a in harmonics.values())
+    with np.errstate(divide="ignore"):
+        thd = 10 * np.log10(power / a1 ** 2)
+        levels = {h: float(20 * np.log10(a / a1)) for h, a in harmonics.items()}
+    return ThdResult(float(thd), float(a1), levels, tuple(excluded), m)

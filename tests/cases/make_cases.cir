@@ -1,0 +1,30 @@
+* Writes the good wrdata and value cases in tests/cases (run here: ngspice -b make_cases.cir).
+* The garbled cases were then made by hand from ac_default.txt: ac_truncated.txt (cut in the
+* middle of its last row), ac_text.txt (row 4, column 2 replaced by "abc"), ac_nan.txt (row 3,
+* column 3 replaced by "nan"); empty.txt is empty; values_garbled.txt and values_nan.txt are
+* typed.
+* A 1 kOhm / 1 nF low-pass with a 1 kOhm load: DC gain 0.5, pole 1/(2 pi 500 Ohm 1 nF) = 318.31 kHz.
+V1 in 0 DC 1 AC 1 SIN(0 1 100k)
+R1 in out 1k
+C1 out 0 1n
+R2 out 0 1k
+.control
+set num_threads=1
+ac dec 2 1k 1meg
+wrdata ac_default.txt v(out) i(V1)
+set wr_singlescale
+set wr_vecnames
+wrdata ac_single_names.txt v(out) i(V1)
+unset wr_singlescale
+unset wr_vecnames
+wrdata ac_appended.txt v(out)
+set appendwrite
+wrdata ac_appended.txt v(out)
+unset appendwrite
+tran 1u 5u
+wrdata tran_default.txt v(out) v(in)
+meas tran vmax max v(out)
+echo "vmax_v = $&vmax" > values.txt
+echo "fpole_hz = 318309.9" >> values.txt
+.endc
+.end

@@ -1,0 +1,51 @@
+"""Tests of model/ladder.py: the ladder's equations and the capacitance predistortion."""
+import numpy as np
+import pytest
+
+from measure.cutoff import atten_at_hz, cutoff_hz
+from model.ladder import denominator, predistort, response
+
+G = 18.8e-6
+
+
+def _fc_a3(c, A):
+    f = np.logspace(3, 8, 6000)
+    g = 20 * np.log10(np.abs(response(f, G, *c, A)))
+    fc = cutoff_hz(f, g)
+    return fc, atten_at_hz(f, g, 3 * fc)
+
+
+def test_lossless_gives_textbook_butterworth():
+    """Ideal cores: C1 = C3 = G/wc, Cx = 2 G/wc, 3.01 dB at fc, 28.6 dB at 3 fc, gain 3/2 (nin=3)."""
+    wc = 2 * np.pi * 2e6
+    c, err = predistort(G, 1e12, 2e6)
+    assert err < 1e-9
+    assert c == pytest.approx((G / wc, 2 * G / wc, G / wc), rel=1e-6)
+    fc, a3 = _fc_a3(c, 1e12)
+    assert fc == pytest.approx(2e6, rel=2e-3)
+    assert a3 == pytest.approx(28.63, abs=0.05)
+    assert abs(response([1e3], G, *c, 1e12)[0]) == pytest.approx(1.5, rel=1e-4)
+
+
+def test_predistortion_restores_the_stop_band():
+    """Cores at A = 7: the plan's 1:2:1 loses the 22 dB row, the predistorted values hold it."""
+    wc = 2 * np.pi * 2e6
+    plain = (G / wc, 2 * G / wc, G / wc)
+    c, err = predistort(G, 7, 2e6)
+    assert err < 0.05
+    # capacitance moves from node x to the end nodes, not the other way (a swapped sign shows)
+    assert c[0] > plain[0] and c[2] > plain[2] and c[1] < plain[1]
+    fc_plain, a3_plain = _fc_a3(plain, 7)
+    fc, a3 = _fc_a3(c, 7)
+    assert a3_plain < 22 < a3
+    assert fc == pytest.approx(2e6, rel=0.1)
+
+
+def test_denominator_is_the_nodal_determinant():
+    """D(s) equals the determinant of the 3 x 3 nodal matrix at a test frequency."""
+    C1, Cx, C3, A = 2.5e-12, 2.0e-12, 2.4e-12, 7.0
+    s = 2j * np.pi * 1.3e6
+    go = G / A
+    y1, yx, y3 = G + 5 * go + s * C1, 2 * go + s * Cx, G + 2 * go + s * C3
+    m = np.array([[y1, G, 0], [-G, yx, G], [0, -G, y3]])
+    assert np.polyval(denominator(G, C1, Cx, C3, A), s) == pytest.approx(np.linalg.det(m), rel=1e-9)

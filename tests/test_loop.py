@@ -1,0 +1,210 @@
+"""Tian's loop gain and the margins taken from it, against loops with a known answer."""
+
+import numpy as np
+import pytest
+
+from measure import MeasurementError, phase_margin, read_tian, tian_loop_gain
+
+T0, F1, F2 = 100.0, 10e3, 1e6
+
+
+def two_pole_analytic():
+    """|T| = 1 where (1 + u/F1^2)(1 + u/F2^2) = T0^2, u = f^2; PM = 180 - atan(fu/F1) - atan(fu/F2)."""
+    a, b, c = 1 / (F1 * F2) ** 2, 1 / F1 ** 2 + 1 / F2 ** 2, 1 - T0 ** 2
+    fu = np.sqrt((-b + np.sqrt(b * b - 4 * a * c)) / (2 * a))
+    return fu, 180 - np.degrees(np.arctan(fu / F1) + np.arctan(fu / F2))
+
+
+def loop_deck(g2_sign):
+    """Two-pole loop in ngspice, broken at A (driving) -> B (driven) with the documented probe.
+
+    Stage 1 inverts: G1 pulls 1 mS x v(b) out of n1 into 100 kOhm || C (pole 10 kHz): -100.
+    Stage 2 pushes g2_sign x 1 mS x v(n1) into a, loaded by 2 kOhm there and 2 kOhm at b, so both
+    sides of the break carry current and the probe's current terms matter: 1 kOhm || C, pole 1 MHz.
+    With g2_sign = +1 the loop inverts once: negative feedback, T(0) = +100 (40 dB).
+    """
+    c1 = 1 / (2 * np.pi * F1 * 100e3)
+    c2 = 1 / (2 * np.pi * F2 * 1e3)
+    return f"""* two-pole loop, DC loop gain 40 dB, poles 10 kHz and 1 MHz, Tian probe from a to b
+G1 n1 0 b 0 1m
+R1 n1 0 100k
+C1 n1 0 {c1:.9e}
+G2 0 a n1 0 {g2_sign * 1e-3:g}
+R2 a 0 2k
+C2 a 0 {c2:.9e}
+RB b 0 2k
+* Tian probe: Vprobe's + terminal on the driving node a, Iprobe injecting into that same node
+Vprobe a b DC 0 AC 1
+Iprobe 0 a DC 0 AC 0
+.control
+set num_threads=1
+ac dec 50 10 1g
+wrdata tian1.txt v(a) i(Vprobe)
+alter Vprobe acmag=0
+alter Iprobe acmag=1
+ac dec 50 10 1g
+wrdata tian2.txt v(a) i(Vprobe)
+.endc
+.end
+"""
+
+
+def test_tian_probe_in_ngspice_two_pole_loop(ngspice):
+    """Documented probe on a 40 dB, 10 kHz / 1 MHz loop: T matches the analytic loop gain within
+    0.1 % everywhere; DC gain 40 dB positive; fu and PM within 2 % and 1 degree of analytic
+    (786 kHz, 51.8 degrees); two poles never reach -180 degrees, so no gain margin."""
+    folder = ngspice(loop_deck(+1))
+    f, t = read_tian(folder / "tian1.txt", folder / "tian2.txt", "a")
+    s = 2j * np.pi * f
+    np.testing.assert_allclose(t, T0 / ((1 + s / (2 * np.pi * F1)) * (1 + s / (2 * np.pi * F2))),
+                               rtol=1e-3)
+    m = phase_margin(f, t)
+    fu, pm = two_pole_analytic()
+    assert m.dc_gain_db == pytest.approx(40.0, abs=0.01) and m.dc_sign == 1
+    assert m.fu_hz == pytest.approx(fu, rel=0.02)
+    assert m.pm_deg == pytest.approx(pm, abs=1.0)
+    assert m.gm_db is None and m.flags == []
+
+
+def test_tian_probe_positive_feedback_is_not_healthy(ngspice):
+    """The same loop with stage 2 turned round (positive feedback, T(0) = -100) is flagged and its
+    phase margin is at or below 0, never the 128 or 308 degrees that a sign slip would show."""
+    folder = ngspice(loop_deck(-1))
+    f, t = read_tian(folder / "tian1.txt", folder / "tian2.txt", "a")
+    m = phase_margin(f, t)
+    assert m.positive_feedback and m.dc_sign == -1
+    assert m.dc_gain_db == pytest.approx(40.0, abs=0.01)
+    assert m.pm_deg <= 0.0
+    assert m.gm_db is not None and m.gm_db < 0
+
+
+def solve_probe(y, plus, node, vac, iac):
+    """Node voltage at `node` and i(Vprobe) for a network between A and B with admittance matrix y
+    ([iA, iB] = y [vA, vB], currents into the network), Vprobe's + terminal on `plus`, Iprobe into
+    `node`; i(Vprobe) flows into the + terminal, as ngspice defines it."""
+    s_a = -1 if plus == "A" else 1
+    m = np.zeros((3, 3), complex)
+    rhs = np.zeros(3, complex)
+    m[0, :2], m[0, 2], rhs[0] = y[0], -s_a, iac * (node == "A")
+    m[1, :2], m[1, 2], rhs[1] = y[1], s_a, iac * (node == "B")
+    m[2, :2], rhs[2] = ([1, -1] if plus == "A" else [-1, 1]), vac
+    va, vb, iv = np.linalg.solve(m, rhs)
+    return (va if node == "A" else vb), iv
+
+
+def test_tian_formula_sign_conventions():
+    """On a solved unilateral network (A loaded by yA, B by yB, A driven by -gm vB) the true loop gain
+    is gm / (yA + yB). The documented orientation (Iprobe into Vprobe's + node) gives it exactly,
+    turned round too; Iprobe on the other node, or i(Vprobe) with the other sign, does not."""
+    rng = np.random.default_rng(3)
+    for _ in range(5):
+        ya, yb, gm = rng.normal(size=3) + 1j * rng.normal(size=3)
+        y = np.array([[ya, gm], [0, yb]])
+        true = gm / (ya + yb)
+        for plus, node, ok in (("A", "A", True), ("B", "B", True), ("A", "B", False), ("B", "A", False)):
+            v1, i1 = solve_probe(y, plus, node, 1, 0)
+            v2, i2 = solve_probe(y, plus, node, 0, 1)
+            assert np.isclose(tian_loop_gain([v1], [i1], [v2], [i2])[0], true) == ok
+        v1, i1 = solve_probe(y, "A", "A", 1, 0)
+        v2, i2 = solve_probe(y, "A", "A", 0, 1)
+        assert not np.isclose(tian_loop_gain([v1], [-i1], [v2], [-i2])[0], true)
+
+
+def test_tian_bilateral_loop_closes_at_minus_one():
+    """Bilateral network (reverse path y21 != 0): when the closed loop is singular, 1 + T = 0."""
+    rng = np.random.default_rng(5)
+    y = rng.normal(size=(2, 2)) + 1j * rng.normal(size=(2, 2))
+    y[1, 1] -= y.sum() * (1 - 1e-9)   # closed-loop admittance sum nearly zero
+    v1, i1 = solve_probe(y, "A", "A", 1, 0)
+    v2, i2 = solve_probe(y, "A", "A", 0, 1)
+    assert abs(1 + tian_loop_gain([v1], [i1], [v2], [i2])[0]) < 1e-6
+
+
+def triple_pole(k, fp=1e5):
+    """T = k / (1 + s/wp)^3: phase -180 at sqrt(3) fp where |T| = k/8; |T| = 1 at
+    fp sqrt(k^(2/3) - 1)."""
+    f = np.logspace(2, 8, 601)
+    return f, k / (1 + 1j * f / fp) ** 3
+
+
+def test_margins_of_a_triple_pole_loop():
+    """k = 4: GM = 20 log10(8/4) = 6.02 dB at 173.2 kHz; fu = 123.3 kHz, PM = 180 - 3 atan(1.2328) =
+    27.15 degrees."""
+    f, t = triple_pole(4.0)
+    m = phase_margin(f, t)
+    x = np.sqrt(4 ** (2 / 3) - 1)
+    assert m.fu_hz == pytest.approx(1e5 * x, rel=0.002)
+    assert m.pm_deg == pytest.approx(180 - 3 * np.degrees(np.arctan(x)), abs=0.1)
+    assert m.gm_db == pytest.approx(20 * np.log10(2), abs=0.02)
+    assert m.f180_hz == pytest.approx(1e5 * np.sqrt(3), rel=0.002)
+
+
+def test_unstable_triple_pole_shows_negative_margins():
+    """k = 16 (|T| = 2 at -180 degrees): both margins negative."""
+    m = phase_margin(*triple_pole(16.0))
+    assert m.pm_deg < 0 and m.gm_db == pytest.approx(-20 * np.log10(2), abs=0.02)
+
+
+def test_no_crossover_is_flagged():
+    """|T| = 0.5 at DC, one pole: no crossing; pm reported as 180 with the no_crossover flag."""
+    f = np.logspace(1, 8, 141)
+    m = phase_margin(f, 0.5 / (1 + 1j * f / 1e4))
+    assert m.no_crossover and m.starts_below_unity and m.fu_hz is None and m.pm_deg == 180.0
+    assert m.dc_gain_db == pytest.approx(-6.02, abs=0.01)
+
+
+def test_crossover_beyond_the_sweep_raises():
+    """|T| above 1 over the whole sweep: no margin can be read, so it raises."""
+    f = np.logspace(1, 4, 31)
+    with pytest.raises(MeasurementError, match="beyond the sweep"):
+        phase_margin(f, 100 / (1 + 1j * f / 1e4))
+
+
+def peaked_loop(pms):
+    """A made-up T(f) whose |T| crosses 1 three times (down, up, down) with the given phase margins
+    at those crossings: magnitude and phase piecewise linear in log f through chosen points."""
+    x = np.array([3.0, 4.0, 5.0, 6.0, 7.0])          # log10 f of the corners
+    mag = np.array([20.0, -10.0, 10.0, -10.0, -30.0])  # crossings at 10^3.667, 10^4.5, 10^5.5
+    xs = np.linspace(3, 7, 1201)                       # every crossing on a grid point
+    mag_s = np.interp(xs, x, mag)
+    cross = [3 + 20 / 30, 4.5, 5.5]
+    phase_s = np.interp(xs, [3.0] + cross + [7.0], [-10.0] + [p - 180 for p in pms] + [-170.0])
+    return 10 ** xs, 10 ** (mag_s / 20) * np.exp(1j * np.radians(phase_s))
+
+
+@pytest.mark.parametrize("pms, worst", [((30.0, 60.0, 70.0), 30.0), ((70.0, 60.0, 30.0), 30.0)])
+def test_worst_crossing_sets_pm_either_order(pms, worst):
+    """With three crossings pm_deg is the smallest margin, whether it comes first or last; fu is the
+    first crossing and every crossing's margin is listed."""
+    m = phase_margin(*peaked_loop(pms))
+    assert m.pm_deg == pytest.approx(worst, abs=0.01)
+    np.testing.assert_allclose(m.pm_at_crossings_deg, pms, atol=0.01)
+    assert m.fu_hz == pytest.approx(10 ** (3 + 20 / 30), rel=1e-6)
+    assert len(m.crossings_hz) == 3
+
+
+@pytest.mark.parametrize("f, t, message", [
+    ([], [], "at least 2"),
+    ([1, 2, 3], [10, np.nan, 0.1], "non-finite"),
+    ([1, 3, 2], [10, 1, 0.1], "not strictly increasing"),
+    ([1, 2, 3], [10, 1], "points but"),
+    ([0, 2, 3], [10, 1, 0.1], "positive"),
+    ([1, 2, 3], [10, 0, 0.1], "zero"),
+])
+def test_phase_margin_garbled_raises(f, t, message):
+    """Empty, NaN, unsorted, mismatched, zero frequency or zero loop gain raises."""
+    with pytest.raises(MeasurementError, match=message):
+        phase_margin(f, t)
+
+
+def test_tian_garbled_raises(tmp_path, cases):
+    """Mismatched or NaN probe data raises; so does a probe file of the wrong vectors or grid."""
+    with pytest.raises(MeasurementError, match="differ in length"):
+        tian_loop_gain([1, 2], [1, 2], [1], [1])
+    with pytest.raises(MeasurementError, match="non-finite"):
+        tian_loop_gain([1, np.nan], [0, 0], [1, 1], [0, 0])
+    with pytest.raises(MeasurementError, match="no such file"):
+        read_tian(tmp_path / "tian1.txt", tmp_path / "tian2.txt", "a")
+    with pytest.raises(MeasurementError, match="name line"):
+        read_tian(cases / "ac_single_names.txt", cases / "ac_single_names.txt", "a", "V1",
+                  single_scale=True)

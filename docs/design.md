@@ -1,0 +1,82 @@
+# Design centre as built (first cut)
+
+What the cells hold and why, with the figures that set each choice. Every figure here is from the
+schematic (ngspice-45, SKY130A combined models, junction areas and estimated wire loads), and
+names its run. Runs: **CI run** is `signoff run signoff/towchannelfilter.toml` (all corners);
+**sim B C** is `signoff sim signoff/towchannelfilter.toml B --corner C`; **kit check** is
+`make kitcheck` (docs/kitcheck.md); **scratch** is a deck outside the project, named where used.
+
+## Devices (DR-9)
+
+| device | where | why |
+|---|---|---|
+| pfet_01v8_lvt | core pair, replica, CMFB sense and reference pfets | pfet_01v8 carries 10 pA a square at ss_cold with its gate at vss (kit check) |
+| nfet_01v8_lvt | core loads, CMFB mirror and vcn diode, DAC units, bias diode, switches | nfet_01v8 needs vcn above vdd at ss_cold (kit check; docs/failures.md F1) |
+| cap_mim_m3_1 | every capacitor of the IP | the specification's capacitor |
+
+## gm_core (cells/gm_core.spice)
+
+- Pair: pfet_01v8_lvt W/L = 100/1.5 um, sources at vdd, gates at vbp, wells the inputs.
+  Body gm/I 6.0 /V at code 0 and 5.0 /V at code 63 (typical, kit check); gmb x ro about 11.
+- Loads: nfet_01v8_lvt 60/1 um, gates at the node's vcn; gm x ro about 73, output conductance
+  about G/17 (kit check).
+- Per side at code 27, typical (scratch admittance run with a stand-in DAC current): G = 18.8 uS,
+  output conductance 2.76 uS (G/6.8), well (input) capacitance 472 fF with its estimated well to
+  substrate, output capacitance 154 fF.
+
+## Ladder (cells/tcf_core.spice, cells/gyrator.spice)
+
+Per side, the grounded equivalent (model/ladder.py has the equations):
+
+    Y1 v1 = 3 G vin - G vx,   Yx vx = G v1 - G v3,   Y3 v3 = G vx
+
+with Y1 = G + 5 go + s C1 (Rs and five core outputs), Yx = 2 go + s Cx, Y3 = G + 2 go + s C3
+(RL and two core outputs). Gm_in is three cores (F4): the ideal DC gain would be 3.5 dB, the
+lossy one is -2.1 dB.
+
+The capacitances are a third-order Butterworth predistorted for go = G/7 (F6): C1 : Cx : C3 =
+2.53 : 1.97 : 2.48 pF a side at G = 18.8 uS and 2.0 MHz. (model/ladder.py's `predistort(18.8e-6,
+7, 2e6)` gives 2.57 : 1.93 : 2.51; the cells carry an earlier solve of the same equations, within
+2%.) Node budget, per side, from the admittances above:
+
+| node | devices | MIM (grounded) | total |
+|---|---|---|---|
+| 1 | two wells (Rs, Gm_a1) 0.94 pF, five core outputs 0.77 pF, CMFB sense wells 0.15 pF, wiring 0.02 pF: 1.89 pF | 0.64 pF | 2.53 pF |
+| x | two wells (Gm_b1, Gm_b3) 0.94 pF, two outputs 0.31 pF, CMFB 0.15 pF, wiring 0.02 pF: 1.42 pF | 0.55 pF | 1.97 pF |
+| 3 | two wells (RL, Gm_a3) 0.94 pF, two outputs 0.31 pF, CMFB 0.15 pF, ADC 0.5 pF, wiring 0.02 pF: 1.92 pF | 0.56 pF | 2.48 pF |
+
+Every MIM is grounded (none floating), so each node's CM capacitance equals its differential
+one; node x needs it for its CM loop (F8). DR-4's doubling of floating caps therefore does not
+arise. The gyrator bench (sim gyrator tt) measures L = +4.65 mH at 100 kHz against Cx/G^2 =
+5.31 mH from its own G of 19.25 uS: the node x capacitance is about 12% below this budget.
+
+## CMFB (cells/cmfb.spice; DR-2, DR-3, DR-10)
+
+One CMFB a node. Sense pfets (wells at the node) carry Is = 0.75 I0, reference pfets (wells at vcm)
+Ir = 1.5 I0, all at the core's current density and L, so every current is a ratio of one core side
+I0. The sense current is mirrored 1:1 and taken from Ir; the rest, Id = 0.75 I0, feeds the vcn
+diode, 0.75 of one load. At balance the loads carry I0 by ratio, with no error voltage. CM
+feedback conductance a side is N G Is/Id = N G: 5 G at node 1 (plus Rs), 2 G at node x, 2 G at
+node 3 (plus RL). CMFB current 2.25 I0 a node.
+
+## Bias and DAC (cells/bias.spice, cells/dac.spice by cells/gen_dac.py; docs/dac.md)
+
+iref (1 uA) into 16 unit devices; each DAC unit is two such devices, so a unit is iref x 2/16,
+118 to 121 nA in circuit. 16 fixed + 63 switched units feed the replica, 1.5 times one core side,
+so a core side carries about 2/3 of the DAC current: 1.2 uA at code 0, 3.6 uA at code 30
+(typical). The replica's 4 pF vbp decoupling MIM is in tcf_core.
+
+## Error budget against the first cut
+
+| figure | limit | plan | first cut (schematic; run) |
+|---|---|---|---|
+| input noise at 100 kHz, worse code | 300 nV/rtHz | 200 | 207.8 at code 5 (1.02 MHz), 156.6 at code 30 (CI run, tt) |
+| THD, 100 mVpp, 200 kHz | -40 dBc | -46 | -50.1 tt, -49.1 ss_cold, -49.4 ff_hot; all HD3 (CI run) |
+| offset sigma | 5 mV (stretch) | about 5 | 7.14 mV, 20 samples (CI run, tt) |
+| cutoff span, code 0 to 63 | 1.0 and 2.0 MHz covered | 0.68 to 3.05 MHz | 0.80 to 3.10 tt, 0.74 to 2.53 ss_cold, 0.85 to 3.08 ff_hot (CI run) |
+| adjacent step | 8% | 6.25% + mismatch | 5.52% (code 0 to 1) tt; 5.76% worst of 10 mismatch samples (CI run) |
+| attenuation at 3 fc | 22 dB | 24.6 | 26.1 to 26.9 dB (CI run) |
+| power at the 2 MHz code | 100 uW | 34 | 54.9 uW at code 30 (CI run, tt) |
+| CM loop phase margin | 45 deg | 55 | 60.3 ss_cold, 62.7 ff_hot, 63.1 tt (CI run) |
+| node CM error | 2 mV (DR-10) | | 1.0 to 2.2 mV tt; 12.7 mV ss_cold, -5.7 mV ff_hot (CI run, function) |
+| DAC headroom vbp | 0.1 V at ss_cold | | 36 mV at code 63, 109 mV at code 0 (sim dac ss_cold) |

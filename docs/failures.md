@@ -1,0 +1,85 @@
+# Design failures
+
+Each failure met while building the first cut: what failed, its cause, its fix. Figures are from
+the schematic (ngspice-45, SKY130A combined models), from scratch runs of the whole filter at
+typical unless a corner is named; the scratch runs stood in a stand-in current source for the DAC
+(not the IP) before cells/dac.spice existed.
+
+## F1. nfet_01v8 loads cannot hold vcn below vdd - 0.1 V (DR-9)
+- **Seen**: the kit check (docs/kitcheck.md, `make kitcheck`): nfet_01v8 at W/L = 60 (L = 1 um)
+  needs vcn = 577 mV at code 63, ss_cold, above the 0.57 V supply; at 200/0.5 it needs 532 mV,
+  and it misses at typical as well. W/L near 2600 would be needed, with about 1 pF of drain on
+  node 1 and 10 pF of gate on vcn1 (the second review's case 1).
+- **Cause**: nfet_01v8's threshold at 0.6 V leaves a few nA a square at vcn = 0.47 V.
+- **Fix**: the loads, the CMFB mirror and its vcn diode are nfet_01v8_lvt, W/L = 60, L = 1 um:
+  474 mV at code 63 ss_cold (4 mV over the line, where the DAC already compresses) and 451 mV at
+  the 2 MHz code.
+
+## F2. The kit's body gm/I is about 6 /V, not the plan's 10 /V
+- **Seen**: single-device sweeps and the kit check: body gm/I of pfet_01v8_lvt with its well
+  0.2 V below the source is 6.0 /V at code 0 and 5.0 /V at code 63 (typical, W/L = 67); even at
+  10 nA it is 8.7 /V. Gate gm/I is 16 to 19 /V, not 1/(n Ut).
+- **Cause**: the kit's subthreshold slope factor is 1.58 while 1 + gmbs/gm is 1.35.
+- **Fix**: every current about doubles against the plan: one core side carries 1.2 uA at code 0
+  and 3.6 uA at the 2 MHz code; the DAC unit is iref x 2/16 into a replica 1.5 times one core
+  side.
+
+## F3. The pair at L = 0.5 um has a body gm x ro of 3
+- **Seen**: pfet_01v8_lvt 10/0.5 at Vsd = 0.2 V: gmb x ro = 3.0 (typical).
+- **Cause**: drain-induced barrier lowering at Vsd = 0.2 V and short L.
+- **Fix**: L = 1.5 um (gmb x ro about 11); L = 2 would give 15 but twice the well capacitance.
+
+## F4. The loads' output conductance cost the ladder 5 dB
+- **Seen**: with nfet loads at L = 0.5 um (gm x ro 57, but gm four times the pair's body gm) each
+  core's output conductance was G/6; the DC gain was -5.2 dB and node 3 lay 25% below node 1.
+  The function row (-4 to +1 dB) would fail.
+- **Cause**: the inductor's series loss (node x conductance over G^2) and the extra conductance
+  at nodes 1 and 3 form a divider with the terminations.
+- **Fix**: loads at L = 1 um (output conductance G/7 for the core), and Gm_in made of three cores
+  instead of two: the gain is -2.1 dB at typical, -1.8 to -2.5 dB over the corners.
+
+## F5. The node capacitance was mostly the devices' own, and power went over 100 uW
+- **Seen**: with W = 150 um pairs, node 1 held 2.6 pF with no MIM at all (two wells at 0.7 pF,
+  five outputs at 0.2 pF); the plan's C = 2.0 pF could not be met, and at the plan's ratios the
+  2 MHz code drew 104 uW.
+- **Cause**: the body-driven input's gate-to-well capacitance (about 0.25 Cox W L) and junctions.
+- **Fix**: W = 100 um (well 0.43 pF), and the ladder's capacitances chosen for the lossy cores
+  (F6): 55 uW at the 2 MHz code.
+
+## F6. The plan's 1 : 2 : 1 capacitances with lossy cores gave 20 dB at 3 fc
+- **Seen**: C1 = C3 = 2.2 pF, Cx = 4.4 pF a side: attenuation at 3 fc 20.0 dB at code 32, under
+  the 22 dB row.
+- **Cause**: the cores' output conductance (G/7) lowers every pole's Q; the response rounds off
+  and 3 fc falls where the slope is still shallow.
+- **Fix**: the ladder is a third-order Butterworth predistorted for that loss: its cubic's
+  coefficients matched to Butterworth's for a per-core output conductance of G/7, which gives
+  C1 : Cx : C3 = 2.53 : 1.97 : 2.48 pF at G = 18.8 uS (docs/design.md). Attenuation at 3 fc is
+  26.1 to 26.9 dB over the corners, and fc per unit G rises by half.
+
+## F7. Node CM errors of 9 mV from the CMFB pfets' drain voltage
+- **Seen**: with Is/Id = 0.75, node 1 sat 9.2 mV above vcm at code 63 and 2.8 mV below at code 0.
+- **Cause**: the CMFB's sense and reference pfets see Vsd = vdd - vcn (0.15 V), the cores' pfets
+  0.2 V; at gmb x ro of 11, their currents fall short of the ratio by a few % and the node moves
+  until the loop makes it up.
+- **Fix, partial**: Is/Id = 1 (more loop gain for the same current): 1.0 to 2.2 mV at typical.
+  At ss_cold, where vcn comes within 0.1 V of vdd, node 1 is still 12.7 mV high; open, listed in
+  signoff/pending (node_cm_error).
+
+## F8. Node x's CM loop had 25 degrees of margin
+- **Seen**: the cmloop bench (Tian's probe, whole filter) with Is/Id = 2: nodes 1 and 3 had 60 to
+  74 degrees, node x 25 to 29 degrees, and its DC loop gain of 48 to 51 dB changed sign between
+  codes 0 and 63.
+- **Cause**: with node x's own CMFB open, the CM path through the gyrator (x to 1 to x and x to
+  3 to x, DR-2) has a gain near 1 against node x's small self-conductance (two core outputs,
+  0.3 G): node x's plant is close to an integrator, and the CMFB crossed over near its second pole.
+- **Fix**: Is/Id = 1 (CM feedback conductance at node x of 2 G, as the second review suggested)
+  and node x's MIM grounded instead of floating (1.97 pF of CM capacitance a side instead of
+  1.42): 60 to 66 degrees at every corner and both codes.
+
+## F9. The DAC's units leave saturation at ss_cold
+- **Seen**: dac bench: vbp is 109 mV at code 0 and 36 mV at code 63 at ss_cold; the replica
+  current at code 63 is 7.2 uA instead of 9.3 uA.
+- **Cause**: vbp = vdd - Vsg, and at 0.57 V, 0 C the core's current density needs Vsg = 0.53 V.
+- **Fix, partial**: the replica is 1.5 times one core side (20 mV more vbp). The top codes
+  compress only at ss_cold, the fastest corner, where the highest cutoff is still 2.53 MHz and
+  every step rises. The plan's 0.1 V is not held; listed in signoff/pending (dac_headroom).

@@ -2,7 +2,8 @@
 * vdd and vcm ramp together over 10 us (vcm = vdd - 0.2 V), iref ramps with them; a 100 mVpp
 * differential 200 kHz tone runs from the start; a 50 mV, 2 us common-mode kick at the inputs at
 * 70 us. benches/function_post.py reads the waveforms: gain at 200 kHz over 40 to 60 us (four
-* whole cycles), node CM errors there, and the output CM error after the kick (90 to 100 us).
+* whole cycles), node CM errors there, the output CM error after the kick (90 to 100 us), and
+* node 1's vcn against vdd - 0.1 V (the loads' sizing rule, second review case 1).
 .include $ROOT/cells/gyrator.spice
 .include $ROOT/cells/tcf_core.spice
 .include $ROOT/cells/towchannelfilter.spice
@@ -20,6 +21,6 @@ set num_threads=1
 set wr_singlescale
 set numdgt=12
 tran 10n 100u 0 20n
-wrdata function_tran.txt v(inp) v(inn) v(outp) v(outn) v(vcm) v(x1.xcore.n1p) v(x1.xcore.n1n) v(x1.xcore.xgy.xp) v(x1.xcore.xgy.xn) v(iref) v(vdd) i(vdd)
+wrdata function_tran.txt v(inp) v(inn) v(outp) v(outn) v(vcm) v(x1.xcore.n1p) v(x1.xcore.n1n) v(x1.xcore.xgy.xp) v(x1.xcore.xgy.xn) v(iref) v(vdd) i(vdd) v(x1.vcn1)
 .endc
 .end

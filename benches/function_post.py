@@ -8,6 +8,7 @@ Reads function_tran.txt from $SIGNOFF_DIR and prints `name = number` lines:
   growth_db      output amplitude over 80 to 100 us against 40 to 60 us (a growing mode shows, DR-1)
   iref_v, iref_headroom_v   the iref pin's level and what is left across the source (compliance)
   idd_ua         mean supply current over 40 to 60 us
+  vcn1_margin_mv how far node 1's vcn stays below vdd - 0.1 V over 40 to 60 us (negative: above)
 """
 import os
 import sys
@@ -21,7 +22,7 @@ from measure.spice_io import read_wrdata  # noqa: E402
 F0 = 200e3
 FS = 64 * F0
 NAMES = ["v(inp)", "v(inn)", "v(outp)", "v(outn)", "v(vcm)", "v(x1.xcore.n1p)",
-         "v(x1.xcore.n1n)", "v(x1.xcore.xgy.xp)", "v(x1.xcore.xgy.xn)", "v(iref)", "v(vdd)", "i(vdd)"]
+         "v(x1.xcore.n1n)", "v(x1.xcore.xgy.xp)", "v(x1.xcore.xgy.xn)", "v(iref)", "v(vdd)", "i(vdd)", "v(x1.vcn1)"]
 
 
 def window(d, t0, cycles, expr):
@@ -55,6 +56,8 @@ def main():
     print(f"iref_v = {float(np.mean(iref)):.4f}")
     print(f"iref_headroom_v = {float(np.min(vdd - iref)):.4f}")
     print(f"idd_ua = {-1e6 * float(np.mean(window(d, 40e-6, 4, lambda x: x['i(vdd)']))):.3f}")
+    gap = window(d, 40e-6, 4, lambda x: x["v(vdd)"] - x["v(x1.vcn1)"])
+    print(f"vcn1_margin_mv = {1e3 * (float(np.min(gap)) - 0.1):.2f}")
 
 
 if __name__ == "__main__":

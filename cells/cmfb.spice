@@ -8,7 +8,8 @@
 * (Is/Id = 1); with Is/Id = 2 node x's loop had 25 degrees of margin (docs/failures.md).
 .subckt cmfb outp outn vcm vbp vcn vdd vss
 * Sense pair: 0.375 I0 each at the core's current density (W = 0.375 x 100) and L. Is = 0.75 I0
-* keeps the node CM error from the pfets' unequal Vsd (0.15 V here, 0.2 V in the cores) near 2 mV.
+* keeps the node CM error from the pfets' unequal Vsd (0.15 V here, 0.2 V in the cores) near 2 mV
+* at typical (12.7 mV at ss_cold: signoff/pending node_cm_error).
 XSP ns vbp vdd outp sky130_fd_pr__pfet_01v8_lvt w=37.5 l=1.5 ad=10.9 as=10.9 pd=75.6 ps=75.6
 XSN ns vbp vdd outn sky130_fd_pr__pfet_01v8_lvt w=37.5 l=1.5 ad=10.9 as=10.9 pd=75.6 ps=75.6
 * Reference pair: 0.75 I0 each (Ir = Is + Id = 1.5 I0), wells at vcm. CMFB total 2.25 I0.
@@ -18,7 +19,8 @@ XRN vcn vbp vdd vcm sky130_fd_pr__pfet_01v8_lvt w=75 l=1.5 ad=21.8 as=21.8 pd=15
 XM1 ns ns vss vss sky130_fd_pr__nfet_01v8_lvt w=45 l=1 ad=13.1 as=13.1 pd=90.6 ps=90.6
 XM2 vcn ns vss vss sky130_fd_pr__nfet_01v8_lvt w=45 l=1 ad=13.1 as=13.1 pd=90.6 ps=90.6
 * vcn diode: 0.75 of one load (W = 0.75 x 60) at the loads' L, so load current = I0 by ratio; its
-* 1/gm against the loads' gates sets the loop's second pole (about 15 MHz at code 63).
+* 1/gm against the loads' gates sets the loop's second pole (estimated from the kit check's gate
+* capacitance: about 5 MHz on node 1's ten loads, 11 MHz on node x's four, at code 63).
 XMD vcn vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=45 l=1 ad=13.1 as=13.1 pd=90.6 ps=90.6
 * Estimated wire loads until drawn: the sense wells (about 250 um^2 each) and the two inner nets.
 CWP outp vss 30f

@@ -13,7 +13,7 @@ XMN outn vbp vdd inn sky130_fd_pr__pfet_01v8_lvt w=100 l=1.5 ad=29 as=29 pd=200.
 * Loads, nfet_01v8_lvt (nfet_01v8 would need W/L about 2600 for vcn <= vdd - 0.1 V at ss 0 C):
 * W/L = 60 holds vcn near 0.47 V at 5 uA (the 2 MHz code) at ss 0 C. L = 1 um: its output
 * conductance is 1/17 of the pair's body gm (L = 0.5 um gave 1/13, and the ladder lost 5 dB);
-* its gate (about 250 fF) sets the CMFB's second pole with 10 loads on vcn1.
+* its gate (about 290 fF, docs/kitcheck.md) sets the CMFB's second pole with 10 loads on vcn1.
 XLP outp vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
 XLN outn vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
 * Estimated loads until drawn: each input n-well to substrate (about 350 um^2 at 0.1 fF/um^2 plus

@@ -26,8 +26,10 @@ XC1N n1n vss sky130_fd_pr__cap_mim_m3_1 w=17.74 l=17.74
 * C3: the devices give 1.42 pF and the ADC 0.5 pF, so 0.56 pF a side of MIM, grounded.
 XC3P outp vss sky130_fd_pr__cap_mim_m3_1 w=16.58 l=16.58
 XC3N outn vss sky130_fd_pr__cap_mim_m3_1 w=16.58 l=16.58
-* vbp decoupling to vdd (vbp is a Vsg below vdd): 4 pF, with the replica's 1/gm (about 50 kOhm at
-* code 32) a 0.2 us time constant, so a code change settles in about 1 us (DR-12).
+* vbp decoupling to vdd (vbp is a Vsg below vdd): 4 pF. With the replica's 1/gm (about 11 kOhm at
+* code 32, estimated from its current) that is a time constant near 50 ns, plus the cores' gates;
+* the code-step run (docs/records.md) shows the output CM settled 10 us after a step, and the 1 us
+* of DR-12 is not yet shown.
 XCB vdd vbp sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
 * Estimated wiring until drawn: node 1 and node 3 (about 200 um a side), vbp (about 1 mm).
 CW1P n1p vss 20f

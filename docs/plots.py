@@ -20,6 +20,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 from measure.cutoff import cutoff_hz  # noqa: E402
 from measure.spice_io import read_wrdata  # noqa: E402
+from function_post import NAMES as FUNCTION_NAMES  # noqa: E402
 from tcfbench import responses  # noqa: E402
 
 OUT = os.path.dirname(os.path.abspath(__file__))
@@ -50,9 +51,7 @@ def response(cut_dir):
 
 
 def powerup(fn_dir):
-    names = ["v(inp)", "v(inn)", "v(outp)", "v(outn)", "v(vcm)", "v(x1.xcore.n1p)",
-             "v(x1.xcore.n1n)", "v(x1.xcore.xgy.xp)", "v(x1.xcore.xgy.xn)", "v(iref)", "v(vdd)",
-             "i(vdd)"]
+    names = FUNCTION_NAMES
     d = read_wrdata(os.path.join(fn_dir, "function_tran.txt"), names, single_scale=True)
     t = d.scale * 1e6
     fig, (a, b) = plt.subplots(2, 1, figsize=(8, 5), sharex=True)

@@ -42,10 +42,11 @@ limits, is signoff's build/signoff/towchannelfilter/spec/table.md after a run.
 | gain at 200 kHz from power-up | -4 to +1 dB | -2.07 | -1.76 | -2.46 |
 | output offset sigma, 20 samples | at most 5 mV (stretch) | 7.14 (missed) | | |
 | model cutoff against transistors | at most 5% | not built | | |
+| project row: node 1's vcn below vdd - 0.1 V, code 32 | at least 0 mV | 88 | 23 | 167 |
 
 Blank cells are corners the specification does not ask for. Every binding row is met on the
-schematic at every corner; the model's row is open. The stretch rows for THD (at ss_cold and
-ff_hot) and offset are missed. What is not met or not built stands in signoff/pending, which CI
+schematic at every corner, and so is the project's goal of 55 degrees of CM margin; the model's
+row is open. The stretch rows for THD (at ss_cold and ff_hot) and offset are missed. What is not met or not built stands in signoff/pending, which CI
 prints: the model, the gyrator's layout and its analog configuration, the layout and model
 faults, and the design-review figures still open (node CM error at the corners, DAC headroom at
 ss_cold, node x's open-loop CM stability). docs/datasheet.md has the figures and plots;

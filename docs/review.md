@@ -19,5 +19,5 @@ signoff/towchannelfilter.toml`; sim B C: `signoff sim ... B --corner C`); all ar
 | DR-10 node CM error becomes a G error | function bench prints V(node) - vcm at nodes 1, x, 3 (CI run): 2.2, 1.0, 1.2 mV at tt; 12.7, 4.7, 8.5 mV at ss_cold; -5.7, -2.9, -4.4 mV at ff_hot | open at the corners (signoff/pending node_cm_error; failures F7). The model's node-CM correction waits for the model |
 | DR-11 power-up with vcm before or after vdd | function bench from a 10 us ramp at every corner (CI run): output CM 1.2 mV tt, 8.5 mV ss_cold, -4.4 mV ff_hot from vcm at 90 to 100 us; vcm lagging vdd by 5 us (make vcmlag, docs/records.md): recovers to the same levels, no latch | shown for start-up; open: the 5 mV bound is missed at ss_cold (signoff/pending output_cm_powerup) |
 | DR-12 code changes while running | make codestep (docs/records.md): code 32 to 0 to 63 with the tone running; largest output CM excursion 15 to 18 mV, settled within 10 us at every corner | run recorded; open: the plan's 1 us vbp settling is not shown (the bit-5 gate net alone takes 0.5 to 0.9 us, docs/dac.md) |
-| R2-1 nfet loads' drains use up node 1's capacitance | kit check and node budget: with nfet_01v8_lvt 60/1 loads a core output is 154 fF, node 1 holds 1.89 pF of devices and 0.64 pF of MIM | held for the plan (nfet_01v8 loads would not fit); fixed by the lvt loads sized at ss_cold for the 2 MHz code (F1) |
-| R2-2 node x's CM loop cannot reach 45 degrees | cmloop bench (CI run): node x 25 to 29 deg with Is/Id = 2; 60 to 66 deg with Is/Id = 1 (2 G at node x) and node x's MIM grounded | held for the plan; fixed (F8) |
+| R2-1 nfet loads' drains use up node 1's capacitance | kit check and node budget: with nfet_01v8_lvt 60/1 loads a core output is 154 fF, node 1 holds 1.89 pF of devices and 0.64 pF of MIM | held for the plan (nfet_01v8 loads would not fit); fixed by the lvt loads sized at ss_cold for the 2 MHz code (F1). Kept as the project's row vcn1_headroom (signoff/towchannelfilter.toml): node 1's vcn stays below vdd - 0.1 V at code 32, by 88 mV tt, 23 mV ss_cold, 167 mV ff_hot (CI run, function bench) |
+| R2-2 node x's CM loop cannot reach 45 degrees | cmloop bench (CI run): node x 25 to 29 deg with Is/Id = 2; 60 to 66 deg with Is/Id = 1 (2 G at node x) and node x's MIM grounded | held for the plan; fixed (F8). Kept as a goal on the locked row's figure: cm_phase_margin at least 55 deg (signoff/towchannelfilter.toml); 60.3 deg worst (CI run) |

@@ -26,16 +26,18 @@ from `make run` (typical) and docs/plots.py.
 | attenuation at 3 fc, worst code | 26.56 dB | 26.87 dB | 26.12 dB |
 | gain at 200 kHz | -2.07 dB | -1.76 dB | -2.46 dB |
 | THD, 100 mVpp 200 kHz, worse code | -50.1 dBc | -49.1 dBc | -49.4 dBc |
-| input noise at 100 kHz, 1 MHz code / 2 MHz code | 207.8 / 156.6 nV/rtHz | | |
-| supply power at the 2 MHz code (iref included) | 54.9 uW | | |
+| input noise at 100 kHz, 1 MHz code / 2 MHz code | 207.8 / 156.6 nV/rtHz | 195.3 / 144.8 (sim noise ss_cold) | 225.1 / 173.4 (sim noise ff_hot) |
+| supply power at the 2 MHz code (iref included) | 54.9 uW | 47.5 uW (sim power ss_cold) | 64.7 uW (sim power ff_hot) |
 | supply current at code 32 (function bench) | 95.3 uA | 77.1 uA | 109.0 uA |
 | CM loop phase margin, worst | 63.1 deg | 60.3 deg | 62.7 deg |
-| differential output offset, sigma of 20 samples | 7.14 mV | | |
+| differential output offset, sigma of 20 samples | 7.14 mV | 7.19 mV (sim offset ss_cold) | 7.00 mV (sim offset ff_hot) |
 | area | not drawn yet | | |
 
 Conditions: tt is tt, 0.60 V, 27 C; ss_cold is ss, 0.57 V, 0 C, res and cap low; ff_hot is ff,
 0.63 V, 70 C, res and cap high. Inputs through 1 kOhm from vcm, 0.5 pF on each output, code pins
-through 1 kOhm. Noise and power are held at typical only by the specification. The code nearest a
+through 1 kOhm. Noise and power are held at typical only by the specification; their other corners come from
+`signoff sim signoff/towchannelfilter.toml B --corner C` (sim B C), schematic, and judge nothing.
+The gyrator alone (sim gyrator C): L = +4.65 mH tt, +5.91 mH ss_cold, +4.43 mH ff_hot at 100 kHz. The code nearest a
 target is the one whose cutoff is nearest in ratio.
 
 The cutoff scales with iref: the code range covers the corners at 1.0 uA only. The top codes

@@ -7,7 +7,7 @@ signoff/towchannelfilter.toml`; sim B C: `signoff sim ... B --corner C`); all ar
 
 | finding | test or run | status |
 |---|---|---|
-| DR-1 gyrator crossings made a negative inductor | gyrator bench (sim gyrator tt): L = +4.65 mH at 100 kHz, Q 0.19; at 2 MHz +6.42 mH, Q 0.77. Function bench: growth_db = 0 at every corner (CI run). Planted fault gyrator_uncrossed (Gm_b3 uncrossed) fails the function row (CI run, faults) | shown: L positive. Open: L is 12.5% under Cx/G^2 = 5.31 mH, the plan asked 10% (signoff/pending gyrator_inductance). The gyrator bench is not run by CI (no row uses it until the analog configuration exists) |
+| DR-1 gyrator crossings made a negative inductor | gyrator bench (sim gyrator tt): L = +4.65 mH at 100 kHz, Q 0.19; at 2 MHz +6.42 mH, Q 0.77; at 100 kHz +5.91 mH ss_cold, +4.43 mH ff_hot (sim gyrator C). Function bench: growth_db = 0 at every corner (CI run). Planted fault gyrator_uncrossed (Gm_b3 uncrossed) fails the function row (CI run, faults) | shown: L positive. Open: L is 12.5% under Cx/G^2 = 5.31 mH at tt (8% at ss_cold, 15% at ff_hot), the plan asked 10% (signoff/pending gyrator_inductance). The gyrator bench is not run by CI (no row uses it until the analog configuration exists) |
 | DR-2 CM loop through the gyrator has positive gain | cmloop bench on the whole filter, each node's loop broken in turn, codes 0 and 63, every corner (CI run): worst margin 60.3 deg; function bench's 50 mV CM kick: output CM returns, largest excursion 4.4 mV tt, 9.2 mV ss_cold, 9.3 mV ff_hot (CI run) | shown. CM feedback conductance is 5 G + Rs at node 1, 2 G at node x, 2 G + RL at node 3: node x is under the plan's 4 G, by choice (R2-2, failures F8); with node x's CMFB open its DC loop gain is negative at some corners (sign_c*_nx = -1 in the cmloop figures), the gyrator's CM gain exceeding node x's own conductance; the margin is read from the crossover (measure/loop.py) |
 | DR-3 one CMFB a node, loop-break ports | gyrator cell: three CMFBs, ports vcnK and vcnK_fb joined in towchannelfilter; the cmloop bench probes each | shown |
 | DR-4 floating capacitors counted once | every MIM is grounded in the first cut (node budget in docs/design.md), so there is no floating cap to count; the cutoff bench at typical: code 32 at 2.07 MHz against the plan's law of about 1.94 MHz (7%) | not applicable to the built design; cutoff within 10% of the plan's law |

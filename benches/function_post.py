@@ -22,7 +22,8 @@ from measure.spice_io import read_wrdata  # noqa: E402
 F0 = 200e3
 FS = 64 * F0
 NAMES = ["v(inp)", "v(inn)", "v(outp)", "v(outn)", "v(vcm)", "v(x1.xcore.n1p)",
-         "v(x1.xcore.n1n)", "v(x1.xcore.xgy.xp)", "v(x1.xcore.xgy.xn)", "v(iref)", "v(vdd)", "i(vdd)", "v(x1.vcn1)"]
+         "v(x1.xcore.n1n)", "v(x1.xcore.xgy.xp)", "v(x1.xcore.xgy.xn)", "v(iref)", "v(vdd)", "i(vdd)",
+         "v(x1.vcn1)"]
 
 
 def window(d, t0, cycles, expr):

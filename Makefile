@@ -24,7 +24,7 @@ run: deps
 	$(SIM) cmloop --corner tt
 	$(SIM) gyrator --corner tt
 	$(SIM) dac --corner tt
-	python3 docs/plots.py build/signoff/towchannelfilter.sim.cutoff/spec/cutoff/tt build/signoff/towchannelfilter.sim.function/spec/function/tt
+	python3 doc/plots.py build/signoff/towchannelfilter.sim.cutoff/spec/cutoff/tt build/signoff/towchannelfilter.sim.function/spec/function/tt
 
 # The test command: the measurement code's tests, the pending list, then every configuration.
 check: deps test signoff
@@ -47,7 +47,7 @@ clean:
 kitcheck:
 	bash benches/kitcheck.sh
 
-# Recorded runs outside CI (results in docs/records.md): vcm lagging vdd (DR-11) and code
+# Recorded runs outside CI (results in doc/records.md): vcm lagging vdd (DR-11) and code
 # changes while running (DR-12), at the three corners, one folder each.
 vcmlag codestep:
 	for c in tt ss_cold ff_hot; do $(SIM) $@ --corner $$c --out build/rec_$@_$$c || exit 1; done

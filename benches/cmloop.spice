@@ -2,7 +2,6 @@
 * The probe breaks one node's loop at a time between the CMFB output vcnK and the load gates vcnK_fb,
 * the other two loops closed, at codes 0 and 63; benches/cmloop_post.py turns the runs into margins.
 * Probe per node: VpK's + terminal on the CMFB output, IpK injecting into that node (measure/loop.py).
-.include $ROOT/cells/gyrator.spice
 .include $ROOT/cells/tcf_core.spice
 .include $ROOT/benches/fixture.spice
 vdd vdd 0 {vdd}

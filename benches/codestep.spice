@@ -2,7 +2,6 @@
 * Code 32 until 40 us, then 0 until 70 us, then 63 to 100 us; code pins through 1 kOhm with 1 ns
 * edges; a 100 mVpp differential 200 kHz tone throughout. Prints the output CM's largest excursion
 * from vcm after each step and its level 10 us and 25 us after each.
-.include $ROOT/cells/gyrator.spice
 .include $ROOT/cells/tcf_core.spice
 .include $ROOT/cells/towchannelfilter.spice
 vdd vdd 0 {vdd}

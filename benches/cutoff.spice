@@ -1,7 +1,6 @@
 * cutoff: the whole filter's AC response at all 64 codes (hand-written bench)
 * Differential input of 1 V (AC) through the fixture's 1 kOhm a side; one wrdata file a code, which
 * benches/cutoff_post.py turns into fc_lo_mhz, fc_hi_mhz, step_pct and atten_3fc_db.
-.include $ROOT/cells/gyrator.spice
 .include $ROOT/cells/tcf_core.spice
 .include $ROOT/cells/towchannelfilter.spice
 .include $ROOT/benches/fixture.spice

@@ -4,7 +4,6 @@
 * 70 us. benches/function_post.py reads the waveforms: gain at 200 kHz over 40 to 60 us (four
 * whole cycles), node CM errors there, the output CM error after the kick (90 to 100 us), and
 * node 1's vcn against vdd - 0.1 V (the loads' sizing rule, second review case 1).
-.include $ROOT/cells/gyrator.spice
 .include $ROOT/cells/tcf_core.spice
 .include $ROOT/cells/towchannelfilter.spice
 .include $ROOT/benches/fixture.spice

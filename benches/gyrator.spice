@@ -3,7 +3,6 @@
 * node a, per side, gives the signed inductance L = Im(Z)/w and Q = Im(Z)/Re(Z), at 100 kHz and at
 * 2 MHz (the cutoff near code 32). A separate core at the same bias gives G, so that the plan's
 * L = Cx/G^2 (Cx = 1.97 pF a side at node x, tcf_core's node budget) can be set beside it.
-.include $ROOT/cells/gyrator.spice
 vdd vdd 0 {vdd}
 vcm vcm 0 {vdd-0.2}
 iref vdd iref dc 1u

@@ -1,6 +1,6 @@
 #!/bin/bash
 # Kit check (design review DR-9): runs benches/kitcheck.spice at ss_cold, ff_hot and tt, one run at
-# a time, and prints each corner's `name = number` lines. Outside CI; results in docs/kitcheck.md.
+# a time, and prints each corner's `name = number` lines. Outside CI; results in doc/kitcheck.md.
 # Each run is plain ngspice: the corner header first, the body second, e.g.
 #   ngspice -D ngbehavior=hsa -D ng_nomodcheck -b benches/kitcheck_corner_ss.spice benches/kitcheck.spice
 # (ngbehavior=hsa is the kit's own spinit setting). Fails on any ngspice error, failed measure,

@@ -1,6 +1,5 @@
 * offset: differential output offset at the operating point, code 32 (hand-written bench)
 * signoff runs it over fixed-seed mismatch samples; each prints its signed offset.
-.include $ROOT/cells/gyrator.spice
 .include $ROOT/cells/tcf_core.spice
 .include $ROOT/cells/towchannelfilter.spice
 .include $ROOT/benches/fixture.spice

@@ -17,7 +17,7 @@ from measure.cutoff import cutoff_hz
 from measure.spice_io import read_wrdata
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
-LEVELS = ["cells/gyrator.spice", "cells/tcf_core.spice", "cells/towchannelfilter.spice"]
+LEVELS = ["cells/tcf_core.spice", "cells/towchannelfilter.spice"]
 
 
 class BenchError(RuntimeError):

@@ -2,7 +2,6 @@
 * vdd ramps over 10 us from 0; vcm and the inputs follow 5 us late. While vcm lags, every
 * source-to-well junction is forward biased by more than 0.2 V and the CMFBs start from low vcn.
 * Prints the largest vdd - vcm during the lag, then the node CM errors at 50 us and 80 us.
-.include $ROOT/cells/gyrator.spice
 .include $ROOT/cells/tcf_core.spice
 .include $ROOT/cells/towchannelfilter.spice
 .include $ROOT/benches/fixture.spice

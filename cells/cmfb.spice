@@ -5,7 +5,7 @@
 * a ratioed copy of the loads, that makes vcn. At balance (node CM = vcm) Id = 0.75 I0 and MD is
 * 0.75 of one load, so the loads carry exactly I0 by ratio (DR-10). A rising output CM lowers Is,
 * raises Id and vcn: negative feedback. CM conductance per side = N G Is/Id = N G for N cores
-* (Is/Id = 1); with Is/Id = 2 node x's loop had 25 degrees of margin (docs/failures.md).
+* (Is/Id = 1); with Is/Id = 2 node x's loop had 25 degrees of margin (doc/failures.md).
 .subckt cmfb outp outn vcm vbp vcn vdd vss
 * Sense pair: 0.375 I0 each at the core's current density (W = 0.375 x 100) and L. Is = 0.75 I0
 * keeps the node CM error from the pfets' unequal Vsd (0.15 V here, 0.2 V in the cores) near 2 mV
@@ -22,9 +22,4 @@ XM2 vcn ns vss vss sky130_fd_pr__nfet_01v8_lvt w=45 l=1 ad=13.1 as=13.1 pd=90.6 
 * 1/gm against the loads' gates sets the loop's second pole (estimated from the kit check's gate
 * capacitance: about 5 MHz on node 1's ten loads, 11 MHz on node x's four, at code 63).
 XMD vcn vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=45 l=1 ad=13.1 as=13.1 pd=90.6 ps=90.6
-* Estimated wire loads until drawn: the sense wells (about 250 um^2 each) and the two inner nets.
-CWP outp vss 30f
-CWN outn vss 30f
-CNS ns vss 10f
-CVC vcn vss 20f
 .ends cmfb

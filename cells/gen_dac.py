@@ -76,7 +76,7 @@ def main():
     o("* No nfet in parallel with the pass pfet: with its gate at vdd it has Vgs = vdd - vbn, 0.15 V at")
     o("* ss 0 C, and conducts 1e-5 of the pfet there (under 1/60 at ff 70 C): a TG would add only leakage.")
     o("* Sizes scale with the bit's gate net (2 x 2^b unit gates). Bit 5 takes 0.45 pC from vbn when it")
-    o("* turns on (tt), and only iref (1 uA) can bring it: about 0.5 us, whatever the switch (docs/dac.md).")
+    o("* turns on (tt), and only iref (1 uA) can bring it: about 0.5 us, whatever the switch (doc/dac.md).")
     for b in range(BITS - 1, -1, -1):
         wps, wpd, wip = PASS_W[b], PD_W[b], INV_P_W[b]
         o(f"* bit {b}: inverter. pfet L = 1: an lvt pfet of L = 0.5 leaks 19 nA/um at ff 70 C with its")

@@ -1,11 +1,11 @@
 * gm_core: body-driven pseudo-differential transconductor (hand-written, first cut).
 * Each side is inverting: a rising well lowers that side's pfet current, so i(outp) = -G v(inp).
 * Sources at vdd, gates at vbp (from the DAC's replica), wells are the inputs at vcm = vdd - 0.2 V;
-* nfet loads at vcn from the node's CMFB. Sizes from the kit check (docs/kitcheck.md).
+* nfet loads at vcn from the node's CMFB. Sizes from the kit check (doc/kitcheck.md).
 .subckt gm_core inp inn outp outn vbp vcn vdd vss
 * Input pair, pfet_01v8_lvt (DR-9: pfet_01v8 carries picoamps at 0.6 V).
 * W/L = 67: the body gm/I falls 17% from code 0 to code 63 at typical (6.0 to 5.0 /V, the top
-* codes in moderate inversion; docs/kitcheck.md), which the 4.9x current span can afford.
+* codes in moderate inversion; doc/kitcheck.md), which the 4.9x current span can afford.
 * L = 1.5 um for a body gm x ro near 11 at Vsd = 0.2 V (0.5 um gives 3). Its well (430 fF,
 * plus junctions and the well to substrate) is most of each node's capacitance: W is no larger.
 XMP outp vbp vdd inp sky130_fd_pr__pfet_01v8_lvt w=100 l=1.5 ad=29 as=29 pd=200.6 ps=200.6
@@ -13,13 +13,7 @@ XMN outn vbp vdd inn sky130_fd_pr__pfet_01v8_lvt w=100 l=1.5 ad=29 as=29 pd=200.
 * Loads, nfet_01v8_lvt (nfet_01v8 would need W/L about 2600 for vcn <= vdd - 0.1 V at ss 0 C):
 * W/L = 60 holds vcn near 0.47 V at 5 uA (the 2 MHz code) at ss 0 C. L = 1 um: its output
 * conductance is 1/17 of the pair's body gm (L = 0.5 um gave 1/13, and the ladder lost 5 dB);
-* its gate (about 290 fF, docs/kitcheck.md) sets the CMFB's second pole with 10 loads on vcn1.
+* its gate (about 290 fF, doc/kitcheck.md) sets the CMFB's second pole with 10 loads on vcn1.
 XLP outp vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
 XLN outn vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
-* Estimated loads until drawn: each input n-well to substrate (about 350 um^2 at 0.1 fF/um^2 plus
-* its edge) and each output's wiring (about 100 um of route at 0.1 fF/um).
-CWP inp vss 45f
-CWN inn vss 45f
-COP outp vss 10f
-CON outn vss 10f
 .ends gm_core

@@ -22,7 +22,4 @@ XC3 bp bn vcm vbp vcn3 vdd vss cmfb
 * x's CM loop from 57 to 63 degrees of margin (floating, it would add none). 2 fF/um^2 x (w+0.15)^2.
 XCL1 xp vss sky130_fd_pr__cap_mim_m3_1 w=16.43 l=16.43
 XCL2 xn vss sky130_fd_pr__cap_mim_m3_1 w=16.43 l=16.43
-* Estimated wiring of node x until drawn (about 200 um of route a side).
-CWXP xp vss 20f
-CWXN xn vss 20f
 .ends gyrator

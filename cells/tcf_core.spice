@@ -1,11 +1,8 @@
-* tcf_core: the whole filter with the CMFB loop-break ports brought out (hand-written).
-* Doubly terminated third-order Butterworth ladder, per side R = 1/G, C1 = C3 = G/wc, L = 2/(G wc).
-* Gm_in (two cores, inputs crossed so the filter is non-inverting) drives node 1 with 2 G vin;
-* Rs and RL are cores whose wells sit on their own outputs (a conductance G); DC gain 0 dB.
+* tcf_core filter core with loop-break ports
 .subckt tcf_core inp inn outp outn iref d5 d4 d3 d2 d1 d0 vcm vdd vss vcn1 vcn1_fb vcnx vcnx_fb vcn3 vcn3_fb
 * Gm_in: three cores in parallel, inputs crossed. Two would give 0 dB with ideal cores; each core's
 * output conductance (about G/7) loads nodes 1, x and 3 and costs about 5 dB, which the third core
-* buys back (docs/failures.md).
+* buys back (doc/failures.md).
 XGI1 inn inp n1p n1n vbp vcn1_fb vdd vss gm_core
 XGI2 inn inp n1p n1n vbp vcn1_fb vdd vss gm_core
 XGI3 inn inp n1p n1n vbp vcn1_fb vdd vss gm_core
@@ -18,7 +15,7 @@ XGY n1p n1n outp outn vbp vcm vdd vss vcn1 vcn1_fb vcnx vcnx_fb vcn3 vcn3_fb gyr
 XB iref vbn vdd vss bias
 XD d5 d4 d3 d2 d1 d0 vbn vcm vbp vdd vss dac
 * Node capacitances (per side) are those of a third-order Butterworth predistorted for the cores'
-* output conductance (G/7 each; docs/design.md): C1 = 2.53, Cx = 1.97, C3 = 2.48 pF at G = 18.8 uS.
+* output conductance (G/7 each; doc/design.md): C1 = 2.53, Cx = 1.97, C3 = 2.48 pF at G = 18.8 uS.
 * C1: the devices give 1.89 pF (two input wells at 0.47, five core outputs at 0.15, the CMFB's
 * sense wells 0.15, wiring), so 0.64 pF a side of MIM, grounded (it adds CM capacitance too).
 XC1P n1p vss sky130_fd_pr__cap_mim_m3_1 w=17.74 l=17.74
@@ -28,10 +25,38 @@ XC3P outp vss sky130_fd_pr__cap_mim_m3_1 w=16.58 l=16.58
 XC3N outn vss sky130_fd_pr__cap_mim_m3_1 w=16.58 l=16.58
 * vbp decoupling to vdd (vbp is a Vsg below vdd): 4 pF. With the replica's 1/gm (about 11 kOhm at
 * code 32, estimated from its current) that is a time constant near 50 ns, plus the cores' gates;
-* the code-step run (docs/records.md) shows the output CM settled 10 us after a step, and the 1 us
+* the code-step run (doc/records.md) shows the output CM settled 10 us after a step, and the 1 us
 * of DR-12 is not yet shown.
 XCB vdd vbp sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
-* Estimated wiring until drawn: node 1 and node 3 (about 200 um a side), vbp (about 1 mm).
+
+* Estimated loads of the undrawn cores
+* The drawn gyrator carries its own extracted capacitance, so only Gm_in, Rs and RL get estimates
+* here: each input n-well to substrate (about 350 um^2 at 0.1 fF/um^2 plus its edge, 45 fF) and
+* each output's route (about 100 um at 0.1 fF/um, 10 fF).
+CGI1WP inp vss 45f
+CGI1WN inn vss 45f
+CGI1OP n1p vss 10f
+CGI1ON n1n vss 10f
+CGI2WP inp vss 45f
+CGI2WN inn vss 45f
+CGI2OP n1p vss 10f
+CGI2ON n1n vss 10f
+CGI3WP inp vss 45f
+CGI3WN inn vss 45f
+CGI3OP n1p vss 10f
+CGI3ON n1n vss 10f
+CRSWP n1p vss 45f
+CRSWN n1n vss 45f
+CRSOP n1p vss 10f
+CRSON n1n vss 10f
+CRLWP outp vss 45f
+CRLWN outn vss 45f
+CRLOP outp vss 10f
+CRLON outn vss 10f
+
+* Estimated routes until drawn
+* Node 1 and node 3 between the gyrator and the undrawn cores (about 200 um a side), vbp (about
+* 1 mm).
 CW1P n1p vss 20f
 CW1N n1n vss 20f
 CW3P outp vss 20f

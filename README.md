@@ -49,15 +49,15 @@ schematic at every corner, and so is the project's goal of 55 degrees of CM marg
 row is open. The stretch rows for THD (at ss_cold and ff_hot) and offset are missed. What is not met or not built stands in signoff/pending, which CI
 prints: the model, the gyrator's layout and its analog configuration, the layout and model
 faults, and the design-review figures still open (node CM error at the corners, DAC headroom at
-ss_cold, node x's open-loop CM stability). docs/datasheet.md has the figures and plots;
-docs/design.md has the design centre and error budget; docs/review.md the design review's
-findings and their runs; docs/failures.md the failures met on the way.
+ss_cold, node x's open-loop CM stability). doc/datasheet.md has the figures and plots;
+doc/design.md has the design centre and error budget; doc/review.md the design review's
+findings and their runs; doc/failures.md the failures met on the way.
 
 ## Devices
 
 The input pairs, the DAC's replica and the CMFB's pfets are **pfet_01v8_lvt**: the kit's
 pfet_01v8 carries about 10 pA a square at 0.57 V, 0 C with its gate at vss, so no size of it can
-carry microamps from a 0.6 V supply (design review DR-9; docs/kitcheck.md). The loads, mirrors,
+carry microamps from a 0.6 V supply (design review DR-9; doc/kitcheck.md). The loads, mirrors,
 DAC units and switches are **nfet_01v8_lvt**: nfet_01v8 loads would need their gates above the
 supply at ss_cold. Every capacitor is the kit's **cap_mim_m3_1**.
 
@@ -68,7 +68,7 @@ Two commands do all the set-up and work on a fresh machine with the tools this p
 
     make run      # the main job: the whole filter at typical, its response over all 64 codes and
                   # its figures (cutoff, function, power, THD, noise, CM loops, gyrator, DAC),
-                  # then docs/response.png and docs/powerup.png
+                  # then doc/response.png and doc/powerup.png
     make check    # the tests: pytest on the measurement code and the ladder model, then
                   # `signoff run` on every configuration in signoff/ (what CI runs)
 
@@ -78,7 +78,7 @@ signoff/towchannelfilter.limits.toml. Only its last line **SIGNOFF PASS** is sig
 first cut ends SIGNOFF OPEN, since what it has not built is on the pending list.
 
 Other targets: `make kitcheck` (the DR-9 single-device check), `make vcmlag` and `make codestep`
-(DR-11 and DR-12 runs, recorded in docs/records.md), `make dac` (types out cells/dac.spice from
+(DR-11 and DR-12 runs, recorded in doc/records.md), `make dac` (types out cells/dac.spice from
 cells/gen_dac.py).
 
 ## Layout of the repository

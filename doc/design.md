@@ -4,14 +4,14 @@ What the cells hold and why, with the figures that set each choice. Every figure
 schematic (ngspice-45, SKY130A combined models, junction areas and estimated wire loads), and
 names its run. Runs: **CI run** is `signoff run signoff/towchannelfilter.toml` (all corners);
 **sim B C** is `signoff sim signoff/towchannelfilter.toml B --corner C`; **kit check** is
-`make kitcheck` (docs/kitcheck.md); **scratch** is a deck outside the project, named where used.
+`make kitcheck` (doc/kitcheck.md); **scratch** is a deck outside the project, named where used.
 
 ## Devices (DR-9)
 
 | device | where | why |
 |---|---|---|
 | pfet_01v8_lvt | core pair, replica, CMFB sense and reference pfets | pfet_01v8 carries 10 pA a square at ss_cold with its gate at vss (kit check) |
-| nfet_01v8_lvt | core loads, CMFB mirror and vcn diode, DAC units, bias diode, switches | nfet_01v8 needs vcn above vdd at ss_cold (kit check; docs/failures.md F1) |
+| nfet_01v8_lvt | core loads, CMFB mirror and vcn diode, DAC units, bias diode, switches | nfet_01v8 needs vcn above vdd at ss_cold (kit check; doc/failures.md F1) |
 | cap_mim_m3_1 | every capacitor of the IP | the specification's capacitor |
 
 ## gm_core (cells/gm_core.spice)
@@ -59,7 +59,7 @@ diode, 0.75 of one load. At balance the loads carry I0 by ratio, with no error v
 feedback conductance a side is N G Is/Id = N G: 5 G at node 1 (plus Rs), 2 G at node x, 2 G at
 node 3 (plus RL). CMFB current 2.25 I0 a node.
 
-## Bias and DAC (cells/bias.spice, cells/dac.spice by cells/gen_dac.py; docs/dac.md)
+## Bias and DAC (cells/bias.spice, cells/dac.spice by cells/gen_dac.py; doc/dac.md)
 
 iref (1 uA) into 16 unit devices; each DAC unit is two such devices, so a unit is iref x 2/16,
 118 to 121 nA in circuit. 16 fixed + 63 switched units feed the replica, 1.5 times one core side,

@@ -3,7 +3,7 @@
 Third-order Gm-C low-pass filter, body-driven pfet_01v8_lvt transconductors, SKY130, 0.6 V.
 Every figure is from the schematic (junction areas and estimated wire loads, no layout), made by
 the CI run `signoff run signoff/towchannelfilter.toml` unless another run is named; the plots are
-from `make run` (typical) and docs/plots.py.
+from `make run` (typical) and doc/plots.py.
 
 ## Pins
 

@@ -5,7 +5,7 @@ schematic (ngspice-45, SKY130A combined models), first cut, 24 December 2026.
 
 ## Kit check (DR-9): `make kitcheck`
 
-Single-device operating points; the full table is docs/kitcheck.md.
+Single-device operating points; the full table is doc/kitcheck.md.
 
 ## vcm lagging vdd by 5 us (DR-11): `make vcmlag` (benches/vcmlag.spice)
 
@@ -38,7 +38,7 @@ Code 32 until 40 us, 0 until 70 us, then 63, code pins through 1 kOhm with 1 ns 
 The output CM settles within 10 us of each step at every corner (the 10 us and 25 us values
 agree to 0.1 mV), with excursions up to 18 mV on the 0 to 63 step. The settling time itself
 (the plan's "about 1 us" for vbp) was not measured by this run; the DAC's gate nets alone take
-0.5 to 0.9 us for bit 5 (docs/dac.md, scratch transient).
+0.5 to 0.9 us for bit 5 (doc/dac.md, scratch transient).
 
 ## Crossings (ss 70 C cap high, ff 0 C cap low, ff 0.57 V 70 C, ss 0.63 V 0 C)
 

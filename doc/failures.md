@@ -6,7 +6,7 @@ typical unless a corner is named; the scratch runs stood in a stand-in current s
 (not the IP) before cells/dac.spice existed.
 
 ## F1. nfet_01v8 loads cannot hold vcn below vdd - 0.1 V (DR-9)
-- **Seen**: the kit check (docs/kitcheck.md, `make kitcheck`): nfet_01v8 at W/L = 60 (L = 1 um)
+- **Seen**: the kit check (doc/kitcheck.md, `make kitcheck`): nfet_01v8 at W/L = 60 (L = 1 um)
   needs vcn = 577 mV at code 63, ss_cold, above the 0.57 V supply; at 200/0.5 it needs 532 mV,
   and it misses at typical as well. W/L near 2600 would be needed, with about 1 pF of drain on
   node 1 and 10 pF of gate on vcn1 (the second review's case 1).
@@ -53,7 +53,7 @@ typical unless a corner is named; the scratch runs stood in a stand-in current s
   and 3 fc falls where the slope is still shallow.
 - **Fix**: the ladder is a third-order Butterworth predistorted for that loss: its cubic's
   coefficients matched to Butterworth's for a per-core output conductance of G/7, which gives
-  C1 : Cx : C3 = 2.53 : 1.97 : 2.48 pF at G = 18.8 uS (docs/design.md). Attenuation at 3 fc is
+  C1 : Cx : C3 = 2.53 : 1.97 : 2.48 pF at G = 18.8 uS (doc/design.md). Attenuation at 3 fc is
   26.1 to 26.9 dB over the corners, and fc per unit G rises by half.
 
 ## F7. Node CM errors of 9 mV from the CMFB pfets' drain voltage

@@ -4,7 +4,7 @@ CONFIG := signoff/towchannelfilter.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim $(CONFIG)
 
-.PHONY: deps run check test signoff dac kitcheck vcmlag codestep clean
+.PHONY: deps run check test signoff dac kitcheck vcmlag codestep crossings irefrange clean
 
 # What the project uses: ngspice (Debian) and the Python packages of requirements.txt. signoff
 # and the SKY130A kit are the machine's; their absence fails here, plainly.
@@ -51,3 +51,11 @@ kitcheck:
 # changes while running (DR-12), at the three corners, one folder each.
 vcmlag codestep:
 	for c in tt ss_cold ff_hot; do $(SIM) $@ --corner $$c --out build/rec_$@_$$c || exit 1; done
+
+# Crossing corners and reference-current runs outside CI (results in doc/records.md); each corner
+# runs in its own folder under build/crossings or build/irefrange.
+crossings:
+	python3 benches/crossings.py --out build/crossings
+
+irefrange:
+	python3 benches/crossings.py --iref --out build/irefrange

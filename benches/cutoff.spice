@@ -6,7 +6,7 @@
 .include $ROOT/benches/fixture.spice
 vdd vdd 0 {vdd}
 vcm vcm 0 {vdd-0.2}
-iref vdd iref dc 1u
+iref vdd iref dc {iref}
 vsp sp vcm dc 0 ac 0.5
 vsn sn vcm dc 0 ac -0.5
 X1 inp inn outp outn iref d5 d4 d3 d2 d1 d0 vcm vdd 0 towchannelfilter

@@ -6,6 +6,7 @@
 * .param code selects the cutoff code (bit k = floor(code/2^k) mod 2); each pin's source follows
 * the vdd node (a CMOS level, also while vdd ramps); vdd is signoff's parameter.
 .param code=32
+.param iref=1u
 rsp sp inp 1k
 rsn sn inn 1k
 eb5 b5 0 vdd 0 {floor(code/32)-2*floor(code/64)}

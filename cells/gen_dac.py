@@ -25,7 +25,7 @@ INV_P_W = [max(0.42, 0.42 * 2 ** b / 4) for b in range(BITS)]  # 0.42 .. 0.84 1.
 
 
 def junctions(w):
-    """Single-finger diffusion: 0.29 um per side (tools.md)."""
+    """Junction areas of a single finger, 0.29 um of diffusion a side"""
     a = 0.29 * w
     p = 2 * (w + 0.29)
     return f"ad={a:.4g} as={a:.4g} pd={p:.4g} ps={p:.4g}"

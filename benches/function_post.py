@@ -5,6 +5,7 @@ Reads function_tran.txt from $SIGNOFF_DIR and prints `name = number` lines:
   vocm_err_mv    output CM minus vcm, mean over 90 to 100 us (after the 70 us CM kick)
   kick_peak_mv   the largest output CM excursion from vcm after the kick (70 to 100 us)
   node1_cm_mv, nodex_cm_mv, node3_cm_mv   V(node) - vcm, means over 40 to 60 us (DR-10)
+  node_cm_worst_mv   the largest of their absolute values (project row node_cm)
   growth_db      output amplitude over 80 to 100 us against 40 to 60 us (a growing mode shows, DR-1)
   iref_v, iref_headroom_v   the iref pin's level and what is left across the source (compliance)
   idd_ua         mean supply current over 40 to 60 us
@@ -45,9 +46,13 @@ def main():
     def cm_err(p, n, t0, cycles):
         return 1e3 * float(np.mean(window(d, t0, cycles, lambda x: (x[p] + x[n]) / 2 - x["v(vcm)"])))
 
-    print(f"node1_cm_mv = {cm_err('v(x1.xcore.n1p)', 'v(x1.xcore.n1n)', 40e-6, 4):.3f}")
-    print(f"nodex_cm_mv = {cm_err('v(x1.xcore.xgy.xp)', 'v(x1.xcore.xgy.xn)', 40e-6, 4):.3f}")
-    print(f"node3_cm_mv = {cm_err('v(outp)', 'v(outn)', 40e-6, 4):.3f}")
+    nodes = {"node1": ("v(x1.xcore.n1p)", "v(x1.xcore.n1n)"),
+             "nodex": ("v(x1.xcore.xgy.xp)", "v(x1.xcore.xgy.xn)"),
+             "node3": ("v(outp)", "v(outn)")}
+    errors = {name: cm_err(p, n, 40e-6, 4) for name, (p, n) in nodes.items()}
+    for name, err in errors.items():
+        print(f"{name}_cm_mv = {err:.3f}")
+    print(f"node_cm_worst_mv = {max(abs(err) for err in errors.values()):.3f}")
     print(f"vocm_err_mv = {cm_err('v(outp)', 'v(outn)', 90e-6, 2):.3f}")
     after = (d.scale >= 70e-6)
     ocm = (d["v(outp)"] + d["v(outn)"]) / 2 - d["v(vcm)"]

@@ -1,0 +1,159 @@
+Design review table
+===================
+
+The plan was reviewed before any circuit existed (DR-1 to DR-12), again after the first cut for
+the loads and node x's CM loop (R2-1, R2-2), and a third time on the first cut as built, with the
+crossings, start-up variants and reference-current cases simulated (R3-1 to R3-5). Each row gives
+the case that fails, its severity, what was done and the test or run that shows it. A run named
+"CI" is ``signoff run`` on the configuration named; "sim B C" is ``signoff sim
+signoff/towchannelfilter.toml B --corner C``. Figures say whether they come from the schematic or
+from the filter with the extracted gyrator. No finding eased a limit.
+
+Severity: high means a binding row or the filter's function fails; medium means a figure or a
+budget is at risk; low means a user must be told.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 24 7 24 24 13
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - Status
+   * - DR-1
+     - Both Gm_a inputs and both Gm_b outputs crossed: each loop 1-x-1 and 3-x-3 has zero or two
+       crossings, so the gyrator is a negative inductor and the filter rings up from power-up.
+     - high
+     - One crossing in each loop: Gm_a1 senses node 1 crossed, Gm_b3 drives node 3 crossed.
+     - Row gyrator_inductive on the drawn and extracted gyrator (signoff/gyrator.toml); the gyrator
+       bench prints the signed L at 100 kHz and 2 MHz; function bench growth_db; planted fault
+       gyrator_uncrossed fails the function row.
+     - STATUS_DR1
+   * - DR-2
+     - The CM path through the gyrator has positive loop gain; a node with only about G of CM
+       conductance runs to a rail at power-up while an ota-by-ota bench still shows margin.
+     - high
+     - One CMFB a node with a CM conductance of N G; the cmloop bench breaks each node's loop in
+       turn on the whole filter at codes 0 and 63; the function bench adds a 50 mV CM kick.
+     - Row cm_phase_margin (45 deg) and the project's goal of 55 deg (cmloop bench, CI); function
+       bench kick_peak_mv.
+     - STATUS_DR2
+   * - DR-3
+     - Four CMFBs on node 1 fight over one node with their own offsets.
+     - medium
+     - One CMFB a node, each with its output vcnK and the load-gate net vcnK_fb as two ports, joined
+       in the top cell.
+     - cells/gyrator.spice and cells/towchannelfilter.spice; the cmloop bench probes each pair.
+     - Shown.
+   * - DR-4
+     - A floating MIM counted once halves fc, so code 63 at the slow corner lands near 1.1 MHz.
+     - high
+     - Every MIM is grounded, so there is no floating capacitor to count.
+     - Cutoff bench at typical against the plan's fc law (within 10%).
+     - Not applicable to the built design.
+   * - DR-5
+     - Moderate inversion and the input wells' gate-bulk capacitance take the span's margin.
+     - high
+     - Node budget with every well; fc law recentred (code 0 at most 0.9 MHz, code 63 at least
+       2.2 MHz over the corners).
+     - Rows cutoff_low and cutoff_high at every corner (CI).
+     - STATUS_DR5
+   * - DR-6
+     - 20 um^2 nfet loads put the input noise at 100 kHz near 275 nV/rtHz.
+     - medium
+     - Loads of 60 um^2, input pfets of 150 um^2.
+     - Row noise (CI, tt); each group's share is not yet printed.
+     - Figure met (207.8 nV/rtHz, first cut, schematic). Shares open (signoff/pending
+       noise_shares).
+   * - DR-7
+     - Step mismatch grows at the binary carries; a 1 um^2 unit fails the 8% step.
+     - medium
+     - DAC unit of 12 um^2 (sigma about 4%).
+     - Row cutoff_step_mismatch, 10 fixed-seed samples at typical (CI).
+     - STATUS_DR7
+   * - DR-8
+     - A model built from G(v), output conductance and MIM values alone misses 20 to 30% of each
+       node's capacitance.
+     - medium
+     - The model takes node capacitances from block AC runs, the netlist's capacitors and the
+       extraction.
+     - Row model_agreement.
+     - Open: the model is not built (signoff/pending model).
+   * - DR-9
+     - pfet_01v8 carries about 10 pA a square at 0.57 V, 0 C: no size carries microamps.
+     - high
+     - pfet_01v8_lvt for the pairs, replica and CMFB pfets; nfet_01v8_lvt loads.
+     - make kitcheck (doc/kitcheck.md).
+     - Shown.
+   * - DR-10
+     - A node's CM error moves the G of every core that senses it by about 1% a millivolt.
+     - high
+     - CMFB that sets the loads' current by ratio, with no error voltage (see R3-2 for the repair).
+     - Project row node_cm_error (function bench, codes 0 and 63, every corner).
+     - STATUS_DR10
+   * - DR-11
+     - vdd rising before vcm forward-biases every source-to-well junction, and the CMFBs start from
+       vcn = 0.
+     - high
+     - vcm tracks vdd in the system; the CMFB pulls every node back to vcm.
+     - Function bench from a 10 us ramp at every corner (CI); make vcmlag (doc/records.md).
+     - STATUS_DR11
+   * - DR-12
+     - A code step from 0 to 63 moves vbp by about 50 mV and kicks each node's CM.
+     - medium
+     - 4 pF vbp decoupling; CMFB bandwidth well above the vbp settling.
+     - make codestep (doc/records.md).
+     - Run recorded: output CM settles within 10 us, excursions up to 18 mV (first cut,
+       schematic). The 1 us vbp settling is not shown.
+   * - R2-1
+     - nfet_01v8 loads need vcn above the supply at ss_cold and load node 1 with about 1 pF of
+       drain.
+     - high
+     - nfet_01v8_lvt loads 60/1 sized at ss_cold for the 2 MHz code.
+     - Project row vcn1_headroom (function bench, CI).
+     - STATUS_R21
+   * - R2-2
+     - Node x's CM loop had 25 to 29 degrees with Is/Id = 2.
+     - high
+     - Is/Id = 1 and node x's MIM grounded.
+     - Goal of 55 deg on cm_phase_margin (cmloop bench, CI).
+     - STATUS_R22
+   * - R3-1
+     - At sf, 0.57 V, 0 C the replica leaves the DAC units 14 mV of vbp at code 63; fc_hi is
+       1.49 MHz with cap high.
+     - high
+     - STATUS_R31_FIX
+     - Cutoff and dac benches at sf 0.57 V 0 C cap high (make crossings, doc/records.md).
+     - STATUS_R31
+   * - R3-2
+     - The CMFB pfets sit at Vsd = vdd - vcn (0.1 V at ss_cold) against the cores' 0.2 V: node 1
+       is 12.7 mV high at ss_cold and 35.9 mV at fs 0.57 V 0 C, code 63.
+     - high
+     - STATUS_R32_FIX
+     - Project row node_cm_error (at most 5 mV, codes 0 and 63, three corners); function bench at
+       the crossings (make crossings).
+     - STATUS_R32
+   * - R3-3
+     - The model cannot take its mismatch from the offset runs of another bench.
+     - medium
+     - The model bench makes its own fixed-seed mismatch runs.
+     - Model bench prints the pair offset sigma it drew; a unit test with an empty mismatch table.
+     - Open: the model is not built.
+   * - R3-4
+     - Once the estimates leave the drawn cells, node 1 carries 105 fF and node 3 75 fF that block
+       admittances no longer show.
+     - medium
+     - The model takes every capacitor of the netlist it simulates and the extraction.
+     - Model bench prints each node's total capacitance; a unit test adds 100 fF on node 1.
+     - Open: the model is not built. The estimates now stand beside the undrawn cores in
+       cells/tcf_core.spice.
+   * - R3-5
+     - At 1.2 uA of iref fc_lo is above 1.0 MHz at fast and hot with cap low; at 0.8 uA fc_hi
+       falls near 2.0 MHz at ss_cold with cap high.
+     - low
+     - None in the circuit, because the bench reference is exact. The datasheet states the iref
+       range over which the code range holds.
+     - make irefrange (doc/records.md).
+     - STATUS_R35

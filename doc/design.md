@@ -59,6 +59,14 @@ diode, 0.75 of one load. At balance the loads carry I0 by ratio, with no error v
 feedback conductance a side is N G Is/Id = N G: 5 G at node 1 (plus Rs), 2 G at node x, 2 G at
 node 3 (plus RL). CMFB current 2.25 I0 a node.
 
+Note that the sense and reference pfets drain at vcn, so their Vsd is vdd - vcn instead of the
+cores' 0.2 V. The vcn diode's Vds is vcn instead of the loads' vcm. Both ratios drift between
+corners, and the node moves until the loop makes up the difference. The project row node_cm
+holds every node within 5 mV of vcm at codes 0 and 63 (function bench, largest of the three).
+The first cut meets it at tt (4.9 mV at code 63) and misses it at ss_cold (17.6 mV at code 63)
+and ff_hot (8.8 mV at code 0), all schematic. doc/failures.md (F10) gives the split of the error
+and the repairs tried.
+
 ## Bias and DAC (cells/bias.spice, cells/dac.spice by cells/gen_dac.py; doc/dac.md)
 
 iref (1 uA) into 16 unit devices; each DAC unit is two such devices, so a unit is iref x 2/16,

@@ -83,3 +83,29 @@ typical unless a corner is named; the scratch runs stood in a stand-in current s
 - **Fix, partial**: the replica is 1.5 times one core side (20 mV more vbp). The top codes
   compress only at ss_cold, the fastest corner, where the highest cutoff is still 2.53 MHz and
   every step rises. The plan's 0.1 V is not held; listed in signoff/pending (dac_headroom).
+
+## F10. The node CM error at ss_cold is beyond 5 mV at code 63 (R3-2), and two repairs fall short
+- **Seen**: with the first-cut CMFB, the project row node_cm (function bench, schematic) gives
+  17.6 mV at ss_cold code 63 and 5.8 mV at code 0, 8.8 mV at ff_hot code 0, and at most 4.9 mV
+  at tt. Node 1 is the worst node at every corner and code.
+- **Cause**: two runs of the function bench at ss_cold code 32 in a scratch copy of the
+  configuration split the 12.7 mV. With ideal current copies that put the sense and reference pfet
+  drains at vcm, node 1 is 4.3 mV high. With the vcn diode's drain also held at vcm, it is 0.8 mV.
+  So about two thirds of the error come from the pfets' Vsd (vdd - vcn, 0.12 V against the cores'
+  0.2 V, which costs them 6% of their current) and one third from the vcn diode's Vds (vcn against
+  the loads' vcm, 2.7% at 77 mV).
+- **Mirrors into vcn do not help**: at ss_cold, vcn (0.45 to 0.47 V) is above vcm, so every
+  device that sources current into vcn sits at Vsd = vdd - vcn. A pfet mirror's input diode needs
+  Vsg near 0.59 V there. One kit-model operating point at ss_cold shows this: a 200/4 um pfet_01v8_lvt with
+  its well at vdd needs its gate at -0.02 V to carry 3.6 uA. The core-sized pfet loses 9% of its
+  current between 0.2 and 0.1 V of Vsd.
+- **Regulated nodes, tried**: the sense pfets drain into a node held at vcm by a small amplifier
+  that drives the sense mirror's gates. The reference pfets, the mirror output and a load copy
+  (gate vcn) share a second node, which a second amplifier holds at vcm by driving vcn. In
+  scratch runs (ss_cold, schematic) node 1 was within 2.7 mV at code 63 and 1.6 mV at code 0.
+  However, each sizing latched at one of the codes, with node x at about 0.03 V and nodes 1 and 3
+  near vdd, and the function run latched from power-up. The cmloop bench gave 31 degrees at node x,
+  whose DC loop gain fell from 18 to 8 dB.
+- **Fix**: open. The regulated-node CMFB needs node x's loop gain back (more sense current or
+  a smaller vcn diode in the amplifier) and more vcn range against the latch, at no more than
+  60 uW. The first-cut CMFB stays in cells/cmfb.spice until then.

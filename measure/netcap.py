@@ -1,0 +1,78 @@
+"""Capacitance per net in a netlist"""
+
+import os
+import re
+from collections import defaultdict
+
+from .errors import MeasurementError
+
+_SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
+_VALUE = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)([a-zA-Z]*)$")
+
+
+def _farads(token, where):
+    match = _VALUE.match(token)
+    if not match:
+        raise MeasurementError(f"{where}: {token!r} is not a capacitance")
+    number, unit = float(match.group(1)), match.group(2).lower()
+    if unit.startswith("meg") or (unit and unit[0] not in _SUFFIX):
+        raise MeasurementError(f"{where}: {token!r} has an unknown unit")
+    if number < 0:
+        raise MeasurementError(f"{where}: {token!r} is negative")
+    scale = _SUFFIX[unit[0]] if unit else 1.0
+    return number * scale
+
+
+def read_capacitors(path, subckt=None):
+    """Return {(net_a, net_b): farads} for every C element, in one subcircuit or at the top"""
+    if not os.path.isfile(path):
+        raise MeasurementError(f"{path}: no such file")
+    pairs = defaultdict(float)
+    inside = subckt is None
+    found = subckt is None
+    with open(path, encoding="ascii", errors="replace") as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            head = words[0].lower()
+            if subckt is not None and head == ".subckt":
+                inside = len(words) > 1 and words[1] == subckt
+                found = found or inside
+                continue
+            if subckt is not None and head == ".ends":
+                inside = False
+                continue
+            if not inside or head[0] != "c":
+                continue
+            where = f"{path}:{number}"
+            if len(words) < 4:
+                raise MeasurementError(f"{where}: capacitor with no value")
+            value = _farads(words[3], where)
+            a, b = sorted(words[1:3])
+            if a != b:
+                pairs[(a, b)] += value
+    if not found:
+        raise MeasurementError(f"{path}: no subcircuit {subckt}")
+    return dict(pairs)
+
+
+def net_total(pairs, net, partner=None):
+    """Capacitance of one side of a differential node: to every other net, twice to its partner"""
+    total = 0.0
+    seen = False
+    for (a, b), value in pairs.items():
+        if net not in (a, b):
+            continue
+        seen = True
+        other = b if a == net else a
+        total += 2 * value if other == partner else value
+    if not seen:
+        raise MeasurementError(f"net {net}: no capacitor touches it")
+    return total
+
+
+def to_net(pairs, net, other):
+    """Capacitance between two nets"""
+    a, b = sorted((net, other))
+    return pairs.get((a, b), 0.0)

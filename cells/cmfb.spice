@@ -1,25 +1,36 @@
-* cmfb: body-sensing common-mode feedback for one node (hand-written, first cut).
-* Sense pfets (wells at outp, outn) and reference pfets (wells at vcm) share vbp with the cores, so
-* every current here is a fixed ratio of one core side's current I0. The sense current Is is
-* mirrored and taken from the reference current Ir; the rest, Id = Ir - Is, feeds the nfet diode MD,
-* a ratioed copy of the loads, that makes vcn. At balance (node CM = vcm) Id = 0.75 I0 and MD is
-* 0.75 of one load, so the loads carry exactly I0 by ratio (DR-10). A rising output CM lowers Is,
-* raises Id and vcn: negative feedback. CM conductance per side = N G Is/Id = N G for N cores
-* (Is/Id = 1); with Is/Id = 2 node x's loop had 25 degrees of margin (doc/failures.md).
+* cmfb: common-mode feedback for one node
 .subckt cmfb outp outn vcm vbp vcn vdd vss
-* Sense pair: 0.375 I0 each at the core's current density (W = 0.375 x 100) and L. Is = 0.75 I0
-* keeps the node CM error from the pfets' unequal Vsd (0.15 V here, 0.2 V in the cores) near 2 mV
-* at typical (12.7 mV at ss_cold: signoff/pending node_cm_error).
+
+* Proportional path
+* Sense pfets, wells at the node: 0.375 I0 each at the cores' L and current density (Is = 0.75 I0)
 XSP ns vbp vdd outp sky130_fd_pr__pfet_01v8_lvt w=37.5 l=1.5 ad=10.9 as=10.9 pd=75.6 ps=75.6
 XSN ns vbp vdd outn sky130_fd_pr__pfet_01v8_lvt w=37.5 l=1.5 ad=10.9 as=10.9 pd=75.6 ps=75.6
-* Reference pair: 0.75 I0 each (Ir = Is + Id = 1.5 I0), wells at vcm. CMFB total 2.25 I0.
-XRP vcn vbp vdd vcm sky130_fd_pr__pfet_01v8_lvt w=75 l=1.5 ad=21.8 as=21.8 pd=150.6 ps=150.6
-XRN vcn vbp vdd vcm sky130_fd_pr__pfet_01v8_lvt w=75 l=1.5 ad=21.8 as=21.8 pd=150.6 ps=150.6
-* Sense mirror 1:1 at the loads' current density and L, so its pole sits near the loads' fT / 2.
+* Reference pfets, wells at vcm: 0.84 I0 each, Is + Id + 0.18 I0 of headroom for the trim sink
+XRP vcn vbp vdd vcm sky130_fd_pr__pfet_01v8_lvt w=84 l=1.5 ad=24.4 as=24.4 pd=168.6 ps=168.6
+XRN vcn vbp vdd vcm sky130_fd_pr__pfet_01v8_lvt w=84 l=1.5 ad=24.4 as=24.4 pd=168.6 ps=168.6
+* Sense mirror 1:1 at the loads' density and L
 XM1 ns ns vss vss sky130_fd_pr__nfet_01v8_lvt w=45 l=1 ad=13.1 as=13.1 pd=90.6 ps=90.6
 XM2 vcn ns vss vss sky130_fd_pr__nfet_01v8_lvt w=45 l=1 ad=13.1 as=13.1 pd=90.6 ps=90.6
-* vcn diode: 0.75 of one load (W = 0.75 x 60) at the loads' L, so load current = I0 by ratio; its
-* 1/gm against the loads' gates sets the loop's second pole (estimated from the kit check's gate
-* capacitance: about 5 MHz on node 1's ten loads, 11 MHz on node x's four, at code 63).
+* vcn diode, 0.75 of one load, so Is/Id = 1 and the CM conductance is N G for N cores
 XMD vcn vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=45 l=1 ad=13.1 as=13.1 pd=90.6 ps=90.6
+
+* Trim integrator
+* The proportional path alone leaves the node 5 to 36 mV off vcm, because its pfets drain at vcn
+* and the vcn diode's drain is not at vcm. This slow stage compares the node with vcm at equal
+* drain voltages and moves the sink at vcn until the error is gone.
+* Sense pfets, wells at the node: L = 6 for gmb x ro near 17, about 2% of I0 each
+XTSP h vbp vdd outp sky130_fd_pr__pfet_01v8_lvt w=7 l=6 ad=2.03 as=2.03 pd=14.6 ps=14.6
+XTSN h vbp vdd outn sky130_fd_pr__pfet_01v8_lvt w=7 l=6 ad=2.03 as=2.03 pd=14.6 ps=14.6
+* Reference pfets, wells at vcm: equal to the sense pair
+XTRP t vbp vdd vcm sky130_fd_pr__pfet_01v8_lvt w=7 l=6 ad=2.03 as=2.03 pd=14.6 ps=14.6
+XTRN t vbp vdd vcm sky130_fd_pr__pfet_01v8_lvt w=7 l=6 ad=2.03 as=2.03 pd=14.6 ps=14.6
+* Mirror at L = 4 (gm x ro near 140), so h is the high-impedance node
+XTD t t vss vss sky130_fd_pr__nfet_01v8_lvt w=8.4 l=4 ad=2.44 as=2.44 pd=17.4 ps=17.4
+XTM h t vss vss sky130_fd_pr__nfet_01v8_lvt w=8.4 l=4 ad=2.44 as=2.44 pd=17.4 ps=17.4
+* Trim sink, 5 times XTD at its density: about 0.19 I0 with h at t, so h stays near t
+XMT vcn h vss vss sky130_fd_pr__nfet_01v8_lvt w=42 l=4 ad=12.2 as=12.2 pd=84.6 ps=84.6
+* Integrating capacitance from h to t: a pfet with source, drain and well on t. It keeps the trim
+* well below the CM loop's crossover. It is tied to t rather than vss, so h rises with t at
+* power-up instead of slewing up from 0 V on the trim current.
+XCT t h t t sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.6 ps=20.6
 .ends cmfb

@@ -89,6 +89,7 @@ class LoopMargin:
     pm_at_crossings_deg: tuple
     gm_db: float | None     # -20 log10 |T| where the phase first reaches -180; None if not reached
     f180_hz: float | None   # where the phase first reaches -180
+    gm_reduction_db: float | None  # least |T| in dB where T crosses the negative real axis above 1
     no_crossover: bool      # |T| < 1 over the whole sweep
     positive_feedback: bool  # Re T < 0 at the lowest frequency
     starts_below_unity: bool  # |T| < 1 at the lowest frequency
@@ -105,6 +106,11 @@ def _cross(x, y, k, level):
     return (level - y[k]) / (y[k + 1] - y[k])
 
 
+def _wrap(degrees):
+    """An angle folded into [-180, 180)"""
+    return float((degrees + 180.0) % 360.0 - 180.0)
+
+
 def phase_margin(freq, loop_gain):
     """Phase and gain margins of the loop gain T(f) (positive at DC for negative feedback).
 
@@ -116,8 +122,13 @@ def phase_margin(freq, loop_gain):
       180 degrees of lag, so a positive-feedback loop shows a margin near or below 0, never near
       360).
     * Unity-gain frequency ``fu_hz``: the first crossing of |T| = 1 (linear in dB).
-    * Phase margin: 180 + phase at a crossing. ``pm_deg`` is the smallest over every crossing (for
-      the usual loop with one crossover it is the margin at ``fu_hz``); all are listed.
+    * Phase margin: 180 + phase at a crossing, folded into [-180, 180), so that a loop whose open
+      loop has right-half-plane poles and whose phase has risen past +180 reads its distance from
+      the -1 point. ``pm_deg`` is the smallest over every crossing (for the usual loop with one
+      crossover it is the margin at ``fu_hz``); all are listed.
+    * Gain reduction margin: the least 20 log10 |T| where T crosses the negative real axis with
+      |T| above 1 (a conditionally stable loop goes unstable if its gain falls by that much); None
+      if T never does.
     * Gain margin: -20 log10 |T| where the phase first falls to -180 (positive = margin); if the
       phase starts at or below -180 it is taken at the lowest frequency; None if the sweep never
       reaches -180.
@@ -154,7 +165,17 @@ def phase_margin(freq, loop_gain):
     for k in idx:
         frac = _cross(x, mag_db, k, 0.0)
         crossings.append(float(10 ** (x[k] + frac * (x[k + 1] - x[k]))))
-        pms.append(float(180.0 + phase[k] + frac * (phase[k + 1] - phase[k])))
+        pms.append(_wrap(180.0 + phase[k] + frac * (phase[k + 1] - phase[k])))
+
+    # Gain reduction margin where T crosses the negative real axis with |T| above 1
+    turns = np.floor((phase + 180.0) / 360.0)
+    reductions = []
+    for k in np.flatnonzero(turns[:-1] != turns[1:]):
+        level = 360.0 * max(turns[k], turns[k + 1]) - 180.0
+        frac = _cross(x, phase, k, level)
+        gain = float(mag_db[k] + frac * (mag_db[k + 1] - mag_db[k]))
+        if gain > 0:
+            reductions.append(gain)
 
     if phase[0] <= -180.0:
         gm_db, f180 = float(-mag_db[0]), float(f[0])
@@ -177,6 +198,7 @@ def phase_margin(freq, loop_gain):
         pm_at_crossings_deg=tuple(pms),
         gm_db=gm_db,
         f180_hz=f180,
+        gm_reduction_db=min(reductions) if reductions else None,
         no_crossover=not crossings,
         positive_feedback=positive_feedback,
         starts_below_unity=not bool(above[0]),

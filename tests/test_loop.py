@@ -208,3 +208,29 @@ def test_tian_garbled_raises(tmp_path, cases):
     with pytest.raises(MeasurementError, match="name line"):
         read_tian(cases / "ac_single_names.txt", cases / "ac_single_names.txt", "a", "V1",
                   single_scale=True)
+
+
+def conditional_loop(pm, reduction_db):
+    """A made-up T(f) of a loop whose open loop has a right-half-plane pole pair: |T| falls from
+    20 dB to -20 dB while its phase rises from 0 through +180 (where |T| is reduction_db) to
+    180 + pm at the crossover"""
+    xs = np.linspace(3, 7, 1201)
+    mag = np.interp(xs, [3.0, 7.0], [20.0, -20.0])
+    x180 = 3 + (20 - reduction_db) / 10
+    phase = np.interp(xs, [3.0, x180, 5.0, 7.0], [0.0, 180.0, 180.0 + pm, 200.0 + pm])
+    return 10 ** xs, 10 ** (mag / 20) * np.exp(1j * np.radians(phase))
+
+
+@pytest.mark.parametrize("pm, reduction", [(56.0, 10.0), (30.0, 15.0)])
+def test_conditionally_stable_loop_margins(pm, reduction):
+    """The margin is read from the -1 point, not as 360 + pm, and the gain reduction margin is the
+    gain where the phase passes +180"""
+    m = phase_margin(*conditional_loop(pm, reduction))
+    assert m.pm_deg == pytest.approx(pm, abs=0.05)
+    assert m.gm_reduction_db == pytest.approx(reduction, abs=0.05)
+
+
+def test_plain_loop_has_no_reduction_margin():
+    """A triple pole loop never crosses the negative real axis above unity"""
+    m = phase_margin(*triple_pole(4.0))
+    assert m.gm_reduction_db is None

@@ -50,22 +50,55 @@ one; node x needs it for its CM loop (F8). DR-4's doubling of floating caps ther
 arise. The gyrator bench (sim gyrator tt) measures L = +4.65 mH at 100 kHz against Cx/G^2 =
 5.31 mH from its own G of 19.25 uS: the node x capacitance is about 12% below this budget.
 
-## CMFB (cells/cmfb.spice; DR-2, DR-3, DR-10)
+## CMFB (cells/cmfb.spice; DR-2, DR-3, DR-10, R3-2)
 
-One CMFB a node. Sense pfets (wells at the node) carry Is = 0.75 I0, reference pfets (wells at vcm)
-Ir = 1.5 I0, all at the core's current density and L, so every current is a ratio of one core side
-I0. The sense current is mirrored 1:1 and taken from Ir; the rest, Id = 0.75 I0, feeds the vcn
-diode, 0.75 of one load. At balance the loads carry I0 by ratio, with no error voltage. CM
-feedback conductance a side is N G Is/Id = N G: 5 G at node 1 (plus Rs), 2 G at node x, 2 G at
-node 3 (plus RL). CMFB current 2.25 I0 a node.
+One CMFB a node, in two paths that share vcn.
 
-Note that the sense and reference pfets drain at vcn, so their Vsd is vdd - vcn instead of the
-cores' 0.2 V. The vcn diode's Vds is vcn instead of the loads' vcm. Both ratios drift between
-corners, and the node moves until the loop makes up the difference. The project row node_cm
-holds every node within 5 mV of vcm at codes 0 and 63 (function bench, largest of the three).
-The first cut meets it at tt (4.9 mV at code 63) and misses it at ss_cold (17.6 mV at code 63)
-and ff_hot (8.8 mV at code 0), all schematic. doc/failures.md (F10) gives the split of the error
-and the repairs tried.
+The proportional path is the first cut's ratio CMFB. Sense pfets (wells at the node) carry
+Is = 0.75 I0 and reference pfets (wells at vcm) carry Ir. The sense current is mirrored 1:1 and
+taken from Ir, and the rest feeds the vcn diode, 0.75 of one load, so the loads carry I0 by ratio.
+Its CM conductance a side is N G for the N cores on the node, and it sets the loop's crossover
+(0.67 MHz at code 0 and 2.2 MHz at code 63 at ss_cold, cmloop).
+
+The ratio alone is not exact. The sense and reference pfets drain at vcn (Vsd = vdd - vcn, 0.1 V
+at ss_cold against the cores' 0.2 V) and the vcn diode's drain is at vcn instead of vcm, so the
+node moves until the loop makes up the difference: 17.6 mV at ss_cold and 35.9 mV at fs 0.57 V
+0 C at code 63 (doc/failures.md, F10). The trim path removes that error. A small body-driven pair
+compares the node (wells at outp and outn) with vcm at equal drain voltages, and its mirror's
+high-impedance output h drives an nfet sink at vcn. The reference pfets carry about 0.19 I0 more
+than Is + Id to feed that sink, so the trim can move vcn either way. A pfet from h to t, with
+source, drain and well on t, integrates. It keeps the trim's zero well below the crossover, and it
+lets h rise with t at power-up.
+
+| quantity | value |
+|---|---|
+| CMFB current | about 2.5 I0 a node (first cut 2.25 I0) |
+| trim pair | about 2% of I0 a device, L = 6 um |
+| DC loop gain, node 1 / x / 3, ss_cold code 0 | 33.8 / 42.6 / 28.5 dB (first cut 11.5 / 18.2 / 7.3) |
+
+Note that node x's loop no longer has a negative DC gain. With its own CMFB open, its plant has a
+right-half-plane pole pair, near 30 kHz at code 0 and 100 kHz at code 63 (the gyrator's
+positive CM path with the trims of nodes 1 and 3), and the loop is stable with two encirclements. The phase therefore unwraps by +360
+degrees before the crossover, and benches/cmloop_post.py prints node x's margin with 360 added
+(416.5 is 56.5 degrees). Its pm_deg is then node 1's margin, not node x's. The loop is
+conditionally stable: it stays stable if node x's loop gain falls by less than about 15 dB
+(ss_cold, code 63) in the band where its phase passes 180 degrees (80 to 250 kHz).
+
+Results are from the schematic. The ss_cold function and cmloop runs and both cutoff runs used
+`signoff sim signoff/towchannelfilter.toml BENCH --corner C`. The other runs used a scratch copy of
+the configuration whose cmfb has exactly these devices, with the two crossings added as corners.
+
+| run | node_cm, worst of codes 0 and 63 | node x margin | other |
+|---|---|---|---|
+| tt | 0.93 mV | 57.6 deg | power 55.4 uW at code 29 |
+| ss_cold | 2.92 mV | 56.5 deg | fc 0.766 to 2.698 MHz, 27.2 dB at 3 fc |
+| ff_hot | 0.58 mV | 57.0 deg | fc 0.828 to 3.089 MHz, 26.2 dB at 3 fc |
+| ss 0.57 V 0 C cap high | 2.92 mV | not run | |
+| fs 0.57 V 0 C cap high | 7.14 mV (code 63), 4.20 mV (code 0) | not run | vcn1 13 mV above vdd - 0.1 V at code 63 |
+
+The fs crossing still misses 5 mV at code 63. There the trim sink must fall furthest, and h drops
+well below t, so the trim's own offset ((h - t) over its gain of about 10) remains. Nodes 1 and 3 keep
+74 degrees or more at every corner.
 
 ## Bias and DAC (cells/bias.spice, cells/dac.spice by cells/gen_dac.py; doc/dac.md)
 

@@ -109,3 +109,42 @@ typical unless a corner is named; the scratch runs stood in a stand-in current s
 - **Fix**: open. The regulated-node CMFB needs node x's loop gain back (more sense current or
   a smaller vcn diode in the amplifier) and more vcn range against the latch, at no more than
   60 uW. The first-cut CMFB stays in cells/cmfb.spice until then.
+
+## F11. A trim integrator beside the ratio CMFB settles too slowly at code 0 (R3-2, attempt 1)
+- **Seen**: a slow trim stage was added to the first-cut CMFB. Its body-driven pair (wells at the
+  node and at vcm, L = 6 um, about 1.4% of I0 a device) drives an nfet sink at vcn through the
+  high-impedance node h, and the reference pfets were widened to supply that sink. The DC
+  operating point at ss_cold put node 1 within 2.6 mV of vcm at code 63 (16.3 mV before). The
+  function bench (ss_cold, schematic, scratch configuration) gave 3.6 mV at code 63 but 4.8 mV at
+  code 0, with growth_db 0.21, because node x was still 12 mV low at 40 us. cmloop at ss_cold gave
+  57.6 and 55.4 degrees at node x.
+- **Cause**: at power-up h starts at 0 V and must reach about 0.36 V on a few tens of nA into
+  the sink's gate, so the trim slews for some 40 us at code 0.
+- **Fix**: h is given a start that follows its final level (F13).
+
+## F12. A longer-L trim with less current is slower and no more accurate (attempt 2)
+- **Seen**: trim pfets at L = 10 um, a narrower mirror and a capacitor from h to t. Node 1 was
+  3.8 mV off at ss_cold code 63 (DC operating point), and in the function transient at code 0
+  node x was still 36 mV low at 40 us. cmloop at ss_cold fell to 53.4 degrees at node x.
+- **Cause**: the mirror's small width raised t and h to about 0.43 V, which leaves the trim
+  pfets 0.135 V of Vsd and a gmb x ro of about 10 (29 at 0.17 V). The trim's gain fell to about
+  7, and the smaller current slowed it further.
+- **Fix**: none in this form. The trim keeps L = 6 um and a mirror at the density of attempt 1.
+
+## F13. Trim speed against node x's margin (attempt 3, adopted)
+- **Seen**: a pfet capacitor from h to t (source, drain and well on t) was added. At twice the
+  trim current of attempt 1, h was at 0.24 V at the end of the ramp (0.11 V in attempt 1) and the
+  nodes settled by 35 us at ss_cold code 0, but node x's margin fell to 53.9 degrees at code 63
+  (cmloop, ss_cold). At 1.4 times the
+  current, the cell now in cells/cmfb.spice meets node_cm at the three corners (function bench,
+  schematic): 2.92 mV at ss_cold, 0.93 mV at tt and 0.58 mV at ff_hot, worst of codes 0 and 63,
+  with growth_db at most 0.06. Node x's margin is 56.5 degrees at ss_cold, 57.6 at tt and 57.0 at
+  ff_hot (cmloop).
+- **Cause**: the trim's zero must stay well below the CM loop's crossover (0.67 MHz at ss_cold
+  code 0) because node x's loop is only about 60 degrees without it. Its speed and node x's margin
+  trade against each other directly.
+- **Open**: at the crossing fs 0.57 V 0 C cap high, node 1 is 7.1 mV high at code 63 (35.9 mV in
+  the first cut) and 4.2 mV at code 0, where the slow pfets also slow the trim (growth_db 0.11).
+  The trim sink must fall furthest there, and h drops well below t, so the trim's own offset
+  ((h - t) over its gain of about 10) remains. A wider sink with more reference current gives the
+  trim more range, at about 1.5 uW and some vcn capacitance. That has not been tried yet.

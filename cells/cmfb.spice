@@ -3,11 +3,11 @@
 
 * Proportional path
 * Sense pfets, wells at the node: 0.375 I0 each at the cores' L and current density (Is = 0.75 I0)
-XSP ns vbp vdd outp sky130_fd_pr__pfet_01v8_lvt w=37.5 l=1.5 ad=10.9 as=10.9 pd=75.6 ps=75.6
-XSN ns vbp vdd outn sky130_fd_pr__pfet_01v8_lvt w=37.5 l=1.5 ad=10.9 as=10.9 pd=75.6 ps=75.6
+XSP ns vbp vdd outp sky130_fd_pr__pfet_01v8_lvt w=56.25 l=1 ad=16.31 as=16.31 pd=113.1 ps=113.1
+XSN ns vbp vdd outn sky130_fd_pr__pfet_01v8_lvt w=56.25 l=1 ad=16.31 as=16.31 pd=113.1 ps=113.1
 * Reference pfets, wells at vcm: 0.84 I0 each, Is + Id + 0.18 I0 of headroom for the trim sink
-XRP vcn vbp vdd vcm sky130_fd_pr__pfet_01v8_lvt w=84 l=1.5 ad=24.4 as=24.4 pd=168.6 ps=168.6
-XRN vcn vbp vdd vcm sky130_fd_pr__pfet_01v8_lvt w=84 l=1.5 ad=24.4 as=24.4 pd=168.6 ps=168.6
+XRP vcn vbp vdd vcm sky130_fd_pr__pfet_01v8_lvt w=126 l=1 ad=36.54 as=36.54 pd=252.6 ps=252.6
+XRN vcn vbp vdd vcm sky130_fd_pr__pfet_01v8_lvt w=126 l=1 ad=36.54 as=36.54 pd=252.6 ps=252.6
 * Sense mirror 1:1 at the loads' density and L
 XM1 ns ns vss vss sky130_fd_pr__nfet_01v8_lvt w=45 l=1 ad=13.1 as=13.1 pd=90.6 ps=90.6
 XM2 vcn ns vss vss sky130_fd_pr__nfet_01v8_lvt w=45 l=1 ad=13.1 as=13.1 pd=90.6 ps=90.6

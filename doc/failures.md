@@ -148,3 +148,17 @@ typical unless a corner is named; the scratch runs stood in a stand-in current s
   The trim sink must fall furthest there, and h drops well below t, so the trim's own offset
   ((h - t) over its gain of about 10) remains. A wider sink with more reference current gives the
   trim more range, at about 1.5 uW and some vcn capacitance. That has not been tried yet.
+
+## F14. fc_hi 1.58 MHz at sf 0.57 V, 0 C with cap high (R3-1)
+- **Seen**: the cutoff bench at the crossing sf 0.57 V 0 C cap high gave fc_hi 1.583 MHz against
+  2.0. The dac bench gave vbp 58 mV at code 0 and 14 mV at code 63, with 4.05 uA at code 63 where
+  about 9 uA was due (schematic, before the gyrator was drawn).
+- **Cause**: the kit's sf pfet_01v8_lvt is slower than ss, so the replica needs Vsg of about
+  0.55 V and the DAC units leave saturation at every code.
+- **First fix, rejected**: the pair, replica and CMFB pfets at L = 1 with the same gate area gave
+  fc_hi 2.32 MHz, but fc_lo at fs 0.63 V 70 C with cap low rose to 1.094 MHz. The replica's Vsd
+  equals its Vsg, only 63 mV there, so it leaves saturation and the cores take 0.91 of its current.
+- **Fix**: L = 1 as above, the replica at 1.6 times a core side, and 14 fixed units (span 5.5).
+  This gives fc_hi 2.205 MHz at sf 0.57 V 0 C cap high and fc_lo 0.966 MHz at fs 0.63 V 70 C cap
+  low (cutoff bench, schematic). The cost is about 1.1 dB of passband gain (-3.16 dB at tt) and a
+  larger 0 to 1 step (6.1%, 6.6% worst of 10 mismatch samples). The runs are in doc/records.md.

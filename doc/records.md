@@ -40,6 +40,81 @@ agree to 0.1 mV), with excursions up to 18 mV on the 0 to 63 step. The settling 
 (the plan's "about 1 us" for vbp) was not measured by this run; the DAC's gate nets alone take
 0.5 to 0.9 us for bit 5 (doc/dac.md, scratch transient).
 
-## Crossings (ss 70 C cap high, ff 0 C cap low, ff 0.57 V 70 C, ss 0.63 V 0 C)
+## DAC headroom at sf 0.57 V, 0 C (R3-1)
 
-Not run yet: the specification asks for them before the corners close, which is later work.
+These runs use `signoff sim` on a scratch copy of signoff/towchannelfilter.toml with two crossing
+corners added: sf_057_0c_caphi (sf, 0.57 V, 0 C, res and cap high) and fs_063_70c_caplo (fs,
+0.63 V, 70 C, res and cap low). Each is one bench at one corner, nominal (`--samples 0`) unless
+noted, on the schematic, with the first cut's CMFB. The drawn cells' estimated wire and well
+capacitors had already been moved to tcf_core, so node x lacks about 160 fF a side and every
+cutoff here reads a few percent high, equally in each column.
+
+The changes, each applied on top of the one before:
+
+| run | change |
+|---|---|
+| baseline | pair 100/1.5, replica 150/1.5 (1.5 times a core side), CMFB sense 37.5/1.5 and reference 75/1.5, 16 fixed + 63 switched units |
+| attempt 1 | pair 150/1, replica 225/1, CMFB sense 56.25/1 and reference 112.5/1: the same gate area at lower current density |
+| attempt 2 | attempt 1 with the replica at 240/1 (1.6 times a core side) and 14 fixed units (span 5.5) |
+
+Cutoff bench (MHz, step in %, attenuation at 3 fc in dB):
+
+| corner | figure | baseline | attempt 1 | attempt 2 |
+|---|---|---|---|---|
+| sf_057_0c_caphi | fc_lo / fc_hi | 0.7150 / 1.5831 | 0.6736 / 2.3227 | 0.5693 / 2.2049 |
+| fs_063_70c_caplo | fc_lo / fc_hi | 0.9814 / 3.4417 | 1.0944 / 3.6381 | 0.9661 / 3.3948 |
+| ss_cold | fc_lo / fc_hi | 0.7913 / 2.7081 | 0.7128 / 2.8065 | 0.6015 / 2.6037 |
+| ff_hot | fc_lo / fc_hi | 0.9006 / 3.2856 | 0.9069 / 3.3781 | 0.7744 / 3.1377 |
+| worst of the four | step_pct | 5.437 | 5.367 | 6.063 |
+| worst of the four | atten_3fc_db | 26.04 | 25.34 | 25.41 |
+
+DAC bench at sf_057_0c_caphi:
+
+| figure | baseline | attempt 1 | attempt 2 |
+|---|---|---|---|
+| replica current, code 0 / 63 (uA) | 1.694 / 4.046 | 1.815 / 7.203 | 1.597 / 7.257 |
+| vbp, code 0 / 63 (mV) | 58.5 / 13.8 | 105.8 / 35.1 | 115.1 / 38.1 |
+
+Attempt 1 met fc_hi at the crossing (2.32 MHz). It lost cutoff_low at fs 0.63 V 70 C cap low
+(1.094 MHz) and was stopped there. Attempt 2 meets both, and it is the design now in cells/.
+
+Attempt 2 at the locked corners, against the baseline run the same way:
+
+| bench, figure | corner | baseline | attempt 2 | limit |
+|---|---|---|---|---|
+| function, gain_db | tt | -2.067 | -3.161 | -4 to +1 |
+| function, gain_db | ss_cold | -1.758 | -2.999 | -4 to +1 |
+| function, gain_db | ff_hot | -2.463 | -3.395 | -4 to +1 |
+| function, gain_db | sf_057_0c_caphi | -1.799 | -3.107 | -4 to +1 |
+| function, gain_db | fs_063_70c_caplo | -2.589 | -3.399 | -4 to +1 |
+| function, vcn1_margin_mv | tt / ss_cold | 87.93 / 22.62 | 91.97 / 25.43 | at least 0 |
+| cutoff, fc_lo / fc_hi / step_pct | tt | 0.8559 / 3.3058 / 5.515 | 0.6715 / 2.9441 / 6.093 | 1.0 / 2.0 / 8 |
+| cutoff, step_pct, 10 mismatch samples | tt | not run | 5.871 to 6.630 | 8 |
+| power, power_uw (code nearest 2 MHz) | tt | 51.51 (code 27) | 55.20 (code 35) | 100 (target 60) |
+| noise, vn_in_nv | tt | 216.2 | 215.5 | 300 |
+| thd, thd_dbc | tt / ss_cold / ff_hot | -50.48 / -49.55 / -49.71 | -51.68 / -49.63 / -51.98 | -40 |
+| cmloop, pm_deg | tt / ss_cold / ff_hot | 61.85 / 59.32 / 61.37 | 64.46 / 63.07 / 65.18 | 45 (goal 55) |
+
+DAC bench, attempt 2, vbp at code 0 / 63 (mV): 334 / 244 at tt, 168 / 84 at ss_cold (baseline
+109 / 36), 526 / 433 at ff_hot, 575 / 489 at fs_063_70c_caplo. The cutoff bench at
+sf_057_0c_caphi with its 10 mismatch samples gave step_pct 5.79 to 6.58.
+
+The length was chosen from device runs: scratch ngspice decks with the kit's corner models, the
+bias and DAC cells, and one core side at Vsd = 0.2 V with its well at vcm. The body gm of a core
+side, at the same gate area:
+
+| pair L (um) | sf 0.57 V 0 C, code 63 (uS) | fs 0.63 V 70 C, code 0 (uS) | ratio | body gm x ro, tt |
+|---|---|---|---|---|
+| 1.5 | 14.4 | 8.0 | 1.80 | 10 to 12 |
+| 1.25 | 18.9 | 8.7 | 2.18 | 9 to 10 |
+| 1.0 | 24.2 | 10.0 | 2.42 | 8 |
+| 0.8 | 26.6 | 12.9 | 2.06 | 6 |
+
+The cutoff follows this ratio at about 0.88 times it. The range covers both 1.0 and 2.0 MHz only
+if the ratio is above about 2.3, so L = 1 is close to the best that a diode-connected replica can
+do. The replica's Vsd is its own Vsg, which runs from 0.055 V (fs 70 C, code 0) to 0.53 V (sf 0 C,
+code 63) over the corners. The units need vbp of about 4 Ut (94 mV at 0 C) and the replica needs
+a Vsd of about 4 Ut (118 mV at 70 C) to hold its ratio to the cores: about 0.68 V together,
+against a 0.57 to 0.63 V supply. Any current density trades the units' compression at sf cold
+against the replica's loss of saturation at fs hot. At L = 1 the cores carry 0.91 of the
+replica's current at fs 70 C, code 0, instead of 0.67.

@@ -76,3 +76,24 @@ def to_net(pairs, net, other):
     """Capacitance between two nets"""
     a, b = sorted((net, other))
     return pairs.get((a, b), 0.0)
+
+
+def main(argv=None):
+    """Print each differential node's capacitance a side: python3 -m measure.netcap FILE SUBCKT P:N ..."""
+    import sys
+    args = sys.argv[1:] if argv is None else argv
+    if len(args) < 3:
+        raise SystemExit("usage: python3 -m measure.netcap FILE SUBCKT P:N [P:N ...]")
+    path, subckt, nodes = args[0], args[1], args[2:]
+    pairs = read_capacitors(path, subckt=subckt)
+    print("net, to every other net with the partner twice (fF), to vss (fF), to the partner (fF)")
+    for node in nodes:
+        p, n = node.split(":")
+        for net, partner in ((p, n), (n, p)):
+            total = net_total(pairs, net, partner=partner)
+            print(f"{net}, {1e15 * total:.1f}, {1e15 * to_net(pairs, net, 'vss'):.1f}, "
+                  f"{1e15 * to_net(pairs, net, partner):.1f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -49,3 +49,12 @@ def test_net_without_capacitor(cases):
     pairs = read_capacitors(cases / "netcap.spice", subckt="block")
     with pytest.raises(MeasurementError, match="vcn"):
         net_total(pairs, "vcn")
+
+
+# Print a node a side
+def test_report(cases, capsys):
+    from measure.netcap import main
+    main([str(cases / "netcap.spice"), "block", "ap:an"])
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[1] == "ap, 18.5, 12.0, 3.0"
+    assert lines[2] == "an, 18.0, 12.0, 3.0"

@@ -4,7 +4,7 @@ CONFIG := signoff/towchannelfilter.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim $(CONFIG)
 
-.PHONY: deps run check test signoff dac kitcheck vcmlag codestep crossings irefrange clean
+.PHONY: deps run check test layout signoff dac kitcheck vcmlag codestep crossings irefrange clean
 
 # What the project uses: ngspice (Debian) and the Python packages of requirements.txt. signoff
 # and the SKY130A kit are the machine's; their absence fails here, plainly.
@@ -29,10 +29,14 @@ run: deps
 # The test command: the measurement code's tests, the pending list, then every configuration.
 check: deps test signoff
 
+# The gyrator's GDS (build/layout, never committed) and its picture (doc/gyrator_layout.png)
+layout:
+	python3 layout/gyrator.py --png
+
 test:
 	python3 -m pytest -q tests
 
-signoff:
+signoff: layout
 	@echo "== signoff/pending (figures not yet met and parts not yet built)"
 	@cat signoff/pending
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done

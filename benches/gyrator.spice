@@ -1,23 +1,17 @@
-* gyrator: the floating inductor alone, code 32 (hand-written bench; DR-1)
-* Node a is driven differentially through 1 kOhm a side, node b is held at vcm; the impedance into
-* node a, per side, gives the signed inductance L = Im(Z)/w and Q = Im(Z)/Re(Z), at 100 kHz and at
-* 2 MHz (the cutoff near code 32). A separate core at the same bias gives G, so that the plan's
-* L = Cx/G^2 (Cx = 1.97 pF a side at node x, tcf_core's node budget) can be set beside it.
+* gyrator testbench, code 32 bias
+
+* Supplies and reference
 vdd vdd 0 {vdd}
 vcm vcm 0 {vdd-0.2}
-iref vdd iref dc 1u
-XB iref vbn vdd 0 bias
-XD d5 d4 d3 d2 d1 d0 vbn vcm vbp vdd 0 dac
-* vbp decoupling as in tcf_core
+
+* Bias
+* The bench makes vbp with its own copy of the DAC's replica, fed the nominal code-32 current
+* (46 units of 118 nA), so that the drawn gyrator is the only cell of the project in the run.
+ibias vbp 0 dc 5.43u
+XR vbp vbp vdd vcm sky130_fd_pr__pfet_01v8_lvt w=240 l=1 ad=69.6 as=69.6 pd=480.6 ps=480.6
 XCB vdd vbp sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
-* code 32: d5 high through 1 kOhm, the others low
-vb5 b5 0 {vdd}
-rb5 b5 d5 1k
-rb4 d4 0 1k
-rb3 d3 0 1k
-rb2 d2 0 1k
-rb1 d1 0 1k
-rb0 d0 0 1k
+
+* Drive node a through 1 kOhm a side, hold node b at vcm
 vsp sp vcm dc 0 ac 0.5
 vsn sn vcm dc 0 ac -0.5
 rsp sp inp 1k
@@ -26,15 +20,20 @@ vmp inp ap dc 0
 vmn inn an dc 0
 vbp0 bp vcm dc 0
 vbn0 bn vcm dc 0
+
+* DUT, each CMFB output on its load gates
 XG ap an bp bn vbp vcm vdd 0 vcn1 vcn1 vcnx vcnx vcn3 vcn3 gyrator
-* G of one core at this bias: inputs driven, outputs held at vcm, loads at node x's vcn
+
+* Reference side for G
+* One core input pfet at the same bias, its well driven and its drain held at vcm
 vgp gp vcm dc 0 ac 0
-vgn gn vcm dc 0 ac 0
-vop op vcm dc 0
-von on vcm dc 0
-X2 gp gn op on vbp vcnx vdd 0 gm_core
+vdg dg vcm dc 0
+XGP dg vbp vdd gp sky130_fd_pr__pfet_01v8_lvt w=150 l=1 ad=43.5 as=43.5 pd=300.6 ps=300.6
+
 .control
 set num_threads=1
+
+* Measure the impedance into node a
 ac lin 20 100k 2meg
 let w = 2*pi*frequency
 let z = v(ap)/i(vmp)
@@ -48,12 +47,13 @@ echo "l_uh = $&l100"
 echo "q_100k = $&q100"
 echo "l_fc_uh = $&lfc"
 echo "q_fc = $&qfc"
+
+* Measure G and the plan's L = Cx/G^2 with Cx = 1.97 pF
 alter vsp acmag=0
 alter vsn acmag=0
-alter vgp acmag=0.5
-alter vgn acmag=-0.5
+alter vgp acmag=1
 ac lin 20 100k 2meg
-let g = real(i(von)-i(vop))
+let g = -real(i(vdg))
 let gus = 1e6*g[0]
 let lplan = 1e6*1.97e-12/(g[0]*g[0])
 echo "g_us = $&gus"

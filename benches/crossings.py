@@ -68,6 +68,7 @@ def main():
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--iref", action="store_true", help="run the iref corners (cutoff only)")
     parser.add_argument("--only", nargs="*", help="corner names to run")
+    parser.add_argument("--benches", nargs="*", help="benches to run (default: every block's shortest)")
     args = parser.parse_args()
 
     folder = ROOT / args.out
@@ -77,7 +78,7 @@ def main():
         corners = [c for c in corners if c[0] in args.only]
         if not corners:
             sys.exit(f"crossings: no corner named {args.only}")
-    benches = ["cutoff"] if args.iref else BENCHES
+    benches = args.benches or (["cutoff"] if args.iref else BENCHES)
     config = write_config(folder, corners)
 
     # Run one folder a corner

@@ -8,7 +8,7 @@ vcm vcm 0 {vdd-0.2}
 * The bench makes vbp with its own copy of the DAC's replica, fed the nominal code-32 current
 * (46 units of 118 nA), so that the drawn gyrator is the only cell of the project in the run.
 ibias vbp 0 dc 5.43u
-XR vbp vbp vdd vcm sky130_fd_pr__pfet_01v8_lvt w=240 l=1 ad=69.6 as=69.6 pd=480.6 ps=480.6
+XR vbp vbp vdd vcm sky130_fd_pr__pfet_01v8_lvt w=240 l=1 nf=16 ad=69.6 as=69.6 pd=480.6 ps=480.6
 XCB vdd vbp sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
 
 * Drive node a through 1 kOhm a side, hold node b at vcm
@@ -28,7 +28,7 @@ XG ap an bp bn vbp vcm vdd 0 vcn1 vcn1 vcnx vcnx vcn3 vcn3 gyrator
 * One core input pfet at the same bias, its well driven and its drain held at vcm
 vgp gp vcm dc 0 ac 0
 vdg dg vcm dc 0
-XGP dg vbp vdd gp sky130_fd_pr__pfet_01v8_lvt w=150 l=1 ad=43.5 as=43.5 pd=300.6 ps=300.6
+XGP dg vbp vdd gp sky130_fd_pr__pfet_01v8_lvt w=150 l=1 nf=12 ad=43.5 as=43.5 pd=300.6 ps=300.6
 
 .control
 set num_threads=1

@@ -56,7 +56,7 @@ def main():
     o("* rather than 1.5 lowers the whole fc law 4% to keep fc_lo under 1.0 MHz at fs 0.63 V 70 C, where")
     o("* vbp reaches 0.575 V and the replica's Vsd (its Vsg) is only 2 Ut. Diode-connected, source vdd,")
     o("* n-well (body) at vcm like the cores.")
-    o("XR vbp vbp vdd vcm sky130_fd_pr__pfet_01v8_lvt w=240 l=1 ad=69.6 as=69.6 pd=480.6 ps=480.6")
+    o("XR vbp vbp vdd vcm sky130_fd_pr__pfet_01v8_lvt w=240 l=1 nf=16 ad=69.6 as=69.6 pd=480.6 ps=480.6")
     o(f"* Units: {UNIT_DEV} w={UNIT_W:g} l={UNIT_L:g} (two a unit, 12 um^2: sigma about 4%, DR-7);")
     o("* W/L = 1.5 keeps 60 nA a device in weak inversion: within 5% of its saturated current from")
     o("* Vds = 0.14 V (the weak-inversion bound is about 4 Ut), vbn 0.38 V typical, 0.42 V at ss 0 C.")

@@ -14,12 +14,12 @@ GDS = ROOT / "build/layout/gyrator.gds"
 PAIR_W, PAIR_L = 150.0, 1.0
 LOAD_W, LOAD_L = 60.0, 1.0
 SENSE_W, SENSE_L = 56.25, 1.0
-REF_W, REF_L = 126.0, 1.0
+REF_W, REF_L = 133.5, 1.0
 MIRROR_W, MIRROR_L = 45.0, 1.0
 DIODE_W, DIODE_L = 45.0, 1.0
-TRIM_W, TRIM_L = 7.0, 6.0               # XTSP XTSN XTRP XTRN
-TRIM_MIRROR_W, TRIM_MIRROR_L = 8.4, 4.0
-TRIM_SINK_W, TRIM_SINK_L = 42.0, 4.0
+TRIM_W, TRIM_L = 24.0, 6.0              # XTSP XTSN XTRP XTRN
+TRIM_MIRROR_W, TRIM_MIRROR_L = 16.8, 4.0
+TRIM_SINK_W, TRIM_SINK_L = 84.0, 4.0
 TRIM_CAP_W, TRIM_CAP_L = 10.0, 10.0
 CLX_SIDE = 16.43
 
@@ -27,7 +27,7 @@ CLX_SIDE = 16.43
 PAIR_FINGERS = 6            # a half, so 12 a side
 LOAD_FINGERS = 8            # a quarter, so 16 a side
 SENSE_FINGERS = 3           # a half
-REF_FINGERS = 18            # both reference pfets share one well and one strip
+REF_FINGERS = 20            # both reference pfets share one well and one strip
 MIRROR_FINGERS = 12
 TRIM_SINK_FINGERS = 5       # at the trim mirror's width
 DUMMY_W = PAIR_W / 2 / PAIR_FINGERS
@@ -289,6 +289,8 @@ class Block(Drawing):
 
     def strip(self, x, y, w, l, regions, gates, bar):
         """Fingers with shared sources and drains, gates joined by a poly bar above (+1) or below (-1)."""
+        if abs(snap(w) - w) > 1e-9:
+            sys.exit(f"layout/gyrator.py: a finger of {w} um is off the 5 nm grid")
         length = strip_length(l, regions, gates)
         self.box(DIFF, x, y, x + length, y + w)
 
@@ -422,7 +424,9 @@ def cmfb_block(layout):
     trim = (TRIM_W / 2, TRIM_L, ["vdd", "h"], ["vbp"])
     sense = lambda net: (net, [(sense_w, SENSE_L, fingers(SENSE_FINGERS, "vdd", "ns"), ["vbp"] * SENSE_FINGERS), trim])
     reference = ("vcm", [(2 * REF_W / REF_FINGERS, REF_L, fingers(REF_FINGERS, "vdd", "vcn"), ["vbp"] * REF_FINGERS)])
-    trim_reference = ("vcm", [(2 * TRIM_W, TRIM_L, ["vdd", "t"], ["vbp"])])
+    # Draw the trim reference in fingers of the sense halves' width, because the kit's models
+    # bin by finger width and a 14 um finger carries 30% less a micron than a 3.5 um one at L = 6
+    trim_reference = ("vcm", [(TRIM_W / 2, TRIM_L, fingers(4, "vdd", "t"), ["vbp"] * 4)])
     trim_cap = ("t", [(TRIM_CAP_W, TRIM_CAP_L, ["t", "t"], ["h"])])
     dummy = ("vdd", [(DUMMY_W, SENSE_L, ["vdd", "vdd"], ["vdd"])])
 

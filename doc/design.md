@@ -65,40 +65,49 @@ at ss_cold against the cores' 0.2 V) and the vcn diode's drain is at vcn instead
 node moves until the loop makes up the difference: 17.6 mV at ss_cold and 35.9 mV at fs 0.57 V
 0 C at code 63 (doc/failures.md, F10). The trim path removes that error. A small body-driven pair
 compares the node (wells at outp and outn) with vcm at equal drain voltages, and its mirror's
-high-impedance output h drives an nfet sink at vcn. The reference pfets carry about 0.19 I0 more
-than Is + Id to feed that sink, so the trim can move vcn either way. A pfet from h to t, with
-source, drain and well on t, integrates. It keeps the trim's zero well below the crossover, and it
-lets h rise with t at power-up.
+high-impedance output h drives an nfet sink at vcn. The reference pfets carry about 0.28 I0 more
+than Is + Id at tt to feed that sink, so the trim can move vcn either way. The corners and
+crossings need 0.09 to 0.38 I0 from the sink, and its size puts h within 30 mV of t over that
+range, because the mirror's Vds error sets the trim's own offset. A pfet from h to t, with source,
+drain and well on t, lets h rise with t at power-up.
 
 | quantity | value |
 |---|---|
-| CMFB current | about 2.5 I0 a node (first cut 2.25 I0) |
-| trim pair | about 2% of I0 a device, L = 6 um |
-| DC loop gain, node 1 / x / 3, ss_cold code 0 | 33.8 / 42.6 / 28.5 dB (first cut 11.5 / 18.2 / 7.3) |
+| CMFB current | about 2.6 I0 a node (first cut 2.25 I0) |
+| trim pair | 24/6 um, 2.0 to 2.3% of I0 a device |
+| trim sink | 84/4 um, 5 times the trim mirror, 0.21 I0 with h at t |
+| DC loop gain, node 1 / x / 3, ss_cold code 0 | 37.2 / 44.3 / 32.2 dB (first cut 11.5 / 18.2 / 7.3) |
+
+The capacitance at h sets both the trim's speed and node x's margin, and most of it is the sink's
+gate. Keep the sink at L = 4. The same density at L = 2 with a larger pfet from h to t settled
+faster but cost node x 4 to 6 degrees (53.6 at ff_hot).
 
 Note that node x's loop no longer has a negative DC gain. With its own CMFB open, its plant has a
 right-half-plane pole pair, near 30 kHz at code 0 and 100 kHz at code 63 (the gyrator's
-positive CM path with the trims of nodes 1 and 3), and the loop is stable with two encirclements. The phase therefore unwraps by +360
-degrees before the crossover, and benches/cmloop_post.py prints node x's margin with 360 added
-(416.5 is 56.5 degrees). Its pm_deg is then node 1's margin, not node x's. The loop is
-conditionally stable: it stays stable if node x's loop gain falls by less than about 15 dB
-(ss_cold, code 63) in the band where its phase passes 180 degrees (80 to 250 kHz).
+positive CM path with the trims of nodes 1 and 3), and the loop is stable with two encirclements.
+The phase therefore unwraps by +360 degrees before the crossover, and benches/cmloop_post.py
+prints node x's margin measured from the -1 point. The loop is conditionally stable: it stays
+stable if node x's loop gain falls by less than about 18 dB (ss_cold, code 63) in the band where
+its phase passes 180 degrees.
 
-Results are from the schematic. The ss_cold function and cmloop runs and both cutoff runs used
-`signoff sim signoff/towchannelfilter.toml BENCH --corner C`. The other runs used a scratch copy of
-the configuration whose cmfb has exactly these devices, with the two crossings added as corners.
+Results are from the schematic, with the cmfb in cells/cmfb.spice. Each was one `signoff sim` run
+of one bench at one corner on a scratch copy of the configuration whose gyrator is the schematic,
+with the two crossings added as corners. The tt function run was repeated on the committed
+configuration with `--schematic` and gave the same figures. The function bench's node_cm takes
+the mean over 40 to 60 us from power-up.
 
-| run | node_cm, worst of codes 0 and 63 | node x margin | other |
+| run | node_cm, code 0 / 63 | node x margin, worst code | vcn1 margin, code 32 |
 |---|---|---|---|
-| tt | 0.93 mV | 57.6 deg | power 55.4 uW at code 29 |
-| ss_cold | 2.92 mV | 56.5 deg | fc 0.766 to 2.698 MHz, 27.2 dB at 3 fc |
-| ff_hot | 0.58 mV | 57.0 deg | fc 0.828 to 3.089 MHz, 26.2 dB at 3 fc |
-| ss 0.57 V 0 C cap high | 2.92 mV | not run | |
-| fs 0.57 V 0 C cap high | 7.14 mV (code 63), 4.20 mV (code 0) | not run | vcn1 13 mV above vdd - 0.1 V at code 63 |
+| tt | 1.87 / 0.76 mV | 59.4 deg | 91.8 mV |
+| ss_cold | 4.02 / 2.17 mV | 58.4 deg | 24.1 mV |
+| ff_hot | 0.88 / 0.36 mV | 60.0 deg | 170.3 mV |
+| ss 0.57 V 0 C cap high | 3.96 / 2.17 mV | not run | 24.1 mV |
+| fs 0.57 V 0 C cap high | 15.35 / 2.92 mV | not run | 8.2 mV |
 
-The fs crossing still misses 5 mV at code 63. There the trim sink must fall furthest, and h drops
-well below t, so the trim's own offset ((h - t) over its gain of about 10) remains. Nodes 1 and 3 keep
-74 degrees or more at every corner.
+The fs crossing misses 5 mV at code 0. Its DC operating point is within 0.3 mV of vcm, so the
+error is the trim still settling at 40 us, and the slow pfets make it slowest there
+(doc/failures.md, F15). At code 63 there node 1's vcn is 10.8 mV above vdd - 0.1 V. Nodes 1
+and 3 keep 75.8 degrees or more at the three corners.
 
 ## Bias and DAC (cells/bias.spice, cells/dac.spice by cells/gen_dac.py; doc/dac.md)
 

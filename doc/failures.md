@@ -162,3 +162,24 @@ typical unless a corner is named; the scratch runs stood in a stand-in current s
   This gives fc_hi 2.205 MHz at sf 0.57 V 0 C cap high and fc_lo 0.966 MHz at fs 0.63 V 70 C cap
   low (cutoff bench, schematic). The cost is about 1.1 dB of passband gain (-3.16 dB at tt) and a
   larger 0 to 1 step (6.1%, 6.6% worst of 10 mismatch samples). The runs are in doc/records.md.
+
+## F15. The trim stopped balancing after the pair moved to L = 1 (R3-1 against R3-2)
+- **Seen**: with the pair at 150/1 and the trim devices unchanged, the function bench (schematic)
+  gave node_cm 16.1 mV at tt, 13.7 mV at ss_cold and 18.1 mV at ff_hot, all at code 0 with the
+  nodes below vcm. A DC operating point of the whole filter at ss_cold code 0 put every node
+  within 1.3 mV of vcm, so the error was the trim still settling in the 40 to 60 us window.
+- **Cause**: the L = 6 trim pfets carried 0.6% of I0 each instead of about 2%, because the cores'
+  W/L rose from 67 to 150 while theirs stayed at 1.2. The trim was 3.4 times slower, and with its
+  sink at 5 times a smaller mirror current, h had to sit 25 mV above t. Once the trim current was
+  restored, the sink's range became the limit. The corners need 0.06 to 0.27 I0 from the sink
+  (0.02 I0 at fs 0.57 V 0 C code 63), so h moved up to 62 mV from t and the mirror's Vds error
+  left nodes up to 3.9 mV off in the DC operating point.
+- **Fix**: trim pfets 24/6, mirror 16.8/4, reference pfets 133.5/1 (the sink now needs 0.09 to
+  0.38 I0) and the sink 84/4, centered on that range. Node_cm (function, schematic) is 1.87 mV at
+  tt, 4.02 mV at ss_cold and 0.88 mV at ff_hot. Node x's margin (cmloop) is 58.35, 59.42 and 60.01
+  degrees. A sink at L = 2 with a larger XCT settles faster (2.2 mV at ss_cold) but costs 4 to 6
+  degrees, down to 53.6 at ff_hot.
+- **Open**: at fs 0.57 V 0 C cap high, code 0, node x is 15.4 mV low at 40 to 60 us (DC operating
+  point 0.3 mV), and the faster L = 2 sizing still gives 7.3 mV there. The trim's start-up and
+  node x's margin both follow the capacitance at h, so it needs a start-up aid rather than a
+  resize. The ss_cold figure misses the 3 mV target for the same reason.

@@ -18,11 +18,11 @@ XD d5 d4 d3 d2 d1 d0 vbn vcm vbp vdd vss dac
 * output conductance (G/7 each; doc/design.md): C1 = 2.53, Cx = 1.97, C3 = 2.48 pF at G = 18.8 uS.
 * C1: the devices give 1.89 pF (two input wells at 0.47, five core outputs at 0.15, the CMFB's
 * sense wells 0.15, wiring), so 0.64 pF a side of MIM, grounded (it adds CM capacitance too).
-XC1P n1p vss sky130_fd_pr__cap_mim_m3_1 w=17.74 l=17.74
-XC1N n1n vss sky130_fd_pr__cap_mim_m3_1 w=17.74 l=17.74
+XC1P n1p vss sky130_fd_pr__cap_mim_m3_1 w=13.45 l=13.45
+XC1N n1n vss sky130_fd_pr__cap_mim_m3_1 w=13.45 l=13.45
 * C3: the devices give 1.42 pF and the ADC 0.5 pF, so 0.56 pF a side of MIM, grounded.
-XC3P outp vss sky130_fd_pr__cap_mim_m3_1 w=16.58 l=16.58
-XC3N outn vss sky130_fd_pr__cap_mim_m3_1 w=16.58 l=16.58
+XC3P outp vss sky130_fd_pr__cap_mim_m3_1 w=11.89 l=11.89
+XC3N outn vss sky130_fd_pr__cap_mim_m3_1 w=11.89 l=11.89
 * vbp decoupling to vdd (vbp is a Vsg below vdd): 4 pF. With the replica's 1/gm (about 11 kOhm at
 * code 32, estimated from its current) that is a time constant near 50 ns, plus the cores' gates;
 * the code-step run (doc/records.md) shows the output CM settled 10 us after a step, and the 1 us

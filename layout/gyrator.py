@@ -21,7 +21,7 @@ TRIM_W, TRIM_L = 24.0, 6.0              # XTSP XTSN XTRP XTRN
 TRIM_MIRROR_W, TRIM_MIRROR_L = 16.8, 4.0
 TRIM_SINK_W, TRIM_SINK_L = 84.0, 4.0
 TRIM_CAP_W, TRIM_CAP_L = 10.0, 10.0
-CLX_SIDE = 16.43
+CLX_SIDE = 12.98
 
 # Fingers
 PAIR_FINGERS = 6            # a half, so 12 a side

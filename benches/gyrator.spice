@@ -47,16 +47,28 @@ echo "l_uh = $&l100"
 echo "q_100k = $&q100"
 echo "l_fc_uh = $&lfc"
 echo "q_fc = $&qfc"
+let ya = 1/z
+wrdata gyrator_ya.txt ya
 
-* Measure G and the plan's L = Cx/G^2 with Cx = 1.97 pF
+* Measure the admittance into node b, node a held through 1 kOhm
 alter vsp acmag=0
 alter vsn acmag=0
+alter vbp0 acmag=0.5
+alter vbn0 acmag=-0.5
+ac lin 20 100k 2meg
+let yb = -i(vbp0)/v(bp)
+wrdata gyrator_yb.txt yb
+alter vbp0 acmag=0
+alter vbn0 acmag=0
+
+* Measure G and the plan's L = Cx/G^2 with Cx = 1.97 pF
 alter vgp acmag=1
 ac lin 20 100k 2meg
 let g = -real(i(vdg))
 let gus = 1e6*g[0]
 let lplan = 1e6*1.97e-12/(g[0]*g[0])
 echo "g_us = $&gus"
+wrdata gyrator_g.txt g
 echo "l_plan_uh = $&lplan"
 .endc
 .end

@@ -17,9 +17,8 @@ XB3 xp xn bn bp vbp vcn3_fb vdd vss gm_core
 XC1 ap an vcm vbp vcn1 vdd vss cmfb
 XCX xp xn vcm vbp vcnx vdd vss cmfb
 XC3 bp bn vcm vbp vcn3 vdd vss cmfb
-* CLx: node x needs Cx = 1.97 pF a side (the predistorted ladder, see tcf_core); the devices give
-* 1.42 pF, so 0.55 pF a side of MIM, grounded rather than floating: its CM capacitance takes node
-* x's CM loop from 57 to 63 degrees of margin (floating, it would add none). 2 fF/um^2 x (w+0.15)^2.
+* CLx, 0.34 pF a side, grounded rather than floating: its CM capacitance holds node x's CM loop
+* margin (floating, it would add none)
 XCL1 xp vss sky130_fd_pr__cap_mim_m3_1 w=12.98 l=12.98
 XCL2 xn vss sky130_fd_pr__cap_mim_m3_1 w=12.98 l=12.98
 .ends gyrator

@@ -14,13 +14,15 @@ XGY n1p n1n outp outn vbp vcm vdd vss vcn1 vcn1_fb vcnx vcnx_fb vcn3 vcn3_fb gyr
 * Bias and DAC: vbp follows the code through the replica
 XB iref vbn vdd vss bias
 XD d5 d4 d3 d2 d1 d0 vbn vcm vbp vdd vss dac
-* Node capacitances (per side) are those of a third-order Butterworth predistorted for the cores'
-* output conductance (G/7 each; doc/design.md): C1 = 2.53, Cx = 1.97, C3 = 2.48 pF at G = 18.8 uS.
-* C1: the devices give 1.89 pF (two input wells at 0.47, five core outputs at 0.15, the CMFB's
-* sense wells 0.15, wiring), so 0.64 pF a side of MIM, grounded (it adds CM capacitance too).
+
+* Node capacitors
+* Every MIM is grounded, so it adds CM capacitance too. The three MIMs keep the ladder's ratios of
+* a Butterworth predistorted for the cores' output conductance; each was cut by about 11% of its
+* node's total once the trim's sense wells and the fingered pair lowered the fc law (doc/failures.md).
+* C1, 0.37 pF a side
 XC1P n1p vss sky130_fd_pr__cap_mim_m3_1 w=13.45 l=13.45
 XC1N n1n vss sky130_fd_pr__cap_mim_m3_1 w=13.45 l=13.45
-* C3: the devices give 1.42 pF and the ADC 0.5 pF, so 0.56 pF a side of MIM, grounded.
+* C3, 0.29 pF a side beside the 0.5 pF ADC load
 XC3P outp vss sky130_fd_pr__cap_mim_m3_1 w=11.89 l=11.89
 XC3N outn vss sky130_fd_pr__cap_mim_m3_1 w=11.89 l=11.89
 * vbp decoupling to vdd (vbp is a Vsg below vdd): 4 pF. With the replica's 1/gm (about 11 kOhm at

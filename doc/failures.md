@@ -183,3 +183,29 @@ typical unless a corner is named; the scratch runs stood in a stand-in current s
   point 0.3 mV), and the faster L = 2 sizing still gives 7.3 mV there. The trim's start-up and
   node x's margin both follow the capacitance at h, so it needs a start-up aid rather than a
   resize. The ss_cold figure misses the 3 mV target for the same reason.
+
+## F16. The extracted gyrator put every node 40 mV above vcm
+- **Seen**: with the gyrator drawn and extracted, the function bench at tt (code 32) gave node CM
+  errors of 40.9, 40.2 and 39.6 mV at nodes 1, x and 3, where the schematic gave under 5 mV, and
+  the cutoff fell to 0.46 to 2.17 MHz. LVS matched.
+- **Cause**: the kit's models are binned by finger width. The trim's sense pfets were drawn as
+  halves of 3.5 um (two wells a side, A B B A) and its reference pfets as one 14 um finger, while
+  the schematic gave both as one 7 um device. At L = 6 a 3.5 um finger carries 30% more current a
+  micron than a 14 um one (single-device operating point, tt), so the trim balanced 40 mV away.
+- **Fix**: the trim reference is drawn in fingers of the sense halves' width, and every device
+  of the drawn cells (and the DAC's replica) states its fingers in the schematic (nf), so that
+  schematic and extraction fall in the same bins. The wide fingers of the ratio path (9.4 to
+  15 um) differ by under 1% a micron. With the fix, node CM is within 2 mV at tt (function,
+  extracted gyrator).
+
+## F17. The fc law fell 13% with the trim and the fingered devices
+- **Seen**: cutoff bench with the extracted gyrator: fc_hi 1.90 MHz at sf 0.57 V 0 C cap high
+  (the row needs 2.0) and fc_lo 0.81 MHz at fs 0.63 V 70 C cap low, against 2.20 and 0.97 on the
+  schematic before these changes.
+- **Cause**: the per-finger bins give a core side about 7% less body gm at the same current
+  (G 17.97 uS at the code-32 current, gyrator bench), and the trim's 24/6 sense pfets put their
+  gate-to-well capacitance on every node.
+- **Fix**: every node's MIM is smaller, by about 11% of the node's total (C1 0.64 to 0.37 pF,
+  Cx 0.55 to 0.34 pF, C3 0.56 to 0.29 pF a side), which keeps the ladder's ratios. fc_hi is
+  2.12 MHz at sf 0.57 V 0 C cap high and fc_lo 0.89 MHz at fs 0.63 V 70 C cap low (cutoff,
+  extracted gyrator); node x keeps 58.9 degrees at tt (cmloop).

@@ -29,6 +29,10 @@ IREF_RUNS = [
     ("ss_057_0c_caphi_iref08", "ss", 0.57, 0, "high", 0.8e-6),
     ("tt_iref08", "tt", 0.60, 27, None, 0.8e-6),
     ("sf_057_0c_caphi_iref12", "sf", 0.57, 0, "high", 1.2e-6),
+    ("fs_063_70c_caplo_iref11", "fs", 0.63, 70, "low", 1.1e-6),
+    ("fs_063_70c_caplo_iref115", "fs", 0.63, 70, "low", 1.15e-6),
+    ("sf_057_0c_caphi_iref095", "sf", 0.57, 0, "high", 0.95e-6),
+    ("sf_057_0c_caphi_iref09", "sf", 0.57, 0, "high", 0.9e-6),
 ]
 
 BENCHES = ["cutoff", "function", "cmloop", "dac", "gyrator"]
@@ -89,7 +93,7 @@ def main():
             name, code, stdout = job.result()
             print(f"crossings: {name} done ({done} of {len(corners)}), exit {code}", file=sys.stderr)
             lines = stdout.splitlines()
-            print("\n".join(line for line in lines if re.match(r"^(\w+ \S+|row .*?): ", line)))
+            print("\n".join(line for line in lines if re.match(r"^(\w+ \S+( code=\S+)?|row .*?): ", line)))
             missing = [b for b in benches if not any(line.startswith(f"{b} {name}") for line in lines)]
             if missing:
                 print(f"{name}: no figures from {' '.join(missing)} (exit {code}, see {name}.log)")

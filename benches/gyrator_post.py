@@ -20,6 +20,7 @@ def main():
         fit = gyrator_port(data.scale, data[f"y{port}"], g)
         print(f"c{port}_ff = {1e15 * fit.c_port:.1f}")
         print(f"cx_from_{port}_ff = {1e15 * fit.c_x:.1f}")
+        print(f"l_fit_from_{port}_uh = {1e6 * fit.c_x / g ** 2:.1f}")
         print(f"fit_error_{port}_pct = {100 * fit.worst_error:.3f}")
 
 

@@ -15,7 +15,7 @@ deps:
 	@python3 -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
 
 # The whole filter at typical: its response over codes and its figures, then the plots.
-run: deps
+run: deps layout
 	$(SIM) cutoff --corner tt
 	$(SIM) function --corner tt
 	$(SIM) power --corner tt

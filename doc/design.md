@@ -1,28 +1,35 @@
-# Design centre as built (first cut)
+# Design centre as built
 
-What the cells hold and why, with the figures that set each choice. Every figure here is from the
-schematic (ngspice-45, SKY130A combined models, junction areas and estimated wire loads), and
-names its run. Runs: **CI run** is `signoff run signoff/towchannelfilter.toml` (all corners);
-**sim B C** is `signoff sim signoff/towchannelfilter.toml B --corner C`; **kit check** is
-`make kitcheck` (doc/kitcheck.md); **scratch** is a deck outside the project, named where used.
+This is what the cells hold and why, with the figures that set each choice. Every figure names
+its run and says whether the gyrator in it was the schematic or its extraction; every other cell
+is always the schematic, with junction areas and estimated wire loads. Runs: **CI run** is
+`signoff run signoff/towchannelfilter.toml` (all corners, extracted gyrator); **sim B C** is
+`signoff sim signoff/towchannelfilter.toml B --corner C` (extracted gyrator), and **sim B C
+schematic** the same with `--schematic`; **kit check** is `make kitcheck` (doc/kitcheck.md);
+**crossings** is `make crossings` (doc/records.md). All use ngspice-45 and the SKY130A combined
+models.
 
 ## Devices (DR-9)
 
 | device | where | why |
 |---|---|---|
-| pfet_01v8_lvt | core pair, replica, CMFB sense and reference pfets | pfet_01v8 carries 10 pA a square at ss_cold with its gate at vss (kit check) |
-| nfet_01v8_lvt | core loads, CMFB mirror and vcn diode, DAC units, bias diode, switches | nfet_01v8 needs vcn above vdd at ss_cold (kit check; doc/failures.md F1) |
+| pfet_01v8_lvt | core pair, replica, CMFB sense, reference and trim pfets | pfet_01v8 carries 10 pA a square at ss_cold with its gate at vss (kit check) |
+| nfet_01v8_lvt | core loads, CMFB mirrors, vcn diode and trim sink, DAC units, bias diode, switches | nfet_01v8 needs vcn above vdd at ss_cold (kit check; doc/failures.md F1) |
 | cap_mim_m3_1 | every capacitor of the IP | the specification's capacitor |
+
+The kit's models are binned by finger width, so every device of the drawn cells states its
+fingers in the schematic (nf) as they are drawn, and devices whose currents are ratioed are drawn
+in fingers of one width (doc/failures.md F16).
 
 ## gm_core (cells/gm_core.spice)
 
-- Pair: pfet_01v8_lvt W/L = 100/1.5 um, sources at vdd, gates at vbp, wells the inputs.
-  Body gm/I 6.0 /V at code 0 and 5.0 /V at code 63 (typical, kit check); gmb x ro about 11.
-- Loads: nfet_01v8_lvt 60/1 um, gates at the node's vcn; gm x ro about 73, output conductance
-  about G/17 (kit check).
-- Per side at code 27, typical (scratch admittance run with a stand-in DAC current): G = 18.8 uS,
-  output conductance 2.76 uS (G/6.8), well (input) capacitance 472 fF with its estimated well to
-  substrate, output capacitance 154 fF.
+- Pair: pfet_01v8_lvt 150/1 um in 12 fingers of 12.5 um, sources at vdd, gates at vbp, wells the
+  inputs. L = 1 at the first cut's gate area (100/1.5) lowers the current density, which gives the
+  DAC's units about 50 mV more vbp at sf 0.57 V 0 C (R3-1, doc/records.md). Body gm x ro is about
+  8 at typical.
+- Loads: nfet_01v8_lvt 60/1 um in 16 fingers, gates at the node's vcn.
+- One core side at the code-32 current (5.43 uA into the replica, gyrator bench's reference
+  side, tt): G = 17.97 uS (sim gyrator tt).
 
 ## Ladder (cells/tcf_core.spice, cells/gyrator.spice)
 
@@ -31,24 +38,58 @@ Per side, the grounded equivalent (model/ladder.py has the equations):
     Y1 v1 = 3 G vin - G vx,   Yx vx = G v1 - G v3,   Y3 v3 = G vx
 
 with Y1 = G + 5 go + s C1 (Rs and five core outputs), Yx = 2 go + s Cx, Y3 = G + 2 go + s C3
-(RL and two core outputs). Gm_in is three cores (F4): the ideal DC gain would be 3.5 dB, the
-lossy one is -2.1 dB.
+(RL and two core outputs). Gm_in is three cores (F4). The node capacitances are a third-order
+Butterworth predistorted for go = G/7 (F6). At L = 1 the cores' go is nearer G/5.5, which costs
+about 1 dB of passband gain (doc/failures.md F14); the ratios were kept. Every MIM is grounded,
+so each node's CM capacitance equals its differential one, and DR-4's doubling of floating
+capacitors does not arise. Once the trim's sense wells and the fingered pair had lowered the fc
+law, every MIM was cut by about 11% of its node's total (F17): C1 0.37 pF, CLx 0.34 pF and C3
+0.29 pF a side.
 
-The capacitances are a third-order Butterworth predistorted for go = G/7 (F6): C1 : Cx : C3 =
-2.53 : 1.97 : 2.48 pF a side at G = 18.8 uS and 2.0 MHz. (model/ladder.py's `predistort(18.8e-6,
-7, 2e6)` gives 2.57 : 1.93 : 2.51; the cells carry an earlier solve of the same equations, within
-2%.) Node budget, per side, from the admittances above:
+### Node capacitance, schematic against extracted
 
-| node | devices | MIM (grounded) | total |
+The gyrator bench fits the admittance a side into each port, with the other port held, to
+Y = g + s C + G^2 / (gx + s Cx) (measure/admittance.py, within 0.08% over 100 kHz to 2 MHz).
+C is the gyrator's own capacitance at that node (its cores' wells and outputs, the CMFB's sense
+and trim wells, wiring) and Cx is node x's total. The undrawn cores, the MIMs C1 and C3 and the
+ADC load add the same to nodes 1 and 3 in both columns.
+
+| node, a side | schematic (sim gyrator tt schematic) | extracted (sim gyrator tt) |
+|---|---|---|
+| node 1, the gyrator's part (port a) | 1131.6 fF | 1157.4 fF |
+| node x, total | 2083.6 fF | 2095.5 fF |
+| node 3, the gyrator's part (port b) | 1131.5 fF | 1161.4 fF |
+| inductance Cx/G^2 | 6.45 mH | 6.49 mH |
+
+The extraction adds 130 to 215 fF of wiring and well to each net (table below), but its drawn
+junctions share diffusion between fingers while the schematic's carry 0.29 um a side over the
+whole width, so the totals differ by only 1 to 3%. The cutoff follows:
+
+| cutoff at tt | code 0 | code 32 | code 63 |
 |---|---|---|---|
-| 1 | two wells (Rs, Gm_a1) 0.94 pF, five core outputs 0.77 pF, CMFB sense wells 0.15 pF, wiring 0.02 pF: 1.89 pF | 0.64 pF | 2.53 pF |
-| x | two wells (Gm_b1, Gm_b3) 0.94 pF, two outputs 0.31 pF, CMFB 0.15 pF, wiring 0.02 pF: 1.42 pF | 0.55 pF | 1.97 pF |
-| 3 | two wells (RL, Gm_a3) 0.94 pF, two outputs 0.31 pF, CMFB 0.15 pF, ADC 0.5 pF, wiring 0.02 pF: 1.92 pF | 0.56 pF | 2.48 pF |
+| schematic (sim cutoff tt schematic) | 0.628 MHz | 1.806 MHz | 2.856 MHz |
+| extracted (sim cutoff tt) | 0.623 MHz | 1.791 MHz | 2.833 MHz |
 
-Every MIM is grounded (none floating), so each node's CM capacitance equals its differential
-one; node x needs it for its CM loop (F8). DR-4's doubling of floating caps therefore does not
-arise. The gyrator bench (sim gyrator tt) measures L = +4.65 mH at 100 kHz against Cx/G^2 =
-5.31 mH from its own G of 19.25 uS: the node x capacitance is about 12% below this budget.
+### The drawn gyrator
+
+layout/gyrator.py draws the gyrator (`make layout`, doc/gyrator_layout.png): 136.6 x 223.7 um
+with the two CLx MIMs. Each core pair is split into halves placed A B B A in one row, each half in
+an n-well of its own net with its n-tap on that net, with a dummy well at each end; the CMFB sense
+halves likewise, the reference and trim reference pfets in wells at vcm, the loads interdigitated
+in one vss-tapped region. DRC (KLayout and Magic), LVS and PEX pass (signoff/gyrator.toml). The
+extracted capacitance a side (measure/netcap.py on sim gyrator tt's netlist; the partner net
+counted twice) against the schematic estimates that the drawing replaced:
+
+| net | to every other net | to vss | n-well on the net, x 0.12 fF/um^2 | first cut's estimate |
+|---|---|---|---|---|
+| ap, an | 130.0, 131.7 fF | 76.3, 75.7 fF | 538 um^2, 64.6 fF | 85 fF |
+| xp, xn | 213.5, 210.5 fF | 117.6, 117.1 fF | 774 um^2, 92.9 fF | 160 fF |
+| bp, bn | 141.4, 141.4 fF | 75.4, 78.3 fF | 538 um^2, 64.6 fF | 85 fF |
+
+Each input well's capacitance to substrate is in the extraction: Magic puts 0.12 fF/um^2 of the
+n-well on the net, inside its capacitance to vss, with no perimeter part and no diode. The undrawn
+cores in tcf_core keep their estimates (45 fF a well, 10 fF an output). Note that Magic counts
+the met4 over each MIM's met3 plate as wiring on top of the device, about 0.7 fF a MIM.
 
 ## CMFB (cells/cmfb.spice; DR-2, DR-3, DR-10, R3-2)
 
@@ -111,10 +152,14 @@ and 3 keep 75.8 degrees or more at the three corners.
 
 ## Bias and DAC (cells/bias.spice, cells/dac.spice by cells/gen_dac.py; doc/dac.md)
 
-iref (1 uA) into 16 unit devices; each DAC unit is two such devices, so a unit is iref x 2/16,
-118 to 121 nA in circuit. 16 fixed + 63 switched units feed the replica, 1.5 times one core side,
-so a core side carries about 2/3 of the DAC current: 1.2 uA at code 0, 3.6 uA at code 30
-(typical). The replica's 4 pF vbp decoupling MIM is in tcf_core.
+iref (1 uA) flows into 16 unit devices, and each DAC unit is two such devices, so a unit is
+iref x 2/16, 118 to 121 nA in circuit. 14 fixed and 63 switched units (a span of 5.5) feed the
+replica, 240/1 um in 16 fingers, 1.6 times one core side, so a core side carries 0.62 of the DAC
+current. The replica's 4 pF vbp decoupling MIM is in tcf_core. The replica's Vsd is its own Vsg,
+so the units' headroom at sf 0.57 V 0 C and the replica's saturation at fs 0.63 V 70 C pull the
+current density in opposite directions (doc/records.md, DAC headroom). vbp at code 0 / 63 is
+168 / 83 mV at ss 0.57 V 0 C and 114 / 38 mV at sf 0.57 V 0 C (crossings), so the top codes
+compress at the slow cold corners while every step still rises.
 
 ## Error budget against the first cut
 

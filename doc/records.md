@@ -1,7 +1,8 @@
 # Recorded runs outside CI
 
-Runs that the specification keeps out of CI, with what they printed, failures too. All are
-schematic (ngspice-45, SKY130A combined models), first cut, 24 December 2026.
+These are the runs that stay out of CI, with what they printed, failures included. Each section
+names its command and whether the gyrator was the schematic or its extraction. Every run used
+ngspice-45 and the SKY130A combined models.
 
 ## Kit check (DR-9): `make kitcheck`
 
@@ -118,3 +119,57 @@ a Vsd of about 4 Ut (118 mV at 70 C) to hold its ratio to the cores: about 0.68 
 against a 0.57 to 0.63 V supply. Any current density trades the units' compression at sf cold
 against the replica's loss of saturation at fs hot. At L = 1 the cores carry 0.91 of the
 replica's current at fs 70 C, code 0, instead of 0.67.
+
+## Crossings: `make crossings` (benches/crossings.py)
+
+Each block's shortest bench (cutoff, function at codes 32, 0 and 63, cmloop at codes 0 and 63,
+dac, gyrator) at the nine crossings, one folder a corner, from a scratch copy of
+signoff/towchannelfilter.toml with the crossings added as corners. The gyrator is its extraction
+(layout/gyrator.py, Magic, C only); every other cell is the schematic. Corner names give process,
+supply, temperature and, where set, res and cap (caphi is both high, caplo both low). The node CM
+figure is the largest |V(node) - vcm| over nodes 1, x and 3, 40 to 60 us after power-up; the CM
+margin is the worst of the six loops; L is Im(Z)/w at 100 kHz (gyrator bench).
+
+| corner | fc_lo / fc_hi (MHz) | step (%) | 3 fc (dB) | gain, codes 32 / 0 / 63 (dB) | node CM worst, codes 32 / 0 / 63 (mV) | vcn1 margin (mV) | CM margin (deg) | vbp, codes 0 / 63 (mV) | L (mH) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_057_0c_caphi | 0.546 / 2.483 | 6.24 | 25.1 | -3.41 / -3.57 / -3.37 | 1.54 / 4.00 / 2.16 | 20.2 | 58.5 | 168 / 83 | 5.64 |
+| ff_063_70c_caplo | 0.737 / 3.082 | 5.75 | 25.0 | -3.69 / -3.51 / -3.88 | 0.44 / 0.95 / 0.38 | 169.8 | 58.9 | 525 / 432 | 4.73 |
+| ff_057_70c | 0.711 / 2.980 | 5.78 | 25.0 | -3.76 / -3.61 / -3.95 | 0.36 / 1.34 / 0.43 | 109.6 | 59.8 | 466 / 373 | 4.83 |
+| ss_063_0c | 0.571 / 2.659 | 6.26 | 25.2 | -3.34 / -3.44 / -3.30 | 0.83 / 2.67 / 0.95 | 80.0 | 57.5 | 227 / 141 | 5.49 |
+| ss_057_70c | 0.571 / 2.579 | 6.26 | 25.1 | -3.50 / -3.41 / -3.61 | 0.80 / 1.24 / 0.99 | 72.0 | 56.9 | 304 / 210 | 6.05 |
+| ff_063_0c | 0.679 / 3.126 | 6.26 | 25.2 | -3.50 / -3.62 / -3.49 | 0.45 / 2.35 / 0.50 | 118.2 | 59.8 | 392 / 304 | 4.50 |
+| sf_057_0c_caphi | 0.531 / 2.121 | 6.19 | 25.0 | -3.47 / -3.56 / -3.44 | 1.18 / 2.87 / 1.33 | 75.6 | 55.5 | 114 / 38 | 5.85 |
+| fs_057_0c_caphi | 0.674 / 3.034 | 6.33 | 25.2 | -3.51 / -3.67 / -3.52 | 1.31 / 20.00 / 2.99 | 4.5 | 60.7 | 391 / 303 | 4.40 |
+| fs_063_70c_caplo | 0.888 / 3.213 | 4.54 | 25.1 | -3.69 / -3.50 / -3.92 | 0.36 / 1.05 / 0.30 | 114.0 | 59.9 | 574 / 489 | 4.10 |
+
+Every locked row holds at every crossing. One project row misses: at fs 0.57 V 0 C cap high,
+code 0, node x is 20.0 mV below vcm in the 40 to 60 us window (node 3 is 8.1 mV below, and the
+output CM is back within 0.3 mV by 90 us). On the schematic the DC operating point there is
+within 0.3 mV of vcm (doc/failures.md F15), so the trim is still settling at 40 us; the case is
+listed in signoff/pending. The smallest margins elsewhere are the gain at ff 0.57 V 70 C code 63 (-3.95 dB
+against the -4 dB limit), node 1's vcn headroom at fs 0.57 V 0 C cap high (4.5 mV), and node x's
+CM margin at sf 0.57 V 0 C cap high (55.5 degrees against the 55 degree goal). growth_db is at
+most 0.13 dB at every crossing and code, so no run grew or latched.
+
+## Reference current off nominal: `make irefrange` (R3-5)
+
+The cutoff bench with iref set through a corner parameter, from the same kind of scratch
+configuration as the crossings, extracted gyrator. The runs at the crossings that bound the range
+(fs 0.63 V 70 C cap low for the lowest cutoff, sf 0.57 V 0 C cap high for the highest) decide it.
+
+| corner | iref (uA) | fc_lo / fc_hi (MHz) | codes nearest 1.0 / 2.0 MHz | step (%) | 3 fc (dB) |
+|---|---|---|---|---|---|
+| fs 0.63 V 70 C cap low | 1.10 | 0.942 / 3.460 | 1 / 25 | 4.69 | 25.1 |
+| fs 0.63 V 70 C cap low | 1.15 | 0.968 / 3.585 | 1 / 23 | 4.86 | 25.1 |
+| ff 0.63 V 70 C cap low | 1.20 | 0.854 / 3.582 | 3 / 25 | 5.85 | 25.0 |
+| tt | 1.20 | 0.730 / 3.319 | 6 / 29 | 6.28 | 25.2 |
+| tt | 0.80 | 0.513 / 2.326 | 16 / 51 | 6.21 | 25.2 |
+| ss 0.57 V 0 C cap high | 0.80 | 0.450 / 2.044 | 21 / 61 | 6.19 | 25.1 |
+| sf 0.57 V 0 C cap high | 1.20 | 0.621 / 2.341 | 10 / 45 | 6.18 | 25.0 |
+| sf 0.57 V 0 C cap high | 0.95 | 0.508 / 2.053 | 17 / 60 | 6.16 | 25.0 |
+| sf 0.57 V 0 C cap high | 0.90 | 0.484 / 1.986 | 18 / 63 | 6.16 | 25.0 |
+
+At 1.0 uA the same two crossings give fc_lo 0.888 MHz and fc_hi 2.121 MHz (crossings). The code
+range therefore covers 1.0 and 2.0 MHz at every corner and crossing run for iref from 0.95 to
+1.15 uA; at 0.90 uA fc_hi falls to 1.986 MHz at sf 0.57 V 0 C cap high. 1.20 uA was not run at
+fs 0.63 V 70 C cap low, so the upper end is given as 1.15 uA.

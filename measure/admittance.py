@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import least_squares
 
-from .errors import MeasurementError, as_finite_1d, check_increasing
+from .errors import MeasurementError, frequency_response
 
 
 @dataclass(frozen=True)
@@ -26,13 +26,7 @@ def gyrator_port(freq, admittance, gm):
     port at AC ground, over ``freq`` (Hz); ``gm`` is the transconductance of one core side (S).
     Raises ``MeasurementError`` on garbled input or a fit that misses the points by over 1%.
     """
-    f = as_finite_1d("freq", freq, min_len=4)
-    y = as_finite_1d("admittance", admittance, complex_ok=True, min_len=4).astype(complex)
-    if f.shape != y.shape:
-        raise MeasurementError(f"freq has {f.size} points but admittance {y.size}")
-    if (f <= 0).any():
-        raise MeasurementError("freq: frequencies must be positive")
-    check_increasing("freq", f)
+    f, y = frequency_response("admittance", freq, admittance, min_len=4)
     if not np.isfinite(gm) or gm <= 0:
         raise MeasurementError(f"gm: {gm!r} is not a positive transconductance")
     s = 2j * np.pi * f

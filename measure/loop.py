@@ -37,7 +37,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .errors import MeasurementError, as_finite_1d, check_increasing
+from .errors import MeasurementError, as_finite_1d, frequency_response
 from .spice_io import read_wrdata
 
 
@@ -138,13 +138,7 @@ def phase_margin(freq, loop_gain):
     is). If |T| > 1 over the whole sweep the crossover is beyond it and this raises
     ``MeasurementError``, as it does for a garbled, unsorted or non-finite input.
     """
-    f = as_finite_1d("freq", freq, min_len=2)
-    t = as_finite_1d("loop_gain", loop_gain, complex_ok=True, min_len=2).astype(complex)
-    if f.shape != t.shape:
-        raise MeasurementError(f"freq has {f.size} points but loop_gain {t.size}")
-    if (f <= 0).any():
-        raise MeasurementError("freq: frequencies must be positive")
-    check_increasing("freq", f)
+    f, t = frequency_response("loop_gain", freq, loop_gain)
     if (t == 0).any():
         raise MeasurementError(f"loop gain is zero at point {int(np.argmax(t == 0))}")
 

@@ -1,4 +1,4 @@
-# bias and dac: first cut
+# bias and dac
 
 Cells: cells/bias.spice, cells/dac.spice (typed out by cells/gen_dac.py), bench benches/dac.spice.
 
@@ -7,11 +7,13 @@ Cells: cells/bias.spice, cells/dac.spice (typed out by cells/gen_dac.py), bench 
 - **bias**: iref (1.0 uA, sunk by the IP) into an nfet diode of 16 nfet_01v8_lvt, w=3 l=2, each
   its own instance. Its drains (the iref pin) and gates (vbn) are joined by a kit metal-1 resistor
   so that both port names survive LVS. There is no loop, so there is no start-up circuit.
-- **dac**: 79 units of two instances each of the same device (12 um^2 a unit). The 16 fixed
+- **dac**: 77 units of two instances each of the same device (12 um^2 a unit). The 14 fixed
   units have their gates on vbn; bit b's 2^b units share the gate net gb. Every drain is on vbp
-  and every source on vss. vbp comes from the diode-connected replica, pfet_01v8_lvt w=150 l=1.5
-  with its well at vcm: 1.5 times one gm_core side's width at its L, so each core side carries
-  2/3 of the DAC current and the replica's lower density buys about 20 mV of vbp.
+  and every source on vss. vbp comes from the diode-connected replica, pfet_01v8_lvt w=240 l=1 in
+  16 fingers with its well at vcm: 1.6 times one gm_core side's width at its L, so each core side
+  carries 0.62 of the DAC current. The first cut had 16 fixed units and a replica of 150/1.5
+  (1.5 times a side of 100/1.5); design review R3-1 moved both (doc/records.md). The figures
+  below that name 79 units or 150/1.5 are the first cut's.
 - **Ratio**: a unit copies iref x 2/16 by device count alone. In circuit the units run at
   Vds = vbp (0.18 to 0.27 V at tt) while the diode runs at 0.38 V, and DIBL takes 3 to 6%. A unit
   therefore carries 118 to 121 nA, the iref/8.5 of the budget. Counting 17 diode devices

@@ -1,4 +1,4 @@
-"""Writes the datasheet's plots from a cutoff run and a function run (schematic, typical).
+"""Datasheet plots from a cutoff run and a function run (typical, extracted gyrator).
 
     python3 doc/plots.py CUTOFF_RUN_DIR FUNCTION_RUN_DIR
 
@@ -37,7 +37,7 @@ def response(cut_dir):
     a.set_ylim(-60, 5)
     a.grid(True, which="both", alpha=0.3)
     a.legend(fontsize=7)
-    a.set_title("differential gain, schematic, typical")
+    a.set_title("differential gain, typical, extracted gyrator")
     fc = [cutoff_hz(*resp[c]) / 1e6 for c in range(64)]
     b.plot(range(64), fc, ".-")
     b.axhline(1.0, color="gray", lw=0.8)
@@ -61,7 +61,7 @@ def powerup(fn_dir):
     a.set_ylabel("V")
     a.legend(fontsize=8)
     a.grid(True, alpha=0.3)
-    a.set_title("power-up at code 32, 200 kHz tone, 50 mV CM kick at 70 us (schematic, typical)")
+    a.set_title("power-up at code 32, 200 kHz tone, 50 mV CM kick at 70 us (typical, extracted gyrator)")
     b.plot(t, 1e3 * (d["v(inp)"] - d["v(inn)"]), label="input (diff)")
     b.plot(t, 1e3 * (d["v(outp)"] - d["v(outn)"]), label="output (diff)")
     b.set_xlabel("time (us)")

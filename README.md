@@ -2,56 +2,89 @@
 
 A tunable third-order Gm-C channel-select low-pass filter for the zero-IF receive path of a radio
 chip, on SKY130 from a single 0.6 V supply (0.57 to 0.63 V, 0 to 70 C). Its cutoff is set from
-six pins between about 0.8 and 3.1 MHz, covering 1.0 to 2.0 MHz at every corner. Its technique is
-the body-driven pseudo-differential pfet pair in weak inversion: each input drives an n-well held
-0.2 V below the supply, and each node's common mode is held by body-sensing common-mode feedback.
-The circuits are hand-written SPICE in cells/, one block a file; this is the first cut, simulated
-as a schematic (no layout yet).
+six pins, between about 0.6 and 2.8 MHz at typical, and the code range covers 1.0 to 2.0 MHz at
+every corner and crossing. Its technique is the body-driven pseudo-differential pfet pair in weak
+inversion: each input drives an n-well held 0.2 V below the supply, and each node's common mode
+is held by body-sensing common-mode feedback. The circuits are hand-written SPICE in cells/, one
+block a file. The gyrator (both of its transconductor pairs, the three CMFBs and CLx) is drawn by
+layout/gyrator.py and simulated from its extraction inside the filter; the other blocks are
+simulated as schematics with junction areas and estimated wire loads.
 
 ```
             +------------------------------ towchannelfilter (tcf_core, vcnK joined to vcnK_fb) ----------+
  inp,inn ---+-> [Gm_in: 3 cores] --> node 1 (C1) <== gyrator: Gm_a1, Gm_a3 -> node x (Cx) ===> node 3 (C3) -+-> outp,outn
  (1 kOhm a  |                     [Rs: core, wells on node 1]   Gm_b1, Gm_b3 <- node x     [RL: core]        |   (0.5 pF
   side)     |                      CMFB1 on node 1              CMFBx on node x            CMFB3 on node 3   |    each)
- iref ------+-> bias --vbn--> dac (16 + code units) --> replica pfet (well at vcm) --> vbp to every core and CMFB
+ iref ------+-> bias --vbn--> dac (14 + code units) --> replica pfet (well at vcm) --> vbp to every core and CMFB
  d5..d0 ----+---------------------^                                                                         |
  vcm -------+-> replica well, CMFB references                                                               |
             +-----------------------------------------------------------------------------------------------+
 ```
 
-Every core is inverting on each side; Gm_in's inputs are crossed so the filter is non-inverting.
-The gyrator has one crossing in each loop (design review DR-1), so it is a positive inductor.
+Every core is inverting on each side, and Gm_in's inputs are crossed so the filter is
+non-inverting. The gyrator has one crossing in each loop (design review DR-1), so it is a positive
+inductor. Each CMFB has a ratio path, which sets the loads' current and the CM loop's speed, and
+a slow trim path, which compares the node with vcm at the cores' own drain voltage and removes
+the ratio path's error (doc/design.md). The IP has no logic: the code is six static pins, and the
+tuning loop that will drive them is later work.
 
-## Results (first cut, schematic)
+![The drawn gyrator](doc/gyrator_layout.png)
 
-From the CI run, `signoff run signoff/towchannelfilter.toml` (schematic netlists with junction
-areas and estimated wire loads, SKY130A combined models, ngspice-45). The whole table, with the
-limits, is signoff's build/signoff/towchannelfilter/spec/table.md after a run.
+The gyrator as drawn (`make layout`): the CMFB of node x at the top, the two CLx MIMs, the four
+cores in two rows (pairs A B B A over their interdigitated loads), then the CMFBs of nodes 1 and
+3. It measures 136.6 x 223.7 um (30,554 um^2, signoff's gyrator.area_um2).
 
-| row | limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| lowest cutoff over the codes | at most 1.0 MHz | 0.803 | 0.740 | 0.846 |
-| highest cutoff over the codes | at least 2.0 MHz | 3.096 | 2.534 | 3.082 |
-| largest adjacent-code step | at most 8% | 5.52 | 5.45 | 5.29 |
-| largest step, 10 mismatch samples | at most 8% | 5.76 (worst sample) | | |
-| attenuation at 3 fc, worst code | at least 22 dB | 26.56 | 26.87 | 26.12 |
-| THD, 100 mVpp 200 kHz, codes nearest 1 and 2 MHz | at most -40 dBc (stretch -50) | -50.1 | -49.1 | -49.4 |
-| input noise at 100 kHz | at most 300 nV/rtHz | 207.8 | | |
-| CM loop phase margin, worst node and code | at least 45 deg | 63.1 | 60.3 | 62.7 |
-| power at the code nearest 2.0 MHz | at most 100 uW | 54.9 | | |
-| gain at 200 kHz from power-up | -4 to +1 dB | -2.07 | -1.76 | -2.46 |
-| output offset sigma, 20 samples | at most 5 mV (stretch) | 7.14 (missed) | | |
-| model cutoff against transistors | at most 5% | not built | | |
-| project row: node 1's vcn below vdd - 0.1 V, code 32 | at least 0 mV | 88 | 23 | 167 |
+## Results
 
-Blank cells are corners the specification does not ask for. Every binding row is met on the
-schematic at every corner, and so is the project's goal of 55 degrees of CM margin; the model's
-row is open. The stretch rows for THD (at ss_cold and ff_hot) and offset are missed. What is not met or not built stands in signoff/pending, which CI
-prints: the model, the gyrator's layout and its analog configuration, the layout and model
-faults, and the design-review figures still open (node CM error at the corners, DAC headroom at
-ss_cold, node x's open-loop CM stability). doc/datasheet.md has the figures and plots;
-doc/design.md has the design centre and error budget; doc/review.md the design review's
-findings and their runs; doc/failures.md the failures met on the way.
+The CI run is `signoff run signoff/towchannelfilter.toml` on a clean clone: every cell is the
+schematic with junction areas and estimated wire loads, except the gyrator, which is its Magic
+extraction (C only) from layout/gyrator.py. signoff labels these figures "schematic" because the
+other cells are. The schematic column is `signoff sim signoff/towchannelfilter.toml B --corner tt
+--schematic`, with the gyrator as its schematic too. All runs are ngspice-45 with the SKY130A
+combined models. signoff's own table is build/signoff/towchannelfilter/spec/table.md after a run.
+
+| row | limit | tt, schematic | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| lowest cutoff over the codes | at most 1.0 MHz | 0.628 | 0.623 | 0.568 | 0.710 |
+| highest cutoff over the codes | at least 2.0 MHz | 2.856 | 2.833 | 2.578 | 2.967 |
+| largest adjacent-code step | at most 8% | 6.27 | 6.26 | 6.23 | 5.75 |
+| largest step, 10 mismatch samples | at most 8% | | 6.75 (worst sample) | | |
+| attenuation at 3 fc, worst code | at least 22 dB | 25.19 | 25.21 | 25.11 | 25.02 |
+| THD, 100 mVpp 200 kHz, codes nearest 1 and 2 MHz | at most -40 dBc (stretch -50) | | -51.6 | -53.4 | -50.1 |
+| input noise at 100 kHz | at most 300 nV/rtHz | | 213.8 | | |
+| CM loop phase margin, worst node and code | at least 45 deg (goal 55) | | 58.9 | 57.9 | 59.3 |
+| power at the code nearest 2.0 MHz | at most 100 uW | | 60.9 | | |
+| gain at 200 kHz from power-up, code 32 | -4 to +1 dB | | -3.48 | -3.41 | -3.69 |
+| output offset sigma, 20 samples | at most 5 mV (stretch) | | 7.20 (missed) | | |
+| model cutoff against transistors | at most 5% | | not built | | |
+| project row: node 1's vcn below vdd - 0.1 V, code 32 | at least 0 mV | | 89.4 | 20.3 | 169.8 |
+| project row: worst node CM error, codes 0 / 63 | at most 5 mV | | 1.97 / 0.74 | 4.04 / 2.16 | 0.95 / 0.38 |
+| gyrator alone: L at 100 kHz, code 32 (signoff/gyrator.toml, its own CI run) | more than 0 | 5.17 mH | 5.20 mH | 5.39 mH | 4.95 mH |
+
+Blank cells are corners the specification does not ask for, or runs not made with the schematic
+gyrator. Every binding row is met at every corner with the extracted gyrator, and so are the
+project's rows and its goal of 55 degrees of CM margin. The stretch row for THD is met; the
+stretch row for offset is missed. signoff/gyrator.toml (the drawn gyrator alone) passes DRC in
+KLayout's and Magic's decks, LVS, PEX and the row gyrator_inductive at the three corners, and
+ends SIGNOFF PASS. The models configuration ends SIGNOFF OPEN, because the model and its row
+model_agreement are not built.
+
+The crossings (`make crossings`, doc/records.md) were run once with the extracted gyrator: every
+locked row holds at all nine, including fc_hi 2.12 MHz at sf 0.57 V 0 C cap high (design review
+R3-1, fixed by a shorter pair at the same gate area) and fc_lo 0.89 MHz at fs 0.63 V 70 C cap low.
+One project row misses there: at fs 0.57 V 0 C cap high, code 0, node x is still 20 mV from vcm
+40 us after power-up while the CMFB's trim settles. The code range holds for iref from 0.95 to
+1.15 uA (`make irefrange`).
+
+What is not met or not built stands in signoff/pending, which CI prints: the model, its planted
+fault and the per-group noise split, the offset stretch row, the DAC headroom at the slow cold
+corners, the gyrator's apparent inductance against the plan, node x's conditionally stable CM
+loop, and the fs cold crossing's node CM error. doc/design.md has the design centre, the node
+capacitances schematic against extracted and the error budget; doc/design_review.rst the
+design review's findings and their runs; doc/failures.md the failures met on the way;
+doc/records.md the runs outside CI.
+
+![Response over codes](doc/response.png)
 
 ## Devices
 
@@ -64,30 +97,41 @@ supply at ss_cold. Every capacitor is the kit's **cap_mim_m3_1**.
 ## Using it
 
 Two commands do all the set-up and work on a fresh machine with the tools this project names
-(ngspice, which they install if it is missing; the SKY130A kit under $PDK_ROOT; and `signoff`):
+(ngspice, which they install if it is missing; the klayout Python package, from PyPI; the
+SKY130A kit under $PDK_ROOT; Magic and Netgen; and `signoff`):
 
-    make run      # the main job: the whole filter at typical, its response over all 64 codes and
-                  # its figures (cutoff, function, power, THD, noise, CM loops, gyrator, DAC),
-                  # then doc/response.png and doc/powerup.png
-    make check    # the tests: pytest on the measurement code and the ladder model, then
-                  # `signoff run` on every configuration in signoff/ (what CI runs)
+    make run      # the main job: draws the gyrator, then the whole filter at typical with the
+                  # extracted gyrator: its response over all 64 codes and its figures (cutoff,
+                  # function, power, THD, noise, CM loops, gyrator, DAC), then doc/response.png
+                  # and doc/powerup.png
+    make check    # the tests: pytest on the measurement code and the ladder model, then the
+                  # layout, then `signoff run` on every configuration in signoff/ (what CI runs)
 
 `signoff` is a tool this project needs: the sign-off command installed on the machine. It runs
-the benches at the locked corners and judges each figure against the locked limits in
-signoff/towchannelfilter.limits.toml. Only its last line **SIGNOFF PASS** is signed off; the
-first cut ends SIGNOFF OPEN, since what it has not built is on the pending list.
+the benches at the locked corners, checks the drawn gyrator (DRC, LVS, extraction) and judges
+each figure against the locked limits in signoff/towchannelfilter.limits.toml and
+signoff/gyrator.limits.toml. Only its last line **SIGNOFF PASS** is signed off. The models
+configuration ends SIGNOFF OPEN while a part is on the pending list.
 
-Other targets: `make kitcheck` (the DR-9 single-device check), `make vcmlag` and `make codestep`
-(DR-11 and DR-12 runs, recorded in doc/records.md), `make dac` (types out cells/dac.spice from
-cells/gen_dac.py).
+Other targets: `make layout` (build/layout/gyrator.gds, never committed, and
+doc/gyrator_layout.png), `make crossings` and `make irefrange` (the crossings and the reference
+current off nominal, recorded in doc/records.md), `make kitcheck` (the DR-9 single-device check),
+`make vcmlag` and `make codestep` (DR-11 and DR-12 runs, recorded for the first cut), `make dac`
+(types out cells/dac.spice from cells/gen_dac.py).
 
 ## Layout of the repository
 
-- cells/: gm_core, cmfb, bias, dac (the leaves that signoff supplies), gyrator, tcf_core,
-  towchannelfilter (the levels above, which the benches include).
+- cells/: gm_core, cmfb, bias, dac (the leaves that signoff supplies), gyrator (drawn, supplied
+  from its extraction), tcf_core and towchannelfilter (the levels above, which the benches
+  include).
+- layout/: gyrator.py, the klayout.db script that draws the gyrator.
 - benches/: one plain ngspice deck a bench (cutoff, cmloop, function, offset, gyrator, dac,
   vcmlag, codestep, kitcheck) with its Python post-processing; thd, noise and power are command
-  benches that first find the codes nearest 1.0 and 2.0 MHz (benches/tcfbench.py).
-- measure/: the measurement code (cutoff finder, coherent FFT and THD, Tian's loop gain and phase
-  margin, code search, ngspice readers); model/: the ladder's equations; tests/: their tests.
-- signoff/: the configuration, the locked limits (a copy of the specification's) and pending.
+  benches that first find the codes nearest 1.0 and 2.0 MHz (benches/tcfbench.py);
+  benches/crossings.py runs the crossings from a scratch configuration.
+- measure/: the measurement code (cutoff finder, coherent FFT and THD, Tian's loop gain and its
+  margins, the gyrator's port fit, capacitance per net, code search, ngspice readers); model/:
+  the ladder's equations; tests/: their tests, with their inputs in tests/cases/ and the planted
+  faults in tests/faults/.
+- signoff/: the two configurations, the locked limits (copies of the specification's) and
+  pending.

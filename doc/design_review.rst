@@ -30,7 +30,11 @@ budget is at risk; low means a user must be told.
      - Row gyrator_inductive on the drawn and extracted gyrator (signoff/gyrator.toml); the gyrator
        bench prints the signed L at 100 kHz and 2 MHz; function bench growth_db; planted fault
        gyrator_uncrossed fails the function row.
-     - STATUS_DR1
+     - Shown: gyrator_inductive met at the three corners on the extracted gyrator (5.20, 5.39,
+       4.95 mH; CI run of signoff/gyrator.toml); growth_db at most 0.13 dB at every corner and
+       crossing; gyrator_uncrossed, planted in the schematic and the layout's wiring table, fails
+       the function row (CI run). Open: the apparent L at 100 kHz is 20% under Cx/G^2
+       (signoff/pending gyrator_inductance).
    * - DR-2
      - The CM path through the gyrator has positive loop gain; a node with only about G of CM
        conductance runs to a rail at power-up while an ota-by-ota bench still shows margin.
@@ -39,7 +43,9 @@ budget is at risk; low means a user must be told.
        turn on the whole filter at codes 0 and 63; the function bench adds a 50 mV CM kick.
      - Row cm_phase_margin (45 deg) and the project's goal of 55 deg (cmloop bench, CI); function
        bench kick_peak_mv.
-     - STATUS_DR2
+     - Shown: 57.9 deg worst over the corners (CI run), 55.5 deg worst over the crossings
+       (make crossings), extracted gyrator. Node x's loop is conditionally stable, with a gain
+       reduction margin of 18.7 dB at worst (signoff/pending nodex_open_loop).
    * - DR-3
      - Four CMFBs on node 1 fight over one node with their own offsets.
      - medium
@@ -59,20 +65,22 @@ budget is at risk; low means a user must be told.
      - Node budget with every well; fc law recentred (code 0 at most 0.9 MHz, code 63 at least
        2.2 MHz over the corners).
      - Rows cutoff_low and cutoff_high at every corner (CI).
-     - STATUS_DR5
+     - Shown with the extracted gyrator: 0.57 to 0.71 MHz at code 0 and 2.58 to 2.97 MHz at
+       code 63 over the corners (CI run), and the range holds at every crossing.
    * - DR-6
      - 20 um^2 nfet loads put the input noise at 100 kHz near 275 nV/rtHz.
      - medium
      - Loads of 60 um^2, input pfets of 150 um^2.
      - Row noise (CI, tt); each group's share is not yet printed.
-     - Figure met (207.8 nV/rtHz, first cut, schematic). Shares open (signoff/pending
+     - Figure met: 213.8 nV/rtHz (CI run, extracted gyrator). Shares open (signoff/pending
        noise_shares).
    * - DR-7
      - Step mismatch grows at the binary carries; a 1 um^2 unit fails the 8% step.
      - medium
      - DAC unit of 12 um^2 (sigma about 4%).
      - Row cutoff_step_mismatch, 10 fixed-seed samples at typical (CI).
-     - STATUS_DR7
+     - Shown: 6.75% worst of 10 samples (CI run, extracted gyrator); the 14-unit offset
+       makes the 0 to 1 step 7.1% of current nominal (F14).
    * - DR-8
      - A model built from G(v), output conductance and MIM values alone misses 20 to 30% of each
        node's capacitance.
@@ -92,14 +100,17 @@ budget is at risk; low means a user must be told.
      - high
      - CMFB that sets the loads' current by ratio, with no error voltage (see R3-2 for the repair).
      - Project row node_cm_error (function bench, codes 0 and 63, every corner).
-     - STATUS_DR10
+     - Shown at the locked corners: 4.04 mV worst, ss_cold code 0 (CI run, extracted
+       gyrator). Open at one crossing (R3-2).
    * - DR-11
      - vdd rising before vcm forward-biases every source-to-well junction, and the CMFBs start from
        vcn = 0.
      - high
      - vcm tracks vdd in the system; the CMFB pulls every node back to vcm.
      - Function bench from a 10 us ramp at every corner (CI); make vcmlag (doc/records.md).
-     - STATUS_DR11
+     - Shown: from a 10 us ramp the output CM is within 0.9 mV of vcm at 90 to 100 us at
+       every corner, and no crossing latched (CI run, make crossings). The vcm-lagging run (make
+       vcmlag) was recorded for the first cut and not run again.
    * - DR-12
      - A code step from 0 to 63 moves vbp by about 50 mV and kicks each node's CM.
      - medium
@@ -113,28 +124,36 @@ budget is at risk; low means a user must be told.
      - high
      - nfet_01v8_lvt loads 60/1 sized at ss_cold for the 2 MHz code.
      - Project row vcn1_headroom (function bench, CI).
-     - STATUS_R21
+     - Kept as the project row vcn1_headroom: 89.4, 20.3 and 169.8 mV at tt, ss_cold and
+       ff_hot (CI run); 4.5 mV at fs 0.57 V 0 C cap high (make crossings).
    * - R2-2
      - Node x's CM loop had 25 to 29 degrees with Is/Id = 2.
      - high
      - Is/Id = 1 and node x's MIM grounded.
      - Goal of 55 deg on cm_phase_margin (cmloop bench, CI).
-     - STATUS_R22
+     - Goal met: 57.9 deg worst (CI run).
    * - R3-1
      - At sf, 0.57 V, 0 C the replica leaves the DAC units 14 mV of vbp at code 63; fc_hi is
        1.49 MHz with cap high.
      - high
-     - STATUS_R31_FIX
+     - Pair, replica and CMFB pfets at L = 1 um with the same gate area, the replica 1.6
+       times a core side and 14 fixed units; attempt 2 of the three allowed (doc/records.md, F14).
      - Cutoff and dac benches at sf 0.57 V 0 C cap high (make crossings, doc/records.md).
-     - STATUS_R31
+     - Fixed: fc_hi 2.12 MHz at sf 0.57 V 0 C cap high with the extracted gyrator (make
+       crossings). vbp there is 38 mV at code 63, so the top codes still compress
+       (signoff/pending dac_headroom).
    * - R3-2
      - The CMFB pfets sit at Vsd = vdd - vcn (0.1 V at ss_cold) against the cores' 0.2 V: node 1
        is 12.7 mV high at ss_cold and 35.9 mV at fs 0.57 V 0 C, code 63.
      - high
-     - STATUS_R32_FIX
+     - The CMFB keeps its ratio path and gains a slow trim path that compares the node with
+       vcm at the cores' drain voltage and drives a sink at vcn (F11 to F13, F15).
      - Project row node_cm_error (at most 5 mV, codes 0 and 63, three corners); function bench at
        the crossings (make crossings).
-     - STATUS_R32
+     - Fixed at the three corners: 4.04 mV worst (project row node_cm, CI run), and at eight
+       of nine crossings. Open at fs 0.57 V 0 C cap high, code 0: node x 20.0 mV from vcm 40 us
+       after power-up while the trim settles (make crossings; signoff/pending
+       crossing_fs_cold_nodecm).
    * - R3-3
      - The model cannot take its mismatch from the offset runs of another bench.
      - medium
@@ -156,4 +175,5 @@ budget is at risk; low means a user must be told.
      - None in the circuit, because the bench reference is exact. The datasheet states the iref
        range over which the code range holds.
      - make irefrange (doc/records.md).
-     - STATUS_R35
+     - Recorded (make irefrange, extracted gyrator): the code range holds from 0.95 to 1.15 uA;
+       at 0.90 uA fc_hi is 1.986 MHz at sf 0.57 V 0 C cap high.

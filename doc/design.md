@@ -161,17 +161,21 @@ current density in opposite directions (doc/records.md, DAC headroom). vbp at co
 168 / 83 mV at ss 0.57 V 0 C and 114 / 38 mV at sf 0.57 V 0 C (crossings), so the top codes
 compress at the slow cold corners while every step still rises.
 
-## Error budget against the first cut
+## Error budget
 
-| figure | limit | plan | first cut (schematic; run) |
-|---|---|---|---|
-| input noise at 100 kHz, worse code | 300 nV/rtHz | 200 | 207.8 at code 5 (1.02 MHz), 156.6 at code 30 (CI run, tt) |
-| THD, 100 mVpp, 200 kHz | -40 dBc | -46 | -50.1 tt, -49.1 ss_cold, -49.4 ff_hot; all HD3 (CI run) |
-| offset sigma | 5 mV (stretch) | about 5 | 7.14 mV, 20 samples (CI run, tt) |
-| cutoff span, code 0 to 63 | 1.0 and 2.0 MHz covered | 0.68 to 3.05 MHz | 0.80 to 3.10 tt, 0.74 to 2.53 ss_cold, 0.85 to 3.08 ff_hot (CI run) |
-| adjacent step | 8% | 6.25% + mismatch | 5.52% (code 0 to 1) tt; 5.76% worst of 10 mismatch samples (CI run) |
-| attenuation at 3 fc | 22 dB | 24.6 | 26.1 to 26.9 dB (CI run) |
-| power at the 2 MHz code | 100 uW | 34 | 54.9 uW at code 30 (CI run, tt) |
-| CM loop phase margin | 45 deg | 55 | 60.3 ss_cold, 62.7 ff_hot, 63.1 tt (CI run) |
-| node CM error | 2 mV (DR-10) | | 1.0 to 2.2 mV tt; 12.7 mV ss_cold, -5.7 mV ff_hot (CI run, function) |
-| DAC headroom vbp | 0.1 V at ss_cold | | 36 mV at code 63, 109 mV at code 0 (sim dac ss_cold) |
+The first cut's column is the schematic with every estimated load (its CI run). The current
+column is the CI run with the extracted gyrator.
+
+| figure | limit | plan | first cut | now |
+|---|---|---|---|---|
+| input noise at 100 kHz, worse code | 300 nV/rtHz | 200 | 207.8 (tt) | 213.8 (tt, code 10) |
+| THD, 100 mVpp, 200 kHz | -40 dBc | -46 | -50.1 tt, -49.1 ss_cold, -49.4 ff_hot | -51.6 tt, -53.4 ss_cold, -50.1 ff_hot |
+| offset sigma | 5 mV (stretch) | about 5 | 7.14 mV (tt) | 7.20 mV (tt) |
+| cutoff span, code 0 to 63 | 1.0 and 2.0 MHz covered | 0.68 to 3.05 MHz | 0.80 to 3.10 tt, 0.74 to 2.53 ss_cold, 0.85 to 3.08 ff_hot | 0.62 to 2.83 tt, 0.57 to 2.58 ss_cold, 0.71 to 2.97 ff_hot |
+| adjacent step | 8% | 6.25% + mismatch | 5.52% tt, 5.76% worst of 10 samples | 6.26% tt, 6.75% worst of 10 samples |
+| attenuation at 3 fc | 22 dB | 24.6 | 26.1 to 26.9 dB | 25.0 to 25.2 dB |
+| power at the 2 MHz code | 100 uW | 34 | 54.9 uW (code 30) | 60.9 uW (code 38) |
+| CM loop phase margin | 45 deg | 55 | 60.3 to 63.1 | 57.9 to 59.3 |
+| node CM error, codes 0 and 63 | 5 mV (R3-2) | 3 | 17.6 mV at ss_cold | 4.04 mV worst (ss_cold, code 0) |
+| passband gain, code 32 | -4 to +1 dB | | -2.46 to -1.76 dB | -3.69 to -3.41 dB |
+| DAC headroom vbp, code 63 | 0.1 V at ss_cold | | 36 mV (ss_cold) | 83 mV at ss 0.57 V 0 C (crossings) |

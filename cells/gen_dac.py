@@ -100,8 +100,8 @@ def main():
         o(f"* vbn: 5e-5 of iref.")
         o(mos(f"XPD{b}", f"g{b}", f"db{b}", "vss", "vss", LVT_N, wpd, 0.5))
     o("* Estimated wire loads until drawn (about 4 um of route a device on the net plus a stub,")
-    o("* 0.1 fF/um, at least 5 fF a net); on vcm, the replica's n-well (150 x 3 um at 0.1 fF/um^2 plus")
-    o("* edge) and the pass pfets' well.")
+    o("* 0.1 fF/um, at least 5 fF a net); on vcm, the replica's n-well (16 fingers of 15 um, about")
+    o("* 330 um^2 at 0.1 fF/um^2 plus edge) and the pass pfets' well.")
     ndev_total = (FIXED_UNITS + 2 ** BITS - 1) * DEVS_PER_UNIT
     o(f"CWBP vbp vss {wire_ff(ndev_total + 1):.0f}f")
     o(f"CWBN vbn vss {wire_ff(FIXED_UNITS * DEVS_PER_UNIT + 2 * BITS):.0f}f")

@@ -1,8 +1,8 @@
 * tcf_core filter core with loop-break ports
 .subckt tcf_core inp inn outp outn iref d5 d4 d3 d2 d1 d0 vcm vdd vss vcn1 vcn1_fb vcnx vcnx_fb vcn3 vcn3_fb
-* Gm_in: three cores in parallel, inputs crossed. Two would give 0 dB with ideal cores; each core's
-* output conductance (about G/7) loads nodes 1, x and 3 and costs about 5 dB, which the third core
-* buys back (doc/failures.md).
+* Gm_in: three cores in parallel, inputs crossed. Two would give 0 dB with ideal cores; each
+* core's output conductance (about G/5.5 at L = 1) loads nodes 1, x and 3 and costs about 5 dB,
+* which the third core buys back (doc/failures.md).
 XGI1 inn inp n1p n1n vbp vcn1_fb vdd vss gm_core
 XGI2 inn inp n1p n1n vbp vcn1_fb vdd vss gm_core
 XGI3 inn inp n1p n1n vbp vcn1_fb vdd vss gm_core

@@ -1,4 +1,4 @@
-* cmfb: common-mode feedback for one node
+* cmfb common-mode feedback for one node
 .subckt cmfb outp outn vcm vbp vcn vdd vss
 
 * Proportional path

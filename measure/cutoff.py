@@ -8,21 +8,14 @@ from collections import namedtuple
 
 import numpy as np
 
-from .errors import MeasurementError, as_finite_1d, check_increasing
+from .errors import MeasurementError, as_finite_1d, frequency_response
 
 DROP_DB = 3.01
 """The cutoff is where the gain is this far below the reference gain (the specification's 3.01 dB)."""
 
 
 def _response(freq, gain_db):
-    f = as_finite_1d("freq", freq, min_len=2)
-    g = as_finite_1d("gain_db", gain_db, min_len=2)
-    if f.shape != g.shape:
-        raise MeasurementError(f"freq has {f.size} points but gain_db {g.size}")
-    if (f <= 0).any():
-        raise MeasurementError("freq: frequencies must be positive")
-    check_increasing("freq", f)
-    return f, g
+    return frequency_response("gain_db", freq, gain_db, complex_ok=False)
 
 
 def _gain_at(f, g, at_hz, what):

@@ -38,11 +38,13 @@ def check_increasing(name, x):
             f"{name}: not strictly increasing at index {k + 1} ({x[k]!r} then {x[k + 1]!r})")
 
 
-def frequency_response(name, freq, values, *, min_len=2):
-    """Return a sweep's frequencies and complex values; raise unless both are finite, of one
-    length, and the frequencies positive and strictly increasing."""
+def frequency_response(name, freq, values, *, min_len=2, complex_ok=True):
+    """Return a sweep's frequencies and its values (complex unless complex_ok is False); raise
+    unless both are finite, of one length, and the frequencies positive and strictly increasing."""
     f = as_finite_1d("freq", freq, min_len=min_len)
-    y = as_finite_1d(name, values, complex_ok=True, min_len=min_len).astype(complex)
+    y = as_finite_1d(name, values, complex_ok=complex_ok, min_len=min_len)
+    if complex_ok:
+        y = y.astype(complex)
     if f.shape != y.shape:
         raise MeasurementError(f"freq has {f.size} points but {name} {y.size}")
     if (f <= 0).any():

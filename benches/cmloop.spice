@@ -1,25 +1,36 @@
-* cmloop: common-mode loop gain of each node's CMFB by Tian's probe, on the whole filter (DR-2, DR-3)
-* The probe breaks one node's loop at a time between the CMFB output vcnK and the load gates vcnK_fb,
-* the other two loops closed, at codes 0 and 63; benches/cmloop_post.py turns the runs into margins.
-* Probe per node: VpK's + terminal on the CMFB output, IpK injecting into that node (measure/loop.py).
+* cmloop testbench, each CM loop by Tian's probe
+
+* Include
 .include $ROOT/cells/tcf_core.spice
 .include $ROOT/benches/fixture.spice
+
+* Supplies and reference
 vdd vdd 0 {vdd}
 vcm vcm 0 {vdd-0.2}
 iref vdd iref dc 1u
+
+* Inputs at vcm
 vsp sp vcm dc 0
 vsn sn vcm dc 0
+
+* DUT with its loop-break ports
 X1 inp inn outp outn iref d5 d4 d3 d2 d1 d0 vcm vdd 0 vcn1 vcn1_fb vcnx vcnx_fb vcn3 vcn3_fb tcf_core
+
+* Probes
+* Each VpK has its + terminal on the CMFB output and IpK injects into that node (measure/loop.py).
 Vp1 vcn1 vcn1_fb dc 0 ac 0
 Ip1 0 vcn1 dc 0 ac 0
 Vpx vcnx vcnx_fb dc 0 ac 0
 Ipx 0 vcnx dc 0 ac 0
 Vp3 vcn3 vcn3_fb dc 0 ac 0
 Ip3 0 vcn3 dc 0 ac 0
+
 .control
 set num_threads=1
 set wr_singlescale
 set numdgt=10
+
+* Break one loop at a time, codes 0 and 63
 foreach c 0 63
   alterparam code=$c
   reset

@@ -1,17 +1,21 @@
-* codestep: code changes while the filter runs (hand-written bench, DR-12; a make target, not CI)
-* Code 32 until 40 us, then 0 until 70 us, then 63 to 100 us; code pins through 1 kOhm with 1 ns
-* edges; a 100 mVpp differential 200 kHz tone throughout. Prints the output CM's largest excursion
-* from vcm after each step and its level 10 us and 25 us after each.
+* codestep testbench, code changes while running
+
+* Include
 .include $ROOT/cells/tcf_core.spice
 .include $ROOT/cells/towchannelfilter.spice
+
+* Supplies and reference
 vdd vdd 0 {vdd}
 vcm vcm 0 {vdd-0.2}
 iref vdd iref dc 1u
+
+* Drive a 100 mVpp 200 kHz tone through 1 kOhm a side
 rsp sp inp 1k
 rsn sn inn 1k
 vsp sp vcm dc 0 sin(0 25m 200k)
 vsn sn vcm dc 0 sin(0 -25m 200k)
-* d5: 1 (code 32) until 40 us, 0 (code 0) until 70 us, then 1; d4..d0: 0, 0, then 1 from 70 us
+
+* Step the code 32 to 0 at 40 us, then to 63 at 70 us
 vb5 b5 0 pwl(0 {vdd} 40u {vdd} 40.001u 0 70u 0 70.001u {vdd})
 vb4 b4 0 pwl(0 0 70u 0 70.001u {vdd})
 rb5 b5 d5 1k
@@ -20,12 +24,19 @@ rb3 b4 d3 1k
 rb2 b4 d2 1k
 rb1 b4 d1 1k
 rb0 b4 d0 1k
+
+* Load with the ADC
 cop outp 0 0.5p
 con outn 0 0.5p
+
+* DUT
 X1 inp inn outp outn iref d5 d4 d3 d2 d1 d0 vcm vdd 0 towchannelfilter
+
 .control
 set num_threads=1
 tran 10n 100u 0 20n
+
+* Measure the output CM after each step
 let ocm = 1000*((v(outp)+v(outn))/2-v(vcm))
 meas tran cm_before_mv find ocm at=39u
 meas tran cm_peak_step1_mv max ocm from=40u to=70u

@@ -22,7 +22,7 @@ CROSSINGS = [
     ("fs_063_70c_caplo", "fs", 0.63, 70, "low"),
 ]
 
-# Reference current off nominal, at the corners that set each end of the code range
+# Reference current off nominal, at typical and at the corners that set each end of the code range
 IREF_RUNS = [
     ("ff_063_70c_caplo_iref12", "ff", 0.63, 70, "low", 1.2e-6),
     ("tt_iref12", "tt", 0.60, 27, None, 1.2e-6),

@@ -1,18 +1,27 @@
-* cutoff: the whole filter's AC response at all 64 codes (hand-written bench)
-* Differential input of 1 V (AC) through the fixture's 1 kOhm a side; one wrdata file a code, which
-* benches/cutoff_post.py turns into fc_lo_mhz, fc_hi_mhz, step_pct and atten_3fc_db.
+* cutoff testbench, all codes
+
+* Include
 .include $ROOT/cells/tcf_core.spice
 .include $ROOT/cells/towchannelfilter.spice
 .include $ROOT/benches/fixture.spice
+
+* Supplies and reference
 vdd vdd 0 {vdd}
 vcm vcm 0 {vdd-0.2}
 iref vdd iref dc {iref}
+
+* Drive 1 V differential
 vsp sp vcm dc 0 ac 0.5
 vsn sn vcm dc 0 ac -0.5
+
+* DUT
 X1 inp inn outp outn iref d5 d4 d3 d2 d1 d0 vcm vdd 0 towchannelfilter
+
 .control
 set num_threads=1
 set numdgt=10
+
+* Sweep every code, one file a code for cutoff_post.py
 let c = 0
 while c < 64
   alterparam code=$&c

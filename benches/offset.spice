@@ -1,14 +1,22 @@
-* offset: differential output offset at the operating point, code 32 (hand-written bench)
-* signoff runs it over fixed-seed mismatch samples; each prints its signed offset.
+* offset testbench, operating point at code 32
+
+* Include
 .include $ROOT/cells/tcf_core.spice
 .include $ROOT/cells/towchannelfilter.spice
 .include $ROOT/benches/fixture.spice
+
+* Supplies and reference
 vdd vdd 0 {vdd}
 vcm vcm 0 {vdd-0.2}
 iref vdd iref dc 1u
+
+* Inputs at vcm
 vsp sp vcm dc 0
 vsn sn vcm dc 0
+
+* DUT
 X1 inp inn outp outn iref d5 d4 d3 d2 d1 d0 vcm vdd 0 towchannelfilter
+
 .control
 set num_threads=1
 op

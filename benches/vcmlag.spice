@@ -1,19 +1,28 @@
-* vcmlag: power-up with vcm lagging vdd by 5 us (hand-written bench, DR-11; a make target, not CI)
-* vdd ramps over 10 us from 0; vcm and the inputs follow 5 us late. While vcm lags, every
-* source-to-well junction is forward biased by more than 0.2 V and the CMFBs start from low vcn.
-* Prints the largest vdd - vcm during the lag, then the node CM errors at 50 us and 80 us.
+* vcmlag testbench, vcm 5 us behind vdd
+
+* Include
 .include $ROOT/cells/tcf_core.spice
 .include $ROOT/cells/towchannelfilter.spice
 .include $ROOT/benches/fixture.spice
+
+* Supplies, vcm late
+* While vcm lags, every source-to-well junction is forward biased by more than 0.2 V.
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 vcm vcm 0 dc {vdd-0.2} pwl(0 0 5u 0 15u {vdd-0.2})
 iref vdd iref dc 1u pwl(0 0 10u 1u)
+
+* Inputs at vcm
 vsp sp vcm dc 0
 vsn sn vcm dc 0
+
+* DUT
 X1 inp inn outp outn iref d5 d4 d3 d2 d1 d0 vcm vdd 0 towchannelfilter
+
 .control
 set num_threads=1
 tran 10n 80u 0 50n
+
+* Measure the forward bias and the CM levels
 let fwd = v(vdd) - v(vcm)
 meas tran fwd_max_v max fwd from=0 to=20u
 let ocm = 1000*((v(outp)+v(outn))/2-v(vcm))

@@ -3,12 +3,12 @@
 A tunable third-order Gm-C channel-select low-pass filter for the zero-IF receive path of a radio
 chip, on SKY130 from a single 0.6 V supply (0.57 to 0.63 V, 0 to 70 C). Its cutoff is set from six
 pins, between about 0.6 and 2.8 MHz at typical (CI run, extracted gyrator), and the code range
-covers 1.0 to 2.0 MHz at every corner and crossing run. Its technique is the body-driven pseudo-
-differential pfet pair in weak inversion: each input drives an n-well held 0.2 V below the supply,
-and each node's common mode is held by body-sensing common-mode feedback. The circuits are hand-
-written SPICE in cells/, one block a file. The gyrator (both of its transconductor pairs, the three
-CMFBs and CLx) is drawn by layout/gyrator.py and simulated from its extraction inside the filter;
-the other blocks are simulated as schematics with junction areas and estimated wire loads.
+covers 1.0 to 2.0 MHz at every corner and crossing run. Its technique is the body-driven
+pseudo-differential pfet pair in weak inversion: each input drives an n-well held 0.2 V below the
+supply, and each node's common mode is held by body-sensing common-mode feedback. The circuits are
+hand-written SPICE in cells/, one block a file. The gyrator (both of its transconductor pairs, the
+three CMFBs and CLx) is drawn by layout/gyrator.py and simulated from its extraction inside the
+filter; the other blocks are simulated as schematics with junction areas and estimated wire loads.
 
 ```
             +------------------------------ towchannelfilter (tcf_core, vcnK joined to vcnK_fb) ----------+

@@ -4,7 +4,7 @@ CONFIG := signoff/towchannelfilter.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim $(CONFIG)
 
-.PHONY: deps run check test layout signoff dac kitcheck vcmlag codestep crossings irefrange clean
+.PHONY: deps run check test layout signoff dac kitcheck vcmlag codestep iip3 thdsweep crossings irefrange clean
 
 # What the project uses: ngspice (Debian) and the Python packages of requirements.txt. signoff
 # and the SKY130A kit are the machine's; their absence fails here, plainly.
@@ -24,7 +24,7 @@ run: deps layout
 	$(SIM) cmloop --corner tt
 	$(SIM) gyrator --corner tt
 	$(SIM) dac --corner tt
-	python3 doc/plots.py build/signoff/towchannelfilter.sim.cutoff/spec/cutoff/tt build/signoff/towchannelfilter.sim.function/spec/function/tt
+	python3 doc/plots.py build/signoff/towchannelfilter.sim.cutoff/spec/cutoff/tt build/signoff/towchannelfilter.sim.function/spec/function/tt build/signoff/towchannelfilter.sim.noise/spec/noise/tt $(if $(wildcard build/rec_thdsweep),--thd-sweep build/rec_thdsweep)
 
 # The test command: the measurement code's tests, the pending list, then every configuration.
 check: deps test signoff
@@ -55,6 +55,10 @@ kitcheck:
 # changes while running (DR-12), at the three corners, one folder each.
 vcmlag codestep:
 	for c in tt ss_cold ff_hot; do $(SIM) $@ --corner $$c --out build/rec_$@_$$c || exit 1; done
+
+# Two-tone IIP3 and THD against amplitude at typical, outside CI (results in doc/records.md)
+iip3 thdsweep:
+	$(SIM) $@ --corner tt --out build/rec_$@
 
 # Crossing corners and reference-current runs outside CI (results in doc/records.md); each corner
 # runs in its own folder under build/crossings or build/irefrange.

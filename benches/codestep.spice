@@ -34,6 +34,8 @@ X1 inp inn outp outn iref d5 d4 d3 d2 d1 d0 vcm vdd 0 towchannelfilter
 
 .control
 set num_threads=1
+
+* Run through both steps
 tran 10n 100u 0 20n
 
 * Measure the output CM after each step

@@ -1,15 +1,13 @@
-* dac bench: replica current against the code, vbp and vbn (the iref pin's compliance)
-* Instantiates bias and dac by name: signoff supplies their subcircuits, the models and .param vdd.
-* The DAC has its own vdd source, so its supply current is the replica's plus the logic's leakage
-* (under 10 nA, 0.1%, at ff 70 C); what the replica's source-to-well junction passes to vcm is
-* taken off it. Prints the replica current at 12 codes (uA), the largest and smallest relative
-* step between adjacent codes among them (%), vbp at codes 0 and 63 and vbn (V).
+* dac testbench, replica current against the code
+
+* Supplies and reference
+* The DAC has its own supply, so its current less the well current to vcm is the replica's.
 vdd vdd 0 {vdd}
 vddd vddd 0 {vdd}
 vcm vcm 0 {vdd-0.2}
-* iref: 1.0 uA from vdd into the iref pin (its compliance is vdd - vbn)
 iref vdd iref dc 1u
-* code pins through 1 kOhm from static sources at 0 or vdd, set by alter below
+
+* Code pins through 1 kOhm, set in the control block
 vd5 dp5 0 dc 0
 rd5 dp5 d5 1k
 vd4 dp4 0 dc 0
@@ -22,14 +20,20 @@ vd1 dp1 0 dc 0
 rd1 dp1 d1 1k
 vd0 dp0 0 dc 0
 rd0 dp0 d0 1k
+
+* DUT
 xbias iref vbn vdd 0 bias
 xdac d5 d4 d3 d2 d1 d0 vbn vcm vbp vddd 0 dac
+
 .control
 set num_threads=1
+
+* Read the supply level
 op
 let vv = v(vdd)
 set vhi = $&vv
-* code 0
+
+* Measure code 0
 alter vd5 dc = 0
 alter vd4 dc = 0
 alter vd3 dc = 0
@@ -43,7 +47,8 @@ let t = v(vbp)
 set vbp0 = $&t
 let t = v(vbn)
 set vbn0 = $&t
-* code 1
+
+* Measure code 1
 alter vd5 dc = 0
 alter vd4 dc = 0
 alter vd3 dc = 0
@@ -53,7 +58,8 @@ alter vd0 dc = $vhi
 op
 let t = 1e6*(-i(vddd) - i(vcm))
 set i1 = $&t
-* code 2
+
+* Measure code 2
 alter vd5 dc = 0
 alter vd4 dc = 0
 alter vd3 dc = 0
@@ -63,7 +69,8 @@ alter vd0 dc = 0
 op
 let t = 1e6*(-i(vddd) - i(vcm))
 set i2 = $&t
-* code 3
+
+* Measure code 3
 alter vd5 dc = 0
 alter vd4 dc = 0
 alter vd3 dc = 0
@@ -73,7 +80,8 @@ alter vd0 dc = $vhi
 op
 let t = 1e6*(-i(vddd) - i(vcm))
 set i3 = $&t
-* code 4
+
+* Measure code 4
 alter vd5 dc = 0
 alter vd4 dc = 0
 alter vd3 dc = 0
@@ -83,7 +91,8 @@ alter vd0 dc = 0
 op
 let t = 1e6*(-i(vddd) - i(vcm))
 set i4 = $&t
-* code 7
+
+* Measure code 7
 alter vd5 dc = 0
 alter vd4 dc = 0
 alter vd3 dc = 0
@@ -93,7 +102,8 @@ alter vd0 dc = $vhi
 op
 let t = 1e6*(-i(vddd) - i(vcm))
 set i7 = $&t
-* code 8
+
+* Measure code 8
 alter vd5 dc = 0
 alter vd4 dc = 0
 alter vd3 dc = $vhi
@@ -103,7 +113,8 @@ alter vd0 dc = 0
 op
 let t = 1e6*(-i(vddd) - i(vcm))
 set i8 = $&t
-* code 15
+
+* Measure code 15
 alter vd5 dc = 0
 alter vd4 dc = 0
 alter vd3 dc = $vhi
@@ -113,7 +124,8 @@ alter vd0 dc = $vhi
 op
 let t = 1e6*(-i(vddd) - i(vcm))
 set i15 = $&t
-* code 16
+
+* Measure code 16
 alter vd5 dc = 0
 alter vd4 dc = $vhi
 alter vd3 dc = 0
@@ -123,7 +135,8 @@ alter vd0 dc = 0
 op
 let t = 1e6*(-i(vddd) - i(vcm))
 set i16 = $&t
-* code 31
+
+* Measure code 31
 alter vd5 dc = 0
 alter vd4 dc = $vhi
 alter vd3 dc = $vhi
@@ -133,7 +146,8 @@ alter vd0 dc = $vhi
 op
 let t = 1e6*(-i(vddd) - i(vcm))
 set i31 = $&t
-* code 32
+
+* Measure code 32
 alter vd5 dc = $vhi
 alter vd4 dc = 0
 alter vd3 dc = 0
@@ -143,7 +157,8 @@ alter vd0 dc = 0
 op
 let t = 1e6*(-i(vddd) - i(vcm))
 set i32 = $&t
-* code 63
+
+* Measure code 63
 alter vd5 dc = $vhi
 alter vd4 dc = $vhi
 alter vd3 dc = $vhi
@@ -155,6 +170,8 @@ let t = 1e6*(-i(vddd) - i(vcm))
 set i63 = $&t
 let t = v(vbp)
 set vbp63 = $&t
+
+* Print the currents
 echo "i_code0_ua = $i0"
 echo "i_code1_ua = $i1"
 echo "i_code2_ua = $i2"
@@ -167,7 +184,9 @@ echo "i_code16_ua = $i16"
 echo "i_code31_ua = $i31"
 echo "i_code32_ua = $i32"
 echo "i_code63_ua = $i63"
-* relative steps between adjacent codes among those above (0-1 1-2 2-3 3-4 7-8 15-16 31-32), in %
+
+* Find the largest and smallest step
+* Steps are taken between adjacent measured codes (0-1 1-2 2-3 3-4 7-8 15-16 31-32), in %.
 let s0 = 100*( $i1 - $i0 )/ $i0
 let s1 = 100*( $i2 - $i1 )/ $i1
 let s2 = 100*( $i3 - $i2 )/ $i2
@@ -213,6 +232,8 @@ end
 if s6 < smin
   let smin = s6
 end
+
+* Print the steps and bias levels
 echo "step_max_pct = $&smax"
 echo "step_min_pct = $&smin"
 echo "vbp_code0_v = $vbp0"

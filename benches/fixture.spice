@@ -1,14 +1,16 @@
-* Bench fixture for the whole filter (hand-written); each bench includes it and adds its own
-* supply sources vdd and vcm (vcm = vdd - 0.2 V, tracking vdd as the specification's system does,
-* DR-11), iref (1 uA into the IP's iref pin, from vdd), its signal sources on the nodes sp and sn, and its own X1 (towchannelfilter or tcf_core).
-* Real sources as the specification asks: each input side through 1 kOhm from its signal source,
-* 0.5 pF on each output (the ADC), the code pins through 1 kOhm.
-* .param code selects the cutoff code (bit k = floor(code/2^k) mod 2); each pin's source follows
-* the vdd node (a CMOS level, also while vdd ramps); vdd is signoff's parameter.
+* filter testbench fixture
+
+* Code and reference current
+* Bit k of the code is floor(code/2^k) mod 2. Each pin source follows the vdd node, so the code
+* pins stay at CMOS levels while vdd ramps.
 .param code=32
 .param iref=1u
+
+* Source resistance, 1 kOhm a side
 rsp sp inp 1k
 rsn sn inn 1k
+
+* Code pins through 1 kOhm
 eb5 b5 0 vdd 0 {floor(code/32)-2*floor(code/64)}
 eb4 b4 0 vdd 0 {floor(code/16)-2*floor(code/32)}
 eb3 b3 0 vdd 0 {floor(code/8)-2*floor(code/16)}
@@ -21,5 +23,7 @@ rb3 b3 d3 1k
 rb2 b2 d2 1k
 rb1 b1 d1 1k
 rb0 b0 d0 1k
+
+* ADC load
 cop outp 0 0.5p
 con outn 0 0.5p

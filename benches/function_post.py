@@ -1,16 +1,4 @@
-"""Post-processing of benches/function.spice: the filter from power-up, its gain and CM levels.
-
-Reads function_tran.txt from $SIGNOFF_DIR and prints `name = number` lines:
-  gain_db        gain at 200 kHz, output over input pins (differential), over 40 to 60 us
-  vocm_err_mv    output CM minus vcm, mean over 90 to 100 us (after the 70 us CM kick)
-  kick_peak_mv   the largest output CM excursion from vcm after the kick (70 to 100 us)
-  node1_cm_mv, nodex_cm_mv, node3_cm_mv   V(node) - vcm, means over 40 to 60 us (DR-10)
-  node_cm_worst_mv   the largest of their absolute values (project row node_cm)
-  growth_db      output amplitude over 80 to 100 us against 40 to 60 us (a growing mode shows, DR-1)
-  iref_v, iref_headroom_v   the iref pin's level and what is left across the source (compliance)
-  idd_ua         mean supply current over 40 to 60 us
-  vcn1_margin_mv how far node 1's vcn stays below vdd - 0.1 V over 40 to 60 us (negative: above)
-"""
+"""Function bench figures"""
 import os
 import sys
 
@@ -19,6 +7,7 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 from measure.spectrum import resample_uniform, thd_dbc  # noqa: E402
 from measure.spice_io import read_wrdata  # noqa: E402
+from tcfbench import report  # noqa: E402
 
 F0 = 200e3
 FS = 64 * F0
@@ -28,13 +17,16 @@ NAMES = ["v(inp)", "v(inn)", "v(outp)", "v(outn)", "v(vcm)", "v(x1.xcore.n1p)",
 
 
 def window(d, t0, cycles, expr):
-    """expr(d) resampled on `cycles` whole tone periods from t0."""
+    """expr(d) resampled on whole tone periods from t0"""
     return resample_uniform(d.scale, expr(d), t0, int(cycles * FS / F0), FS)
 
 
 def main():
+    report("function: reading the power-up transient")
     d = read_wrdata(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "function_tran.txt"), NAMES,
                     single_scale=True)
+
+    # Gain at 200 kHz over 40 to 60 us, and growth to 80 to 100 us (DR-1)
     vin = lambda x: x["v(inp)"] - x["v(inn)"]  # noqa: E731
     vout = lambda x: x["v(outp)"] - x["v(outn)"]  # noqa: E731
     a_in = thd_dbc(window(d, 40e-6, 4, vin), FS, F0).fund_amp
@@ -43,6 +35,7 @@ def main():
     print(f"gain_db = {20 * np.log10(a_out / a_in):.3f}")
     print(f"growth_db = {20 * np.log10(a_late / a_out):.3f}")
 
+    # Node CM errors over 40 to 60 us (DR-10)
     def cm_err(p, n, t0, cycles):
         return 1e3 * float(np.mean(window(d, t0, cycles, lambda x: (x[p] + x[n]) / 2 - x["v(vcm)"])))
 
@@ -53,10 +46,14 @@ def main():
     for name, err in errors.items():
         print(f"{name}_cm_mv = {err:.3f}")
     print(f"node_cm_worst_mv = {max(abs(err) for err in errors.values()):.3f}")
+
+    # Output CM after the kick at 70 us
     print(f"vocm_err_mv = {cm_err('v(outp)', 'v(outn)', 90e-6, 2):.3f}")
     after = (d.scale >= 70e-6)
     ocm = (d["v(outp)"] + d["v(outn)"]) / 2 - d["v(vcm)"]
     print(f"kick_peak_mv = {1e3 * float(np.max(np.abs(ocm[after]))):.3f}")
+
+    # iref compliance, supply current and node 1's vcn headroom
     iref = window(d, 40e-6, 4, lambda x: x["v(iref)"])
     vdd = window(d, 40e-6, 4, lambda x: x["v(vdd)"])
     print(f"iref_v = {float(np.mean(iref)):.4f}")

@@ -61,7 +61,7 @@ wrdata gyrator_yb.txt yb
 alter vbp0 acmag=0
 alter vbn0 acmag=0
 
-* Measure G and the plan's L = Cx/G^2 with Cx = 1.97 pF
+* Measure G and the design L = Cx/G^2 with Cx = 1.97 pF
 alter vgp acmag=1
 ac lin 20 100k 2meg
 let g = -real(i(vdg))

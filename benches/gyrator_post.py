@@ -5,6 +5,7 @@ import sys
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 from measure.admittance import gyrator_port  # noqa: E402
 from measure.spice_io import read_wrdata  # noqa: E402
+from tcfbench import report  # noqa: E402
 
 
 def main():
@@ -15,6 +16,7 @@ def main():
 
     # Fit each port's own capacitance and node x's, a side
     for port in ("a", "b"):
+        report(f"gyrator: fitting port {port}")
         data = read_wrdata(os.path.join(run_dir, f"gyrator_y{port}.txt"), [f"y{port}"],
                            complex_values=True)
         fit = gyrator_port(data.scale, data[f"y{port}"], g)

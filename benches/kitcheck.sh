@@ -1,24 +1,20 @@
 #!/bin/bash
-# Kit check (design review DR-9): runs benches/kitcheck.spice at ss_cold, ff_hot and tt, one run at
-# a time, and prints each corner's `name = number` lines. Outside CI; results in doc/kitcheck.md.
-# Each run is plain ngspice: the corner header first, the body second, e.g.
-#   ngspice -D ngbehavior=hsa -D ng_nomodcheck -b benches/kitcheck_corner_ss.spice benches/kitcheck.spice
-# (ngbehavior=hsa is the kit's own spinit setting). Fails on any ngspice error, failed measure,
-# failed operating point or missing value.
+# Kit check runner
 set -euo pipefail
 
 here=$(cd "$(dirname "$0")" && pwd)
 work=${KITCHECK_WORK:-/tmp/kitcheck_work}
 mkdir -p "$work"
 
-# tt is for reference only: its three-line header is written here rather than kept in the tree.
+# Write the tt header, kept out of the tree because tt is for reference only
 cat > "$work/kitcheck_corner_tt.spice" <<'EOF'
-* kitcheck corner header: tt (process tt, vdd 0.60 V, 27 C), reference only.
+* kitcheck corner tt
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd = 0.60
 .temp 27
 EOF
 
+# Run each corner and check its values
 expected=$(grep -c '^echo "[a-z0-9_]* = ' "$here/kitcheck.spice")
 status=0
 for corner in ss_cold ff_hot tt; do
@@ -29,6 +25,7 @@ for corner in ss_cold ff_hot tt; do
     esac
     log=$work/kitcheck_$corner.log
     rc=0
+    # Set ngbehavior=hsa as the kit's own spinit does
     (cd "$work" && ngspice -D ngbehavior=hsa -D ng_nomodcheck -b "$header" "$here/kitcheck.spice") \
         > "$log" 2>&1 || rc=$?
     values=$(grep -E '^[a-z0-9_]+ = ' "$log" || true)

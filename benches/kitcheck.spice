@@ -1,38 +1,31 @@
-* kitcheck body: single-device operating points of the kit's models (design review DR-9).
-* Not a deck on its own: a corner header goes first on the command line, e.g.
-*   ngspice -D ngbehavior=hsa -D ng_nomodcheck -b benches/kitcheck_corner_ss.spice benches/kitcheck.spice
-* (benches/kitcheck.sh runs ss_cold, ff_hot and tt this way, one at a time).
-* The header holds the .lib section, .param vdd and .temp; this file holds everything else.
-* Prints `name = number` lines. Units: V, A, S, F, /V (gm/I), and plain ratios.
-*
-* Junction areas for every MOS, single finger: ad = as = 0.29*W, pd = ps = 2*(W + 0.29) (um).
-* The combined library has no n-well-to-substrate diode: the well capacitance printed here is
-* gate-to-bulk plus the source and drain junctions only.
+* kitcheck body, after a corner header
 
+* DAC unit and test currents
 .param iu = 75n
-* One DAC unit: iref/13.33, the same at every corner (iref 1.0 uA mirrored).
 .param i16 = {16*iu}
 .param i43 = {43*iu}
 .param i79 = {79*iu}
+* Reference point for body gm/I
 .param ilow = 10n
-* ilow: the body gm/I asymptote is taken at 10 nA on the same device.
 
+* Supplies
 vdd vdd 0 {vdd}
 vcm vcm 0 {vdd-0.2}
-* Circuit temperature in C, read back by the control block (Ut = kT/q).
+* Circuit temperature in C for Ut
 Btemp tcel 0 V=temper
 
-* ---- 1. DAC replica: pfet_01v8_lvt, diode connected, well at vcm, W/L = 100/1.5 (the core's).
+* DAC replica
+* Diode-connected 100/1.5 with its well at vcm, at 16 and 79 units
 IR16 vbp16 0 {i16}
 XR16 vbp16 vbp16 vdd vcm sky130_fd_pr__pfet_01v8_lvt w=100 l=1.5 ad=29 as=29 pd=200.58 ps=200.58
 IR79 vbp79 0 {i79}
 XR79 vbp79 vbp79 vdd vcm sky130_fd_pr__pfet_01v8_lvt w=100 l=1.5 ad=29 as=29 pd=200.58 ps=200.58
-* A replica copy whose current is swept: the current (in units) at which vbp falls to 0.1 V.
+* Copy whose current is swept until vbp falls to 0.1 V
 IRS vbps 0 {i16}
 XRS vbps vbps vdd vcm sky130_fd_pr__pfet_01v8_lvt w=100 l=1.5 ad=29 as=29 pd=200.58 ps=200.58
 
-* ---- 2. Core pfet: gate at the replica's vbp (an ideal copy, so the gate is AC ground), drain
-* at vcm through a 0 V ammeter, well at vcm through its own source (AC 1 V: well admittance).
+* Core pfet
+* Gate at an ideal copy of vbp, drain at vcm through an ammeter, well driven with AC 1 V
 EG16 g16 0 vbp16 0 1
 VD16 d16 vcm 0
 VW16 w16 vcm dc 0 ac 1
@@ -41,13 +34,11 @@ EG79 g79 0 vbp79 0 1
 VD79 d79 vcm 0
 VW79 w79 vcm dc 0 ac 1
 XC79 d79 g79 vdd w79 sky130_fd_pr__pfet_01v8_lvt w=100 l=1.5 ad=29 as=29 pd=200.58 ps=200.58
-* The 10 nA point: its gate is servoed (10 nA pulled from the drain node, a gain-1e5 VCVS on the
-* gate) so it carries 10 nA with the drain at vcm; a diode replica at 10 nA sits out of
-* saturation at ff_hot (Vsg of a few Ut).
+* The 10 nA point has its gate servoed, because a 10 nA diode leaves saturation at ff_hot.
 IC10 d10 0 {ilow}
 EG10 g10 0 d10 vcm 1e5
 XC10 d10 g10 vdd vcm sky130_fd_pr__pfet_01v8_lvt w=100 l=1.5 ad=29 as=29 pd=200.58 ps=200.58
-* Cross-check of gmbs at 79 units: two copies with the well 0.5 mV either side of vcm.
+* Check gmbs at 79 units with the well 0.5 mV either side of vcm
 VD79a d79a vcm 0
 VW79a w79a vcm -0.5m
 XC79a d79a g79 vdd w79a sky130_fd_pr__pfet_01v8_lvt w=100 l=1.5 ad=29 as=29 pd=200.58 ps=200.58
@@ -55,20 +46,18 @@ VD79b d79b vcm 0
 VW79b w79b vcm 0.5m
 XC79b d79b g79 vdd w79b sky130_fd_pr__pfet_01v8_lvt w=100 l=1.5 ad=29 as=29 pd=200.58 ps=200.58
 
-* Body gm/I against current density: a core copy with its gate swept (Vsg), drain and well at vcm.
+* Core copy with its gate swept, drain and well at vcm
 VDS dsw vcm 0
 VSG vdd gsw dc 0.3
 XCS dsw gsw vdd vcm sky130_fd_pr__pfet_01v8_lvt w=100 l=1.5 ad=29 as=29 pd=200.58 ps=200.58
 
-* ---- 3. nfet loads, drain held at vcm by a servo: the target current is pushed into the drain
-* node and a gain-1e5 VCVS drives the gate until the drain sits at vcm; then v(gate) = vcn
-* (the drain error is vcn/1e5, printed as load_lvt60x1_i79_servo_err).
-* nfet_01v8_lvt 60/1 (the plan), at 79 and 43 units.
+* nfet loads
+* A gain-1e5 servo drives each gate until the drain sits at vcm, so the gate is vcn.
+* nfet_01v8_lvt 60/1 at 79 and 43 units
 IL79 0 dl79 {i79}
 EL79 gl79 0 dl79 vcm 1e5
 XL79 dl79 gl79 0 0 sky130_fd_pr__nfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-* The same load at the core pfet's own 79-unit and 16-unit currents (drain at vcm, gate at the
-* replica's vbp; below the replica's by its lower Vsd), copied from its ammeter by a unity CCCS.
+* The same load at the core pfet's own 79-unit and 16-unit currents, copied by a unity CCCS
 FLA 0 dla VD79 1
 ELA gla 0 dla vcm 1e5
 XLA dla gla 0 0 sky130_fd_pr__nfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
@@ -78,20 +67,19 @@ XLB dlb glb 0 0 sky130_fd_pr__nfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 p
 IL43 0 dl43 {i43}
 EL43 gl43 0 dl43 vcm 1e5
 XL43 dl43 gl43 0 0 sky130_fd_pr__nfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-* Gate capacitance of the 60/1 lvt load at 79 units: a copy with drain held at vcm, gate at the
-* servo's vcn plus AC 1 V.
+* Gate capacitance copy of the 79-unit lvt load, gate at its vcn plus AC 1 V
 EGc gc0 0 gl79 0 1
 VGc gc gc0 dc 0 ac 1
 VDc dc vcm 0
 XLc dc gc 0 0 sky130_fd_pr__nfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-* nfet_01v8 60/1 (the specification's device at the same size), at 79 and 43 units.
+* nfet_01v8 60/1 at 79 and 43 units
 IS79 0 ds79 {i79}
 ES79 gs79 0 ds79 vcm 1e5
 XS79 ds79 gs79 0 0 sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 IS43 0 ds43 {i43}
 ES43 gs43 0 ds43 vcm 1e5
 XS43 ds43 gs43 0 0 sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-* nfet_01v8 200/0.5, at 79 and 43 units.
+* nfet_01v8 200/0.5 at 79 and 43 units
 IW79 0 dw79 {i79}
 EW79 gw79 0 dw79 vcm 1e5
 XW79 dw79 gw79 0 0 sky130_fd_pr__nfet_01v8 w=200 l=0.5 ad=58 as=58 pd=400.58 ps=400.58
@@ -99,13 +87,15 @@ IW43 0 dw43 {i43}
 EW43 gw43 0 dw43 vcm 1e5
 XW43 dw43 gw43 0 0 sky130_fd_pr__nfet_01v8 w=200 l=0.5 ad=58 as=58 pd=400.58 ps=400.58
 
-* ---- 4. pfet_01v8 (the specification's pfet) 10/0.5: gate at vss, source at vdd, well and
-* drain at vcm (drain through a 0 V ammeter).
+* pfet_01v8 10/0.5
+* Gate at vss, well and drain at vcm
 VDP dp vcm 0
 XP dp 0 vdd vcm sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 .control
 set num_threads=1
+
+* Solve the operating point
 op
 
 let tc = v(tcel)
@@ -117,7 +107,7 @@ echo "vdd = $&vddv"
 echo "vcm = $&vcmv"
 echo "ut = $&ut"
 
-* ---- 1. replica
+* Print the replica figures
 let vsg16 = v(vdd) - v(vbp16)
 let vbp16v = v(vbp16)
 let vsg79 = v(vdd) - v(vbp79)
@@ -129,7 +119,7 @@ echo "rep79_vsg = $&vsg79"
 echo "rep79_vbp = $&vbp79v"
 echo "rep79_vbp_minus_0p1 = $&vbp79_margin"
 
-* ---- 2. core pfet at 16 and 79 units, and at 10 nA
+* Print the core pfet figures at 16 and 79 units and at 10 nA
 let id16 = i(vd16)
 let gm16 = @m.xc16.msky130_fd_pr__pfet_01v8_lvt[gm]
 let gmb16 = @m.xc16.msky130_fd_pr__pfet_01v8_lvt[gmbs]
@@ -157,7 +147,7 @@ let gmi10 = gm10/id10
 let ns10 = 1/(gmi10*ut)
 let n10 = 1 + gmb10/gm10
 let wi10 = (n10 - 1)/(n10*ut)
-* 75n below is .param iu (one DAC unit); the control block does not see netlist parameters
+* Use 75n for .param iu, because the control block cannot read netlist parameters
 let rc16 = id16/(16*75n)
 let rc79 = id79/(79*75n)
 let span = gmb79/gmb16
@@ -165,10 +155,10 @@ let ratio79_wi = gmbi79/wi79
 let ratio79_wi10 = gmbi79/wi10
 let ratio79_low = gmbi79/gmbi10
 let ratio16_low = gmbi16/gmbi10
-* step check: a lower well raises the pfet's current
+* Check the sign with the well step
 let gmb79_step = (i(vd79a) - i(vd79b))/1m
 let gmbi79_step = gmb79_step/id79
-* DC current into the core's well (its source junction is forward biased by 0.2 V): -i(VW79)
+* Take the DC well current with the source junction 0.2 V forward
 let iw79 = -i(vw79)
 
 echo "core16_id = $&id16"
@@ -200,10 +190,10 @@ echo "core79_ratio_to_wi_n10n = $&ratio79_wi10"
 echo "core79_ratio_to_10n = $&ratio79_low"
 echo "core16_ratio_to_10n = $&ratio16_low"
 echo "core79_well_dc_current = $&iw79"
-* kept for the sweep below, which runs in another plot
+* Keep the 10 nA value for the sweep, which runs in another plot
 set g10val = "$&gmbi10"
 
-* ---- 3. loads
+* Print the load figures
 let vcn_lvt79 = v(gl79)
 let vcn_lvt43 = v(gl43)
 let vcn_n60_79 = v(gs79)
@@ -237,7 +227,7 @@ echo "load_lvt60x1_i43_margin = $&m_lvt43"
 echo "load_lvt60x1_i79_gm_ro = $&avl79"
 echo "load_lvt60x1_i43_gm_ro = $&avl43"
 echo "load_lvt60x1_i79_servo_err = $&ld_err"
-* one core side's output gain, pfet body gm over pfet and load output conductance in parallel
+* Find one core side's gain, gmb over the pfet and load gds
 let gdsla = @m.xla.msky130_fd_pr__nfet_01v8_lvt[gds]
 let gdslb = @m.xlb.msky130_fd_pr__nfet_01v8_lvt[gds]
 let av79l = gmb79/(gds79 + gdsla)
@@ -252,16 +242,16 @@ echo "load_n200x0p5_i79_vcn = $&vcn_n200_79"
 echo "load_n200x0p5_i79_margin = $&m_n200_79"
 echo "load_n200x0p5_i43_vcn = $&vcn_n200_43"
 echo "load_n200x0p5_i43_margin = $&m_n200_43"
-* check: the gate-capacitance copy carries the 79-unit current
+* Check the gate-capacitance copy's current
 echo "load_lvt60x1_cgate_copy_id = $&idlc"
 
-* ---- 4. pfet_01v8 10/0.5, gate at vss
+* Print the pfet_01v8 current
 let ip = i(vdp)
 let ipsq = ip/(10/0.5)
 echo "pfet01v8_10x0p5_id = $&ip"
 echo "pfet01v8_id_per_square = $&ipsq"
 
-* ---- AC: core well capacitance (16, 79 units) and load gate capacitance, at 1 MHz
+* Measure the well and gate capacitance at 1 MHz
 ac lin 1 1meg 1meg
 let w = 2*pi*1e6
 let yw79 = -i(vw79)
@@ -276,17 +266,17 @@ echo "core79_well_g = $&gw79"
 echo "core16_well_cap = $&cw16"
 echo "load_lvt60x1_i79_gate_cap = $&cgl"
 
-* ---- body gm/I against current: the current per square where gmb/I is 90% of its 10 nA value,
-* and the W at L = 1.5 um that would hold 90% at 79 units (scaling by W/L at fixed L).
+* Sweep body gm/I against current
+* W scales the density at fixed L to the width that would hold 90% at 79 units.
 set cw79val = "$&cw79"
-* (the device's own drain current: the ammeter's resolves only about 3e-17 A here)
+* Save the device's own drain current, because the ammeter resolves only about 3e-17 A here
 save @m.xcs.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcs.msky130_fd_pr__pfet_01v8_lvt[gmbs] v(vbps)
 dc VSG -0.45 0.65 2m
 let ids = abs(@m.xcs.msky130_fd_pr__pfet_01v8_lvt[id])
 let r = @m.xcs.msky130_fd_pr__pfet_01v8_lvt[gmbs]/ids/$g10val
 meas dc i90 find ids when r=0.9 fall=last
 meas dc i80 find ids when r=0.8 fall=last
-* no plateau: body gm/I at 10 pA and at 1 nA over its 10 nA value
+* Check for a plateau at 10 pA and 1 nA
 meas dc r10p find r when ids=10p
 meas dc r1n find r when ids=1n
 let i90sq = i90/(100/1.5)
@@ -300,8 +290,8 @@ echo "gmb_90pct_well_cap_est = $&cw90"
 echo "gmb_ratio_10pa_to_10n = $&r10p"
 echo "gmb_ratio_1na_to_10n = $&r1n"
 
-* ---- replica current at which vbp = 0.1 V, in units, and the W (at L = 1.5 um) that would give
-* vbp = 0.1 V at 79 units (current scaled by W at the same Vsg)
+* Sweep the replica current for vbp = 0.1 V
+* The width for 0.1 V at 79 units scales the current by W at the same Vsg.
 dc IRS 0.1u 400u 0.1u
 meas dc ivbp when v(vbps)=0.1
 let uvbp = ivbp/75n

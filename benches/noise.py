@@ -1,19 +1,17 @@
-"""noise: command bench. Input-referred noise density at 100 kHz from .noise on the schematic, at
-the codes nearest 1.0 and 2.0 MHz (searched here at this corner).
-
-The differential input is driven by vsp (AC 1 on sp) and a unity inverting copy on sn, so the
-differential input is twice vsp; ngspice's input-referred density (referred to vsp) is doubled to
-give the differential input-referred density. The 1 kOhm source resistors are included (about
-6 nV/rtHz differential). Prints vn_in_nv (the worse code) and each code's figure at 10 kHz,
-100 kHz and 1 MHz. ngspice's onoise/inoise spectra are densities in V/rtHz.
-"""
+"""Noise command bench"""
 import os
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
-from measure.spice_io import read_wrdata  # noqa: E402
-from tcfbench import codes_near, deck, run, run_dir  # noqa: E402
+from measure.noise_groups import (device_densities, flicker_fraction, group_powers,  # noqa: E402
+                                  gyrator_roles, shares_pct)
+from measure.spice_io import read_raw, read_wrdata  # noqa: E402
+from tcfbench import ROOT, codes_near, deck, env, report, run, run_dir  # noqa: E402
 
+SHARE_HZ = 100e3
+
+# The summary count of 1 makes noise1 hold every device's own spectrum. Note that vsp is half
+# the differential input (esn copies it inverted), so the density referred to vsp is doubled.
 NOISE = """
 vdd vdd 0 {{vdd}}
 vcm vcm 0 {{vdd-0.2}}
@@ -25,14 +23,17 @@ X1 inp inn outp outn iref d5 d4 d3 d2 d1 d0 vcm vdd 0 towchannelfilter
 .control
 set num_threads=1
 set numdgt=10
-noise v(outp,outn) vsp dec 10 10k 1meg
+noise v(outp,outn) vsp dec 10 10k 1meg 1
 setplot noise1
 wrdata noise_c{code}.txt inoise_spectrum
+set filetype=ascii
+write noise_parts_c{code}.raw
 .endc
 """
 
 
 def density(code):
+    """Differential input-referred density at 10 kHz, 100 kHz and 1 MHz, in nV/rtHz"""
     run(f"noise_c{code}", deck(f"noise at code {code}", NOISE.format(code=code)))
     d = read_wrdata(os.path.join(run_dir(), f"noise_c{code}.txt"), ["inoise_spectrum"])
     out = {}
@@ -44,15 +45,38 @@ def density(code):
     return out
 
 
+def shares(code, roles):
+    """Each group's share of the noise power at SHARE_HZ, and the 1/f part of the total"""
+    plot = read_raw(os.path.join(run_dir(), f"noise_parts_c{code}.raw"))
+    k = min(range(len(plot.scale)), key=lambda i: abs(plot.scale[i] - SHARE_HZ))
+    if abs(plot.scale[k] / SHARE_HZ - 1) > 1e-6:
+        raise SystemExit(f"noise: {SHARE_HZ:g} Hz is not a grid point of the sweep")
+    point = {name: values[k] for name, values in plot.vectors.items()}
+    powers = group_powers(device_densities(point), roles)
+    return shares_pct(powers), 100 * flicker_fraction(point)
+
+
 def main():
+    # Place every gyrator device in its cell
+    roles = gyrator_roles(env("SIGNOFF_NETLIST"), os.path.join(ROOT, "cells/gyrator.spice"))
+    report(f"noise: {len(roles)} gyrator elements placed")
+
+    # Find the codes, then run .noise at each
     near, _ = codes_near()
     worst = None
-    for tag, n in zip(("1mhz", "2mhz"), near):
+    for index, (tag, n) in enumerate(zip(("1mhz", "2mhz"), near), 1):
+        report(f"noise: code {n.code}, {index} of 2")
         vn = density(n.code)
         print(f"code_{tag} = {n.code}")
         print(f"vn_{tag}_10k_nv = {vn[10e3]:.2f}")
         print(f"vn_{tag}_100k_nv = {vn[100e3]:.2f}")
         print(f"vn_{tag}_1meg_nv = {vn[1e6]:.2f}")
+
+        # Split the 100 kHz noise by group
+        share, flicker = shares(n.code, roles)
+        for group, pct in share.items():
+            print(f"share_{tag}_{group}_pct = {pct:.2f}")
+        print(f"flicker_{tag}_pct = {flicker:.2f}")
         worst = vn[100e3] if worst is None else max(worst, vn[100e3])
     print(f"vn_in_nv = {worst:.2f}")
 

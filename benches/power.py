@@ -1,7 +1,4 @@
-"""power: command bench. Supply power at the code nearest 2.0 MHz (searched here at this corner):
-a 60 us transient with the inputs at vcm, the supply current averaged over 40 to 60 us, times vdd.
-The 1 uA iref source hangs from vdd and is counted. Prints power_uw, the code and its cutoff.
-"""
+"""Power command bench"""
 import os
 import sys
 
@@ -9,8 +6,9 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 from measure.spice_io import read_wrdata  # noqa: E402
-from tcfbench import codes_near, deck, run, run_dir  # noqa: E402
+from tcfbench import codes_near, deck, report, run, run_dir  # noqa: E402
 
+# Inputs at vcm; the iref source hangs from vdd, so its 1 uA is counted
 TRAN = """
 vdd vdd 0 {{vdd}}
 vcm vcm 0 {{vdd-0.2}}
@@ -32,14 +30,16 @@ wrdata power_c{code}.txt v(vdd) i(vdd)
 def main():
     near, _ = codes_near(targets=(2.0e6,))
     code = near[0].code
+    report(f"power: code {code}, 60 us transient")
     run("power", deck(f"power at code {code}", TRAN.format(code=code)))
     d = read_wrdata(os.path.join(run_dir(), f"power_c{code}.txt"), ["v(vdd)", "i(vdd)"],
                     single_scale=True)
+
+    # Average the supply power over 40 to 60 us
     t = d.scale
     w = (t >= 40e-6) & (t <= 60e-6)
     if w.sum() < 10:
         raise SystemExit("power: too few time points in the averaging window")
-    # time-weighted mean of the power drawn from the supply source
     p = -d["v(vdd)"] * d["i(vdd)"]
     mean = np.trapezoid(p[w], t[w]) / (t[w][-1] - t[w][0])
     print(f"code_2mhz = {code}")

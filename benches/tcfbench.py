@@ -1,14 +1,8 @@
-"""Shared by the command benches (thd, noise, power): decks around signoff's header and netlist.
-
-A command bench runs once a corner (and sample). signoff gives, in the environment, the header
-(models, corner, temperature, .param vdd) as $SIGNOFF_HEADER, the leaf cells as $SIGNOFF_NETLIST
-and the run folder $SIGNOFF_DIR. The decks written here include both, then the levels above the
-leaves (gyrator, tcf_core, towchannelfilter) and benches/fixture.spice, and run in $SIGNOFF_DIR.
-A failed simulation raises BenchError, and the bench exits non-zero.
-"""
+"""Command bench helpers"""
 import os
 import re
 import subprocess
+import sys
 
 import numpy as np
 
@@ -21,7 +15,12 @@ LEVELS = ["cells/tcf_core.spice", "cells/towchannelfilter.spice"]
 
 
 class BenchError(RuntimeError):
-    """A simulation that did not run to its end, or printed an error."""
+    """A simulation that did not run to its end, or printed an error"""
+
+
+def report(text):
+    """Progress line on stderr, because signoff reads the figures on stdout"""
+    print(text, file=sys.stderr, flush=True)
 
 
 def env(name):
@@ -36,7 +35,7 @@ def run_dir():
 
 
 def deck(title, body):
-    """A deck: title, signoff's header and leaf cells, the upper levels, the fixture, then body."""
+    """Deck around signoff's header and leaf cells, the upper levels and the fixture"""
     lines = [f"* {title}", f".include {env('SIGNOFF_HEADER')}", f".include {env('SIGNOFF_NETLIST')}"]
     lines += [f".include {os.path.join(ROOT, p)}" for p in LEVELS]
     lines += [f".include {os.path.join(ROOT, 'benches/fixture.spice')}", body.strip(), ".end", ""]
@@ -44,11 +43,13 @@ def deck(title, body):
 
 
 def run(name, text, minutes=20):
-    """Write NAME.sp in the run folder and run ngspice on it; return its output or raise."""
+    """Run NAME.sp in the run folder; return the log or raise BenchError"""
     folder = run_dir()
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as f:
         f.write(text)
+
+    # Run ngspice
     try:
         done = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True,
                               timeout=60 * minutes)
@@ -56,6 +57,8 @@ def run(name, text, minutes=20):
         raise BenchError("ngspice is not installed") from exc
     except subprocess.TimeoutExpired as exc:
         raise BenchError(f"{name}: ngspice ran past {minutes} minutes") from exc
+
+    # Keep the log and look for errors
     out = done.stdout + done.stderr
     with open(os.path.join(folder, f"{name}.log"), "w") as f:
         f.write(out)
@@ -66,18 +69,20 @@ def run(name, text, minutes=20):
 
 
 def cutoff_by_code():
-    """Cutoff (Hz) of every code, from the cutoff bench's own deck run here: {code: fc}."""
+    """Cutoff of every code from the cutoff bench's own deck, run here: {code: Hz}"""
     with open(os.path.join(ROOT, "benches/cutoff.spice")) as f:
         text = f.read()
-    # the cutoff deck, with its includes resolved here (signoff resolves $ROOT for plain decks)
+
+    # Drop the deck's title, includes and .end, which deck() supplies
     body = "\n".join(ln for ln in text.splitlines()[1:]
                      if not ln.startswith(".include") and ln.strip() != ".end")
+    report("code search: AC response at all 64 codes")
     run("search", deck("code search: AC response at all 64 codes", body))
     return {code: cutoff_hz(f, g, ref_hz=10e3) for code, (f, g) in responses(run_dir()).items()}
 
 
 def responses(folder):
-    """{code: (freq, gain_db)} from the files cut_c0.txt .. cut_c63.txt of the cutoff deck."""
+    """{code: (freq, gain_db)} from the cutoff deck's files cut_c0.txt to cut_c63.txt"""
     out = {}
     for code in range(64):
         d = read_wrdata(os.path.join(folder, f"cut_c{code}.txt"), ["v(outp,outn)"],
@@ -87,6 +92,9 @@ def responses(folder):
 
 
 def codes_near(targets=(1.0e6, 2.0e6)):
-    """The codes whose cutoff is nearest each target (in ratio), with the whole table."""
+    """Codes whose cutoff is nearest each target in ratio, and the whole table"""
     fc = cutoff_by_code()
-    return nearest_codes(fc, targets), fc
+    near = nearest_codes(fc, targets)
+    for n in near:
+        report(f"code search: code {n.code} for {n.target_hz / 1e6:g} MHz ({n.fc_hz / 1e6:.3f} MHz)")
+    return near, fc

@@ -1,54 +1,58 @@
-"""thd: command bench. THD of a 100 mVpp differential 200 kHz tone at the codes nearest 1.0 and
-2.0 MHz (searched here at this corner), coherent FFT over 8 cycles after 60 us of settling.
-
-Prints `name = number`: thd_dbc (the worse code), thd_1mhz_dbc and thd_2mhz_dbc, hd2/hd3 of each,
-the codes used and their cutoffs. Exits non-zero if a simulation or a measurement fails.
-"""
+"""THD command bench"""
+import argparse
+import csv
 import os
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 from measure.spectrum import resample_uniform, thd_dbc  # noqa: E402
 from measure.spice_io import read_wrdata  # noqa: E402
-from tcfbench import codes_near, deck, run, run_dir  # noqa: E402
+from tcfbench import codes_near, deck, report, run, run_dir  # noqa: E402
 
 F0 = 200e3
-FS = 128 * F0       # 128 points a cycle
-T_SETTLE = 60e-6    # twelve cycles: the filter's transient and the CM loops have settled
+FS = 128 * F0
+T_SETTLE = 60e-6    # twelve cycles, after which the filter and the CM loops have settled
 CYCLES = 8
+VPP = 0.1
+SWEEP_VPP = (0.02, 0.05, 0.1, 0.2, 0.4)
 
+# Each side's source carries a quarter of the differential peak-to-peak
 TRAN = """
 vdd vdd 0 {{vdd}}
 vcm vcm 0 {{vdd-0.2}}
 iref vdd iref dc 1u
 .param code={code}
-* 100 mVpp differential: 25 mV peak on each side's source
-vsp sp vcm dc 0 sin(0 25m {f0})
-vsn sn vcm dc 0 sin(0 -25m {f0})
+vsp sp vcm dc 0 sin(0 {peak} {f0})
+vsn sn vcm dc 0 sin(0 -{peak} {f0})
 X1 inp inn outp outn iref d5 d4 d3 d2 d1 d0 vcm vdd 0 towchannelfilter
 .control
 set num_threads=1
 set wr_singlescale
 set numdgt=12
 tran 5n {tstop} 0 20n
-wrdata thd_c{code}.txt v(outp,outn)
+wrdata {name}.txt v(outp,outn)
 .endc
 """
 
 
-def thd_at(code):
+def thd_at(code, vpp=VPP, name=None):
+    """THD of the output for a vpp (differential, V) tone at code"""
+    name = name or f"thd_c{code}"
     tstop = T_SETTLE + CYCLES / F0
-    run(f"thd_c{code}", deck(f"thd at code {code}", TRAN.format(code=code, f0=F0, tstop=tstop)))
-    d = read_wrdata(os.path.join(run_dir(), f"thd_c{code}.txt"), ["v(outp,outn)"],
-                    single_scale=True)
+    peak = f"{1e3 * vpp / 4:g}m"
+    run(name, deck(f"thd at code {code}", TRAN.format(code=code, f0=F0, tstop=tstop, peak=peak,
+                                                      name=name)))
+    d = read_wrdata(os.path.join(run_dir(), f"{name}.txt"), ["v(outp,outn)"], single_scale=True)
     v = resample_uniform(d.scale, d["v(outp,outn)"], T_SETTLE, int(CYCLES * FS / F0), FS)
     return thd_dbc(v, FS, F0, nharm=9)
 
 
-def main():
+def locked():
+    """thd_dbc, the worse of the two codes at 100 mVpp"""
     near, _ = codes_near()
     worst = None
-    for tag, n in zip(("1mhz", "2mhz"), near):
+    for index, (tag, n) in enumerate(zip(("1mhz", "2mhz"), near), 1):
+        report(f"thd: code {n.code}, {index} of 2")
         r = thd_at(n.code)
         print(f"code_{tag} = {n.code}")
         print(f"fc_{tag}_mhz = {n.fc_hz / 1e6:.4f}")
@@ -60,5 +64,34 @@ def main():
     print(f"thd_dbc = {worst:.2f}")
 
 
+def sweep():
+    """THD against amplitude at both codes, also written to thd_sweep.csv"""
+    near, _ = codes_near()
+    rows = []
+    total = len(near) * len(SWEEP_VPP)
+    for tag, n in zip(("1mhz", "2mhz"), near):
+        print(f"code_{tag} = {n.code}")
+        print(f"fc_{tag}_mhz = {n.fc_hz / 1e6:.4f}")
+        for vpp in SWEEP_VPP:
+            mvpp = round(1e3 * vpp)
+            report(f"thdsweep: code {n.code}, {mvpp} mVpp, {len(rows) + 1} of {total}")
+            r = thd_at(n.code, vpp, name=f"thd_c{n.code}_a{mvpp}")
+            rows.append((n.code, mvpp, r.thd_dbc, r.harmonics_dbc[2], r.harmonics_dbc[3]))
+            print(f"thd_{tag}_{mvpp}mvpp_dbc = {r.thd_dbc:.2f}")
+
+    # Write the table for the datasheet's plot
+    with open(os.path.join(run_dir(), "thd_sweep.csv"), "w", newline="") as f:
+        out = csv.writer(f)
+        out.writerow(["code", "amplitude_mvpp", "thd_dbc", "hd2_dbc", "hd3_dbc"])
+        for code, mvpp, thd, hd2, hd3 in rows:
+            out.writerow([code, mvpp, f"{thd:.2f}", f"{hd2:.2f}", f"{hd3:.2f}"])
+    report(f"thdsweep: {len(rows)} points in thd_sweep.csv")
+
+
 if __name__ == "__main__":
-    main()
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--sweep", action="store_true", help="THD against amplitude, outside CI")
+    if parser.parse_args().sweep:
+        sweep()
+    else:
+        locked()

@@ -20,6 +20,8 @@ X1 inp inn outp outn iref d5 d4 d3 d2 d1 d0 vcm vdd 0 towchannelfilter
 
 .control
 set num_threads=1
+
+* Run 80 us from power-up
 tran 10n 80u 0 50n
 
 * Measure the forward bias and the CM levels

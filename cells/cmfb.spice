@@ -2,12 +2,10 @@
 .subckt cmfb outp outn vcm vbp vcn vdd vss
 
 * Proportional path
-* Sense pfets, wells at the node: 0.375 I0 each at the cores' L and current density (Is = 0.75 I0)
+* Sense pfets, wells at the node, 0.375 I0 each at the cores' L and current density
 XSP ns vbp vdd outp sky130_fd_pr__pfet_01v8_lvt w=56.25 l=1 nf=6 ad=16.31 as=16.31 pd=113.1 ps=113.1
 XSN ns vbp vdd outn sky130_fd_pr__pfet_01v8_lvt w=56.25 l=1 nf=6 ad=16.31 as=16.31 pd=113.1 ps=113.1
-* Reference pfets, wells at vcm: 0.89 I0 each nominally, Is + Id + about 0.28 I0 for the trim sink.
-* At 126 um the sink had to fall to 0.02 I0 at fs 0.57 V 0 C, code 63; the wider pair keeps it above
-* 0.09 I0 at the corners and crossings run, so h stays within 30 mV of t.
+* Reference pfets, wells at vcm, 0.89 I0 each, which leaves about 0.28 I0 for the trim sink
 XRP vcn vbp vdd vcm sky130_fd_pr__pfet_01v8_lvt w=133.5 l=1 nf=10 ad=38.71 as=38.71 pd=267.6 ps=267.6
 XRN vcn vbp vdd vcm sky130_fd_pr__pfet_01v8_lvt w=133.5 l=1 nf=10 ad=38.71 as=38.71 pd=267.6 ps=267.6
 * Sense mirror 1:1 at the loads' density and L
@@ -17,26 +15,21 @@ XM2 vcn ns vss vss sky130_fd_pr__nfet_01v8_lvt w=45 l=1 nf=12 ad=13.1 as=13.1 pd
 XMD vcn vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=45 l=1 nf=12 ad=13.1 as=13.1 pd=90.6 ps=90.6
 
 * Trim integrator
-* The proportional path alone leaves the node 5 to 36 mV off vcm, because its pfets drain at vcn
-* and the vcn diode's drain is not at vcm. This slow stage compares the node with vcm at equal
-* drain voltages and moves the sink at vcn until the error is gone.
-* Sense pfets, wells at the node: L = 6 for gmb x ro near 17. W = 24 gives 2.0 to 2.3% of I0 each
-* against the cores' 150/1; at 7 um they carried 0.6% and the trim was still settling at 60 us.
+* The proportional path alone leaves the node 5 to 36 mV off vcm, because its pfets and the vcn
+* diode do not drain at vcm. This slow stage compares the node with vcm at equal drain voltages.
+* Sense pfets, wells at the node, 24/6 for gmb ro near 17 at 2.0 to 2.3% of I0 each
 XTSP h vbp vdd outp sky130_fd_pr__pfet_01v8_lvt w=24 l=6 nf=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XTSN h vbp vdd outn sky130_fd_pr__pfet_01v8_lvt w=24 l=6 nf=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
-* Reference pfets, wells at vcm: equal to the sense pair
+* Reference pfets, wells at vcm, equal to the sense pair
 XTRP t vbp vdd vcm sky130_fd_pr__pfet_01v8_lvt w=24 l=6 nf=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XTRN t vbp vdd vcm sky130_fd_pr__pfet_01v8_lvt w=24 l=6 nf=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
-* Mirror at L = 4 (gm x ro near 140), so h is the high-impedance node. W = 16.8 holds t at 0.40 V
-* at ss_cold code 63, which leaves the trim pfets 0.17 V of Vsd.
+* Mirror at L = 4, so h is the high-impedance node, and W = 16.8 for t at 0.40 V at ss_cold code 63
 XTD t t vss vss sky130_fd_pr__nfet_01v8_lvt w=16.8 l=4 ad=4.872 as=4.872 pd=34.18 ps=34.18
 XTM h t vss vss sky130_fd_pr__nfet_01v8_lvt w=16.8 l=4 ad=4.872 as=4.872 pd=34.18 ps=34.18
-* Trim sink, 5 times XTD at its density: about 0.21 I0 with h at t, the middle of the 0.09 to
-* 0.38 I0 that the corners need
-* Keep L = 4. Its gate is most of the capacitance at h and holds node x's margin; the same
+* Trim sink, 5 times XTD, about 0.21 I0 with h at t, in the middle of the 0.09 to 0.38 I0 needed
+* Keep L = 4. Its gate is most of the capacitance at h and holds node x's margin, and the same
 * density at L = 2 lost 4 to 6 degrees there.
 XMT vcn h vss vss sky130_fd_pr__nfet_01v8_lvt w=84 l=4 nf=5 ad=24.36 as=24.36 pd=168.6 ps=168.6
-* Capacitance from h to t: a pfet with source, drain and well on t. It is tied to t rather than
-* vss, so h rises with t at power-up instead of slewing up from 0 V on the trim current.
+* Capacitance from h to t, tied to t rather than vss so that h rises with t at power-up
 XCT t h t t sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.6 ps=20.6
 .ends cmfb

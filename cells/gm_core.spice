@@ -4,14 +4,14 @@
 * Input pair
 * pfet_01v8_lvt, because pfet_01v8 carries picoamps at 0.6 V (DR-9). 150/1 in 12 fingers keeps
 * the first cut's gate area at a lower current density, which leaves the DAC's units about 50 mV
-* more vbp at sf 0.57 V 0 C (R3-1); body gm x ro is about 8. Do not widen it, because its well is
-* most of each node's capacitance.
+* more vbp at sf 0.57 V 0 C (R3-1). Do not widen it, because its well is most of each node's
+* capacitance.
 XMP outp vbp vdd inp sky130_fd_pr__pfet_01v8_lvt w=150 l=1 nf=12 ad=43.5 as=43.5 pd=300.6 ps=300.6
 XMN outn vbp vdd inn sky130_fd_pr__pfet_01v8_lvt w=150 l=1 nf=12 ad=43.5 as=43.5 pd=300.6 ps=300.6
 
 * Loads
-* nfet_01v8_lvt 60/1 in 16 fingers holds vcn near 0.47 V at the 2 MHz code at ss 0 C (nfet_01v8
-* would need vcn above the supply); L = 1 keeps its output conductance near 1/17 of G.
+* nfet_01v8_lvt, because nfet_01v8 would need vcn above the supply at ss 0 C (DR-9). 60/1 in 16
+* fingers holds vcn near 0.47 V there at the 2 MHz code, and L = 1 keeps their go near G/17.
 XLP outp vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=16 ad=17.4 as=17.4 pd=120.6 ps=120.6
 XLN outn vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=16 ad=17.4 as=17.4 pd=120.6 ps=120.6
 .ends gm_core

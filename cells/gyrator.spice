@@ -18,8 +18,7 @@ XC1 ap an vcm vbp vcn1 vdd vss cmfb
 XCX xp xn vcm vbp vcnx vdd vss cmfb
 XC3 bp bn vcm vbp vcn3 vdd vss cmfb
 
-* CLx, 0.34 pF a side, grounded rather than floating: its CM capacitance holds node x's CM loop
-* margin (floating, it would add none)
+* CLx, 0.34 pF a side, grounded so that its CM capacitance holds node x's CM loop margin
 XCL1 xp vss sky130_fd_pr__cap_mim_m3_1 w=12.98 l=12.98
 XCL2 xn vss sky130_fd_pr__cap_mim_m3_1 w=12.98 l=12.98
 .ends gyrator

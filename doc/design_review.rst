@@ -4,13 +4,15 @@ Design review table
 The plan was reviewed before any circuit existed (DR-1 to DR-12), again after the first cut for
 the loads and node x's CM loop (R2-1, R2-2), and a third time on the first cut as built, with the
 crossings, start-up variants and reference-current cases simulated (R3-1 to R3-5). Each row gives
-the case that fails, its severity, what was done and the test or run that shows it. A run named
-"CI" is ``signoff run`` on the configuration named; "sim B C" is ``signoff sim
-signoff/towchannelfilter.toml B --corner C``. Figures say whether they come from the schematic or
-from the filter with the extracted gyrator. No finding eased a limit.
+the case that fails, its severity, what was done and the test or run that shows it. When you
+change a cell, rerun the tests and runs named in its rows. No finding eased a limit.
 
-Severity: high means a binding row or the filter's function fails; medium means a figure or a
-budget is at risk; low means a user must be told.
+A run named "CI" is ``signoff run`` on the configuration named, and "sim B C" is ``signoff sim
+signoff/towchannelfilter.toml B --corner C``. Each figure says whether it comes from the schematic
+or from the filter with the extracted gyrator.
+
+High severity means that a binding row or the filter's function fails. Medium means that a figure
+or a budget is at risk, and low means that a user must be told.
 
 .. list-table::
    :header-rows: 1
@@ -23,27 +25,27 @@ budget is at risk; low means a user must be told.
      - Test or run
      - Status
    * - DR-1
-     - Both Gm_a inputs and both Gm_b outputs crossed: each loop 1-x-1 and 3-x-3 has zero or two
-       crossings, so the gyrator is a negative inductor and the filter rings up from power-up.
+     - Both Gm_a inputs and both Gm_b outputs crossed. Each loop 1-x-1 and 3-x-3 then has zero or
+       two crossings, so the gyrator is a negative inductor and the filter rings up from power-up.
      - high
-     - One crossing in each loop: Gm_a1 senses node 1 crossed, Gm_b3 drives node 3 crossed.
-     - Row gyrator_inductive on the drawn and extracted gyrator (signoff/gyrator.toml); the gyrator
-       bench prints the signed L at 100 kHz and 2 MHz; function bench growth_db; planted fault
-       gyrator_uncrossed fails the function row.
-     - Shown: gyrator_inductive met at the three corners on the extracted gyrator (5.20, 5.39,
-       4.95 mH; CI run of signoff/gyrator.toml); growth_db at most 0.13 dB at every corner and
-       crossing; gyrator_uncrossed, planted in the schematic and the layout's wiring table, fails
-       the function row (CI run). Open: the apparent L at 100 kHz is 20% under Cx/G^2
+     - One crossing in each loop. Gm_a1 senses node 1 crossed, and Gm_b3 drives node 3 crossed.
+     - Row gyrator_inductive on the drawn and extracted gyrator (signoff/gyrator.toml). The gyrator
+       bench prints the signed L at 100 kHz and 2 MHz, and the function bench prints growth_db.
+       The planted fault gyrator_uncrossed fails the function row.
+     - Shown. gyrator_inductive is met at the three corners on the extracted gyrator (5.20, 5.39,
+       4.95 mH, CI run of signoff/gyrator.toml). growth_db is at most 0.13 dB at every corner and
+       crossing. gyrator_uncrossed, planted in the schematic and the layout's wiring table, fails
+       the function row (CI run). Open. The apparent L at 100 kHz is 20% under Cx/G^2
        (signoff/pending gyrator_inductance).
    * - DR-2
-     - The CM path through the gyrator has positive loop gain; a node with only about G of CM
+     - The CM path through the gyrator has positive loop gain. A node with only about G of CM
        conductance runs to a rail at power-up while an ota-by-ota bench still shows margin.
      - high
-     - One CMFB a node with a CM conductance of N G; the cmloop bench breaks each node's loop in
-       turn on the whole filter at codes 0 and 63; the function bench adds a 50 mV CM kick.
-     - Row cm_phase_margin (45 deg) and the project's goal of 55 deg (cmloop bench, CI); function
+     - One CMFB a node with a CM conductance of N G. The cmloop bench breaks each node's loop in
+       turn on the whole filter at codes 0 and 63, and the function bench adds a 50 mV CM kick.
+     - Row cm_phase_margin (45 deg) and the project's goal of 55 deg (cmloop bench, CI). Function
        bench kick_peak_mv.
-     - Shown: 57.9 deg worst over the corners (CI run), 55.5 deg worst over the crossings
+     - Shown. 57.9 deg worst over the corners (CI run) and 55.5 deg worst over the crossings
        (make crossings), extracted gyrator. Node x's loop is conditionally stable, with a gain
        reduction margin of 18.7 dB at worst (signoff/pending nodex_open_loop).
    * - DR-3
@@ -51,7 +53,7 @@ budget is at risk; low means a user must be told.
      - medium
      - One CMFB a node, each with its output vcnK and the load-gate net vcnK_fb as two ports, joined
        in the top cell.
-     - cells/gyrator.spice and cells/towchannelfilter.spice; the cmloop bench probes each pair.
+     - cells/gyrator.spice and cells/towchannelfilter.spice. The cmloop bench probes each pair.
      - Shown.
    * - DR-4
      - A floating MIM counted once halves fc, so code 63 at the slow corner lands near 1.1 MHz.
@@ -62,25 +64,25 @@ budget is at risk; low means a user must be told.
    * - DR-5
      - Moderate inversion and the input wells' gate-bulk capacitance take the span's margin.
      - high
-     - Node budget with every well; fc law recentred (code 0 at most 0.9 MHz, code 63 at least
-       2.2 MHz over the corners).
+     - Node budget with every well, and the fc law recentred (code 0 at most 0.9 MHz, code 63 at
+       least 2.2 MHz over the corners).
      - Rows cutoff_low and cutoff_high at every corner (CI).
-     - Shown with the extracted gyrator: 0.57 to 0.71 MHz at code 0 and 2.58 to 2.97 MHz at
+     - Shown with the extracted gyrator. 0.57 to 0.71 MHz at code 0 and 2.58 to 2.97 MHz at
        code 63 over the corners (CI run), and the range holds at every crossing.
    * - DR-6
      - 20 um^2 nfet loads put the input noise at 100 kHz near 275 nV/rtHz.
      - medium
-     - Loads of 60 um^2, input pfets of 150 um^2.
-     - Row noise (CI, tt); each group's share is not yet printed.
-     - Figure met: 213.8 nV/rtHz (CI run, extracted gyrator). Shares open (signoff/pending
+     - Loads of 60 um^2 and input pfets of 150 um^2.
+     - Row noise (CI, tt). Each group's share is not yet printed.
+     - Figure met, 213.8 nV/rtHz (CI run, extracted gyrator). Shares open (signoff/pending
        noise_shares).
    * - DR-7
-     - Step mismatch grows at the binary carries; a 1 um^2 unit fails the 8% step.
+     - Step mismatch grows at the binary carries, and a 1 um^2 unit fails the 8% step.
      - medium
      - DAC unit of 12 um^2 (sigma about 4%).
      - Row cutoff_step_mismatch, 10 fixed-seed samples at typical (CI).
-     - Shown: 6.75% worst of 10 samples (CI run, extracted gyrator); the 14-unit offset
-       makes the 0 to 1 step 7.1% of current nominal (F14).
+     - Shown. 6.75% worst of 10 samples (CI run, extracted gyrator). The 14-unit offset makes the
+       0 to 1 step 7.1% of current nominal (*Design failures*, F14).
    * - DR-8
      - A model built from G(v), output conductance and MIM values alone misses 20 to 30% of each
        node's capacitance.
@@ -88,35 +90,36 @@ budget is at risk; low means a user must be told.
      - The model takes node capacitances from block AC runs, the netlist's capacitors and the
        extraction.
      - Row model_agreement.
-     - Open: the model is not built (signoff/pending model).
+     - Open. The model is not built (signoff/pending model).
    * - DR-9
-     - pfet_01v8 carries about 10 pA a square at 0.57 V, 0 C: no size carries microamps.
+     - pfet_01v8 carries about 10 pA a square at 0.57 V, 0 C, so no size carries microamps.
      - high
-     - pfet_01v8_lvt for the pairs, replica and CMFB pfets; nfet_01v8_lvt loads.
-     - make kitcheck (doc/kitcheck.md).
+     - pfet_01v8_lvt for the pairs, replica and CMFB pfets, and nfet_01v8_lvt loads.
+     - make kitcheck (*Kit check*).
      - Shown.
    * - DR-10
      - A node's CM error moves the G of every core that senses it by about 1% a millivolt.
      - high
      - CMFB that sets the loads' current by ratio, with no error voltage (see R3-2 for the repair).
      - Project row node_cm_error (function bench, codes 0 and 63, every corner).
-     - Shown at the locked corners: 4.04 mV worst, ss_cold code 0 (CI run, extracted
+     - Shown at the locked corners, 4.04 mV worst at ss_cold code 0 (CI run, extracted
        gyrator). Open at one crossing (R3-2).
    * - DR-11
      - vdd rising before vcm forward-biases every source-to-well junction, and the CMFBs start from
        vcn = 0.
      - high
-     - vcm tracks vdd in the system; the CMFB pulls every node back to vcm.
-     - Function bench from a 10 us ramp at every corner (CI); make vcmlag (doc/records.md).
-     - Shown: from a 10 us ramp the output CM is within 0.9 mV of vcm at 90 to 100 us at
-       every corner, and no crossing latched (CI run, make crossings). The vcm-lagging run (make
+     - vcm tracks vdd in the system, and the CMFB pulls every node back to vcm.
+     - Function bench from a 10 us ramp at every corner (CI), and make vcmlag (*Recorded runs
+       outside CI*).
+     - Shown. From a 10 us ramp the output CM is within 0.9 mV of vcm at 90 to 100 us at every
+       corner, and no crossing latched (CI run, make crossings). The vcm-lagging run (make
        vcmlag) was recorded for the first cut and not run again.
    * - DR-12
      - A code step from 0 to 63 moves vbp by about 50 mV and kicks each node's CM.
      - medium
-     - 4 pF vbp decoupling; CMFB bandwidth well above the vbp settling.
-     - make codestep (doc/records.md).
-     - Run recorded: output CM settles within 10 us, excursions up to 18 mV (first cut,
+     - 4 pF vbp decoupling, and CMFB bandwidth well above the vbp settling.
+     - make codestep (*Recorded runs outside CI*).
+     - Run recorded. The output CM settles within 10 us, with excursions up to 18 mV (first cut,
        schematic). The 1 us vbp settling is not shown.
    * - R2-1
      - nfet_01v8 loads need vcn above the supply at ss_cold and load node 1 with about 1 pF of
@@ -124,56 +127,59 @@ budget is at risk; low means a user must be told.
      - high
      - nfet_01v8_lvt loads 60/1 sized at ss_cold for the 2 MHz code.
      - Project row vcn1_headroom (function bench, CI).
-     - Kept as the project row vcn1_headroom: 89.4, 20.3 and 169.8 mV at tt, ss_cold and
-       ff_hot (CI run); 4.5 mV at fs 0.57 V 0 C cap high (make crossings).
+     - Kept as the project row vcn1_headroom. 89.4, 20.3 and 169.8 mV at tt, ss_cold and ff_hot
+       (CI run), and 4.5 mV at fs 0.57 V 0 C cap high (make crossings).
    * - R2-2
      - Node x's CM loop had 25 to 29 degrees with Is/Id = 2.
      - high
      - Is/Id = 1 and node x's MIM grounded.
      - Goal of 55 deg on cm_phase_margin (cmloop bench, CI).
-     - Goal met: 57.9 deg worst (CI run).
+     - Goal met, 57.9 deg worst (CI run).
    * - R3-1
-     - At sf, 0.57 V, 0 C the replica leaves the DAC units 14 mV of vbp at code 63; fc_hi is
+     - At sf, 0.57 V, 0 C the replica leaves the DAC units 14 mV of vbp at code 63, and fc_hi is
        1.49 MHz with cap high.
      - high
-     - Pair, replica and CMFB pfets at L = 1 um with the same gate area, the replica 1.6
-       times a core side and 14 fixed units; attempt 2 of the three allowed (doc/records.md, F14).
-     - Cutoff and dac benches at sf 0.57 V 0 C cap high (make crossings, doc/records.md).
-     - Fixed: fc_hi 2.12 MHz at sf 0.57 V 0 C cap high with the extracted gyrator (make
+     - Pair, replica and CMFB pfets at L = 1 um with the same gate area, the replica 1.6 times a
+       core side and 14 fixed units. This is attempt 2 of the three allowed (*Recorded runs
+       outside CI*, DAC headroom, and *Design failures*, F14).
+     - Cutoff and dac benches at sf 0.57 V 0 C cap high (make crossings, *Recorded runs outside
+       CI*).
+     - Fixed. fc_hi is 2.12 MHz at sf 0.57 V 0 C cap high with the extracted gyrator (make
        crossings). vbp there is 38 mV at code 63, so the top codes still compress
        (signoff/pending dac_headroom).
    * - R3-2
-     - The CMFB pfets sit at Vsd = vdd - vcn (0.1 V at ss_cold) against the cores' 0.2 V: node 1
+     - The CMFB pfets sit at Vsd = vdd - vcn (0.1 V at ss_cold) against the cores' 0.2 V. Node 1
        is 12.7 mV high at ss_cold and 35.9 mV at fs 0.57 V 0 C, code 63.
      - high
-     - The CMFB keeps its ratio path and gains a slow trim path that compares the node with
-       vcm at the cores' drain voltage and drives a sink at vcn (F11 to F13, F15).
-     - Project row node_cm_error (at most 5 mV, codes 0 and 63, three corners); function bench at
-       the crossings (make crossings).
-     - Fixed at the three corners: 4.04 mV worst (project row node_cm, CI run), and at eight
-       of nine crossings. Open at fs 0.57 V 0 C cap high, code 0: node x 20.0 mV from vcm 40 us
-       after power-up while the trim settles (make crossings; signoff/pending
+     - The CMFB keeps its ratio path and gains a slow trim path that compares the node with vcm at
+       the cores' drain voltage and drives a sink at vcn (*Design failures*, F11 to F13 and F15).
+     - Project row node_cm_error (at most 5 mV, codes 0 and 63, three corners), and the function
+       bench at the crossings (make crossings).
+     - Fixed at the three corners, 4.04 mV worst (project row node_cm, CI run), and at eight of
+       nine crossings. Open at fs 0.57 V 0 C cap high, code 0, where node x is 20.0 mV from vcm
+       40 us after power-up while the trim settles (make crossings, signoff/pending
        crossing_fs_cold_nodecm).
    * - R3-3
      - The model cannot take its mismatch from the offset runs of another bench.
      - medium
      - The model bench makes its own fixed-seed mismatch runs.
-     - Model bench prints the pair offset sigma it drew; a unit test with an empty mismatch table.
-     - Open: the model is not built.
+     - Model bench prints the pair offset sigma it drew, and a unit test runs with an empty
+       mismatch table.
+     - Open. The model is not built.
    * - R3-4
      - Once the estimates leave the drawn cells, node 1 carries 105 fF and node 3 75 fF that block
        admittances no longer show.
      - medium
      - The model takes every capacitor of the netlist it simulates and the extraction.
-     - Model bench prints each node's total capacitance; a unit test adds 100 fF on node 1.
-     - Open: the model is not built. The estimates now stand beside the undrawn cores in
+     - Model bench prints each node's total capacitance, and a unit test adds 100 fF on node 1.
+     - Open. The model is not built. The estimates now stand beside the undrawn cores in
        cells/tcf_core.spice.
    * - R3-5
-     - At 1.2 uA of iref fc_lo is above 1.0 MHz at fast and hot with cap low; at 0.8 uA fc_hi
+     - At 1.2 uA of iref fc_lo is above 1.0 MHz at fast and hot with cap low. At 0.8 uA fc_hi
        falls near 2.0 MHz at ss_cold with cap high.
      - low
      - None in the circuit, because the bench reference is exact. The datasheet states the iref
        range over which the code range holds.
-     - make irefrange (doc/records.md).
-     - Recorded (make irefrange, extracted gyrator): the code range holds from 0.95 to 1.15 uA;
-       at 0.90 uA fc_hi is 1.986 MHz at sf 0.57 V 0 C cap high.
+     - make irefrange (*Recorded runs outside CI*).
+     - Recorded (make irefrange, extracted gyrator). The code range holds from 0.95 to 1.15 uA,
+       and at 0.90 uA fc_hi is 1.986 MHz at sf 0.57 V 0 C cap high.

@@ -32,7 +32,7 @@ MIRROR_FINGERS = 12
 TRIM_SINK_FINGERS = 5       # at the trim mirror's width
 DUMMY_W = PAIR_W / 2 / PAIR_FINGERS
 
-# Core wiring: inp inn outp outn vcn, as instantiated in cells/gyrator.spice
+# Core wiring (inp inn outp outn vcn) as in cells/gyrator.spice
 CORES = {
     "XA1": ("an", "ap", "xp", "xn", "vcnx_fb"),
     "XA3": ("bp", "bn", "xp", "xn", "vcnx_fb"),
@@ -46,7 +46,7 @@ CMFBS = {
 }
 CLX = {"XCL1": "xp", "XCL2": "xn"}
 
-# Floorplan: rows top to bottom under CLx, a pair either side of the central channel or one across it
+# Floorplan rows, top to bottom, each a pair either side of the central channel or one across it
 ROWS = ["XCX", "CLX", ("XA1", "XA3"), ("XB1", "XB3"), "XC1", "XC3"]
 TRUNKS = ["ap", None, "an", None, "vcnx_fb", "vbp", None, "xp", None, "vdd", "vss", None, "xn", None, "vcm", None,
           "bp", None, "bn"]
@@ -79,7 +79,7 @@ STUB = 1.0
 
 
 def check_netlist():
-    """Stop where a cell's devices differ from those drawn; the wiring between cells is LVS's to check."""
+    """Stop where a cell's devices differ from those drawn (LVS checks the wiring between cells)"""
     expected = {
         "gm_core": {
             "XMP": ("outp vbp vdd inp", "pfet_01v8_lvt", PAIR_W, PAIR_L),
@@ -131,7 +131,7 @@ def check_netlist():
 
 
 class Drawing:
-    """Shapes of one cell, in um."""
+    """Shapes of one cell, in um"""
 
     def __init__(self, layout, name):
         self.layout = layout
@@ -149,7 +149,7 @@ class Drawing:
         self.box(layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
 
     def column(self, layer, x, y0, y1, side, pitch, margin):
-        """A column of cuts centred in [y0, y1]; returns the span that the cuts take."""
+        """A column of cuts centred in [y0, y1], returning the span that the cuts take"""
         count = int((y1 - y0 - 2 * margin - side) / pitch + 1e-6) + 1
         start = snap((y0 + y1) / 2 - (count - 1) * pitch / 2)
         for index in range(count):
@@ -157,8 +157,8 @@ class Drawing:
         return start - side / 2, start + (count - 1) * pitch + side / 2
 
     def contacts(self, x, y0, y1, end):
-        """Licons and li1 along a vertical strip of diffusion or tap, with mcons and met1 only over
-        its last micron at end (+1 top, -1 bottom): met1 along the strip would couple to the gates."""
+        """Licons and li1 along a vertical strip of diffusion or tap, with mcons and met1 only over its
+        last micron at end (+1 top, -1 bottom), because met1 along the strip would couple to the gates"""
         low, high = self.column(LICON, x, y0, y1, 0.17, 0.34, 0.06)
         self.box(LI, x - 0.085, low - 0.08, x + 0.085, high + 0.08)
         low, high = (high - CONTACT_END, high) if end > 0 else (low, low + CONTACT_END)
@@ -173,14 +173,14 @@ class Drawing:
         self.cell.shapes(self.layout.layer(*M1_LABEL)).insert(db.DText(name, db.DTrans(db.DVector(x, y))))
 
     def row(self, layer, y, x0, x1, side, pitch, margin):
-        """A row of cuts centred in [x0, x1]."""
+        """A row of cuts centred in [x0, x1]"""
         count = int((x1 - x0 - 2 * margin - side) / pitch + 1e-6) + 1
         start = snap((x0 + x1) / 2 - (count - 1) * pitch / 2)
         for index in range(count):
             self.square(layer, start + index * pitch, y, side)
 
     def via_stack(self, x, y, top):
-        """Cuts from met1 up to met2 or met3 at one point."""
+        """Cuts from met1 up to met2 or met3 at one point"""
         self.via1(x, y)
         self.square(M2, x, y, 0.40)
         if top == M3:
@@ -191,7 +191,7 @@ class Drawing:
 
 
 class Block(Drawing):
-    """A row of pfets, each group in its own well, over a ringed row of nfets, met2 buses between."""
+    """A row of pfets, each group in its own well, over a ringed row of nfets, with met2 buses between"""
 
     def __init__(self, layout, name, buses, pfets, nfets, nfet_x=None, low_bus=None, shared=()):
         super().__init__(layout, name)
@@ -200,7 +200,7 @@ class Block(Drawing):
         nfet_length = row_length(nfets)
         self.width = snap(max(sum(wells) + WELL_SPACE * (len(wells) - 1), nfet_length + 2 * (RING_GAP + TAP_W)))
 
-        # Stack the heights, bottom up; a low bus takes the nfet gates below their strip, away from the outputs
+        # Stack the heights from the bottom, a low bus taking the nfet gates away from the outputs
         self.vss_rail = (-0.10, 0.51)
         self.well_area = {}
         self.buses = {}
@@ -225,7 +225,7 @@ class Block(Drawing):
         self.vdd_rail = (top, top + 0.90)
         self.height = self.vdd_rail[1]
 
-        # Draw the rails; each bus spans only its own vias, drawn last
+        # Draw the rails now and each bus last, over its own vias only
         self.box(M1, 0, self.vss_rail[0], self.width, self.vss_rail[1])
         self.box(M1, 0, self.vdd_rail[0], self.width, self.vdd_rail[1])
         self.span = {}
@@ -249,7 +249,7 @@ class Block(Drawing):
         x = snap((self.width - nfet_length) / 2) if nfet_x is None else nfet_x
         self.nfet_row(x, nfets)
 
-        # Draw the buses; one with no vias is a shield across the block
+        # Draw the buses, a bus with no vias running across the block as a shield
         self.span = {role: self.span.get(role, (0.3, self.width - 0.3)) for role in self.buses}
         self.span = {role: (x0 - 0.3, x1 + 0.3) for role, (x0, x1) in self.span.items()}
         for role, (x0, x1) in self.span.items():
@@ -260,7 +260,7 @@ class Block(Drawing):
         self.span[role] = (min(x0, x), max(x1, x))
 
     def role(self, net, y):
-        """The bus that a stripe from height y takes to net."""
+        """The bus that a stripe from height y takes to net"""
         if net in self.shared:
             return net + ("+" if y > self.buses[net + "+"][1] else "-")
         return net
@@ -269,13 +269,13 @@ class Block(Drawing):
         return self.buses[self.role(net, y)]
 
     def toward(self, net, y):
-        """+1 where the net's rail or bus lies above y, else -1."""
+        """+1 where the net's rail or bus lies above y, else -1"""
         if net in ("vdd", "vss"):
             return 1 if net == "vdd" else -1
         return 1 if self.bus(net, y)[0] > y else -1
 
     def route(self, net, x, y):
-        """Carry met1 from (x, y) to the net's rail or bus."""
+        """Carry met1 from (x, y) to the net's rail or bus"""
         if net == "vdd":
             self.box(M1, x - STRIPE / 2, y, x + STRIPE / 2, self.vdd_rail[1])
         elif net == "vss":
@@ -288,7 +288,7 @@ class Block(Drawing):
             self.reach(self.role(net, y), x)
 
     def strip(self, x, y, w, l, regions, gates, bar):
-        """Fingers with shared sources and drains, gates joined by a poly bar above (+1) or below (-1)."""
+        """Fingers with shared sources and drains, gates joined by a poly bar above (+1) or below (-1)"""
         if abs(snap(w) - w) > 1e-9:
             sys.exit(f"layout/gyrator.py: a finger of {w} um is off the 5 nm grid")
         length = strip_length(l, regions, gates)
@@ -320,7 +320,7 @@ class Block(Drawing):
         return length
 
     def strips(self, x, y, strips, bar):
-        """Strips side by side from x under one lvtn; returns their length."""
+        """Strips side by side from x under one lvtn, returning their length"""
         start = x
         for w, l, regions, gates in strips:
             x += self.strip(x, y, w, l, regions, gates, bar) + STRIP_GAP
@@ -329,7 +329,7 @@ class Block(Drawing):
         return x - STRIP_GAP - start
 
     def pfet_well(self, x, net, strips):
-        """One n-well with its tap on the left, and on the right too where it is long; a dummy
+        """One n-well with its tap on the left, and on the right too where it is long. A dummy
         (well at vdd) has its gate bar under the vdd rail."""
         y = self.pfet_y
         w = max(strip[0] for strip in strips)
@@ -351,7 +351,7 @@ class Block(Drawing):
         return right
 
     def nfet_row(self, x, strips):
-        """The nfets inside a p-tap ring at vss; the ring's bottom side lies under the vss rail."""
+        """The nfets inside a p-tap ring at vss, whose bottom side lies under the vss rail"""
         y = self.nfet_y
         w = max(strip[0] for strip in strips)
         length = self.strips(x, y, strips, self.nfet_bar)
@@ -363,7 +363,7 @@ class Block(Drawing):
         self.region(LI, ring)
         self.region(PSDM, self.to_region(outer.enlarged(0.125, 0.125)) - self.to_region(inner.enlarged(-0.20, -0.20)))
 
-        # Contact the ring; mcons on the bottom side only, so met1 may cross the others
+        # Contact the ring, with mcons on the bottom side only so that met1 may cross the others
         half = TAP_W / 2
         self.row(LICON, outer.bottom + half, outer.left, outer.right, 0.17, 0.34, 0.12)
         self.row(MCON, outer.bottom + half, outer.left, outer.right, 0.17, 0.36, 0.12)
@@ -393,12 +393,12 @@ def row_length(strips):
 
 
 def fingers(count, source, drain):
-    """Regions of an even count of fingers that start and end on a source."""
+    """Regions of an even count of fingers that start and end on a source"""
     return [source if index % 2 == 0 else drain for index in range(count + 1)]
 
 
 def abba(source, a, b, count):
-    """Regions of a strip of four groups of count fingers, A B B A, sharing sources."""
+    """Regions of a strip of four groups of count fingers, A B B A, sharing sources"""
     regions = []
     for drain in (a, b, b, a):
         regions += fingers(count, source, drain)[:-1]
@@ -430,7 +430,7 @@ def cmfb_block(layout):
     trim_cap = ("t", [(TRIM_CAP_W, TRIM_CAP_L, ["t", "t"], ["h"])])
     dummy = ("vdd", [(DUMMY_W, SENSE_L, ["vdd", "vdd"], ["vdd"])])
 
-    # Mirror halves either side of its output, then the vcn diode; the trim mirror and sink after them
+    # Place the mirror halves either side of its output, then the vcn diode, trim mirror and sink
     width = MIRROR_W / MIRROR_FINGERS
     assert DIODE_W / MIRROR_FINGERS == width and DIODE_L == MIRROR_L
     half = MIRROR_FINGERS // 2
@@ -463,7 +463,7 @@ def build():
     reach = {net: [] for net in trunk_x}
     labelled = set()
 
-    # Place the blocks, bottom row first: (instance, block, x, y, side)
+    # Place the blocks, bottom row first, as (instance, block, x, y, side)
     placed = []
     y = 0.0
     for row in reversed(ROWS):
@@ -480,6 +480,7 @@ def build():
             placed.append((row, block, snap(-block.width / 2), y, 0))
         y += block.height + ROW_GAP
 
+    # Wire each placed block, summing the well area of each net
     well_area = {}
     for name, block, x, y, side in placed:
         top.place(block, x, y)
@@ -525,7 +526,7 @@ def build():
                 labelled.add(net)
                 top.text(net, x + 0.5, (y0 + y1) / 2)
 
-    # Draw CLx in its row, either side of the channel; bottom plates strapped in met2 to vss
+    # Draw CLx in its row either side of the channel, bottom plates strapped to vss in met2
     plate = CLX_SIDE + 0.40
     for instance, net in CLX.items():
         direction = -1 if instance == "XCL1" else 1
@@ -554,6 +555,7 @@ def build():
         if points:
             top.box(M3, trunk_x[net] - TRUNK / 2, min(points) - 0.3, trunk_x[net] + TRUNK / 2, max(points) + 0.3)
 
+    # Check that every port has a label
     missing = set(PORTS) - labelled
     if missing:
         sys.exit(f"ports without a label: {' '.join(sorted(missing))}")
@@ -562,7 +564,7 @@ def build():
 
 
 def render(layout, cell, path):
-    """A small PNG of the drawing, one colour a layer."""
+    """A small PNG of the drawing, one colour a layer"""
     import klayout.lay as lay
 
     colours = {NWELL: 0x9fc5e8, DIFF: 0x38a800, TAP: 0x8fce00, POLY: 0xd00000, LI: 0x8e7cc3,
@@ -586,6 +588,7 @@ def render(layout, cell, path):
 
 
 if __name__ == "__main__":
+    # Build and write the GDS, and with --png its picture
     layout, cell = build()
     GDS.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(GDS))

@@ -1,4 +1,4 @@
-"""Picking codes: the one whose cutoff is nearest a target, and the worst of a figure over codes."""
+"""Code selection"""
 
 from collections import namedtuple
 
@@ -8,23 +8,16 @@ from .cutoff import _by_code
 from .errors import MeasurementError, as_finite_1d
 
 NearestCode = namedtuple("NearestCode", "target_hz code fc_hz ratio_db")
-NearestCode.__doc__ = """The code nearest a target cutoff.
-
-target_hz: the target; code and fc_hz: the chosen code and its cutoff;
-ratio_db: 20 log10(fc_hz / target_hz), signed (positive = above the target).
-"""
+NearestCode.__doc__ = """Code nearest a target cutoff, with ratio_db = 20 log10(fc_hz / target_hz)"""
 
 _TIE_REL = 1e-12
 
 
 def nearest_codes(fc_by_code, targets=(1.0e6, 2.0e6)):
-    """For each target, the code whose cutoff is nearest in ratio: least |ln(fc / target)|.
+    """For each target, the code with the least |ln(fc / target)|
 
-    ``fc_by_code`` is a sequence indexed by code, or a mapping {code: fc}; it need not be
-    monotonic, and the codes are compared whatever their order. Tie rule: distances equal within a
-    relative 1e-12 count as a tie, and the lowest code wins. Returns a list of ``NearestCode``, one
-    a target, in the order of ``targets``. Raises on an empty input, a non-positive or non-finite
-    cutoff or target.
+    ``fc_by_code`` is a sequence indexed by code or a mapping {code: fc}, monotonic or not.
+    Distances equal within a relative 1e-12 are a tie, which the lowest code wins.
     """
     codes, fc = _by_code(fc_by_code)
     targets = as_finite_1d("targets", list(targets), min_len=1)
@@ -41,13 +34,7 @@ def nearest_codes(fc_by_code, targets=(1.0e6, 2.0e6)):
 
 
 def worst_of_codes(value_by_code, worst):
-    """The code with the worst value and that value: ``(code, value)``.
-
-    ``worst`` is ``"min"`` when the lowest value is the worst (attenuation, phase margin) or
-    ``"max"`` when the highest is (THD, noise, power). ``value_by_code`` is a sequence indexed by
-    code or a mapping {code: value}; values may be negative (dB). Ties go to the lowest code.
-    Raises on an empty input, a non-finite value or an unknown ``worst``.
-    """
+    """(code, value) of the worst value, ``worst`` being "min" or "max"; ties go to the lowest code"""
     if worst not in ("min", "max"):
         raise MeasurementError(f"worst must be 'min' or 'max', not {worst!r}")
     if isinstance(value_by_code, dict):

@@ -1,8 +1,4 @@
-"""Cutoff, stop-band attenuation and code-to-code step of a low-pass response.
-
-Gain is in dB against frequency in Hz; between grid points it is taken as linear in log10(f),
-which is how an AC sweep with points per decade is best read.
-"""
+"""Cutoff, attenuation and step"""
 
 from collections import namedtuple
 
@@ -11,7 +7,6 @@ import numpy as np
 from .errors import MeasurementError, as_finite_1d, frequency_response
 
 DROP_DB = 3.01
-"""The cutoff is where the gain is this far below the reference gain (the specification's 3.01 dB)."""
 
 
 def _response(freq, gain_db):
@@ -19,22 +14,16 @@ def _response(freq, gain_db):
 
 
 def _gain_at(f, g, at_hz, what):
-    """Gain at ``at_hz``, linear in log f between grid points; raise outside the sweep."""
+    """Gain at ``at_hz``; raise outside the sweep"""
     if not (f[0] <= at_hz <= f[-1]):
         raise MeasurementError(f"{what} {at_hz:g} Hz is outside the sweep {f[0]:g} to {f[-1]:g} Hz")
+
+    # Interpolate in log10(f), as a sweep with points per decade is best read
     return float(np.interp(np.log10(at_hz), np.log10(f), g))
 
 
 def cutoff_hz(freq, gain_db, ref_hz=10e3):
-    """Frequency where the gain first falls ``DROP_DB`` (3.01 dB) below the gain at ``ref_hz``.
-
-    The reference gain is interpolated (linear in log f) if ``ref_hz`` is not a grid point. The
-    search starts at ``ref_hz`` and takes the first downward crossing above it: the first pair of
-    neighbouring points with the gain above the target at the lower one and at or below it at the
-    upper one; the crossing is interpolated linearly in log10(f) and dB. Raises
-    ``MeasurementError`` if the sweep is garbled (unsorted, non-finite, mismatched lengths),
-    ``ref_hz`` lies outside it, or the gain never crosses the target above ``ref_hz``.
-    """
+    """First frequency above ``ref_hz`` where the gain falls DROP_DB below its value there"""
     f, g = _response(freq, gain_db)
     g_ref = _gain_at(f, g, ref_hz, "ref_hz")
     target = g_ref - DROP_DB
@@ -53,17 +42,13 @@ def cutoff_hz(freq, gain_db, ref_hz=10e3):
 
 
 def atten_at_hz(freq, gain_db, f_hz, ref_hz=10e3):
-    """Attenuation at ``f_hz``: gain at ``ref_hz`` minus gain at ``f_hz``, in dB (positive = lower).
-
-    Both gains are interpolated linearly in log f. Raises ``MeasurementError`` on a garbled sweep
-    or if either frequency lies outside it.
-    """
+    """Gain at ``ref_hz`` minus gain at ``f_hz``, in dB"""
     f, g = _response(freq, gain_db)
     return _gain_at(f, g, ref_hz, "ref_hz") - _gain_at(f, g, f_hz, "f_hz")
 
 
 def _by_code(fc_by_code):
-    """(codes, fc) from a sequence indexed by code or a mapping {code: fc}, sorted by code."""
+    """(codes, fc) from a sequence indexed by code or a mapping {code: fc}, sorted by code"""
     if isinstance(fc_by_code, dict):
         if not fc_by_code:
             raise MeasurementError("fc_by_code: empty")
@@ -81,23 +66,13 @@ def _by_code(fc_by_code):
 
 
 StepResult = namedtuple("StepResult", "step_pct code monotonic reversals")
-StepResult.__doc__ = """Largest adjacent-code step.
-
-step_pct: max over k of 100*|fc[k+1]/fc[k] - 1|, in percent.
-code: the lower code k of the pair where it occurs (the lowest such k on a tie).
-monotonic: True if fc rises strictly from every code to the next.
-reversals: the codes k where fc[k+1] <= fc[k] (empty when monotonic).
-"""
+StepResult.__doc__ = """Largest adjacent-code step, the lower code of its pair, and where fc fails to rise"""
 
 
 def step_pct(fc_by_code):
-    """Largest relative step between adjacent codes, in percent: max |fc[k+1]/fc[k] - 1| x 100.
+    """Largest 100 |fc[k+1]/fc[k] - 1| over consecutive codes
 
-    ``fc_by_code`` is a sequence indexed by code, or a mapping {code: fc}, whose codes must then be
-    consecutive. Returns ``StepResult(step_pct, code, monotonic, reversals)``; ``code`` is the lower
-    code of the largest step (lowest on a tie). A sequence that does not rise strictly with code is
-    flagged (``monotonic`` False, ``reversals`` lists where), never sorted. Raises on fewer than two
-    codes, a gap in the codes, or a non-positive or non-finite cutoff.
+    A cutoff that does not rise with the code is flagged in the result, never sorted away.
     """
     codes, fc = _by_code(fc_by_code)
     if fc.size < 2:
@@ -111,15 +86,11 @@ def step_pct(fc_by_code):
 
 
 FcRange = namedtuple("FcRange", "fc_lo code_lo fc_hi code_hi")
-FcRange.__doc__ = """Lowest and highest cutoff over the codes, each with its code (lowest code on a tie)."""
+FcRange.__doc__ = """Lowest and highest cutoff over the codes, each with its code"""
 
 
 def fc_range(fc_by_code):
-    """Lowest and highest cutoff over all codes, whatever their order: ``FcRange``.
-
-    ``fc_by_code`` is a sequence indexed by code or a mapping {code: fc}. Ties go to the lowest
-    code. Raises on an empty input or a non-positive or non-finite cutoff.
-    """
+    """Lowest and highest cutoff over all codes; ties go to the lowest code"""
     codes, fc = _by_code(fc_by_code)
     lo, hi = int(np.argmin(fc)), int(np.argmax(fc))
     return FcRange(float(fc[lo]), int(codes[lo]), float(fc[hi]), int(codes[hi]))

@@ -1,14 +1,14 @@
-"""The one exception type of the measurement package, and the input checks that raise it."""
+"""Measurement errors and input checks"""
 
 import numpy as np
 
 
 class MeasurementError(ValueError):
-    """An input that cannot be measured: missing, empty, garbled, non-finite, or with no answer."""
+    """An input that cannot be measured: missing, garbled, non-finite, or with no answer"""
 
 
 def as_finite_1d(name, values, *, complex_ok=False, min_len=1):
-    """Return ``values`` as a 1-D float (or complex) array; raise if empty, short or non-finite."""
+    """``values`` as a 1-D float (or complex) array; raise if short or non-finite"""
     try:
         arr = np.asarray(values)
     except Exception as exc:  # ragged or otherwise unconvertible input
@@ -30,7 +30,7 @@ def as_finite_1d(name, values, *, complex_ok=False, min_len=1):
 
 
 def check_increasing(name, x):
-    """Raise unless ``x`` is strictly increasing."""
+    """Raise unless ``x`` is strictly increasing"""
     steps = np.diff(x)
     if (steps <= 0).any():
         k = int(np.argmax(steps <= 0))
@@ -39,8 +39,7 @@ def check_increasing(name, x):
 
 
 def frequency_response(name, freq, values, *, min_len=2, complex_ok=True):
-    """Return a sweep's frequencies and its values (complex unless complex_ok is False); raise
-    unless both are finite, of one length, and the frequencies positive and strictly increasing."""
+    """A sweep's frequencies and values, checked for length, sign and order"""
     f = as_finite_1d("freq", freq, min_len=min_len)
     y = as_finite_1d(name, values, complex_ok=complex_ok, min_len=min_len)
     if complex_ok:

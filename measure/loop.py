@@ -1,37 +1,4 @@
-"""Loop gain by Tian's method and its stability margins.
-
-Method: M. Tian, V. Visvanathan, J. Hantgan, K. Kundert, "Striving for small-signal stability",
-IEEE Circuits and Devices Magazine, 2001. The loop is broken at one wire, from node A (driving side)
-to node B (driven side), by a 0 V voltage source; a 0 A current source injects into the node at
-the voltage source's positive terminal. Two AC runs, one with each source excited, give the loop
-gain of a bilateral loop without knowing the impedances on either side of the break.
-
-Probe netlist that ``tian_loop_gain`` expects (here A = vcn1, B = vcn1_fb; any names will do)::
-
-    * Tian probe: Vprobe's + terminal on the driving node A, Iprobe injecting into that same node
-    Vprobe vcn1 vcn1_fb DC 0 AC 1
-    Iprobe 0 vcn1 DC 0 AC 0
-
-and the two runs, in the deck's control section::
-
-    set num_threads=1
-    ac dec 50 10 1g
-    wrdata tian1.txt v(vcn1) i(Vprobe)
-    alter Vprobe acmag=0
-    alter Iprobe acmag=1
-    ac dec 50 10 1g
-    wrdata tian2.txt v(vcn1) i(Vprobe)
-
-``v`` is the voltage of node A (Vprobe's + node, where Iprobe injects) and ``i`` is ngspice's
-``i(Vprobe)``: the current that flows into Vprobe's + terminal from node A, through the source and
-out of its - terminal into node B. ``Iprobe 0 vcn1`` drives its current from ground into vcn1.
-Run 1 has AC 1 on Vprobe only, run 2 AC 1 on Iprobe only. With these conventions the formula below
-gives T with the sign of a negative-feedback loop positive at DC (closed-loop poles at 1 + T = 0);
-this was checked against a solved admittance network for all four probe orientations (only the two
-with Iprobe on Vprobe's + node give T) and against ngspice (tests/test_loop.py). The same formula
-holds with both sources turned round (Vprobe's + terminal on B and Iprobe into B), but the
-benches use the lines above.
-"""
+"""Loop gain and stability margins"""
 
 from dataclasses import dataclass
 
@@ -42,12 +9,17 @@ from .spice_io import read_wrdata
 
 
 def tian_loop_gain(v1, i1, v2, i2):
-    """Complex loop gain T from Tian's two runs: T = -1 / (1 - 1/(2 (i1 v2 - v1 i2) + v1 + i2)).
+    """Loop gain T from Tian's two runs, positive at DC for negative feedback
 
-    v1, i1: node A's voltage and i(Vprobe) with AC 1 on Vprobe (run 1); v2, i2: the same with AC 1
-    on Iprobe (run 2), on the same frequency grid, as complex arrays. Probe and sign conventions are
-    in the module's docstring. T is positive at DC for negative feedback. Raises
-    ``MeasurementError`` on empty, mismatched or non-finite input, or a non-finite T.
+    The probe breaks the loop from node A to node B (M. Tian et al., "Striving for small-signal
+    stability", IEEE Circuits and Devices Magazine, 2001)::
+
+        Vprobe vcn1 vcn1_fb DC 0 AC 1
+        Iprobe 0 vcn1 DC 0 AC 0
+
+    Run 1 has AC 1 on Vprobe, run 2 AC 1 on Iprobe (``alter``), and each run writes ``v(A)`` and
+    ``i(Vprobe)``. Note that Iprobe must inject into Vprobe's + node; the other two orientations
+    do not give T.
     """
     arrays = [as_finite_1d(name, x, complex_ok=True)
               for name, x in (("v1", v1), ("i1", i1), ("v2", v2), ("i2", i2))]
@@ -63,11 +35,7 @@ def tian_loop_gain(v1, i1, v2, i2):
 
 
 def read_tian(path1, path2, node, vsource="Vprobe", *, single_scale=False):
-    """Read the two runs' ``wrdata`` files (``v(node) i(vsource)``, complex); return (freq, T).
-
-    Each file must hold exactly the two vectors ``v(node)`` and ``i(vsource)`` in that order, and
-    both runs must share one frequency grid. Raises ``MeasurementError`` otherwise.
-    """
+    """(freq, T) from the two runs' files of ``v(node) i(vsource)`` on one frequency grid"""
     names = [f"v({node})", f"i({vsource})"]
     run1 = read_wrdata(path1, names, complex_values=True, single_scale=single_scale)
     run2 = read_wrdata(path2, names, complex_values=True, single_scale=single_scale)
@@ -79,7 +47,7 @@ def read_tian(path1, path2, node, vsource="Vprobe", *, single_scale=False):
 
 @dataclass(frozen=True)
 class LoopMargin:
-    """Stability margins of a loop gain T(f) (see ``phase_margin``)."""
+    """Stability margins of a loop gain T(f)"""
 
     dc_gain_db: float       # 20 log10 |T| at the lowest frequency
     dc_sign: int            # sign of Re T there: +1 negative feedback, -1 positive feedback
@@ -96,13 +64,13 @@ class LoopMargin:
 
     @property
     def flags(self):
-        """Names of the conditions set, for a report line."""
+        """Names of the conditions set, for a report line"""
         names = ("no_crossover", "positive_feedback", "starts_below_unity")
         return [n for n in names if getattr(self, n)]
 
 
 def _cross(x, y, k, level):
-    """Fraction of the way from point k to k+1 where y (linear in x) reaches level."""
+    """Fraction of the way from point k to k+1 where y reaches level"""
     return (level - y[k]) / (y[k + 1] - y[k])
 
 
@@ -112,31 +80,14 @@ def _wrap(degrees):
 
 
 def phase_margin(freq, loop_gain):
-    """Phase and gain margins of the loop gain T(f) (positive at DC for negative feedback).
+    """Phase and gain margins of T(f), interpolated linearly in log10(f)
 
-    Definitions, all interpolated linearly in log10(f):
-
-    * DC loop gain: 20 log10 |T| at the lowest frequency, with ``dc_sign`` the sign of Re T there.
-    * Phase: angle(T) in degrees, unwrapped from the lowest frequency, where it starts in
-      (-180, 180] if Re T > 0 there, and in (-270, -90] if Re T < 0 (a sign inversion counts as
-      180 degrees of lag, so a positive-feedback loop shows a margin near or below 0, never near
-      360).
-    * Unity-gain frequency ``fu_hz``: the first crossing of |T| = 1 (linear in dB).
-    * Phase margin: 180 + phase at a crossing, folded into [-180, 180), so that a loop whose open
-      loop has right-half-plane poles and whose phase has risen past +180 reads its distance from
-      the -1 point. ``pm_deg`` is the smallest over every crossing (for the usual loop with one
-      crossover it is the margin at ``fu_hz``); all are listed.
-    * Gain reduction margin: the least 20 log10 |T| where T crosses the negative real axis with
-      |T| above 1 (a conditionally stable loop goes unstable if its gain falls by that much); None
-      if T never does.
-    * Gain margin: -20 log10 |T| where the phase first falls to -180 (positive = margin); if the
-      phase starts at or below -180 it is taken at the lowest frequency; None if the sweep never
-      reaches -180.
-
-    ``starts_below_unity`` is set when |T| < 1 at the lowest frequency. If |T| < 1 over the whole
-    sweep the loop has no crossover: ``no_crossover`` is set, ``fu_hz`` is None and ``pm_deg`` is 180 (no phase condition applies; the DC gain says how weak the loop
-    is). If |T| > 1 over the whole sweep the crossover is beyond it and this raises
-    ``MeasurementError``, as it does for a garbled, unsorted or non-finite input.
+    A loop whose T starts negative (positive feedback) starts its phase in (-270, -90], so its
+    margin reads near or below 0, never near 360. The phase margin is the worst over every
+    crossing of |T| = 1, folded into [-180, 180). A loop below unity over the whole sweep has no
+    crossover and a margin of 180; one above unity over the whole sweep raises. The gain
+    reduction margin is the least |T| in dB where T crosses the negative real axis above unity,
+    which is how far a conditionally stable loop's gain may fall.
     """
     f, t = frequency_response("loop_gain", freq, loop_gain)
     if (t == 0).any():

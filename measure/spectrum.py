@@ -1,4 +1,4 @@
-"""Coherent spectrum of a transient: uniform resampling and total harmonic distortion."""
+"""Coherent spectrum and THD"""
 
 from collections import namedtuple
 
@@ -6,17 +6,12 @@ import numpy as np
 
 from .errors import MeasurementError, as_finite_1d, check_increasing
 
+# Cycles in the record may differ from an integer by this much
 COHERENCE_TOL = 1e-6
-"""f0 * n / fs may differ from an integer by at most this many cycles."""
 
 
 def resample_uniform(t, v, t0, n, fs):
-    """Values of ``v(t)`` at t0 + k / fs, k = 0 .. n-1, by linear interpolation.
-
-    ``t`` are ngspice's transient time points (non-uniform, strictly increasing). The whole new
-    grid must lie within ``t``: nothing is extrapolated. Raises ``MeasurementError`` on unsorted,
-    repeated, non-finite or mismatched input, n < 2, fs <= 0, or a grid that leaves the record.
-    """
+    """Values of ``v(t)`` at t0 + k / fs, k = 0 .. n-1, by linear interpolation, never extrapolated"""
     t = as_finite_1d("t", t, min_len=2)
     v = as_finite_1d("v", v, min_len=2)
     if t.shape != v.shape:
@@ -27,7 +22,8 @@ def resample_uniform(t, v, t0, n, fs):
     if not (np.isfinite(fs) and fs > 0):
         raise MeasurementError(f"fs must be positive, not {fs!r}")
     grid = t0 + np.arange(int(n)) / fs
-    # a grid end may sit on the record's end within the rounding of the printed time (1e-9 of it)
+
+    # Let a grid end pass the record's end by the rounding of the printed time
     slack = 1e-9 * (t[-1] - t[0])
     if grid[0] < t[0] - slack or grid[-1] > t[-1] + slack:
         raise MeasurementError(
@@ -36,27 +32,14 @@ def resample_uniform(t, v, t0, n, fs):
 
 
 ThdResult = namedtuple("ThdResult", "thd_dbc fund_amp harmonics_dbc excluded cycles")
-ThdResult.__doc__ = """Result of thd_dbc.
-
-thd_dbc: 10 log10(sum of harmonic powers / fundamental power), harmonics 2..nharm below Nyquist.
-fund_amp: amplitude (peak, in the unit of v) of the fundamental.
-harmonics_dbc: {h: 20 log10(A_h / A_1)} for each harmonic counted.
-excluded: harmonic orders left out because they fall at or above Nyquist (bin >= n/2).
-cycles: the integer number of fundamental cycles in the record.
-"""
+ThdResult.__doc__ = """THD and levels in dBc, fundamental amplitude (peak), harmonics left out above Nyquist"""
 
 
 def thd_dbc(v, fs, f0, nharm=9):
-    """THD of a coherently sampled record, rectangular window, exact bins.
+    """THD of a coherent record, rectangular window, harmonics 2 to nharm on exact bins
 
-    ``v`` is uniformly sampled at ``fs`` and must hold an integer number of cycles of ``f0``:
-    m = f0 * n / fs within 1e-6 of an integer, else ``MeasurementError`` (a rectangular window on
-    a non-coherent record leaks). The fundamental is bin m and harmonic h is bin h*m of the real
-    FFT; the amplitude of bin k (0 < k < n/2) is 2 |X_k| / n. Harmonics h = 2 .. nharm whose bin is
-    at or above n/2 are excluded (not folded) and listed in ``excluded``; DC is ignored.
-    THD = 10 log10(sum A_h^2 / A_1^2). Returns ``ThdResult``. Raises on an empty, short or
-    non-finite record, a non-coherent one, a fundamental at or above Nyquist, or a zero
-    fundamental.
+    Harmonics at or above Nyquist are left out and listed, never folded back. A record that does
+    not hold a whole number of cycles raises, because a rectangular window would leak.
     """
     v = as_finite_1d("v", v, min_len=4)
     n = v.size
@@ -72,6 +55,8 @@ def thd_dbc(v, fs, f0, nharm=9):
             f"(n={n}, fs={fs:g}, f0={f0:g})")
     if 2 * m >= n:
         raise MeasurementError(f"fundamental bin {m} is at or above Nyquist (n={n})")
+
+    # Take each bin's amplitude as 2 |X_k| / n
     spectrum = np.fft.rfft(v)
     amp = 2.0 * np.abs(spectrum) / n
     a1 = amp[m]

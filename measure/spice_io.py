@@ -1,23 +1,4 @@
-"""Readers for the files that the ngspice benches write.
-
-``wrdata`` layout, as ngspice 45 writes it (checked with ``ngspice -b`` on small decks):
-
-* Default: every vector is preceded by its own copy of the scale. A real vector takes two
-  columns ``x v``; a complex vector (AC) takes three, ``x re im``. So
-  ``wrdata f.txt v(a) i(vp)`` after an AC run gives six columns ``f re im f re im``, and after a
-  transient ``t v t v``.
-* ``set wr_singlescale``: the scale once, then each vector's one (real) or two (complex) columns:
-  ``f re im re im``.  With one vector the two layouts are the same.
-* ``set wr_vecnames``: a first line of names, one a column: ``frequency v(a) v(a) frequency i(vp)
-  i(vp)`` (a complex vector's name is written twice, the scale's name before each vector).
-* ``set appendwrite``: a second ``wrdata`` to the same file adds its rows (and, with
-  ``wr_vecnames``, its name line) at the end, with no blank line; the scale starts again.
-* Numbers are ``%.8e`` (nine significant digits); ``set numdgt=12`` widens them. A long transient
-  needs it, or neighbouring time points can print as the same number.
-
-``name = number`` lines are what ``.meas``/``meas`` (``fc   =  1.591801e+05``), ``print`` of a scalar
-and ``echo "fc_hz = $&fc"`` write.
-"""
+"""ngspice output readers"""
 
 import os
 import re
@@ -32,7 +13,7 @@ _VALUE_LINE = re.compile(r"^\s*([^\s=]+)\s*=\s*(\S+)\s*$")
 
 
 def _number(token, where):
-    """Parse one decimal number (no nan, inf, hex or underscores); raise with its place if not one."""
+    """One decimal number (no nan, inf, hex or underscores), or raise with its place"""
     if not _NUMBER.fullmatch(token):
         raise MeasurementError(f"{where}: {token!r} is not a number")
     value = float(token)
@@ -42,7 +23,7 @@ def _number(token, where):
 
 
 def _is_name(token):
-    """True for a token of a ``wr_vecnames`` line: neither a number nor a spelling of nan or inf."""
+    """True for a token of a ``wr_vecnames`` line"""
     bare = token.lower().lstrip("+-")
     return not _NUMBER.fullmatch(token) and not bare.startswith(("nan", "inf"))
 
@@ -59,7 +40,7 @@ def _read_text(path):
 
 @dataclass(frozen=True)
 class WrData:
-    """One ``wrdata`` table: the scale (frequency or time) and each vector by the name given."""
+    """One ``wrdata`` table: the scale and each vector by the name given"""
 
     scale: np.ndarray
     vectors: dict
@@ -71,8 +52,10 @@ class WrData:
             raise MeasurementError(f"no vector {name!r}; have {list(self.vectors)}") from None
 
 
+# ngspice 45 writes the scale before every vector (x v x v, or x re im x re im for AC) unless
+# wr_singlescale is set (x v v). A wr_vecnames line names each column, a complex vector twice.
 def _layout(names, complex_values, single_scale):
-    """Column of each vector's real part, the repeated scale columns, and the column count."""
+    """Column of each vector's real part, the repeated scale columns, and the column count"""
     per = 2 if complex_values else 1
     starts, scale_cols = [], []
     if single_scale:
@@ -88,7 +71,7 @@ def _layout(names, complex_values, single_scale):
 
 
 def _header_names(names, complex_values, single_scale):
-    """The vector part of the ``wr_vecnames`` line, lower case, scale columns as None."""
+    """Vector part of the ``wr_vecnames`` line, lower case, scale columns as None"""
     out = []
     for name in names:
         if not single_scale:
@@ -98,16 +81,12 @@ def _header_names(names, complex_values, single_scale):
 
 
 def read_wrdata_blocks(path, names, *, complex_values=False, single_scale=False):
-    """Read a ``wrdata`` file that may hold several appended runs; return one ``WrData`` a run.
+    """One ``WrData`` for each run in a ``wrdata`` file, ``names`` as given to ``wrdata``
 
-    ``names`` are the vectors in the order given to ``wrdata``; their count fixes the column count,
-    which every row must have. ``complex_values`` is True for AC vectors (real and imaginary
-    columns). ``single_scale`` is True if the bench set ``wr_singlescale``. A new run starts where
-    the scale falls back or a name line repeats. Raises ``MeasurementError`` on a missing or empty
-    file, a row of the wrong length (a truncated file), text in a numeric column, a name line that
-    disagrees with ``names``, nan or inf, repeated scale columns that differ from the first, a
-    vector column that equals the scale in the single-scale layout (a default-layout file read
-    with the wrong vector count), or a scale that does not rise within a run.
+    A new run starts where the scale falls back or a name line repeats (``appendwrite``). A row
+    of the wrong length, a name line that disagrees with ``names``, or repeated scale columns
+    that differ from the first raise, and so does a vector column that equals the scale, which
+    is a default-layout file read as single-scale.
     """
     names = list(names)
     if not names:
@@ -185,11 +164,7 @@ def read_wrdata_blocks(path, names, *, complex_values=False, single_scale=False)
 
 
 def read_wrdata(path, names, *, complex_values=False, single_scale=False):
-    """Read a ``wrdata`` file of one run; return its ``WrData``.
-
-    Same arguments and checks as ``read_wrdata_blocks``; raises if the file holds more than one
-    run (the scale falls back, as after ``appendwrite``).
-    """
+    """The ``WrData`` of a ``wrdata`` file that holds exactly one run"""
     blocks = read_wrdata_blocks(path, names, complex_values=complex_values, single_scale=single_scale)
     if len(blocks) != 1:
         raise MeasurementError(
@@ -198,13 +173,7 @@ def read_wrdata(path, names, *, complex_values=False, single_scale=False):
 
 
 def parse_values(text, names, *, source="text"):
-    """Find each of ``names`` in ``name = number`` lines of ``text`` (a log); return {name: float}.
-
-    A line counts if it is exactly ``name = value`` (spaces free), as ``meas``, ``print`` and
-    ``echo`` write it; names match exactly. Each name must appear on exactly one such line and its
-    value must be a finite decimal number. Raises ``MeasurementError`` if a name is missing, appears
-    twice, or has a value that is not a number.
-    """
+    """{name: value} from lines that are exactly ``name = number``, each name exactly once"""
     names = list(names)
     if not names:
         raise MeasurementError(f"{source}: no names asked for")
@@ -224,12 +193,10 @@ def parse_values(text, names, *, source="text"):
 
 
 def read_values(path, names=None):
-    """Read a file of ``name = number`` lines; return {name: float}.
+    """{name: value} from a file of ``name = number`` lines
 
-    With ``names`` None the whole file must be such lines (blank lines and lines starting with
-    ``*`` or ``#`` aside), each name once. With ``names`` given the file may be any log and only
-    those names are taken (see ``parse_values``). Raises ``MeasurementError`` on a missing or empty
-    file, a garbled line, a repeated name or a value that is not a finite number.
+    With ``names`` None every line but blanks and ``*`` or ``#`` comments must be such a line.
+    With ``names`` given the file may be any log (see ``parse_values``).
     """
     text = _read_text(path)
     if names is not None:
@@ -249,3 +216,56 @@ def read_values(path, names=None):
     if not found:
         raise MeasurementError(f"{path}: no 'name = number' lines")
     return found
+
+
+def read_raw(path):
+    """Read an ASCII rawfile of one real plot (``set filetype=ascii`` then ``write``); return ``WrData``"""
+    text = _read_text(path)
+    lines = text.splitlines()
+    header = {}
+    for number, line in enumerate(lines):
+        if line.startswith(("Variables:", "Values:")):
+            break
+        key, _, value = line.partition(":")
+        header[key.strip().lower()] = value.strip()
+    else:
+        raise MeasurementError(f"{path}: no Variables or Values section")
+    if "complex" in header.get("flags", ""):
+        raise MeasurementError(f"{path}: complex plot, where a real one is expected")
+    try:
+        count = int(header["no. variables"])
+        points = int(header["no. points"])
+    except (KeyError, ValueError):
+        raise MeasurementError(f"{path}: no variable or point count in the header") from None
+    if count < 2 or points < 1:
+        raise MeasurementError(f"{path}: {count} variables, {points} points")
+
+    # Names, one a line, after Variables:
+    if lines[number].strip() != "Variables:":
+        raise MeasurementError(f"{path}:{number + 1}: expected Variables:")
+    names = []
+    for k in range(count):
+        fields = lines[number + 1 + k].split() if number + 1 + k < len(lines) else []
+        if len(fields) < 2 or fields[0] != str(k):
+            raise MeasurementError(f"{path}:{number + 2 + k}: variable {k} garbled")
+        names.append(fields[1])
+    if len(set(names)) != count:
+        raise MeasurementError(f"{path}: a variable name repeats")
+    number += 1 + count
+    if number >= len(lines) or lines[number].strip() != "Values:":
+        raise MeasurementError(f"{path}:{number + 1}: expected Values:")
+
+    # Values: each point starts with its index, then one value a variable
+    tokens = " ".join(lines[number + 1:]).split()
+    if len(tokens) != points * (count + 1):
+        raise MeasurementError(
+            f"{path}: {len(tokens)} value tokens, expected {points * (count + 1)} (truncated?)")
+    table = np.empty((points, count))
+    for p in range(points):
+        row = tokens[p * (count + 1):(p + 1) * (count + 1)]
+        if row[0] != str(p):
+            raise MeasurementError(f"{path}: point {p} is numbered {row[0]!r}")
+        table[p] = [_number(t, f"{path} point {p} {names[k]}") for k, t in enumerate(row[1:])]
+    if points > 1 and (np.diff(table[:, 0]) <= 0).any():
+        raise MeasurementError(f"{path}: the scale {names[0]} does not rise")
+    return WrData(scale=table[:, 0], vectors={n: table[:, k] for k, n in enumerate(names) if k})

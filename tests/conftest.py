@@ -1,4 +1,4 @@
-"""Shared helpers: the folder of test inputs, and an ngspice runner that fails when ngspice is missing."""
+"""Test fixtures"""
 
 import shutil
 import subprocess
@@ -11,16 +11,13 @@ CASES = Path(__file__).parent / "cases"
 
 @pytest.fixture
 def cases():
-    """The folder of input files that the project writes itself (see tests/cases/make_cases.cir)."""
+    """Folder of the test inputs, written by the decks in it or by hand"""
     return CASES
 
 
 @pytest.fixture
 def ngspice(tmp_path):
-    """Run a deck with ``ngspice -b`` in this test's own temp folder; return that folder.
-
-    A missing ngspice, a non-zero exit or an error line in the log fails the test: it never skips.
-    """
+    """Runner of a deck in the test's temp folder, which fails and never skips without ngspice"""
     exe = shutil.which("ngspice")
     assert exe, "ngspice is not on PATH; this test needs it"
 

@@ -14,12 +14,12 @@ def port(g_a, c_a, g_x, c_x, gm):
     return g_a + s * c_a + gm * gm / (g_x + s * c_x)
 
 
-# Recover known values
 @pytest.mark.parametrize("g_a, c_a, g_x, c_x", [
     (3e-6, 0.9e-12, 6e-6, 1.8e-12),
     (6e-6, 1.8e-12, 3e-6, 0.9e-12),
 ])
 def test_known_port(g_a, c_a, g_x, c_x):
+    print("admittance: known port and inner node recovered")
     fit = gyrator_port(FREQ, port(g_a, c_a, g_x, c_x, 18e-6), 18e-6)
     assert fit.c_port == pytest.approx(c_a, rel=1e-3)
     assert fit.c_x == pytest.approx(c_x, rel=1e-3)
@@ -27,16 +27,16 @@ def test_known_port(g_a, c_a, g_x, c_x):
     assert fit.g_x == pytest.approx(g_x, rel=1e-2)
 
 
-# A wrong G scales the inner node's capacitance by its square
 def test_gm_scales_inner_node():
+    print("admittance: a wrong G scales the inner node by its square")
     y = port(3e-6, 0.9e-12, 6e-6, 1.8e-12, 18e-6)
     fit = gyrator_port(FREQ, y, 36e-6)
     assert fit.c_x == pytest.approx(4 * 1.8e-12, rel=1e-3)
     assert fit.c_port == pytest.approx(0.9e-12, rel=1e-3)
 
 
-# Fail on bad input or a shape the model cannot follow
 def test_garbled():
+    print("admittance: garbled admittance or G raises")
     y = port(3e-6, 0.9e-12, 6e-6, 1.8e-12, 18e-6)
     with pytest.raises(MeasurementError):
         gyrator_port(FREQ[:-1], y, 18e-6)
@@ -47,6 +47,7 @@ def test_garbled():
 
 
 def test_not_a_gyrator():
+    print("admittance: a response the model cannot follow raises")
     s = 2j * np.pi * FREQ
     y = 1e-6 + s * 1e-12 + 1 / (1e6 + s * 1e-3) + s ** 2 * 1e-19
     with pytest.raises(MeasurementError, match="misses"):

@@ -1,4 +1,4 @@
-"""Nearest code to a target cutoff and worst of a figure over codes, in either order of values."""
+"""Code selection"""
 
 import numpy as np
 import pytest
@@ -7,16 +7,16 @@ from measure import MeasurementError, nearest_codes, worst_of_codes
 
 
 def test_nearest_is_by_ratio_not_difference():
-    """Target 1 MHz between 0.80 and 1.22 MHz: 1.22 is nearer in ratio (ln 1.22 = 0.199 < ln 1.25 =
-    0.223) though farther in Hz; a difference rule would pick 0.80."""
+    print("codes: nearest code by ratio, not by difference")
+    # 1.22 MHz is nearer 1 MHz in ratio (ln 1.22 = 0.199 against ln 1.25 = 0.223) though farther in Hz
     (pick,) = nearest_codes([0.80e6, 1.22e6], targets=(1e6,))
     assert pick.code == 1 and pick.fc_hz == 1.22e6
     assert pick.ratio_db == pytest.approx(20 * np.log10(1.22), rel=1e-12)
 
 
 def test_nearest_on_the_plan_law_both_targets():
-    """fc = 0.68 MHz (16 + code)/16: code 8 (1.020 MHz) is nearest 1 MHz and code 31 (1.9975 MHz)
-    nearest 2 MHz."""
+    print("codes: nearest codes on a linear fc law")
+    # fc = 0.68 MHz (16 + code)/16 puts code 8 at 1.020 MHz and code 31 at 1.9975 MHz
     fc = 0.68e6 * (16 + np.arange(64)) / 16
     lo, hi = nearest_codes(fc)
     assert (lo.target_hz, lo.code, hi.target_hz, hi.code) == (1e6, 8, 2e6, 31)
@@ -24,8 +24,7 @@ def test_nearest_on_the_plan_law_both_targets():
 
 @pytest.mark.parametrize("order", ["ascending", "descending", "shuffled"])
 def test_nearest_whatever_the_order(order):
-    """The same cutoffs given rising, falling or non-monotonic with code give the code of the same
-    cutoff: 0.98 MHz for 1 MHz and 2.05 MHz for 2 MHz."""
+    print("codes: nearest code in any order of cutoffs")
     fc = np.array([0.70e6, 0.90e6, 0.98e6, 1.08e6, 1.90e6, 2.05e6, 2.30e6])
     if order == "descending":
         fc = fc[::-1]
@@ -38,12 +37,12 @@ def test_nearest_whatever_the_order(order):
 
 @pytest.mark.parametrize("fc, code", [([1e6 / 1.1, 1.1e6], 0), ([1.1e6, 1e6 / 1.1], 0)])
 def test_nearest_tie_goes_to_lowest_code(fc, code):
-    """Equal ratio above and below the target (x1.1 and /1.1): the lowest code wins, in either order."""
+    print("codes: a tie in ratio goes to the lowest code")
     assert nearest_codes(fc, targets=(1e6,))[0].code == code
 
 
 def test_nearest_with_a_mapping():
-    """A mapping {code: fc} keeps its own codes."""
+    print("codes: a mapping keeps its own codes")
     assert nearest_codes({5: 0.9e6, 9: 1.01e6, 40: 2.2e6})[0].code == 9
 
 
@@ -51,7 +50,7 @@ def test_nearest_with_a_mapping():
     ([], (1e6,)), ([1e6, np.nan], (1e6,)), ([1e6, 0.0], (1e6,)), ([1e6], (0.0,)), ({}, (1e6,)),
 ])
 def test_nearest_garbled_raises(bad, targets):
-    """Empty input, NaN, a zero cutoff or a zero target raises."""
+    print("codes: garbled cutoffs or targets raise")
     with pytest.raises(MeasurementError):
         nearest_codes(bad, targets)
 
@@ -64,12 +63,12 @@ def test_nearest_garbled_raises(bad, targets):
     ([50.0, 47.0, 47.0], "min", 1),      # tie: lowest code
 ])
 def test_worst_of_codes_both_orders(values, worst, code):
-    """The worst value is found first or last in the list, with its code."""
+    print("codes: worst value found first or last")
     assert worst_of_codes(values, worst) == (code, values[code])
 
 
 def test_worst_of_codes_mapping_and_garbled():
-    """A mapping keeps its codes; empty, NaN and an unknown sense raise."""
+    print("codes: worst of a mapping, and garbled input")
     assert worst_of_codes({0: -44.0, 63: -41.0}, "max") == (63, -41.0)
     for bad, worst in (([], "max"), ([1.0, np.nan], "min"), ([1.0], "worst")):
         with pytest.raises(MeasurementError):

@@ -1,4 +1,4 @@
-"""Cutoff, attenuation, step and range against responses with a known answer."""
+"""Cutoff, attenuation and step"""
 
 import numpy as np
 import pytest
@@ -9,7 +9,7 @@ FC = 1.234e6
 
 
 def butterworth3_db(f, fc=FC, dc_db=0.0):
-    """|H|^2 = 1 / (1 + (f/fc)^6): exactly 3.0103 dB down at fc, 10 log10(730) = 28.633 dB at 3 fc."""
+    """|H|^2 = 1 / (1 + (f/fc)^6), 3.0103 dB down at fc and 28.633 dB at 3 fc"""
     return dc_db - 10 * np.log10(1 + (f / fc) ** 6)
 
 
@@ -18,8 +18,8 @@ GRID = np.logspace(3, 8, 101)  # 20 points a decade, 10 kHz on the grid
 
 @pytest.mark.parametrize("dc_db", [0.0, -6.02, 12.0])
 def test_butterworth_cutoff_and_attenuation(dc_db):
-    """Third-order Butterworth, fc 1.234 MHz: cutoff within 0.5 %, attenuation at 3 fc 28.63 +- 0.2 dB,
-    whatever the passband gain (the reference is the 10 kHz gain, not 0 dB)."""
+    print("cutoff: third-order Butterworth at any passband gain")
+    # Take the reference from the 10 kHz gain, not from 0 dB
     g = butterworth3_db(GRID, dc_db=dc_db)
     fc = cutoff_hz(GRID, g)
     assert fc == pytest.approx(FC, rel=0.005)
@@ -27,8 +27,8 @@ def test_butterworth_cutoff_and_attenuation(dc_db):
 
 
 def test_reference_gain_is_interpolated_off_grid():
-    """10 kHz between grid points: a gain falling 1 dB a decade from 1 kHz is -1 dB there, so the
-    cutoff is where it reaches -4.01 dB, 1 kHz x 10^4.01, exact for gain linear in log f."""
+    print("cutoff: reference gain interpolated off the grid")
+    # A gain falling 1 dB a decade from 1 kHz is -1 dB at 10 kHz, so the cutoff is at 1 kHz x 10^4.01
     f = np.geomspace(1.3e3, 1e8, 37)
     assert not np.isclose(f, 1e4).any()
     g = -np.log10(f / 1e3)
@@ -37,7 +37,8 @@ def test_reference_gain_is_interpolated_off_grid():
 
 
 def test_first_downward_crossing_above_reference():
-    """A dip below 10 kHz does not count; of two later dips the first one (100 to 200 kHz) does."""
+    print("cutoff: first downward crossing above 10 kHz")
+    # A dip below 10 kHz does not count, and of two later dips the first one does
     pts = [(1e3, 0), (2e3, -10), (5e3, 0), (1e4, 0), (1e5, 0), (2e5, -5), (3e5, 0), (1e6, 0), (3e6, -20)]
     f, g = map(np.array, zip(*pts))
     expected = 10 ** (5 + (3.01 / 5) * np.log10(2))
@@ -45,8 +46,7 @@ def test_first_downward_crossing_above_reference():
 
 
 def test_cutoff_of_an_ngspice_lc_ladder(ngspice):
-    """End to end: a doubly terminated LC Butterworth ladder (1 kOhm, C-L-C = 1, 2, 1) simulated in
-    ngspice and read from wrdata has its cutoff at 1.234 MHz (0.5 %) and 28.63 dB (0.2) at 3 fc."""
+    print("cutoff: doubly terminated LC ladder in ngspice")
     w = 2 * np.pi * FC
     deck = f"""* third-order Butterworth LC ladder, fc = 1.234 MHz
 V1 in 0 DC 0 AC 1
@@ -81,19 +81,20 @@ wrdata ladder.txt gdb
     (GRID, ["0"] * GRID.size, "non-numeric"),
 ])
 def test_garbled_response_raises(f, g, message):
-    """No crossing, an unsorted grid, NaN, empty, mismatched lengths, 10 kHz outside, text: each raises."""
+    print("cutoff: garbled response raises")
     with pytest.raises(MeasurementError, match=message):
         cutoff_hz(f, g)
 
 
 def test_attenuation_outside_sweep_raises():
-    """Attenuation asked beyond the sweep raises rather than extrapolating."""
+    print("cutoff: attenuation beyond the sweep raises")
     with pytest.raises(MeasurementError, match="outside"):
         atten_at_hz(GRID, butterworth3_db(GRID), 2e8)
 
 
 def test_step_definition_and_code():
-    """Step = 100 |fc[k+1]/fc[k] - 1|: 1.00, 1.05, 1.10 MHz gives 5 % at code 0 (not 4.76 % at 1)."""
+    print("cutoff: step definition and its code")
+    # 1.00, 1.05, 1.10 MHz give 5% at code 0, not 4.76% at code 1
     res = step_pct([1.00e6, 1.05e6, 1.10e6])
     assert res.step_pct == pytest.approx(5.0, rel=1e-12)
     assert res.code == 0 and res.monotonic and res.reversals == ()
@@ -104,14 +105,14 @@ def test_step_definition_and_code():
     ([1.00, 1.03, 1.06, 1.09, 1.19], 3),   # largest step last
 ])
 def test_step_largest_found_first_or_last(fc, code):
-    """The largest step is found wherever it is, with the lower code of its pair."""
+    print("cutoff: largest step found first or last")
     res = step_pct(np.array(fc) * 1e6)
     assert res.code == code
     assert res.step_pct == pytest.approx(100 * (fc[code + 1] / fc[code] - 1), rel=1e-12)
 
 
 def test_step_flags_non_monotonic_and_counts_falls():
-    """A fall counts by its size (|0.9/1.05 - 1| = 14.29 % at code 1) and is flagged, not sorted away."""
+    print("cutoff: a fall counts by its size and is flagged")
     res = step_pct({0: 1.0e6, 1: 1.05e6, 2: 0.9e6, 3: 0.95e6})
     assert res.step_pct == pytest.approx(100 * (1 - 0.9 / 1.05), rel=1e-12)
     assert res.code == 1 and not res.monotonic and res.reversals == (1,)
@@ -119,7 +120,7 @@ def test_step_flags_non_monotonic_and_counts_falls():
 
 
 def test_step_tie_goes_to_lowest_code():
-    """Two equal largest steps (25 %, 20 %, 25 %, exact in binary): the lower code is reported."""
+    print("cutoff: a tie in step goes to the lowest code")
     assert step_pct([1.0, 1.25, 1.5, 1.875]).code == 0
 
 
@@ -131,14 +132,14 @@ def test_step_tie_goes_to_lowest_code():
     ({0: 1e6, 2: 1.1e6}, "not consecutive"),
 ])
 def test_step_garbled_raises(bad, message):
-    """Too few codes, NaN, a negative cutoff or a gap in the codes raises."""
+    print("cutoff: garbled cutoffs raise")
     with pytest.raises(MeasurementError, match=message):
         step_pct(bad)
 
 
 @pytest.mark.parametrize("fc", [[0.7, 1.5, 3.1, 2.0], [3.1, 2.0, 0.7, 1.5]])
 def test_fc_range_any_order(fc):
-    """Lowest and highest cutoff and their codes, whichever order the values come in."""
+    print("cutoff: range in any order")
     fc = np.array(fc) * 1e6
     r = fc_range(fc)
     assert (r.fc_lo, r.fc_hi) == (0.7e6, 3.1e6)
@@ -146,7 +147,7 @@ def test_fc_range_any_order(fc):
 
 
 def test_fc_range_garbled_raises():
-    """Empty or NaN input raises."""
+    print("cutoff: garbled range input raises")
     for bad in ([], [1e6, np.nan], {}):
         with pytest.raises(MeasurementError):
             fc_range(bad)

@@ -1,4 +1,4 @@
-"""Tests of model/ladder.py: the ladder's equations and the capacitance predistortion."""
+"""Ladder equations"""
 import numpy as np
 import pytest
 
@@ -16,7 +16,8 @@ def _fc_a3(c, A):
 
 
 def test_lossless_gives_textbook_butterworth():
-    """Ideal cores: C1 = C3 = G/wc, Cx = 2 G/wc, 3.01 dB at fc, 28.6 dB at 3 fc, gain 3/2 (nin=3)."""
+    print("ladder: ideal cores give the textbook Butterworth")
+    # Expect C1 = C3 = G/wc, Cx = 2 G/wc, 28.6 dB at 3 fc and a gain of 3/2 with three input cores
     wc = 2 * np.pi * 2e6
     c, err = predistort(G, 1e12, 2e6)
     assert err < 1e-9
@@ -28,12 +29,13 @@ def test_lossless_gives_textbook_butterworth():
 
 
 def test_predistortion_restores_the_stop_band():
-    """Cores at A = 7: the plan's 1:2:1 loses the 22 dB row, the predistorted values hold it."""
+    print("ladder: predistortion restores the stop band at A = 7")
     wc = 2 * np.pi * 2e6
     plain = (G / wc, 2 * G / wc, G / wc)
     c, err = predistort(G, 7, 2e6)
     assert err < 0.05
-    # capacitance moves from node x to the end nodes, not the other way (a swapped sign shows)
+
+    # Check that capacitance moves from node x to the end nodes, so a swapped sign shows
     assert c[0] > plain[0] and c[2] > plain[2] and c[1] < plain[1]
     fc_plain, a3_plain = _fc_a3(plain, 7)
     fc, a3 = _fc_a3(c, 7)
@@ -42,7 +44,7 @@ def test_predistortion_restores_the_stop_band():
 
 
 def test_denominator_is_the_nodal_determinant():
-    """D(s) equals the determinant of the 3 x 3 nodal matrix at a test frequency."""
+    print("ladder: D(s) equals the nodal determinant")
     C1, Cx, C3, A = 2.5e-12, 2.0e-12, 2.4e-12, 7.0
     s = 2j * np.pi * 1.3e6
     go = G / A

@@ -1,4 +1,4 @@
-"""Tian's loop gain and the margins taken from it, against loops with a known answer."""
+"""Loop gain and margins"""
 
 import numpy as np
 import pytest
@@ -9,19 +9,16 @@ T0, F1, F2 = 100.0, 10e3, 1e6
 
 
 def two_pole_analytic():
-    """|T| = 1 where (1 + u/F1^2)(1 + u/F2^2) = T0^2, u = f^2; PM = 180 - atan(fu/F1) - atan(fu/F2)."""
+    """fu and PM of T0 / ((1 + s/w1)(1 + s/w2))"""
     a, b, c = 1 / (F1 * F2) ** 2, 1 / F1 ** 2 + 1 / F2 ** 2, 1 - T0 ** 2
     fu = np.sqrt((-b + np.sqrt(b * b - 4 * a * c)) / (2 * a))
     return fu, 180 - np.degrees(np.arctan(fu / F1) + np.arctan(fu / F2))
 
 
 def loop_deck(g2_sign):
-    """Two-pole loop in ngspice, broken at A (driving) -> B (driven) with the documented probe.
+    """Two-pole loop broken from a to b, T(0) = +100 for g2_sign = +1
 
-    Stage 1 inverts: G1 pulls 1 mS x v(b) out of n1 into 100 kOhm || C (pole 10 kHz): -100.
-    Stage 2 pushes g2_sign x 1 mS x v(n1) into a, loaded by 2 kOhm there and 2 kOhm at b, so both
-    sides of the break carry current and the probe's current terms matter: 1 kOhm || C, pole 1 MHz.
-    With g2_sign = +1 the loop inverts once: negative feedback, T(0) = +100 (40 dB).
+    Both sides of the break are loaded (2 kOhm at a and at b), so the probe's current terms matter.
     """
     c1 = 1 / (2 * np.pi * F1 * 100e3)
     c2 = 1 / (2 * np.pi * F2 * 1e3)
@@ -50,9 +47,8 @@ wrdata tian2.txt v(a) i(Vprobe)
 
 
 def test_tian_probe_in_ngspice_two_pole_loop(ngspice):
-    """Documented probe on a 40 dB, 10 kHz / 1 MHz loop: T matches the analytic loop gain within
-    0.1 % everywhere; DC gain 40 dB positive; fu and PM within 2 % and 1 degree of analytic
-    (786 kHz, 51.8 degrees); two poles never reach -180 degrees, so no gain margin."""
+    print("loop: Tian probe on a two-pole loop in ngspice")
+    # Expect fu 786 kHz and 51.8 degrees, and no gain margin from two poles
     folder = ngspice(loop_deck(+1))
     f, t = read_tian(folder / "tian1.txt", folder / "tian2.txt", "a")
     s = 2j * np.pi * f
@@ -67,8 +63,7 @@ def test_tian_probe_in_ngspice_two_pole_loop(ngspice):
 
 
 def test_tian_probe_positive_feedback_is_not_healthy(ngspice):
-    """The same loop with stage 2 turned round (positive feedback, T(0) = -100) is flagged and its
-    phase margin is at or below 0, never the 128 or 308 degrees that a sign slip would show."""
+    print("loop: positive feedback is flagged")
     folder = ngspice(loop_deck(-1))
     f, t = read_tian(folder / "tian1.txt", folder / "tian2.txt", "a")
     m = phase_margin(f, t)
@@ -79,9 +74,7 @@ def test_tian_probe_positive_feedback_is_not_healthy(ngspice):
 
 
 def solve_probe(y, plus, node, vac, iac):
-    """Node voltage at `node` and i(Vprobe) for a network between A and B with admittance matrix y
-    ([iA, iB] = y [vA, vB], currents into the network), Vprobe's + terminal on `plus`, Iprobe into
-    `node`; i(Vprobe) flows into the + terminal, as ngspice defines it."""
+    """v(node) and i(Vprobe) for [iA, iB] = y [vA, vB], i(Vprobe) into its + terminal as in ngspice"""
     s_a = -1 if plus == "A" else 1
     m = np.zeros((3, 3), complex)
     rhs = np.zeros(3, complex)
@@ -93,9 +86,8 @@ def solve_probe(y, plus, node, vac, iac):
 
 
 def test_tian_formula_sign_conventions():
-    """On a solved unilateral network (A loaded by yA, B by yB, A driven by -gm vB) the true loop gain
-    is gm / (yA + yB). The documented orientation (Iprobe into Vprobe's + node) gives it exactly,
-    turned round too; Iprobe on the other node, or i(Vprobe) with the other sign, does not."""
+    print("loop: probe orientations against a solved network")
+    # Only Iprobe into Vprobe's + node gives the true gm / (yA + yB)
     rng = np.random.default_rng(3)
     for _ in range(5):
         ya, yb, gm = rng.normal(size=3) + 1j * rng.normal(size=3)
@@ -111,7 +103,7 @@ def test_tian_formula_sign_conventions():
 
 
 def test_tian_bilateral_loop_closes_at_minus_one():
-    """Bilateral network (reverse path y21 != 0): when the closed loop is singular, 1 + T = 0."""
+    print("loop: bilateral loop closes at T = -1")
     rng = np.random.default_rng(5)
     y = rng.normal(size=(2, 2)) + 1j * rng.normal(size=(2, 2))
     y[1, 1] -= y.sum() * (1 - 1e-9)   # closed-loop admittance sum nearly zero
@@ -121,15 +113,13 @@ def test_tian_bilateral_loop_closes_at_minus_one():
 
 
 def triple_pole(k, fp=1e5):
-    """T = k / (1 + s/wp)^3: phase -180 at sqrt(3) fp where |T| = k/8; |T| = 1 at
-    fp sqrt(k^(2/3) - 1)."""
+    """T = k / (1 + s/wp)^3, at -180 degrees at sqrt(3) fp where |T| = k/8"""
     f = np.logspace(2, 8, 601)
     return f, k / (1 + 1j * f / fp) ** 3
 
 
 def test_margins_of_a_triple_pole_loop():
-    """k = 4: GM = 20 log10(8/4) = 6.02 dB at 173.2 kHz; fu = 123.3 kHz, PM = 180 - 3 atan(1.2328) =
-    27.15 degrees."""
+    print("loop: margins of a triple pole loop")
     f, t = triple_pole(4.0)
     m = phase_margin(f, t)
     x = np.sqrt(4 ** (2 / 3) - 1)
@@ -140,13 +130,13 @@ def test_margins_of_a_triple_pole_loop():
 
 
 def test_unstable_triple_pole_shows_negative_margins():
-    """k = 16 (|T| = 2 at -180 degrees): both margins negative."""
+    print("loop: unstable triple pole has negative margins")
     m = phase_margin(*triple_pole(16.0))
     assert m.pm_deg < 0 and m.gm_db == pytest.approx(-20 * np.log10(2), abs=0.02)
 
 
 def test_no_crossover_is_flagged():
-    """|T| = 0.5 at DC, one pole: no crossing; pm reported as 180 with the no_crossover flag."""
+    print("loop: no crossover is flagged")
     f = np.logspace(1, 8, 141)
     m = phase_margin(f, 0.5 / (1 + 1j * f / 1e4))
     assert m.no_crossover and m.starts_below_unity and m.fu_hz is None and m.pm_deg == 180.0
@@ -154,15 +144,14 @@ def test_no_crossover_is_flagged():
 
 
 def test_crossover_beyond_the_sweep_raises():
-    """|T| above 1 over the whole sweep: no margin can be read, so it raises."""
+    print("loop: crossover beyond the sweep raises")
     f = np.logspace(1, 4, 31)
     with pytest.raises(MeasurementError, match="beyond the sweep"):
         phase_margin(f, 100 / (1 + 1j * f / 1e4))
 
 
 def peaked_loop(pms):
-    """A made-up T(f) whose |T| crosses 1 three times (down, up, down) with the given phase margins
-    at those crossings: magnitude and phase piecewise linear in log f through chosen points."""
+    """T(f) whose |T| crosses 1 three times with the given phase margins"""
     x = np.array([3.0, 4.0, 5.0, 6.0, 7.0])          # log10 f of the corners
     mag = np.array([20.0, -10.0, 10.0, -10.0, -30.0])  # crossings at 10^3.667, 10^4.5, 10^5.5
     xs = np.linspace(3, 7, 1201)                       # every crossing on a grid point
@@ -174,8 +163,7 @@ def peaked_loop(pms):
 
 @pytest.mark.parametrize("pms, worst", [((30.0, 60.0, 70.0), 30.0), ((70.0, 60.0, 30.0), 30.0)])
 def test_worst_crossing_sets_pm_either_order(pms, worst):
-    """With three crossings pm_deg is the smallest margin, whether it comes first or last; fu is the
-    first crossing and every crossing's margin is listed."""
+    print("loop: worst of three crossings, either order")
     m = phase_margin(*peaked_loop(pms))
     assert m.pm_deg == pytest.approx(worst, abs=0.01)
     np.testing.assert_allclose(m.pm_at_crossings_deg, pms, atol=0.01)
@@ -192,13 +180,13 @@ def test_worst_crossing_sets_pm_either_order(pms, worst):
     ([1, 2, 3], [10, 0, 0.1], "zero"),
 ])
 def test_phase_margin_garbled_raises(f, t, message):
-    """Empty, NaN, unsorted, mismatched, zero frequency or zero loop gain raises."""
+    print("loop: garbled loop gain raises")
     with pytest.raises(MeasurementError, match=message):
         phase_margin(f, t)
 
 
 def test_tian_garbled_raises(tmp_path, cases):
-    """Mismatched or NaN probe data raises; so does a probe file of the wrong vectors or grid."""
+    print("loop: garbled probe data raises")
     with pytest.raises(MeasurementError, match="differ in length"):
         tian_loop_gain([1, 2], [1, 2], [1], [1])
     with pytest.raises(MeasurementError, match="non-finite"):
@@ -211,9 +199,7 @@ def test_tian_garbled_raises(tmp_path, cases):
 
 
 def conditional_loop(pm, reduction_db):
-    """A made-up T(f) of a loop whose open loop has a right-half-plane pole pair: |T| falls from
-    20 dB to -20 dB while its phase rises from 0 through +180 (where |T| is reduction_db) to
-    180 + pm at the crossover"""
+    """T(f) of a loop with a right-half-plane pole pair, its phase rising through +180"""
     xs = np.linspace(3, 7, 1201)
     mag = np.interp(xs, [3.0, 7.0], [20.0, -20.0])
     x180 = 3 + (20 - reduction_db) / 10
@@ -223,14 +209,13 @@ def conditional_loop(pm, reduction_db):
 
 @pytest.mark.parametrize("pm, reduction", [(56.0, 10.0), (30.0, 15.0)])
 def test_conditionally_stable_loop_margins(pm, reduction):
-    """The margin is read from the -1 point, not as 360 + pm, and the gain reduction margin is the
-    gain where the phase passes +180"""
+    print("loop: conditionally stable loop read from the -1 point")
     m = phase_margin(*conditional_loop(pm, reduction))
     assert m.pm_deg == pytest.approx(pm, abs=0.05)
     assert m.gm_reduction_db == pytest.approx(reduction, abs=0.05)
 
 
 def test_plain_loop_has_no_reduction_margin():
-    """A triple pole loop never crosses the negative real axis above unity"""
+    print("loop: plain loop has no gain reduction margin")
     m = phase_margin(*triple_pole(4.0))
     assert m.gm_reduction_db is None

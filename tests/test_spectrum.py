@@ -1,4 +1,4 @@
-"""Coherent THD and uniform resampling against signals with a known answer."""
+"""Coherent THD and resampling"""
 
 import numpy as np
 import pytest
@@ -13,14 +13,14 @@ THD_KNOWN = 20 * np.log10(np.hypot(0.01, 0.003))   # -39.625 dB
 
 
 def tone(t):
-    """0.4 V of offset, a 50 mV fundamental, 1 % third and 0.3 % second harmonic, unequal phases."""
+    """0.4 V offset, 50 mV fundamental, 1% third and 0.3% second harmonic"""
     w = 2 * np.pi * F0 * t
     return 0.4 + A1 * (np.sin(w) + 0.01 * np.sin(3 * w + 0.7) + 0.003 * np.cos(2 * w - 0.3))
 
 
 def test_thd_of_known_harmonics():
-    """THD = 20 log10(sqrt(0.01^2 + 0.003^2)) within 0.05 dB, fundamental 50 mV (not 25 or 100),
-    HD3 -40.0 and HD2 -50.46 dBc each within 0.01 dB; the 0.4 V offset is ignored."""
+    print("spectrum: THD of known harmonics")
+    # Expect a 50 mV fundamental, HD3 -40.0 and HD2 -50.46 dBc, and the offset ignored
     res = thd_dbc(tone(np.arange(N) / FS), FS, F0)
     assert res.thd_dbc == pytest.approx(THD_KNOWN, abs=0.05)
     assert res.fund_amp == pytest.approx(A1, rel=1e-9)
@@ -31,7 +31,7 @@ def test_thd_of_known_harmonics():
 
 
 def test_non_coherent_record_raises():
-    """7.3 cycles in the record, or 7 + 1e-5: a rectangular window would leak, so it raises."""
+    print("spectrum: non-coherent record raises")
     v = tone(np.arange(N) / FS)
     with pytest.raises(MeasurementError, match="not coherent"):
         thd_dbc(v, F0 * N / 7.3, F0)
@@ -40,8 +40,8 @@ def test_non_coherent_record_raises():
 
 
 def test_harmonics_above_nyquist_are_excluded():
-    """n = 64, 7 cycles: harmonics 2..4 (bins 14, 21, 28) count; 5..9 (bin 35 and up) are excluded,
-    so a 5th harmonic, which would alias to bin 29, does not enter the THD."""
+    print("spectrum: harmonics above Nyquist left out")
+    # n = 64 and 7 cycles put harmonic 5 at bin 35, which would alias to bin 29
     n = 64
     t = np.arange(n) / (F0 * n / 7)
     w = 2 * np.pi * F0 * t
@@ -52,8 +52,7 @@ def test_harmonics_above_nyquist_are_excluded():
 
 
 def test_resampled_nonuniform_transient():
-    """ngspice-like time points (seeded, uneven, about 2000 a cycle) resampled by linear interpolation
-    onto a uniform grid give the same THD within 0.05 dB; the values match the signal to 1e-6 V."""
+    print("spectrum: uneven time points resampled")
     rng = np.random.default_rng(7)
     t_end = 10 / F0
     steps = rng.uniform(0.2, 1.8, size=20000) * (t_end / 20000)
@@ -75,7 +74,7 @@ def test_resampled_nonuniform_transient():
     ([0, 1, 2], [0, 1], 0.0, 2, 1.0, "points but"),
 ])
 def test_resample_garbled_raises(t, v, t0, n, fs, message):
-    """Extrapolation, unsorted or repeated times, NaN, empty or mismatched input raise."""
+    print("spectrum: garbled resampling input raises")
     with pytest.raises(MeasurementError, match=message):
         resample_uniform(t, v, t0, n, fs)
 
@@ -86,6 +85,6 @@ def test_resample_garbled_raises(t, v, t0, n, fs, message):
     (np.full(N, 0.4), "fundamental amplitude is zero"),
 ])
 def test_thd_garbled_raises(v, message):
-    """An empty record, NaN, or a record with no fundamental raises."""
+    print("spectrum: garbled record raises")
     with pytest.raises(MeasurementError, match=message):
         thd_dbc(v, FS, F0)

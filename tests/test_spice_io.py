@@ -1,6 +1,4 @@
-"""Readers of ngspice output. The good cases were written by ngspice 45 from tests/cases/make_cases.cir:
-a 1 kOhm / 1 nF low-pass with a 1 kOhm load, so v(out) = 0.5 / (1 + j f / 318.31 kHz) for AC 1 in,
-and i(V1) = -(1 - v(out)) / 1 kOhm (ngspice's branch current flows into the source's + terminal)."""
+"""ngspice output readers"""
 
 import numpy as np
 import pytest
@@ -11,12 +9,13 @@ AC = ["v(out)", "i(V1)"]
 
 
 def rc_expected(f):
+    """v(out) and i(V1) of make_cases.cir, a 1 kOhm / 1 nF low-pass with a 1 kOhm load"""
     vout = 0.5 / (1 + 1j * f / (1 / (2 * np.pi * 500 * 1e-9)))
     return vout, -(1 - vout) / 1e3
 
 
 def test_default_complex_layout_gives_ac_values(cases):
-    """Default layout x re im x re im: real and imaginary parts in place, current sign as ngspice's."""
+    print("spice_io: default complex layout")
     data = read_wrdata(cases / "ac_default.txt", AC, complex_values=True)
     assert data.scale[0] == 1e3 and data.scale[-1] == 1e6 and len(data.scale) == 7
     vout, iv1 = rc_expected(data.scale)
@@ -25,7 +24,7 @@ def test_default_complex_layout_gives_ac_values(cases):
 
 
 def test_single_scale_with_names_reads_the_same(cases):
-    """wr_singlescale + wr_vecnames (x re im re im, a name line) gives the same vectors."""
+    print("spice_io: single scale with a name line")
     a = read_wrdata(cases / "ac_default.txt", AC, complex_values=True)
     b = read_wrdata(cases / "ac_single_names.txt", AC, complex_values=True, single_scale=True)
     np.testing.assert_array_equal(a.scale, b.scale)
@@ -34,7 +33,7 @@ def test_single_scale_with_names_reads_the_same(cases):
 
 
 def test_transient_real_layout(cases):
-    """Real vectors in the default layout t v t v: v(in) is the 100 kHz, 1 V sine of the deck."""
+    print("spice_io: transient in the default layout")
     data = read_wrdata(cases / "tran_default.txt", ["v(out)", "v(in)"])
     assert data.scale[0] == 0 and data.scale[-1] == pytest.approx(5e-6)
     np.testing.assert_allclose(data["v(in)"], np.sin(2 * np.pi * 1e5 * data.scale), atol=2e-8)
@@ -42,7 +41,7 @@ def test_transient_real_layout(cases):
 
 
 def test_appended_runs_split_into_blocks(cases):
-    """appendwrite: two runs in one file; the single-run reader refuses, the block reader splits."""
+    print("spice_io: appended runs split into blocks")
     with pytest.raises(MeasurementError, match="2 runs"):
         read_wrdata(cases / "ac_appended.txt", ["v(out)"], complex_values=True)
     blocks = read_wrdata_blocks(cases / "ac_appended.txt", ["v(out)"], complex_values=True)
@@ -57,14 +56,14 @@ def test_appended_runs_split_into_blocks(cases):
     (["a", "b", "c"], {"single_scale": True}, "repeats the scale"),   # t v t v read as t a b c
 ])
 def test_wrong_layout_or_count_raises(cases, names, kwargs, message):
-    """A layout or vector count that does not match the file raises instead of misreading it."""
+    print("spice_io: wrong layout or vector count raises")
     path = cases / ("tran_default.txt" if names[0] == "a" else "ac_default.txt")
     with pytest.raises(MeasurementError, match=message):
         read_wrdata(path, names, **kwargs)
 
 
 def test_name_line_must_match(cases):
-    """A wr_vecnames line naming other vectors raises."""
+    print("spice_io: name line for other vectors raises")
     with pytest.raises(MeasurementError, match="name line"):
         read_wrdata(cases / "ac_single_names.txt", ["v(x)", "i(V1)"], complex_values=True,
                     single_scale=True)
@@ -78,13 +77,13 @@ def test_name_line_must_match(cases):
     ("ac_nan.txt", r"ac_nan.txt:3 column 3: 'nan' is not a number"),
 ])
 def test_garbled_wrdata_raises(cases, name, message):
-    """Missing, empty, truncated, text in a numeric column, NaN: each raises and names the place."""
+    print("spice_io: garbled wrdata raises")
     with pytest.raises(MeasurementError, match=message):
         read_wrdata(cases / name, AC, complex_values=True)
 
 
 def test_values_file(cases):
-    """name = number lines, as echo writes them."""
+    print("spice_io: name = number lines")
     assert read_values(cases / "values.txt") == {"vmax_v": 0.477211, "fpole_hz": 318309.9}
     assert read_values(cases / "values.txt", ["fpole_hz"]) == {"fpole_hz": 318309.9}
 
@@ -98,13 +97,13 @@ def test_values_file(cases):
     ("ac_default.txt", None, "not a 'name = number' line"),
 ])
 def test_garbled_values_raise(cases, name, names, message):
-    """A value that is not a number, NaN, a missing name, an empty or missing file, or other text raises."""
+    print("spice_io: garbled values raise")
     with pytest.raises(MeasurementError, match=message):
         read_values(cases / name, names)
 
 
 def test_parse_values_from_a_log():
-    """Values are taken from meas and echo lines of a log; a repeated name is refused."""
+    print("spice_io: values from a log")
     log = ("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
            "fc                  =  1.591801e+05\n"
            "Error: measure  bad  when(WHEN) : out of interval\n"

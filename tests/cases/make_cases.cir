@@ -1,9 +1,9 @@
-* Writes the good wrdata and value cases in tests/cases (run here: ngspice -b make_cases.cir).
-* The garbled cases were then made by hand from ac_default.txt: ac_truncated.txt (cut in the
-* middle of its last row), ac_text.txt (row 4, column 2 replaced by "abc"), ac_nan.txt (row 3,
-* column 3 replaced by "nan"); empty.txt is empty; values_garbled.txt and values_nan.txt are
-* typed.
-* A 1 kOhm / 1 nF low-pass with a 1 kOhm load: DC gain 0.5, pole 1/(2 pi 500 Ohm 1 nF) = 318.31 kHz.
+* test cases, RC low-pass
+* Run ngspice -b make_cases.cir here for the good cases. The garbled ones were edited by hand
+* from ac_default.txt (ac_truncated.txt cut in its last row, ac_text.txt with "abc" in row 4,
+* ac_nan.txt with "nan" in row 3), and empty.txt, values_garbled.txt and values_nan.txt typed.
+
+* Low-pass, 1 kOhm and 1 nF with a 1 kOhm load (gain 0.5, pole 318.31 kHz)
 V1 in 0 DC 1 AC 1 SIN(0 1 100k)
 R1 in out 1k
 C1 out 0 1n

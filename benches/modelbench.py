@@ -1,0 +1,270 @@
+"""Model command bench"""
+
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
+from measure.spice_io import parse_values, read_wrdata  # noqa: E402
+from model.blocks import mismatch_sigma, read_cores, read_gyrator, read_mims  # noqa: E402
+from model.filter import TOPOLOGY, VCN, Ladder  # noqa: E402
+from model.netlist import (FIXTURE_NETS, GYRATOR_NETS, TCF_CORE_NETS, gyrator_devices,  # noqa: E402
+                           mim_instances, node_capacitance, resistor)
+from model.figures import iip3, sndr  # noqa: E402
+from tcfbench import ROOT, codes_near, deck, env, run, run_dir  # noqa: E402
+
+OFFSET_CODE = 32
+MISMATCH_SAMPLES = 20
+MISMATCH_SEED = 11
+
+# Nets of the whole filter's operating point, as probed from the bench's top level
+PROBES = {"vcm": "v(vcm)", "ip": "v(inp)", "in": "v(inn)",
+          "1p": "v(x1.xcore.n1p)", "1n": "v(x1.xcore.n1n)",
+          "xp": "v(x1.xcore.xgy.xp)", "xn": "v(x1.xcore.xgy.xn)",
+          "3p": "v(outp)", "3n": "v(outn)", "vcn1": "v(x1.vcn1)", "vcnx": "v(x1.vcnx)",
+          "vcn3": "v(x1.vcn3)", "vbp": "v(x1.xcore.vbp)"}
+
+# Core kinds: the nets on the core's inp, inn, outp and outn as built
+KINDS = {"gi": ("in", "ip", "1p", "1n"), "rs": ("1p", "1n", "1p", "1n"),
+         "rl": ("3p", "3n", "3p", "3n"), "a1": ("1n", "1p", "xp", "xn"),
+         "a3": ("3p", "3n", "xp", "xn"), "b1": ("xp", "xn", "1p", "1n"),
+         "b3": ("xp", "xn", "3n", "3p")}
+
+
+def progress(text):
+    print(f"model: {text}", file=sys.stderr, flush=True)
+
+
+def leaf_deck(title, body, seed=None):
+    """A deck of leaf cells alone: signoff's header and netlist, no fixture"""
+    lines = [f"* {title}"]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
+    lines += [f".include {env('SIGNOFF_HEADER')}", f".include {env('SIGNOFF_NETLIST')}",
+              body.strip(), ".end", ""]
+    return "\n".join(lines)
+
+
+def operating_points(codes):
+    """Node voltages of the whole filter at each code, inputs at vcm"""
+    steps = []
+    for code in codes:
+        steps += [f"alterparam code={code}", "reset", "op"]
+        for name, probe in PROBES.items():
+            steps += [f"let q = {probe}", f'echo "op{code}_{name} = $&q"']
+    body = "\n".join([
+        "vdd vdd 0 {vdd}", "vcm vcm 0 {vdd-0.2}", "iref vdd iref dc {iref}",
+        "vsp sp vcm dc 0", "vsn sn vcm dc 0",
+        "X1 inp inn outp outn iref d5 d4 d3 d2 d1 d0 vcm vdd 0 towchannelfilter",
+        ".control", "set num_threads=1", "set numdgt=10", *steps, ".endc"])
+    out = run("model_op", deck("model operating points", body))
+    names = [f"op{code}_{name}" for code in codes for name in PROBES]
+    values = parse_values(out, names, source="model_op.log")
+    return {code: {name: values[f"op{code}_{name}"] for name in PROBES} for code in codes}
+
+
+def hold(prefix, port, voltage, source, half):
+    """A port at its voltage plus half of a drive source, through an ammeter out of the block"""
+    return [f"vdc_{prefix}_{port} s_{prefix}_{port} 0 {voltage:.9f}",
+            f"e_{prefix}_{port} d_{prefix}_{port} s_{prefix}_{port} {source} 0 {half}",
+            f"va_{prefix}_{port} {prefix}_{port} d_{prefix}_{port} 0"]
+
+
+def port_sources(prefix, nets, op, drive):
+    """Hold a block's four ports at their voltages, each side driven by half of a source"""
+    lines = []
+    for port, net in zip(("ip", "in", "op", "on"), nets):
+        source = drive["in" if port[0] == "i" else "out"]
+        lines += hold(prefix, port, op[net], source, 0.5 if port[1] == "p" else -0.5)
+    return lines
+
+
+def block_runs(tag, op):
+    """gm_core in each configuration and the gyrator's devices, at one operating point"""
+    lines = ["vdd vdd 0 {vdd}", f"vbp vbp 0 {op['vbp']:.9f}", f"vcm vcm 0 {op['vcm']:.9f}",
+             "vd dd 0 dc 0 ac 1", "vo oo 0 dc 0 ac 0"]
+    lines += [f"v{n} {n} 0 {op[n]:.9f}" for n in ("vcn1", "vcnx", "vcn3")]
+    lines += [f"vg{node} g{node} 0 dc 0 ac 0" for node in "1x3"]
+    lines.append(f".include {os.path.join(run_dir(), 'gyrator_devices.spice')}")
+
+    # Cores, each on its own sources
+    drive = {"in": "dd", "out": "oo"}
+    for kind, nets in KINDS.items():
+        lines += port_sources(kind, nets, op, drive)
+        lines.append(f"X{kind} {kind}_ip {kind}_in {kind}_op {kind}_on vbp {VCN[kind]} vdd 0 gm_core")
+        lines.append(f"h_{kind} n_{kind} 0 va_{kind}_op 1")
+
+    # Gyrator's devices, each node pair held and driven by its own source
+    for node in "1x3":
+        lines += hold(f"g{node}", "op", op[f"{node}p"], f"g{node}", 0.5)
+        lines += hold(f"g{node}", "on", op[f"{node}n"], f"g{node}", -0.5)
+    lines.append("Xgy g1_op g1_on g3_op g3_on vbp vcm vdd 0 vcn1 vcn1 vcnx vcnx vcn3 vcn3 gx_op gx_on "
+                 "gyrator_devices")
+
+    currents = " ".join(f"i(va_{k}_{p})" for k in KINDS for p in ("op", "on", "ip", "in"))
+    gyrator = " ".join(f"i(va_g{n}_o{p})" for n in "1x3" for p in "pn")
+    control = [".control", "set num_threads=1", "set numdgt=12", "set wr_singlescale",
+               "dc vd -0.3 0.3 0.005", f"wrdata {tag}_dc.txt {currents}",
+               "ac dec 2 10k 1meg", f"wrdata {tag}_acin.txt {currents}",
+               "alter vd acmag=0", "alter vo acmag=1",
+               "ac dec 2 10k 1meg", f"wrdata {tag}_acout.txt {currents}", "alter vo acmag=0"]
+    for node in "1x3":
+        control += [f"alter vg{node} acmag=1", "ac dec 2 10k 1meg",
+                    f"wrdata {tag}_gy{node}.txt {gyrator}", f"alter vg{node} acmag=0"]
+    control.append("alter vd acmag=1")
+    for kind in KINDS:
+        control += [f"noise v(n_{kind}) vd dec 10 1k 100meg", "setplot previous",
+                    f"wrdata {tag}_noise_{kind}.txt onoise_spectrum"]
+    run(tag, leaf_deck(f"model block runs {tag}", "\n".join(lines + control + [".endc"])))
+
+
+def mim_run(sizes):
+    """Capacitance of each MIM size at the corner, 1 MHz"""
+    lines, control = [], [".control", "set num_threads=1", "set numdgt=12", "ac lin 1 1meg 1meg"]
+    for k, (w, l) in enumerate(sorted(sizes)):
+        name = f"mim_{w:g}_{l:g}".replace(".", "p")
+        lines += [f"vm{k} m{k} 0 dc 0 ac 1", f"Xm{k} m{k} 0 sky130_fd_pr__cap_mim_m3_1 w={w} l={l}"]
+        control += [f"let q = -imag(i(vm{k}))/(2*pi*1e6)", f'echo "{name} = $&q"']
+    out = run("model_mim", leaf_deck("model MIM values", "\n".join(lines + control + [".endc"])))
+    path = os.path.join(run_dir(), "model_mim.txt")
+    with open(path, "w") as handle:
+        handle.write("\n".join(ln for ln in out.splitlines() if ln.startswith("mim_")) + "\n")
+    return read_mims(path)
+
+
+def mismatch_runs(op):
+    """Offsets of gm_core and cmfb samples at node 1, mismatch on, own seed"""
+    lines = ["vdd vdd 0 {vdd}", f"vbp vbp 0 {op['vbp']:.9f}", f"vcm vcm 0 {op['vcm']:.9f}",
+             f"vcnm vcnm 0 {op['vcn1']:.9f}"]
+    lines.insert(0, ".param MC_MM_SWITCH=1")
+    drive = {"in": "0", "out": "0"}
+    for k in range(MISMATCH_SAMPLES):
+        lines += port_sources(f"m{k}", ("1p", "1n", "1p", "1n"), op, drive)
+        lines.append(f"Xm{k} m{k}_ip m{k}_in m{k}_op m{k}_on vbp vcnm vdd 0 gm_core")
+        lines += hold(f"k{k}", "op", op["1p"], "0", 1.0)
+        lines += hold(f"k{k}", "on", op["1n"], "0", 1.0)
+        lines += [f"vcn_k{k} vcn_k{k} 0 {op['vcn1']:.9f}",
+                  f"Xk{k} k{k}_op k{k}_on vcm vbp vcn_k{k} vdd 0 cmfb"]
+    cores = " ".join(f"i(va_m{k}_{p})" for k in range(MISMATCH_SAMPLES) for p in ("op", "on"))
+    cmfbs = " ".join(f"i(va_k{k}_op) i(va_k{k}_on)" for k in range(MISMATCH_SAMPLES))
+    control = [".control", "set num_threads=1", "set numdgt=12", "set wr_singlescale",
+               f"dc vcnm 0 {op['vcn1']:.9f} {op['vcn1']:.9f}", f"wrdata mismatch_cores.txt {cores}",
+               f"wrdata mismatch_cmfb.txt {cmfbs}", ".endc"]
+    # The seed goes ahead of the header, where ngspice takes the first one it meets
+    run("model_mismatch", leaf_deck("model mismatch samples", "\n".join(lines + control),
+                                    seed=MISMATCH_SEED))
+    folder = run_dir()
+    names = [f"i(va_m{k}_{p})" for k in range(MISMATCH_SAMPLES) for p in ("op", "on")]
+    cores = read_wrdata(os.path.join(folder, "mismatch_cores.txt"), names, single_scale=True)
+    names = cmfbs.split()
+    cmfb = read_wrdata(os.path.join(folder, "mismatch_cmfb.txt"), names, single_scale=True)
+    pair, total, diff = [], [], []
+    for k in range(MISMATCH_SAMPLES):
+        half = (cores[f"i(va_m{k}_op)"] - cores[f"i(va_m{k}_on)"]) / 2
+        pair.append(half[0])
+        total.append(half[1])
+        diff.append(((cmfb[f"i(va_k{k}_op)"] - cmfb[f"i(va_k{k}_on)"]) / 2)[0])
+    pair, total = np.array(pair), np.array(total)
+    return {"pair": mismatch_sigma(pair), "load": mismatch_sigma(total - pair),
+            "total": mismatch_sigma(total), "cmfb_diff": mismatch_sigma(diff)}
+
+
+def ladder_at(tag, op, caps, temp):
+    block_runs(tag, op)
+    folder = run_dir()
+    kinds = read_cores(folder, tag, list(KINDS))
+    cores = {name: kinds[kind] for name, kind, *_ in TOPOLOGY}
+    return Ladder(cores=cores, gyrator=read_gyrator(folder, tag), node_caps=caps,
+                  r_source=resistor(FIXTURE, "rsp"), temp_c=temp)
+
+
+FIXTURE = os.path.join(ROOT, "benches/fixture.spice")
+
+
+def main():
+    temp = float(env("SIGNOFF_TEMP"))
+    netlist = env("SIGNOFF_NETLIST")
+    tcf_core = os.path.join(ROOT, "cells/tcf_core.spice")
+    levels = [(tcf_core, "tcf_core", TCF_CORE_NETS), (netlist, "gyrator", GYRATOR_NETS),
+              (FIXTURE, None, FIXTURE_NETS)]
+
+    # Search the codes on the transistors
+    progress("cutoff of every code on the whole filter")
+    near, fc_tran = codes_near()
+    tested = sorted({0, near[0].code, near[1].code, 63})
+
+    # Read the capacitors and MIMs of the netlists
+    gyrator_devices(netlist, os.path.join(run_dir(), "gyrator_devices.spice"))
+    sizes = {(w, l) for path, sub, _ in levels for _, _, w, l in mim_instances(path, sub)}
+    caps = node_capacitance(levels, mim_run(sizes))
+
+    # Operating points and block runs
+    progress(f"operating points at codes {tested}, 1 and {OFFSET_CODE}")
+    ops = operating_points(sorted(set(tested) | {1, OFFSET_CODE}))
+    errors, plain = {}, {}
+    ladders = {}
+    for k, code in enumerate(tested):
+        progress(f"block runs at code {code}, {k + 1} of {len(tested)}")
+        ladders[code] = ladder_at(f"c{code}", ops[code], caps, temp)
+        at_vcm = {name: (ops[code]["vcm"] if name[0] in "i13x" and name[1] in "pn" else value)
+                  for name, value in ops[code].items()}
+        fc_plain = ladder_at(f"c{code}_vcm", at_vcm, caps, temp).cutoff()
+        fc_model = ladders[code].cutoff()
+        errors[code] = 100 * (fc_model / fc_tran[code] - 1)
+        plain[code] = 100 * (fc_plain / fc_tran[code] - 1)
+        print(f"fc_model_c{code}_mhz = {fc_model / 1e6:.4f}")
+        print(f"fc_tran_c{code}_mhz = {fc_tran[code] / 1e6:.4f}")
+        print(f"fc_err_c{code}_pct = {errors[code]:.2f}")
+        print(f"fc_err_nocm_c{code}_pct = {plain[code]:.2f}")
+        cm = max(abs(ops[code][n] - ops[code]["vcm"]) for n in ("1p", "1n", "xp", "xn", "3p", "3n"))
+        print(f"node_cm_c{code}_mv = {1e3 * cm:.2f}")
+
+    # Step from code 0 to code 1, the largest nominal step
+    step_model = 100 * (ladder_at("c1", ops[1], caps, temp).cutoff() / ladders[0].cutoff() - 1)
+    print(f"step_model_c0_pct = {step_model:.2f}")
+    print(f"step_tran_c0_pct = {100 * (fc_tran[1] / fc_tran[0] - 1):.2f}")
+
+    # Node capacitance at the code nearest 1 MHz
+    c = ladders[near[0].code].capacitance()
+    for node, k in (("1", 1), ("x", 2), ("3", 3)):
+        print(f"c{node}_ff = {1e15 * c[k, k]:.1f}")
+    print(f"c1x_ff = {-1e15 * c[1, 2]:.2f}")
+
+    # Noise, SNDR and IIP3 at the codes nearest 1.0 and 2.0 MHz
+    for tag, n in zip(("1mhz", "2mhz"), near):
+        ladder = ladders[n.code]
+        total, parts = ladder.input_noise(100e3)
+        print(f"vn_model_{tag}_nv = {1e9 * np.sqrt(total):.2f}")
+        for group, density in parts.items():
+            print(f"share_model_{tag}_{group}_pct = {100 * density / total:.1f}")
+        progress(f"SNDR and IIP3 at code {n.code}")
+        print(f"sndr_model_{tag}_db = {sndr(ladder):.2f}")
+        amplitude = iip3(ladder)
+        print(f"iip3_model_{tag}_mv = {1e3 * amplitude:.1f}")
+        print(f"iip3_model_{tag}_dbv = {20 * np.log10(amplitude):.2f}")
+
+    # Offset: pairs, loads and CMFB at the offset bench's code
+    progress(f"mismatch samples at code {OFFSET_CODE}")
+    sigma = mismatch_runs(ops[OFFSET_CODE])
+    ladder = ladder_at(f"c{OFFSET_CODE}", ops[OFFSET_CODE], caps, temp)
+    g = ladder.cores["XRS"].g
+    print(f"pair_sigma_mv = {1e3 * sigma['pair'] / g:.3f}")
+    print(f"load_sigma_mv = {1e3 * sigma['load'] / g:.3f}")
+    parts = {}
+    for part in ("pair", "load"):
+        sources = [(out, sigma[part] * ladder.cores[name].g / g) for name, _, _, out, _ in TOPOLOGY]
+        parts[part] = ladder.output_offset(sources)
+    parts["cmfb_diff"] = ladder.output_offset([(node, sigma["cmfb_diff"]) for node in "1x3"])
+    print(f"vos_model_pairs_mv = {1e3 * parts['pair']:.3f}")
+    print(f"vos_model_loads_mv = {1e3 * parts['load']:.3f}")
+    print(f"vos_model_cmfb_mv = {1e3 * parts['cmfb_diff']:.4f}")
+    print(f"vos_model_mv = {1e3 * np.sqrt(sum(p ** 2 for p in parts.values())):.3f}")
+
+    worst = max(errors, key=lambda code: abs(errors[code]))
+    print(f"fc_err_nocm_pct = {max(abs(v) for v in plain.values()):.2f}")
+    print(f"fc_err_pct = {abs(errors[worst]):.2f}")
+
+
+if __name__ == "__main__":
+    main()

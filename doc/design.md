@@ -1,50 +1,82 @@
 # Design centre as built
 
-This is what the cells hold and why, with the figures that set each choice. Every figure names
-its run and says whether the gyrator in it was the schematic or its extraction; every other cell
-is always the schematic, with junction areas and estimated wire loads. Runs: **CI run** is
-`signoff run signoff/towchannelfilter.toml` (all corners, extracted gyrator); **sim B C** is
-`signoff sim signoff/towchannelfilter.toml B --corner C` (extracted gyrator), and **sim B C
-schematic** the same with `--schematic`; **kit check** is `make kitcheck` (doc/kitcheck.md);
-**crossings** is `make crossings` (doc/records.md). All use ngspice-45 and the SKY130A combined
-models.
+The towchannelfilter is a third-order Gm-C ladder built from one body-driven transconductor,
+gm_core. Each core's n-wells are its inputs and its gates sit at vbp, which a current DAC and a
+replica pfet set from the code pins. This document gives the sizes in cells/ and the figures
+that set them, so that you can check each cell's one-line reasons against it. Every figure names
+the run that made it (see Runs at the end) and says whether the gyrator in it was the schematic
+or its extraction. Every other cell is always the schematic, with junction areas and estimated
+wire loads.
 
 ## Devices (DR-9)
 
 | device | where | why |
 |---|---|---|
 | pfet_01v8_lvt | core pair, replica, CMFB sense, reference and trim pfets | pfet_01v8 carries 10 pA a square at ss_cold with its gate at vss (kit check) |
-| nfet_01v8_lvt | core loads, CMFB mirrors, vcn diode and trim sink, DAC units, bias diode, switches | nfet_01v8 needs vcn above vdd at ss_cold (kit check; doc/failures.md F1) |
+| nfet_01v8_lvt | core loads, CMFB mirrors, vcn diode and trim sink, DAC units, bias diode, switches | nfet_01v8 needs vcn above vdd at ss_cold (kit check, *Design failures*, F1) |
 | cap_mim_m3_1 | every capacitor of the IP | the specification's capacitor |
 
-The kit's models are binned by finger width, so every device of the drawn cells states its
+The kit's models are binned by finger width. Every device of the drawn cells therefore states its
 fingers in the schematic (nf) as they are drawn, and devices whose currents are ratioed are drawn
-in fingers of one width (doc/failures.md F16).
+in fingers of one width (*Design failures*, F16).
 
 ## gm_core (cells/gm_core.spice)
 
-- Pair: pfet_01v8_lvt 150/1 um in 12 fingers of 12.5 um, sources at vdd, gates at vbp, wells the
-  inputs. L = 1 at the first cut's gate area (100/1.5) lowers the current density, which gives the
-  DAC's units about 50 mV more vbp at sf 0.57 V 0 C (R3-1, doc/records.md). Body gm x ro is about
-  8 at typical.
-- Loads: nfet_01v8_lvt 60/1 um in 16 fingers, gates at the node's vcn.
-- One core side at the code-32 current (5.43 uA into the replica, gyrator bench's reference
-  side, tt): G = 17.97 uS (sim gyrator tt).
+The pair is pfet_01v8_lvt 150/1 um in 12 fingers of 12.5 um, with its sources at vdd, its gates at
+vbp and its wells as the inputs. L = 1 at the first cut's gate area (100/1.5) lowers the current
+density, which gives the DAC's units about 50 mV more vbp at sf 0.57 V 0 C (R3-1, *Recorded runs
+outside CI*, DAC headroom). Body gm x ro is about 8 at typical. The loads are nfet_01v8_lvt 60/1 um
+in 16 fingers, with their gates at the node's vcn.
+
+One core side at the code-32 current (5.43 uA into the replica, the gyrator bench's reference
+side, tt) has G = 17.97 uS (sim gyrator tt).
 
 ## Ladder (cells/tcf_core.spice, cells/gyrator.spice)
 
-Per side, the grounded equivalent (model/ladder.py has the equations):
+Per side, the grounded equivalent is (model/ladder.py has the equations)
 
     Y1 v1 = 3 G vin - G vx,   Yx vx = G v1 - G v3,   Y3 v3 = G vx
 
-with Y1 = G + 5 go + s C1 (Rs and five core outputs), Yx = 2 go + s Cx, Y3 = G + 2 go + s C3
-(RL and two core outputs). Gm_in is three cores (F4). The node capacitances are a third-order
-Butterworth predistorted for go = G/7 (F6). At L = 1 the cores' go is nearer G/5.5, which costs
-about 1 dB of passband gain (doc/failures.md F14); the ratios were kept. Every MIM is grounded,
-so each node's CM capacitance equals its differential one, and DR-4's doubling of floating
-capacitors does not arise. Once the trim's sense wells and the fingered pair had lowered the fc
-law, every MIM was cut by about 11% of its node's total (F17): C1 0.37 pF, CLx 0.34 pF and C3
-0.29 pF a side.
+with Y1 = G + 5 go + s C1 (Rs and five core outputs), Yx = 2 go + s Cx and Y3 = G + 2 go + s C3 (RL
+and two core outputs). The node capacitances are a third-order Butterworth predistorted for go = G/7
+(*Design failures*, F6). At L = 1 the cores' go is nearer G/5.5, which costs about 1 dB of passband
+gain (*Design failures*, F14), and the ratios were kept.
+
+Gm_in is three cores with their inputs crossed (*Design failures*, F4). Two ideal cores would give 0
+dB. Each core's output conductance (about G/5.5 at L = 1) loads nodes 1, x and 3 and costs about 5
+dB, which the third core buys back.
+
+Every MIM is grounded, so each node's CM capacitance equals its differential one, and DR-4's
+doubling of floating capacitors does not arise. Once the trim's sense wells and the fingered pair
+had lowered the fc law, every MIM was cut by about 11% of its node's total (*Design failures*, F17).
+If you change one, keep the ratios.
+
+| capacitor | cell | value a side | MIM (um) |
+|---|---|---|---|
+| C1 | tcf_core | 0.37 pF | 13.45 x 13.45 |
+| CLx | gyrator | 0.34 pF | 12.98 x 12.98 |
+| C3 | tcf_core | 0.29 pF, beside the 0.5 pF ADC load | 11.89 x 11.89 |
+| vbp decoupling, vdd to vbp | tcf_core | 4 pF | 44.57 x 44.57 |
+
+The decoupling MIM returns to vdd because vbp sits a Vsg below vdd. With the replica's 1/gm (about
+11 kOhm at code 32, estimated from its current) it makes a time constant near 50 ns, plus the cores'
+gates. The codestep run (*Recorded runs outside CI*, code changes) shows the output CM settled 10 us
+after a step, and the 1 us of DR-12 is not yet shown.
+
+### Estimated loads
+
+The drawn gyrator carries its own extracted capacitance. Only the undrawn blocks carry estimates,
+placed beside them in the schematic.
+
+| load | cell | estimate | basis |
+|---|---|---|---|
+| input n-well of each undrawn core (Gm_in, Rs, RL) to substrate | tcf_core | 45 fF | about 350 um^2 at 0.1 fF/um^2 plus its edge |
+| output route of each undrawn core | tcf_core | 10 fF | about 100 um at 0.1 fF/um |
+| nodes 1 and 3 between the gyrator and the undrawn cores | tcf_core | 20 fF a side | about 200 um |
+| vbp | tcf_core | 100 fF | about 1 mm |
+| iref pin | bias | 5 fF | about 50 um of route |
+| vbn, the diode's gate row | bias | 7 fF | 16 gates of about 4 um at 0.1 fF/um |
+| DAC nets | dac | *Bias and DAC*, estimated wire loads | |
 
 ### Node capacitance, schematic against extracted
 
@@ -61,9 +93,9 @@ ADC load add the same to nodes 1 and 3 in both columns.
 | node 3, the gyrator's part (port b) | 1131.5 fF | 1161.4 fF |
 | inductance Cx/G^2 | 6.45 mH | 6.49 mH |
 
-The extraction adds 130 to 215 fF of wiring and well to each net (table below), but its drawn
-junctions share diffusion between fingers while the schematic's carry 0.29 um a side over the
-whole width, so the totals differ by only 1 to 3%. The cutoff follows:
+The extraction adds 130 to 215 fF of wiring and well to each net (table below). Its drawn
+junctions share diffusion between fingers, while the schematic's carry 0.29 um a side over the
+whole width, so the totals differ by only 1 to 3%. The cutoff follows.
 
 | cutoff at tt | code 0 | code 32 | code 63 |
 |---|---|---|---|
@@ -72,13 +104,16 @@ whole width, so the totals differ by only 1 to 3%. The cutoff follows:
 
 ### The drawn gyrator
 
-layout/gyrator.py draws the gyrator (`make layout`, doc/gyrator_layout.png): 136.6 x 223.7 um
-with the two CLx MIMs. Each core pair is split into halves placed A B B A in one row, each half in
-an n-well of its own net with its n-tap on that net, with a dummy well at each end; the CMFB sense
-halves likewise, the reference and trim reference pfets in wells at vcm, the loads interdigitated
-in one vss-tapped region. DRC (KLayout and Magic), LVS and PEX pass (signoff/gyrator.toml). The
-extracted capacitance a side (measure/netcap.py on sim gyrator tt's netlist; the partner net
-counted twice) against the schematic estimates that the drawing replaced:
+`make layout` runs layout/gyrator.py, which draws the gyrator with its two CLx MIMs in
+136.6 x 223.7 um (doc/gyrator_layout.png). Each core pair is split into halves placed A B B A in
+one row. Each half sits in an n-well of its own net with its n-tap on that net, and a dummy well
+closes each end. The CMFB sense halves are placed the same way, the reference and trim reference
+pfets sit in wells at vcm, and the loads are interdigitated in one vss-tapped region. DRC
+(KLayout and Magic), LVS and PEX pass (signoff/gyrator.toml).
+
+The table gives the extracted capacitance a side (measure/netcap.py on the netlist of sim gyrator
+tt, with the partner net counted twice) against the schematic estimates that the drawing
+replaced.
 
 | net | to every other net | to vss | n-well on the net, x 0.12 fF/um^2 | first cut's estimate |
 |---|---|---|---|---|
@@ -86,14 +121,14 @@ counted twice) against the schematic estimates that the drawing replaced:
 | xp, xn | 213.5, 210.5 fF | 117.6, 117.1 fF | 774 um^2, 92.9 fF | 160 fF |
 | bp, bn | 141.4, 141.4 fF | 75.4, 78.3 fF | 538 um^2, 64.6 fF | 85 fF |
 
-Each input well's capacitance to substrate is in the extraction: Magic puts 0.12 fF/um^2 of the
+Each input well's capacitance to substrate is in the extraction. Magic puts 0.12 fF/um^2 of the
 n-well on the net, inside its capacitance to vss, with no perimeter part and no diode. The undrawn
-cores in tcf_core keep their estimates (45 fF a well, 10 fF an output). Note that Magic counts
-the met4 over each MIM's met3 plate as wiring on top of the device, about 0.7 fF a MIM.
+cores in tcf_core keep their estimates. Note that Magic counts the met4 over each MIM's met3 plate
+as wiring on top of the device, about 0.7 fF a MIM.
 
-## CMFB (cells/cmfb.spice; DR-2, DR-3, DR-10, R3-2)
+## CMFB (cells/cmfb.spice, DR-2, DR-3, DR-10, R3-2)
 
-One CMFB a node, in two paths that share vcn.
+Each node has one CMFB, in two paths that share vcn.
 
 The proportional path is the first cut's ratio CMFB. Sense pfets (wells at the node) carry
 Is = 0.75 I0 and reference pfets (wells at vcm) carry Ir. The sense current is mirrored 1:1 and
@@ -103,19 +138,22 @@ Its CM conductance a side is N G for the N cores on the node, and it sets the lo
 
 The ratio alone is not exact. The sense and reference pfets drain at vcn (Vsd = vdd - vcn, 0.1 V
 at ss_cold against the cores' 0.2 V) and the vcn diode's drain is at vcn instead of vcm, so the
-node moves until the loop makes up the difference: 17.6 mV at ss_cold and 35.9 mV at fs 0.57 V
-0 C at code 63 (doc/failures.md, F10). The trim path removes that error. A small body-driven pair
-compares the node (wells at outp and outn) with vcm at equal drain voltages, and its mirror's
-high-impedance output h drives an nfet sink at vcn. The reference pfets carry about 0.28 I0 more
-than Is + Id at tt to feed that sink, so the trim can move vcn either way. The corners and
-crossings need 0.09 to 0.38 I0 from the sink, and its size puts h within 30 mV of t over that
-range, because the mirror's Vds error sets the trim's own offset. A pfet from h to t, with source,
-drain and well on t, lets h rise with t at power-up.
+node moves until the loop makes up the difference. The error is 17.6 mV at ss_cold and 35.9 mV at
+fs 0.57 V 0 C at code 63 (*Design failures*, F10).
+
+The trim path removes that error. A small body-driven pair compares the node (wells at outp and
+outn) with vcm at equal drain voltages, and its mirror's high-impedance output h drives an nfet
+sink at vcn. The reference pfets carry about 0.28 I0 more than Is + Id at tt to feed that sink,
+so the trim can move vcn either way. The corners and crossings need 0.09 to 0.38 I0 from the sink.
+Its size puts h within 30 mV of t over that range, which matters because the mirror's Vds error
+sets the trim's own offset. A pfet from h to t, with source, drain and well on t, lets h rise
+with t at power-up instead of slewing up from 0 V on the trim current.
 
 | quantity | value |
 |---|---|
 | CMFB current | about 2.6 I0 a node (first cut 2.25 I0) |
 | trim pair | 24/6 um, 2.0 to 2.3% of I0 a device |
+| trim mirror | 16.8/4 um, gm x ro near 140, t at 0.40 V at ss_cold code 63, which leaves the trim pfets 0.17 V of Vsd |
 | trim sink | 84/4 um, 5 times the trim mirror, 0.21 I0 with h at t |
 | DC loop gain, node 1 / x / 3, ss_cold code 0 | 37.2 / 44.3 / 32.2 dB (first cut 11.5 / 18.2 / 7.3) |
 
@@ -124,18 +162,18 @@ gate. Keep the sink at L = 4. The same density at L = 2 with a larger pfet from 
 faster but cost node x 4 to 6 degrees (53.6 at ff_hot).
 
 Note that node x's loop no longer has a negative DC gain. With its own CMFB open, its plant has a
-right-half-plane pole pair, near 30 kHz at code 0 and 100 kHz at code 63 (the gyrator's
-positive CM path with the trims of nodes 1 and 3), and the loop is stable with two encirclements.
-The phase therefore unwraps by +360 degrees before the crossover, and benches/cmloop_post.py
-prints node x's margin measured from the -1 point. The loop is conditionally stable: it stays
-stable if node x's loop gain falls by less than about 18 dB (ss_cold, code 63) in the band where
-its phase passes 180 degrees.
+right-half-plane pole pair, near 30 kHz at code 0 and 100 kHz at code 63 (the gyrator's positive
+CM path with the trims of nodes 1 and 3), and the loop is stable with two encirclements. The
+phase therefore unwraps by +360 degrees before the crossover, and benches/cmloop_post.py prints
+node x's margin measured from the -1 point. The loop is conditionally stable. It stays stable if
+node x's loop gain falls by less than about 18 dB (ss_cold, code 63) in the band where its phase
+passes 180 degrees.
 
-Results are from the schematic, with the cmfb in cells/cmfb.spice. Each was one `signoff sim` run
-of one bench at one corner on a scratch copy of the configuration whose gyrator is the schematic,
-with the two crossings added as corners. The tt function run was repeated on the committed
-configuration with `--schematic` and gave the same figures. The function bench's node_cm takes
-the mean over 40 to 60 us from power-up.
+The results below are from the schematic, with the cmfb in cells/cmfb.spice. Each was one
+`signoff sim` run of one bench at one corner on a scratch copy of the configuration whose gyrator
+is the schematic, with the two crossings added as corners. The tt function run was repeated on
+the committed configuration with `--schematic` and gave the same figures. The function bench's
+node_cm takes the mean over 40 to 60 us from power-up.
 
 | run | node_cm, code 0 / 63 | node x margin, worst code | vcn1 margin, code 32 |
 |---|---|---|---|
@@ -147,19 +185,41 @@ the mean over 40 to 60 us from power-up.
 
 The fs crossing misses 5 mV at code 0. Its DC operating point is within 0.3 mV of vcm, so the
 error is the trim still settling at 40 us, and the slow pfets make it slowest there
-(doc/failures.md, F15). At code 63 there node 1's vcn is 10.8 mV above vdd - 0.1 V. Nodes 1
+(*Design failures*, F15). At code 63 there, node 1's vcn is 10.8 mV above vdd - 0.1 V. Nodes 1
 and 3 keep 75.8 degrees or more at the three corners.
 
-## Bias and DAC (cells/bias.spice, cells/dac.spice by cells/gen_dac.py; doc/dac.md)
+## Bias and DAC (cells/bias.spice, cells/dac.spice by cells/gen_dac.py)
 
-iref (1 uA) flows into 16 unit devices, and each DAC unit is two such devices, so a unit is
-iref x 2/16, 118 to 121 nA in circuit. 14 fixed and 63 switched units (a span of 5.5) feed the
-replica, 240/1 um in 16 fingers, 1.6 times one core side, so a core side carries 0.62 of the DAC
-current. The replica's 4 pF vbp decoupling MIM is in tcf_core. The replica's Vsd is its own Vsg,
+iref (1 uA, sunk by the IP and constant over temperature) flows into 16 unit devices, and each
+DAC unit is two such devices, so a unit is iref x 2/16, 118 to 121 nA in circuit. Each diode
+device is its own instance, so that it draws its own mismatch as the units do, and the 16 are
+planned as a 4 x 4 common-centroid block. The iref pin (the drains) and vbn (the gates) are one
+node, joined by a kit metal-1 resistor of about 0.1 Ohm (with an rm1 marker once drawn) so that
+both port names survive LVS. The bias has no self-biased loop and needs no start-up circuit. Its
+vdd port is unused and kept for a uniform interface.
+
+14 fixed and 63 switched units (a span of 5.5) feed the replica, 240/1 um in 16 fingers, 1.6 times
+one core side, so a core side carries 0.62 of the DAC current. The replica's Vsd is its own Vsg,
 so the units' headroom at sf 0.57 V 0 C and the replica's saturation at fs 0.63 V 70 C pull the
-current density in opposite directions (doc/records.md, DAC headroom). vbp at code 0 / 63 is
-168 / 83 mV at ss 0.57 V 0 C and 114 / 38 mV at sf 0.57 V 0 C (crossings), so the top codes
-compress at the slow cold corners while every step still rises.
+current density in opposite directions (*Recorded runs outside CI*, DAC headroom). vbp at
+code 0 / 63 is 168 / 83 mV at ss 0.57 V 0 C and 114 / 38 mV at sf 0.57 V 0 C (crossings), so the
+top codes compress at the slow cold corners while every step still rises. *Bias and DAC* has the
+unit, replica and switch sizes in full.
+
+## Testbenches
+
+Every whole-filter testbench includes benches/fixture.spice and adds its own supplies, its
+signal sources on sp and sn, and its own X1 (towchannelfilter or tcf_core). vcm is vdd - 0.2 V
+and tracks vdd as the specification's system does (DR-11). iref is 1 uA from vdd into the iref
+pin. The fixture holds the real sources that the specification asks for.
+
+| part | value |
+|---|---|
+| source resistance | 1 kOhm a side, from sp and sn to inp and inn |
+| code pins | 1 kOhm each from a source that follows the vdd node, so the pins stay at CMOS levels while vdd ramps |
+| code | .param code (default 32), bit k = floor(code/2^k) mod 2 |
+| reference current | .param iref (default 1 uA), used by the cutoff bench so that `make irefrange` can set it |
+| ADC load | 0.5 pF on each output |
 
 ## Error budget
 
@@ -179,3 +239,15 @@ column is the CI run with the extracted gyrator.
 | node CM error, codes 0 and 63 | 5 mV (R3-2) | 3 | 17.6 mV at ss_cold | 4.04 mV worst (ss_cold, code 0) |
 | passband gain, code 32 | -4 to +1 dB | | -2.46 to -1.76 dB | -3.69 to -3.41 dB |
 | DAC headroom vbp, code 63 | 0.1 V at ss_cold | | 36 mV (ss_cold) | 83 mV at ss 0.57 V 0 C (crossings) |
+
+## Runs
+
+All runs use ngspice-45 and the SKY130A combined models.
+
+| name | command | gyrator |
+|---|---|---|
+| CI run | `signoff run signoff/towchannelfilter.toml`, all corners | extracted |
+| sim B C | `signoff sim signoff/towchannelfilter.toml B --corner C` | extracted |
+| sim B C schematic | the same with `--schematic` | schematic |
+| kit check | `make kitcheck` (*Kit check*) | not used |
+| crossings | `make crossings` (*Recorded runs outside CI*, Crossings) | extracted |

@@ -1,211 +1,267 @@
 # Design failures
 
-Each failure met while building the first cut: what failed, its cause, its fix. Figures are from
-the schematic (ngspice-45, SKY130A combined models), from scratch runs of the whole filter at
-typical unless a corner is named; the scratch runs stood in a stand-in current source for the DAC
-(not the IP) before cells/dac.spice existed.
+The filter failed in the ways below while it was built. Each note gives what was seen, its cause and
+its fix. A later note can replace an earlier fix, as F14 did for the pair's length, so you should
+take the sizes as built from cells/ and the reasons for them from these notes. Figures are from
+ngspice-45 with the SKY130A combined models, on the schematic unless a note names the extracted
+gyrator, and from scratch runs of the whole filter at typical unless a corner is named. Before
+cells/dac.spice existed, the scratch runs used a stand-in current source for the DAC (not the IP).
 
 ## F1. nfet_01v8 loads cannot hold vcn below vdd - 0.1 V (DR-9)
-- **Seen**: the kit check (doc/kitcheck.md, `make kitcheck`): nfet_01v8 at W/L = 60 (L = 1 um)
-  needs vcn = 577 mV at code 63, ss_cold, above the 0.57 V supply; at 200/0.5 it needs 532 mV,
-  and it misses at typical as well. W/L near 2600 would be needed, with about 1 pF of drain on
-  node 1 and 10 pF of gate on vcn1 (the second review's case 1).
-- **Cause**: nfet_01v8's threshold at 0.6 V leaves a few nA a square at vcn = 0.47 V.
-- **Fix**: the loads, the CMFB mirror and its vcn diode are nfet_01v8_lvt, W/L = 60, L = 1 um:
-  474 mV at code 63 ss_cold (4 mV over the line, where the DAC already compresses) and 451 mV at
-  the 2 MHz code.
+
+**Seen.** In the kit check (`make kitcheck`, *Kit check*, nfet loads), nfet_01v8 at W/L = 60
+(L = 1 um) needs vcn = 577 mV at code 63, ss_cold, which is above the 0.57 V supply. At 200/0.5 it
+needs 532 mV, and it misses at typical as well. W/L near 2600 would be needed, with about 1 pF of drain on
+node 1 and 10 pF of gate on vcn1 (the second review's case 1).
+
+**Cause.** nfet_01v8's threshold at 0.6 V leaves a few nA a square at vcn = 0.47 V.
+
+**Fix.** The loads, the CMFB mirror and its vcn diode are nfet_01v8_lvt, W/L = 60, L = 1 um. They
+need 474 mV at code 63 ss_cold (4 mV over the line, where the DAC already compresses) and 451 mV
+at the 2 MHz code.
 
 ## F2. The kit's body gm/I is about 6 /V, not the plan's 10 /V
-- **Seen**: single-device sweeps and the kit check: body gm/I of pfet_01v8_lvt with its well
-  0.2 V below the source is 6.0 /V at code 0 and 5.0 /V at code 63 (typical, W/L = 67); even at
-  10 nA it is 8.7 /V. Gate gm/I is 16 to 19 /V, not 1/(n Ut).
-- **Cause**: the kit's subthreshold slope factor is 1.58 while 1 + gmbs/gm is 1.35.
-- **Fix**: every current about doubles against the plan: one core side carries 1.2 uA at code 0
-  and 3.6 uA at the 2 MHz code; the DAC unit is iref x 2/16 into a replica 1.5 times one core
-  side.
+
+**Seen.** Single-device sweeps and the kit check give a body gm/I for pfet_01v8_lvt, with its well
+0.2 V below the source, of 6.0 /V at code 0 and 5.0 /V at code 63 (typical, W/L = 67). Even at
+10 nA it is 8.7 /V. Gate gm/I is 16 to 19 /V, not 1/(n Ut).
+
+**Cause.** The kit's subthreshold slope factor is 1.58 while 1 + gmbs/gm is 1.35.
+
+**Fix.** Every current about doubles against the plan. One core side carries 1.2 uA at code 0 and
+3.6 uA at the 2 MHz code, and the DAC unit is iref x 2/16 into a replica 1.5 times one core side.
 
 ## F3. The pair at L = 0.5 um has a body gm x ro of 3
-- **Seen**: pfet_01v8_lvt 10/0.5 at Vsd = 0.2 V: gmb x ro = 3.0 (typical).
-- **Cause**: drain-induced barrier lowering at Vsd = 0.2 V and short L.
-- **Fix**: L = 1.5 um (gmb x ro about 11); L = 2 would give 15 but twice the well capacitance.
+
+**Seen.** pfet_01v8_lvt 10/0.5 at Vsd = 0.2 V has gmb x ro = 3.0 (typical).
+
+**Cause.** Drain-induced barrier lowering at Vsd = 0.2 V and short L.
+
+**Fix.** L = 1.5 um (gmb x ro about 11). L = 2 would give 15 but twice the well capacitance.
 
 ## F4. The loads' output conductance cost the ladder 5 dB
-- **Seen**: with nfet loads at L = 0.5 um (gm x ro 57, but gm four times the pair's body gm) each
-  core's output conductance was G/6; the DC gain was -5.2 dB and node 3 lay 25% below node 1.
-  The function row (-4 to +1 dB) would fail.
-- **Cause**: the inductor's series loss (node x conductance over G^2) and the extra conductance
-  at nodes 1 and 3 form a divider with the terminations.
-- **Fix**: loads at L = 1 um (output conductance G/7 for the core), and Gm_in made of three cores
-  instead of two: the gain is -2.1 dB at typical, -1.8 to -2.5 dB over the corners.
+
+**Seen.** With nfet loads at L = 0.5 um (gm x ro 57, but gm four times the pair's body gm), each
+core's output conductance was G/6. The DC gain was -5.2 dB and node 3 lay 25% below node 1, so
+the function row (-4 to +1 dB) would fail.
+
+**Cause.** The inductor's series loss (node x conductance over G^2) and the extra conductance at
+nodes 1 and 3 form a divider with the terminations.
+
+**Fix.** Loads at L = 1 um (output conductance G/7 for the core), and Gm_in made of three cores
+instead of two. The gain is -2.1 dB at typical and -1.8 to -2.5 dB over the corners.
 
 ## F5. The node capacitance was mostly the devices' own, and power went over 100 uW
-- **Seen**: with W = 150 um pairs, node 1 held 2.6 pF with no MIM at all (two wells at 0.7 pF,
-  five outputs at 0.2 pF); the plan's C = 2.0 pF could not be met, and at the plan's ratios the
-  2 MHz code drew 104 uW.
-- **Cause**: the body-driven input's gate-to-well capacitance (about 0.25 Cox W L) and junctions.
-- **Fix**: W = 100 um (well 0.43 pF), and the ladder's capacitances chosen for the lossy cores
-  (F6): 55 uW at the 2 MHz code.
+
+**Seen.** With W = 150 um pairs, node 1 held 2.6 pF with no MIM at all (two wells at 0.7 pF, five
+outputs at 0.2 pF). The plan's C = 2.0 pF could not be met, and at the plan's ratios the 2 MHz
+code drew 104 uW.
+
+**Cause.** The body-driven input's gate-to-well capacitance (about 0.25 Cox W L) and junctions.
+
+**Fix.** W = 100 um (well 0.43 pF), and the ladder's capacitances chosen for the lossy cores (F6),
+which gives 55 uW at the 2 MHz code.
 
 ## F6. The plan's 1 : 2 : 1 capacitances with lossy cores gave 20 dB at 3 fc
-- **Seen**: C1 = C3 = 2.2 pF, Cx = 4.4 pF a side: attenuation at 3 fc 20.0 dB at code 32, under
-  the 22 dB row.
-- **Cause**: the cores' output conductance (G/7) lowers every pole's Q; the response rounds off
-  and 3 fc falls where the slope is still shallow.
-- **Fix**: the ladder is a third-order Butterworth predistorted for that loss: its cubic's
-  coefficients matched to Butterworth's for a per-core output conductance of G/7, which gives
-  C1 : Cx : C3 = 2.53 : 1.97 : 2.48 pF at G = 18.8 uS (doc/design.md). Attenuation at 3 fc is
-  26.1 to 26.9 dB over the corners, and fc per unit G rises by half.
+
+**Seen.** With C1 = C3 = 2.2 pF and Cx = 4.4 pF a side, the attenuation at 3 fc was 20.0 dB at
+code 32, under the 22 dB row.
+
+**Cause.** The cores' output conductance (G/7) lowers every pole's Q. The response rounds off,
+and 3 fc falls where the slope is still shallow.
+
+**Fix.** The ladder is a third-order Butterworth predistorted for that loss. Its cubic's
+coefficients are matched to Butterworth's for a per-core output conductance of G/7, which gives C1 :
+Cx : C3 = 2.53 : 1.97 : 2.48 pF at G = 18.8 uS (*Design centre as built*, Ladder). Attenuation at 3
+fc is 26.1 to 26.9 dB over the corners, and fc per unit G rises by half.
 
 ## F7. Node CM errors of 9 mV from the CMFB pfets' drain voltage
-- **Seen**: with Is/Id = 0.75, node 1 sat 9.2 mV above vcm at code 63 and 2.8 mV below at code 0.
-- **Cause**: the CMFB's sense and reference pfets see Vsd = vdd - vcn (0.15 V), the cores' pfets
-  0.2 V; at gmb x ro of 11, their currents fall short of the ratio by a few % and the node moves
-  until the loop makes it up.
-- **Fix, partial**: Is/Id = 1 (more loop gain for the same current): 1.0 to 2.2 mV at typical.
-  At ss_cold, where vcn comes within 0.1 V of vdd, node 1 is still 12.7 mV high; open, listed in
-  signoff/pending (node_cm_error).
+
+**Seen.** With Is/Id = 0.75, node 1 sat 9.2 mV above vcm at code 63 and 2.8 mV below at code 0.
+
+**Cause.** The CMFB's sense and reference pfets see Vsd = vdd - vcn (0.15 V) and the cores' pfets
+0.2 V. At a gmb x ro of 11, their currents fall short of the ratio by a few %, and the node moves
+until the loop makes it up.
+
+**Fix, partial.** Is/Id = 1 gives more loop gain for the same current, and 1.0 to 2.2 mV at
+typical. At ss_cold, where vcn comes within 0.1 V of vdd, node 1 is still 12.7 mV high. This was
+left open and listed in signoff/pending (node_cm_error).
 
 ## F8. Node x's CM loop had 25 degrees of margin
-- **Seen**: the cmloop bench (Tian's probe, whole filter) with Is/Id = 2: nodes 1 and 3 had 60 to
-  74 degrees, node x 25 to 29 degrees, and its DC loop gain of 48 to 51 dB changed sign between
-  codes 0 and 63.
-- **Cause**: with node x's own CMFB open, the CM path through the gyrator (x to 1 to x and x to
-  3 to x, DR-2) has a gain near 1 against node x's small self-conductance (two core outputs,
-  0.3 G): node x's plant is close to an integrator, and the CMFB crossed over near its second pole.
-- **Fix**: Is/Id = 1 (CM feedback conductance at node x of 2 G, as the second review suggested)
-  and node x's MIM grounded instead of floating (1.97 pF of CM capacitance a side instead of
-  1.42): 60 to 66 degrees at every corner and both codes.
+
+**Seen.** The cmloop bench (Tian's probe, whole filter) with Is/Id = 2 gave nodes 1 and 3 60 to
+74 degrees and node x 25 to 29 degrees. Node x's DC loop gain of 48 to 51 dB changed sign between
+codes 0 and 63.
+
+**Cause.** With node x's own CMFB open, the CM path through the gyrator (x to 1 to x and x to 3 to
+x, DR-2) has a gain near 1 against node x's small self-conductance (two core outputs, 0.3 G).
+Node x's plant is close to an integrator, and the CMFB crossed over near its second pole.
+
+**Fix.** Is/Id = 1 (CM feedback conductance at node x of 2 G, as the second review suggested), and
+node x's MIM grounded instead of floating (1.97 pF of CM capacitance a side instead of 1.42). This
+gives 60 to 66 degrees at every corner and both codes.
 
 ## F9. The DAC's units leave saturation at ss_cold
-- **Seen**: dac bench: vbp is 109 mV at code 0 and 36 mV at code 63 at ss_cold; the replica
-  current at code 63 is 7.2 uA instead of 9.3 uA.
-- **Cause**: vbp = vdd - Vsg, and at 0.57 V, 0 C the core's current density needs Vsg = 0.53 V.
-- **Fix, partial**: the replica is 1.5 times one core side (20 mV more vbp). The top codes
-  compress only at ss_cold, the fastest corner, where the highest cutoff is still 2.53 MHz and
-  every step rises. The plan's 0.1 V is not held; listed in signoff/pending (dac_headroom).
+
+**Seen.** The dac bench gives vbp of 109 mV at code 0 and 36 mV at code 63 at ss_cold, and the
+replica current at code 63 is 7.2 uA instead of 9.3 uA.
+
+**Cause.** vbp = vdd - Vsg, and at 0.57 V, 0 C the core's current density needs Vsg = 0.53 V.
+
+**Fix, partial.** The replica is 1.5 times one core side (20 mV more vbp). The top codes compress
+only at ss_cold, the fastest corner, where the highest cutoff is still 2.53 MHz and every step
+rises. The plan's 0.1 V is not held, and the case is listed in signoff/pending (dac_headroom).
 
 ## F10. The node CM error at ss_cold is beyond 5 mV at code 63 (R3-2), and two repairs fall short
-- **Seen**: with the first-cut CMFB, the project row node_cm (function bench, schematic) gives
-  17.6 mV at ss_cold code 63 and 5.8 mV at code 0, 8.8 mV at ff_hot code 0, and at most 4.9 mV
-  at tt. Node 1 is the worst node at every corner and code.
-- **Cause**: two runs of the function bench at ss_cold code 32 in a scratch copy of the
-  configuration split the 12.7 mV. With ideal current copies that put the sense and reference pfet
-  drains at vcm, node 1 is 4.3 mV high. With the vcn diode's drain also held at vcm, it is 0.8 mV.
-  So about two thirds of the error come from the pfets' Vsd (vdd - vcn, 0.12 V against the cores'
-  0.2 V, which costs them 6% of their current) and one third from the vcn diode's Vds (vcn against
-  the loads' vcm, 2.7% at 77 mV).
-- **Mirrors into vcn do not help**: at ss_cold, vcn (0.45 to 0.47 V) is above vcm, so every
-  device that sources current into vcn sits at Vsd = vdd - vcn. A pfet mirror's input diode needs
-  Vsg near 0.59 V there. One kit-model operating point at ss_cold shows this: a 200/4 um pfet_01v8_lvt with
-  its well at vdd needs its gate at -0.02 V to carry 3.6 uA. The core-sized pfet loses 9% of its
-  current between 0.2 and 0.1 V of Vsd.
-- **Regulated nodes, tried**: the sense pfets drain into a node held at vcm by a small amplifier
-  that drives the sense mirror's gates. The reference pfets, the mirror output and a load copy
-  (gate vcn) share a second node, which a second amplifier holds at vcm by driving vcn. In
-  scratch runs (ss_cold, schematic) node 1 was within 2.7 mV at code 63 and 1.6 mV at code 0.
-  However, each sizing latched at one of the codes, with node x at about 0.03 V and nodes 1 and 3
-  near vdd, and the function run latched from power-up. The cmloop bench gave 31 degrees at node x,
-  whose DC loop gain fell from 18 to 8 dB.
-- **Fix**: open. The regulated-node CMFB needs node x's loop gain back (more sense current or
-  a smaller vcn diode in the amplifier) and more vcn range against the latch, at no more than
-  60 uW. The first-cut CMFB stays in cells/cmfb.spice until then.
+
+**Seen.** With the first-cut CMFB, the project row node_cm (function bench, schematic) gives
+17.6 mV at ss_cold code 63 and 5.8 mV at code 0, 8.8 mV at ff_hot code 0, and at most 4.9 mV at
+tt. Node 1 is the worst node at every corner and code.
+
+**Cause.** Two runs of the function bench at ss_cold code 32, in a scratch copy of the
+configuration, split the 12.7 mV. With ideal current copies that put the sense and reference pfet
+drains at vcm, node 1 is 4.3 mV high. With the vcn diode's drain also held at vcm, it is 0.8 mV.
+About two thirds of the error therefore come from the pfets' Vsd (vdd - vcn, 0.12 V against the
+cores' 0.2 V, which costs them 6% of their current) and one third from the vcn diode's Vds (vcn
+against the loads' vcm, 2.7% at 77 mV).
+
+**Mirrors into vcn do not help.** At ss_cold, vcn (0.45 to 0.47 V) is above vcm, so every device
+that sources current into vcn sits at Vsd = vdd - vcn. A pfet mirror's input diode needs Vsg near
+0.59 V there. One kit-model operating point at ss_cold shows this. A 200/4 um pfet_01v8_lvt with
+its well at vdd needs its gate at -0.02 V to carry 3.6 uA, and the core-sized pfet loses 9% of its
+current between 0.2 and 0.1 V of Vsd.
+
+**Regulated nodes, tried.** The sense pfets drain into a node held at vcm by a small amplifier
+that drives the sense mirror's gates. The reference pfets, the mirror output and a load copy
+(gate vcn) share a second node, which a second amplifier holds at vcm by driving vcn. In scratch
+runs (ss_cold, schematic) node 1 was within 2.7 mV at code 63 and 1.6 mV at code 0. However, each
+sizing latched at one of the codes, with node x at about 0.03 V and nodes 1 and 3 near vdd, and
+the function run latched from power-up. The cmloop bench gave 31 degrees at node x, whose DC loop
+gain fell from 18 to 8 dB.
+
+**Fix.** Open. The regulated-node CMFB needs node x's loop gain back (more sense
+current or a smaller vcn diode in the amplifier) and more vcn range against the latch, at no more
+than 60 uW. The first-cut CMFB stayed in cells/cmfb.spice until then.
 
 ## F11. A trim integrator beside the ratio CMFB settles too slowly at code 0 (R3-2, attempt 1)
-- **Seen**: a slow trim stage was added to the first-cut CMFB. Its body-driven pair (wells at the
-  node and at vcm, L = 6 um, about 1.4% of I0 a device) drives an nfet sink at vcn through the
-  high-impedance node h, and the reference pfets were widened to supply that sink. The DC
-  operating point at ss_cold put node 1 within 2.6 mV of vcm at code 63 (16.3 mV before). The
-  function bench (ss_cold, schematic, scratch configuration) gave 3.6 mV at code 63 but 4.8 mV at
-  code 0, with growth_db 0.21, because node x was still 12 mV low at 40 us. cmloop at ss_cold gave
-  57.6 and 55.4 degrees at node x.
-- **Cause**: at power-up h starts at 0 V and must reach about 0.36 V on a few tens of nA into
-  the sink's gate, so the trim slews for some 40 us at code 0.
-- **Fix**: h is given a start that follows its final level (F13).
+
+**Seen.** A slow trim stage was added to the first-cut CMFB. Its body-driven pair (wells at the
+node and at vcm, L = 6 um, about 1.4% of I0 a device) drives an nfet sink at vcn through the
+high-impedance node h, and the reference pfets were widened to supply that sink. The DC operating
+point at ss_cold put node 1 within 2.6 mV of vcm at code 63 (16.3 mV before). The function bench
+(ss_cold, schematic, scratch configuration) gave 3.6 mV at code 63 but 4.8 mV at code 0, with
+growth_db 0.21, because node x was still 12 mV low at 40 us. cmloop at ss_cold gave 57.6 and 55.4
+degrees at node x.
+
+**Cause.** At power-up h starts at 0 V and must reach about 0.36 V on a few tens of nA into the
+sink's gate, so the trim slews for some 40 us at code 0.
+
+**Fix.** h is given a start that follows its final level (F13).
 
 ## F12. A longer-L trim with less current is slower and no more accurate (attempt 2)
-- **Seen**: trim pfets at L = 10 um, a narrower mirror and a capacitor from h to t. Node 1 was
-  3.8 mV off at ss_cold code 63 (DC operating point), and in the function transient at code 0
-  node x was still 36 mV low at 40 us. cmloop at ss_cold fell to 53.4 degrees at node x.
-- **Cause**: the mirror's small width raised t and h to about 0.43 V, which leaves the trim
-  pfets 0.135 V of Vsd and a gmb x ro of about 10 (29 at 0.17 V). The trim's gain fell to about
-  7, and the smaller current slowed it further.
-- **Fix**: none in this form. The trim keeps L = 6 um and a mirror at the density of attempt 1.
+
+**Seen.** With the trim pfets at L = 10 um, a narrower mirror and a capacitor from h to t, node 1
+was 3.8 mV off at ss_cold code 63 (DC operating point). In the function transient at code 0, node
+x was still 36 mV low at 40 us. cmloop at ss_cold fell to 53.4 degrees at node x.
+
+**Cause.** The mirror's small width raised t and h to about 0.43 V, which leaves the trim pfets
+0.135 V of Vsd and a gmb x ro of about 10 (29 at 0.17 V). The trim's gain fell to about 7, and
+the smaller current slowed it further.
+
+**Fix.** None in this form. The trim keeps L = 6 um and a mirror at the density of attempt 1.
 
 ## F13. Trim speed against node x's margin (attempt 3, adopted)
-- **Seen**: a pfet capacitor from h to t (source, drain and well on t) was added. At twice the
-  trim current of attempt 1, h was at 0.24 V at the end of the ramp (0.11 V in attempt 1) and the
-  nodes settled by 35 us at ss_cold code 0, but node x's margin fell to 53.9 degrees at code 63
-  (cmloop, ss_cold). At 1.4 times the
-  current, the cell now in cells/cmfb.spice meets node_cm at the three corners (function bench,
-  schematic): 2.92 mV at ss_cold, 0.93 mV at tt and 0.58 mV at ff_hot, worst of codes 0 and 63,
-  with growth_db at most 0.06. Node x's margin is 56.5 degrees at ss_cold, 57.6 at tt and 57.0 at
-  ff_hot (cmloop).
-- **Cause**: the trim's zero must stay well below the CM loop's crossover (0.67 MHz at ss_cold
-  code 0) because node x's loop is only about 60 degrees without it. Its speed and node x's margin
-  trade against each other directly.
-- **Open**: at the crossing fs 0.57 V 0 C cap high, node 1 is 7.1 mV high at code 63 (35.9 mV in
-  the first cut) and 4.2 mV at code 0, where the slow pfets also slow the trim (growth_db 0.11).
-  The trim sink must fall furthest there, and h drops well below t, so the trim's own offset
-  ((h - t) over its gain of about 10) remains. A wider sink with more reference current gives the
-  trim more range, at about 1.5 uW and some vcn capacitance. That has not been tried yet.
+
+**Seen.** A pfet capacitor from h to t (source, drain and well on t) was added. At twice the trim
+current of attempt 1, h was at 0.24 V at the end of the ramp (0.11 V in attempt 1) and the nodes
+settled by 35 us at ss_cold code 0, but node x's margin fell to 53.9 degrees at code 63 (cmloop,
+ss_cold). At 1.4 times the current, the cell now in cells/cmfb.spice meets node_cm at the three
+corners (function bench, schematic), with 2.92 mV at ss_cold, 0.93 mV at tt and 0.58 mV at ff_hot,
+worst of codes 0 and 63, and growth_db at most 0.06. Node x's margin is 56.5 degrees at ss_cold,
+57.6 at tt and 57.0 at ff_hot (cmloop).
+
+**Cause.** The trim's zero must stay well below the CM loop's crossover (0.67 MHz at ss_cold
+code 0), because node x's loop is only about 60 degrees without it. Its speed and node x's margin
+trade against each other directly.
+
+**Open.** At the crossing fs 0.57 V 0 C cap high, node 1 is 7.1 mV high at code 63 (35.9 mV in
+the first cut) and 4.2 mV at code 0, where the slow pfets also slow the trim (growth_db 0.11).
+The trim sink must fall furthest there, and h drops well below t, so the trim's own offset
+((h - t) over its gain of about 10) remains. A wider sink with more reference current would give
+the trim more range, at about 1.5 uW and some vcn capacitance. That has not been tried yet.
 
 ## F14. fc_hi 1.58 MHz at sf 0.57 V, 0 C with cap high (R3-1)
-- **Seen**: the cutoff bench at the crossing sf 0.57 V 0 C cap high gave fc_hi 1.583 MHz against
-  2.0. The dac bench gave vbp 58 mV at code 0 and 14 mV at code 63, with 4.05 uA at code 63 where
-  about 9 uA was due (schematic, before the gyrator was drawn).
-- **Cause**: the kit's sf pfet_01v8_lvt is slower than ss, so the replica needs Vsg of about
-  0.55 V and the DAC units leave saturation at every code.
-- **First fix, rejected**: the pair, replica and CMFB pfets at L = 1 with the same gate area gave
-  fc_hi 2.32 MHz, but fc_lo at fs 0.63 V 70 C with cap low rose to 1.094 MHz. The replica's Vsd
-  equals its Vsg, only 63 mV there, so it leaves saturation and the cores take 0.91 of its current.
-- **Fix**: L = 1 as above, the replica at 1.6 times a core side, and 14 fixed units (span 5.5).
-  This gives fc_hi 2.205 MHz at sf 0.57 V 0 C cap high and fc_lo 0.966 MHz at fs 0.63 V 70 C cap
-  low (cutoff bench, schematic). The cost is about 1.1 dB of passband gain (-3.16 dB at tt) and a
-  larger 0 to 1 step (6.1%, 6.6% worst of 10 mismatch samples). The runs are in doc/records.md.
+
+**Seen.** The cutoff bench at the crossing sf 0.57 V 0 C cap high gave fc_hi 1.583 MHz against
+2.0. The dac bench gave vbp 58 mV at code 0 and 14 mV at code 63, with 4.05 uA at code 63 where
+about 9 uA was due (schematic, before the gyrator was drawn).
+
+**Cause.** The kit's sf pfet_01v8_lvt is slower than ss, so the replica needs Vsg of about 0.55 V
+and the DAC units leave saturation at every code.
+
+**First fix, rejected.** The pair, replica and CMFB pfets at L = 1 with the same gate area gave
+fc_hi 2.32 MHz, but fc_lo at fs 0.63 V 70 C with cap low rose to 1.094 MHz. The replica's Vsd
+equals its Vsg, only 63 mV there, so it leaves saturation and the cores take 0.91 of its current.
+
+**Fix.** L = 1 as above, the replica at 1.6 times a core side, and 14 fixed units (span 5.5). This
+gives fc_hi 2.205 MHz at sf 0.57 V 0 C cap high and fc_lo 0.966 MHz at fs 0.63 V 70 C cap low
+(cutoff bench, schematic). The cost is about 1.1 dB of passband gain (-3.16 dB at tt) and a larger 0
+to 1 step (6.1%, 6.6% worst of 10 mismatch samples). The runs are in *Recorded runs outside CI* (DAC
+headroom).
 
 ## F15. The trim stopped balancing after the pair moved to L = 1 (R3-1 against R3-2)
-- **Seen**: with the pair at 150/1 and the trim devices unchanged, the function bench (schematic)
-  gave node_cm 16.1 mV at tt, 13.7 mV at ss_cold and 18.1 mV at ff_hot, all at code 0 with the
-  nodes below vcm. A DC operating point of the whole filter at ss_cold code 0 put every node
-  within 1.3 mV of vcm, so the error was the trim still settling in the 40 to 60 us window.
-- **Cause**: the L = 6 trim pfets carried 0.6% of I0 each instead of about 2%, because the cores'
-  W/L rose from 67 to 150 while theirs stayed at 1.2. The trim was 3.4 times slower, and with its
-  sink at 5 times a smaller mirror current, h had to sit 25 mV above t. Once the trim current was
-  restored, the sink's range became the limit. The corners need 0.06 to 0.27 I0 from the sink
-  (0.02 I0 at fs 0.57 V 0 C code 63), so h moved up to 62 mV from t and the mirror's Vds error
-  left nodes up to 3.9 mV off in the DC operating point.
-- **Fix**: trim pfets 24/6, mirror 16.8/4, reference pfets 133.5/1 (the sink now needs 0.09 to
-  0.38 I0) and the sink 84/4, centered on that range. Node_cm (function, schematic) is 1.87 mV at
-  tt, 4.02 mV at ss_cold and 0.88 mV at ff_hot. Node x's margin (cmloop) is 58.35, 59.42 and 60.01
-  degrees. A sink at L = 2 with a larger XCT settles faster (2.2 mV at ss_cold) but costs 4 to 6
-  degrees, down to 53.6 at ff_hot.
-- **Open**: at fs 0.57 V 0 C cap high, code 0, node x is 15.4 mV low at 40 to 60 us (DC operating
-  point 0.3 mV), and the faster L = 2 sizing still gives 7.3 mV there. The trim's start-up and
-  node x's margin both follow the capacitance at h, so it needs a start-up aid rather than a
-  resize. The ss_cold figure misses the 3 mV target for the same reason.
+
+**Seen.** With the pair at 150/1 and the trim devices unchanged, the function bench (schematic)
+gave node_cm 16.1 mV at tt, 13.7 mV at ss_cold and 18.1 mV at ff_hot, all at code 0 with the
+nodes below vcm. A DC operating point of the whole filter at ss_cold code 0 put every node within
+1.3 mV of vcm, so the error was the trim still settling in the 40 to 60 us window.
+
+**Cause.** The L = 6 trim pfets carried 0.6% of I0 each instead of about 2%, because the cores'
+W/L rose from 67 to 150 while theirs stayed at 1.2. The trim was 3.4 times slower, and with its
+sink at 5 times a smaller mirror current, h had to sit 25 mV above t. Once the trim current was
+restored, the sink's range became the limit. The corners need 0.06 to 0.27 I0 from the sink
+(0.02 I0 at fs 0.57 V 0 C code 63), so h moved up to 62 mV from t, and the mirror's Vds error left
+nodes up to 3.9 mV off in the DC operating point.
+
+**Fix.** Trim pfets 24/6, mirror 16.8/4, reference pfets 133.5/1 (the sink now needs 0.09 to
+0.38 I0) and the sink 84/4, centred on that range. Node_cm (function, schematic) is 1.87 mV at
+tt, 4.02 mV at ss_cold and 0.88 mV at ff_hot. Node x's margin (cmloop) is 58.35, 59.42 and 60.01
+degrees. A sink at L = 2 with a larger XCT settles faster (2.2 mV at ss_cold) but costs 4 to 6
+degrees, down to 53.6 at ff_hot.
+
+**Open.** At fs 0.57 V 0 C cap high, code 0, node x is 15.4 mV low at 40 to 60 us (DC operating
+point 0.3 mV), and the faster L = 2 sizing still gives 7.3 mV there. The trim's start-up and node
+x's margin both follow the capacitance at h, so the case needs a start-up aid rather than a
+resize. The ss_cold figure misses the 3 mV target for the same reason.
 
 ## F16. The extracted gyrator put every node 40 mV above vcm
-- **Seen**: with the gyrator drawn and extracted, the function bench at tt (code 32) gave node CM
-  errors of 40.9, 40.2 and 39.6 mV at nodes 1, x and 3, where the schematic gave under 5 mV, and
-  the cutoff fell to 0.46 to 2.17 MHz. LVS matched.
-- **Cause**: the kit's models are binned by finger width. The trim's sense pfets were drawn as
-  halves of 3.5 um (two wells a side, A B B A) and its reference pfets as one 14 um finger, while
-  the schematic gave both as one 7 um device. At L = 6 a 3.5 um finger carries 30% more current a
-  micron than a 14 um one (single-device operating point, tt), so the trim balanced 40 mV away.
-- **Fix**: the trim reference is drawn in fingers of the sense halves' width, and every device
-  of the drawn cells (and the DAC's replica) states its fingers in the schematic (nf), so that
-  schematic and extraction fall in the same bins. The wide fingers of the ratio path (9.4 to
-  15 um) differ by under 1% a micron. With the fix, node CM is within 2 mV at tt (function,
-  extracted gyrator).
+
+**Seen.** With the gyrator drawn and extracted, the function bench at tt (code 32) gave node CM
+errors of 40.9, 40.2 and 39.6 mV at nodes 1, x and 3, where the schematic gave under 5 mV, and
+the cutoff fell to 0.46 to 2.17 MHz. LVS matched.
+
+**Cause.** The kit's models are binned by finger width. The trim's sense pfets were drawn as
+halves of 3.5 um (two wells a side, A B B A) and its reference pfets as one 14 um finger, while
+the schematic gave both as one 7 um device. At L = 6 a 3.5 um finger carries 30% more current a
+micron than a 14 um one (single-device operating point, tt), so the trim balanced 40 mV away.
+
+**Fix.** The trim reference is drawn in fingers of the sense halves' width, and every device of
+the drawn cells (and the DAC's replica) states its fingers in the schematic (nf), so that the
+schematic and the extraction fall in the same bins. The wide fingers of the ratio path (9.4 to
+15 um) differ by under 1% a micron. With the fix, node CM is within 2 mV at tt (function,
+extracted gyrator).
 
 ## F17. The fc law fell 13% with the trim and the fingered devices
-- **Seen**: cutoff bench with the extracted gyrator: fc_hi 1.90 MHz at sf 0.57 V 0 C cap high
-  (the row needs 2.0) and fc_lo 0.81 MHz at fs 0.63 V 70 C cap low, against 2.20 and 0.97 on the
-  schematic before these changes.
-- **Cause**: the per-finger bins give a core side about 7% less body gm at the same current
-  (G 17.97 uS at the code-32 current, gyrator bench), and the trim's 24/6 sense pfets put their
-  gate-to-well capacitance on every node.
-- **Fix**: every node's MIM is smaller, by about 11% of the node's total (C1 0.64 to 0.37 pF,
-  Cx 0.55 to 0.34 pF, C3 0.56 to 0.29 pF a side), which keeps the ladder's ratios. fc_hi is
-  2.12 MHz at sf 0.57 V 0 C cap high and fc_lo 0.89 MHz at fs 0.63 V 70 C cap low (cutoff,
-  extracted gyrator); node x keeps 58.9 degrees at tt (cmloop).
+
+**Seen.** The cutoff bench with the extracted gyrator gave fc_hi 1.90 MHz at sf 0.57 V 0 C cap
+high (the row needs 2.0) and fc_lo 0.81 MHz at fs 0.63 V 70 C cap low, against 2.20 and 0.97 on
+the schematic before these changes.
+
+**Cause.** The per-finger bins give a core side about 7% less body gm at the same current
+(G 17.97 uS at the code-32 current, gyrator bench), and the trim's 24/6 sense pfets put their
+gate-to-well capacitance on every node.
+
+**Fix.** Every node's MIM is smaller, by about 11% of the node's total (C1 0.64 to 0.37 pF, Cx
+0.55 to 0.34 pF, C3 0.56 to 0.29 pF a side), which keeps the ladder's ratios. fc_hi is 2.12 MHz
+at sf 0.57 V 0 C cap high and fc_lo 0.89 MHz at fs 0.63 V 70 C cap low (cutoff, extracted
+gyrator), and node x keeps 58.9 degrees at tt (cmloop).

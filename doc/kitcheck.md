@@ -1,17 +1,16 @@
 # Kit check (design review DR-9)
 
-Schematic-level, single-device operating points (and one 1 MHz AC point) of the kit's own models:
-SKY130A combined library (`sky130.lib.spice`, sections tt, ss, ff), ngspice-45, one device of each
-kind at its planned size and bias, no circuit around it, no layout, no mismatch. They answer DR-9's
-questions (which devices, at what bias); they are not figures of the filter.
+The kit check decides which SKY130 devices the filter can use at 0.6 V, and at what bias. It
+takes single-device operating points (and one 1 MHz AC point) of the kit's own models, one device
+of each kind at its planned size and bias, with no circuit around it, no layout and no mismatch.
+It uses ngspice-45 and the SKY130A combined library (sky130.lib.spice, sections tt, ss and ff).
+Its figures answer DR-9's questions and are not figures of the filter. The cells as built use
+other sizes (*Design centre as built*).
 
-Made by (outside CI, about 12 s):
+## Running it
 
-```
-bash benches/kitcheck.sh
-```
-
-which runs, one corner at a time in /tmp/kitcheck_work,
+Run `make kitcheck` (outside CI, about 12 s). It calls benches/kitcheck.sh, which runs one corner
+at a time in /tmp/kitcheck_work:
 
 ```
 ngspice -D ngbehavior=hsa -D ng_nomodcheck -b benches/kitcheck_corner_ss.spice benches/kitcheck.spice
@@ -19,17 +18,28 @@ ngspice -D ngbehavior=hsa -D ng_nomodcheck -b benches/kitcheck_corner_ff.spice b
 ngspice -D ngbehavior=hsa -D ng_nomodcheck -b /tmp/kitcheck_work/kitcheck_corner_tt.spice benches/kitcheck.spice
 ```
 
-(the tt header, three lines, is written by the script). The script fails on any ngspice error, failed
-measure or missing value. Corners: ss_cold = process ss, vdd 0.57 V, 0 C; ff_hot = ff, 0.63 V,
-70 C; tt = tt, 0.60 V, 27 C (reference). The .lib sections carry nominal res and cap, which does
-not matter for single devices. vcm = vdd - 0.2 V throughout. One DAC unit = 75 nA at every corner.
+The corner header goes first and holds the .lib section, .param vdd and .temp.
+benches/kitcheck.spice holds everything else, so it is not a deck on its own. The script writes the
+three-line tt header itself, sets ngbehavior=hsa as the kit's own spinit does, and fails on any
+ngspice error, failed measure, failed operating point or missing value.
 
-Every MOS has ad = as = 0.29 W and pd = ps = 2 (W + 0.29) (um). The kit has no n-well-to-substrate
-diode, so the well capacitance below is gate-to-bulk plus source and drain junctions only.
+| corner | process | vdd | temperature |
+|---|---|---|---|
+| ss_cold | ss | 0.57 V | 0 C |
+| ff_hot | ff | 0.63 V | 70 C |
+| tt (reference) | tt | 0.60 V | 27 C |
 
-Names in brackets are the deck's printed names.
+The .lib sections carry nominal res and cap, which does not matter for single devices. vcm is
+vdd - 0.2 V throughout. One DAC unit is 75 nA (iref/13.33) at every corner. Every MOS has
+ad = as = 0.29 W and pd = ps = 2 (W + 0.29) (um). The kit has no n-well-to-substrate diode, so the
+well capacitance below is gate-to-bulk plus the source and drain junctions only.
 
-## 1. DAC replica (pfet_01v8_lvt 100/1.5, diode, well at vcm) and its headroom
+The deck prints `name = number` lines in V, A, S, F and /V (gm/I), or as plain ratios. The tables
+give each printed name in brackets.
+
+## DAC replica and its headroom
+
+The replica is pfet_01v8_lvt 100/1.5, diode-connected, with its well at vcm.
 
 | figure | ss_cold | ff_hot | tt |
 |---|---|---|---|
@@ -41,9 +51,12 @@ Names in brackets are the deck's printed names.
 | units at which vbp falls to 0.1 V [rep_units_at_vbp_0p1] | 19.1 (code 3) | 1422 | 282 |
 | W at L = 1.5 um for vbp = 0.1 V at 79 units, scaled [rep_w_for_vbp_0p1_79u] | 414 um | 5.6 um | 28 um |
 
-vbp is below the planned 0.1 V at ss_cold for every code above 3; at code 63 it is 24 mV.
+vbp is below the planned 0.1 V at ss_cold for every code above 3, and at code 63 it is 24 mV.
 
-## 2. Core pfet (pfet_01v8_lvt 100/1.5): drain at vcm, gate at the replica's vbp, well at vcm
+## Core pfet
+
+The core pfet is pfet_01v8_lvt 100/1.5 with its drain at vcm, its gate at the replica's vbp and its
+well at vcm.
 
 | figure | ss_cold | ff_hot | tt |
 |---|---|---|---|
@@ -88,10 +101,13 @@ vbp is below the planned 0.1 V at ss_cold for every code above 3; at code 63 it 
 | well conductance, 1 MHz, 79 units [core79_well_g] | 0.15 nS | 4.55 nS | 0.23 nS |
 | DC current into the well, 79 units [core79_well_dc_current] | -0.33 pA | -175 pA | -3.2 pA |
 
-The "scaled" rows scale the simulated current density (or capacitance) by W at fixed L; they are
+The "scaled" rows scale the simulated current density (or capacitance) by W at fixed L. They are
 estimates from this run, not simulations of the wider device.
 
-## 3. nfet loads: drain at vcm, gate servoed to carry the current (vcn), against vdd - 0.1 V
+## nfet loads
+
+Each load has its drain at vcm and its gate servoed to carry the current, so the gate voltage is
+the vcn it needs. The margin is taken against vdd - 0.1 V.
 
 | figure | ss_cold | ff_hot | tt |
 |---|---|---|---|
@@ -114,52 +130,54 @@ estimates from this run, not simulations of the wider device.
 | nfet_01v8 200/0.5, 43 units: vcn [load_n200x0p5_i43_vcn] | 508.9 mV | 401.1 mV | 463.5 mV |
 | its margin [load_n200x0p5_i43_margin] | **-38.9 mV** | +128.9 mV | +36.5 mV |
 
-Checks printed beside these: the servo's drain error is vcn/1e5 (under 5 uV)
+Two checks are printed beside these. The servo's drain error is vcn/1e5 (under 5 uV)
 [load_lvt60x1_i79_servo_err], and the gate-capacitance copy carries 5.925 uA
 [load_lvt60x1_cgate_copy_id].
 
-## 4. pfet_01v8 10/0.5: gate at vss (Vsg = vdd), source vdd, well and drain at vcm
+## pfet_01v8
+
+pfet_01v8 10/0.5 has its gate at vss (Vsg = vdd), its source at vdd and its well and drain at vcm.
 
 | figure | ss_cold | ff_hot | tt |
 |---|---|---|---|
 | current [pfet01v8_10x0p5_id] | 0.207 nA | 101 nA | 4.76 nA |
 | per square [pfet01v8_id_per_square] | **10.3 pA** | 5.05 nA | 238 pA |
 
-## Conclusions, one per DR-9 question
+## Conclusions, one for each DR-9 question
 
-- **Input pair, replica and CMFB pfets: pfet_01v8_lvt, because pfet_01v8 cannot carry the current.**
-  With its gate at vss pfet_01v8 carries 10.3 pA a square at ss_cold: 5.925 uA would need
-  W/L of about 5.7e5 with no room left for the DAC. (DR-9 quoted 0.8 nA at tt and 0.5 nA at ss
-  0 C for 10/0.5; this run gives 4.8 nA at tt and 0.21 nA at ss_cold, 0.57 V. The conclusion is
-  the same.)
+- **Input pair, replica and CMFB pfets are pfet_01v8_lvt, because pfet_01v8 cannot carry the
+  current.** With its gate at vss, pfet_01v8 carries 10.3 pA a square at ss_cold, so 5.925 uA
+  would need W/L of about 5.7e5 and leave no room for the DAC. DR-9 quoted 0.8 nA at tt and
+  0.5 nA at ss 0 C for 10/0.5. This run gives 4.8 nA at tt and 0.21 nA at ss_cold, 0.57 V, and
+  the conclusion is the same.
 - **pfet_01v8_lvt at 100/1.5 does not give the DAC its headroom at ss_cold.** vbp is 109 mV at
   code 0 but 24 mV at code 63, and below 0.1 V above code 3. Holding 0.1 V at code 63 would take a
   core and replica width of about 414 um at L = 1.5 um (scaled), about 4x the well capacitance.
 - **Body gm/I at the top code is 54% of (n-1)/(n Ut) at ss_cold (58% of its 10 nA value), against
   the planned 90%, and no practical W/L at this current reaches it.** At W/L = 67 the 79-unit
-  current is 81 nA a square: moderate inversion (gate gm/I 17.5 /V against 26.8 /V at 10 nA). The
-  kit's body gm/I stays within 10% of its 10 nA value only below 0.67 nA a square, so 90% would take
-  W of about 13 mm at L = 1.5 um and about 57 pF of well per input. The weak-inversion formula also
-  flatters the kit: its subthreshold slope factor (1.58) is larger than 1 + gmbs/gm (1.35), so even
-  at 10 nA body gm/I is only 85% of (n-1)/(n Ut). It has no low-current plateau either: it is 11%
-  higher at 1 nA and 26% higher at 10 pA than at 10 nA, so "the low-current asymptote" is a
-  reference point (10 nA), not a limit.
-- **Loads: nfet_01v8_lvt 60/1, because nfet_01v8 needs a gate above vdd - 0.1 V.** At ss_cold
-  nfet_01v8 needs vcn = 577 mV at 60/1 (above vdd) and 532 mV at 200/0.5 for code 63 (and fails at
-  tt as well at 60/1). nfet_01v8_lvt 60/1 needs 474 mV for 5.925 uA: 4 mV over the 470 mV line at
-  code 63, ss_cold (0.6 mV over at the core's own 5.40 uA), and 19 mV under it at 43 units. Its
-  gm x ro is about 73 and its gate about 288 fF.
+  current is 81 nA a square, which is moderate inversion (gate gm/I 17.5 /V against 26.8 /V at
+  10 nA). The kit's body gm/I stays within 10% of its 10 nA value only below 0.67 nA a square, so
+  90% would take W of about 13 mm at L = 1.5 um and about 57 pF of well per input. The
+  weak-inversion formula also flatters the kit. Its subthreshold slope factor (1.58) is larger
+  than 1 + gmbs/gm (1.35), so even at 10 nA body gm/I is only 85% of (n-1)/(n Ut). There is no
+  low-current plateau either. Body gm/I is 11% higher at 1 nA and 26% higher at 10 pA than at
+  10 nA, so "the low-current asymptote" is a reference point (10 nA), not a limit.
+- **Loads are nfet_01v8_lvt 60/1, because nfet_01v8 needs a gate above vdd - 0.1 V.** At ss_cold
+  nfet_01v8 needs vcn = 577 mV at 60/1 (above vdd) and 532 mV at 200/0.5 for code 63, and at 60/1
+  it fails at tt as well. nfet_01v8_lvt 60/1 needs 474 mV for 5.925 uA, which is 4 mV over the
+  470 mV line at code 63, ss_cold (0.6 mV over at the core's own 5.40 uA), and 19 mV under it at
+  43 units. Its gm x ro is about 73 and its gate about 288 fF.
 - **Each input well is about 430 fF** (gate-to-bulk plus junctions, not the n-well to substrate),
-  nearly constant with code and corner; its real part (0.15 to 4.6 nS) is over 1000x below G.
+  nearly constant with code and corner. Its real part (0.15 to 4.6 nS) is over 1000x below G.
 
 ## What else this run shows
 
 - The core side carries 0.91 of the replica's current at ss_cold (its Vsd is 0.2 V against the
-  replica's 0.55 V), 0.98 to 1.03 at ff_hot: the replica is not 1:1, and the error moves with the
-  corner.
+  replica's 0.55 V) and 0.98 to 1.03 at ff_hot. The replica is therefore not 1:1, and the error
+  moves with the corner.
 - The body gm span from code 0 to 63 is 4.23x at ss_cold and 3.84x at ff_hot, not the plan's
-  4.94 x 0.91 = 4.5x; G per side is 6.9 uS at code 0 and 26 to 29 uS at code 63 (plan 8.5 and 38).
-- One core side's output gain, gmb / (gds of pfet and load), is 5.6 to 7.0, below the plan's 15;
-  the pfet alone gives 8.7 to 12.4 at L = 1.5 um.
-- ngspice warns that the kit's nfet_01v8 bin used at L = 1 um (ss) has a negative Eta0; the
+  4.94 x 0.91 = 4.5x. G per side is 6.9 uS at code 0 and 26 to 29 uS at code 63 (plan 8.5 and 38).
+- One core side's output gain, gmb / (gds of pfet and load), is 5.6 to 7.0, below the plan's 15.
+  The pfet alone gives 8.7 to 12.4 at L = 1.5 um.
+- ngspice warns that the kit's nfet_01v8 bin used at L = 1 um (ss) has a negative Eta0. The
   operating point converges.

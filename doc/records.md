@@ -1,18 +1,18 @@
 # Recorded runs outside CI
 
-These are the runs that stay out of CI, with what they printed, failures included. Each section
-names its command and whether the gyrator was the schematic or its extraction. Every run used
-ngspice-45 and the SKY130A combined models.
+These runs stay out of CI. Each section gives the command that you run to repeat it, what it
+printed, failures included, and whether the gyrator was its schematic or its extraction. Every run
+used ngspice-45 and the SKY130A combined models.
 
 ## Kit check (DR-9): `make kitcheck`
 
-Single-device operating points; the full table is doc/kitcheck.md.
+The kit check runs single-device operating points. You find the full table in doc/kitcheck.md.
 
 ## vcm lagging vdd by 5 us (DR-11): `make vcmlag` (benches/vcmlag.spice)
 
-vdd ramps 0 to vdd in 10 us; vcm and the inputs ramp 5 us later. Output and node CM against vcm
-after the ramp, in mV; fwd_max is the largest vdd - vcm during the lag (the source-to-well
-forward bias).
+vdd ramps from 0 in 10 us, and vcm and the inputs ramp 5 us later. The table gives the output and
+node CM against vcm after the ramp, in mV. fwd_max is the largest vdd - vcm during the lag (the
+source-to-well forward bias).
 
 | corner | fwd_max (V) | output CM at 50 us | output CM at 80 us | node 1 at 80 us | node x at 80 us |
 |---|---|---|---|---|---|
@@ -21,14 +21,15 @@ forward bias).
 | ff_hot | 0.415 | -4.85 | -4.85 | -6.69 | -3.34 |
 
 The filter starts with the source-to-well junctions forward biased by up to 0.415 V for about
-5 us and recovers to the same CM levels as the normal power-up (function bench); no node latches.
-The CM levels themselves miss DR-11's 5 mV at ss_cold (signoff/pending output_cm_powerup).
-This bench has no tone (the bench drives the inputs at vcm).
+5 us and recovers to the same CM levels as the normal power-up (function bench), and no node
+latches. The CM levels themselves miss DR-11's 5 mV at ss_cold (signoff/pending
+output_cm_powerup). This bench has no tone, because it drives the inputs at vcm.
 
 ## Code changes while running (DR-12): `make codestep` (benches/codestep.spice)
 
-Code 32 until 40 us, 0 until 70 us, then 63, code pins through 1 kOhm with 1 ns edges, a 100 mVpp
-200 kHz tone throughout. Output CM minus vcm, mV:
+The code is 32 until 40 us, 0 until 70 us, then 63, with the code pins driven through 1 kOhm
+with 1 ns edges and a 100 mVpp 200 kHz tone throughout. The table gives the output CM minus vcm,
+in mV.
 
 | corner | before | step 32 to 0: peak / min | 10 us after | 25 us after | step 0 to 63: peak / min | 10 us after | 25 us after |
 |---|---|---|---|---|---|---|---|
@@ -38,7 +39,7 @@ Code 32 until 40 us, 0 until 70 us, then 63, code pins through 1 kOhm with 1 ns 
 
 The output CM settles within 10 us of each step at every corner (the 10 us and 25 us values
 agree to 0.1 mV), with excursions up to 18 mV on the 0 to 63 step. The settling time itself
-(the plan's "about 1 us" for vbp) was not measured by this run; the DAC's gate nets alone take
+(about 1 us for vbp in DR-12) was not measured by this run. The DAC's gate nets alone take
 0.5 to 0.9 us for bit 5 (doc/dac.md, scratch transient).
 
 ## DAC headroom at sf 0.57 V, 0 C (R3-1)
@@ -125,10 +126,10 @@ replica's current at fs 70 C, code 0, instead of 0.67.
 Each block's shortest bench (cutoff, function at codes 32, 0 and 63, cmloop at codes 0 and 63,
 dac, gyrator) at the nine crossings, one folder a corner, from a scratch copy of
 signoff/towchannelfilter.toml with the crossings added as corners. The gyrator is its extraction
-(layout/gyrator.py, Magic, C only); every other cell is the schematic. Corner names give process,
+(layout/gyrator.py, Magic, C only), and every other cell is the schematic. Corner names give process,
 supply, temperature and, where set, res and cap (caphi is both high, caplo both low). The node CM
 figure is the largest |V(node) - vcm| over nodes 1, x and 3, 40 to 60 us after power-up; the CM
-margin is the worst of the six loops; L is Im(Z)/w at 100 kHz (gyrator bench).
+margin is the worst of the six loops, and L is Im(Z)/w at 100 kHz (gyrator bench).
 
 | corner | fc_lo / fc_hi (MHz) | step (%) | 3 fc (dB) | gain, codes 32 / 0 / 63 (dB) | node CM worst, codes 32 / 0 / 63 (mV) | vcn1 margin (mV) | CM margin (deg) | vbp, codes 0 / 63 (mV) | L (mH) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -145,7 +146,7 @@ margin is the worst of the six loops; L is Im(Z)/w at 100 kHz (gyrator bench).
 Every locked row holds at every crossing. One project row misses: at fs 0.57 V 0 C cap high,
 code 0, node x is 20.0 mV below vcm in the 40 to 60 us window (node 3 is 8.1 mV below, and the
 output CM is back within 0.3 mV by 90 us). On the schematic the DC operating point there is
-within 0.3 mV of vcm (doc/failures.md F15), so the trim is still settling at 40 us; the case is
+within 0.3 mV of vcm (doc/failures.md F15), so the trim is still settling at 40 us. The case is
 listed in signoff/pending. The smallest margins elsewhere are the gain at ff 0.57 V 70 C code 63 (-3.95 dB
 against the -4 dB limit), node 1's vcn headroom at fs 0.57 V 0 C cap high (4.5 mV), and node x's
 CM margin at sf 0.57 V 0 C cap high (55.5 degrees against the 55 degree goal). growth_db is at
@@ -171,5 +172,72 @@ configuration as the crossings, extracted gyrator. The runs at the crossings tha
 
 At 1.0 uA the same two crossings give fc_lo 0.888 MHz and fc_hi 2.121 MHz (crossings). The code
 range therefore covers 1.0 and 2.0 MHz at every corner and crossing run for iref from 0.95 to
-1.15 uA; at 0.90 uA fc_hi falls to 1.986 MHz at sf 0.57 V 0 C cap high. 1.20 uA was not run at
+1.15 uA. At 0.90 uA fc_hi falls to 1.986 MHz at sf 0.57 V 0 C cap high. 1.20 uA was not run at
 fs 0.63 V 70 C cap low, so the upper end is given as 1.15 uA.
+
+## Noise by block (DR-6): `signoff sim signoff/towchannelfilter.toml noise --corner tt`
+
+The noise bench splits the output noise at 100 kHz by device (the noise command's summary count)
+and sums it by block. Inside the extracted gyrator each transistor is placed in its cell by its
+finger size and its gate, body, drain and source nets (measure/noise_groups.py). The run was at tt
+with the extracted gyrator, nominal. Shares are of the input noise power, in percent.
+
+| group | budget | code 10 (1.003 MHz) | code 38 (1.999 MHz) |
+|---|---|---|---|
+| Gm_in (three cores) | 25 | 15.84 | 15.70 |
+| Rs and RL | 25 | 21.65 | 21.66 |
+| gyrator cores | 50 | 62.43 | 62.50 |
+| CMFBs | under 10 with bias and DAC | 7e-6 | 3e-6 |
+| bias and DAC | | 2e-7 | 1e-7 |
+| 1 kOhm source resistors | | 0.07 | 0.13 |
+| 1 kOhm code-pin resistors | | 1e-25 | 7e-25 |
+| input noise, nV/rtHz | 200 (limit 300) | 213.75 | 157.32 |
+| 1/f part of the total | | 1.82 | 3.36 |
+
+The CMFBs, bias and DAC act on both sides of every core alike, so their noise is common mode and
+cancels at the differential output of a nominal run. Mismatch can let part of it through, and
+no mismatch run of the noise bench was made. The gyrator cores take 62% against their 50% budget,
+while Gm_in and Rs and RL stay under theirs, and the total is 213.75 nV/rtHz against the 200
+target. The 1/f noise that DR-6 feared is
+under 4% of the total at 100 kHz.
+
+## Two-tone IIP3: `make iip3` (benches/iip3.py)
+
+Two tones of equal amplitude at 180 and 220 kHz drive the filter at the codes nearest 1.0 and
+2.0 MHz, with third-order products at 140 and 260 kHz. Every tone and product falls on an exact
+bin of a 50 us record (1280 points at 25.6 MHz, bins of 20 kHz), taken after the same 60 us of
+settling as the THD bench. Levels are differential peak-to-peak at the sources, each tone, so
+20 mVpp is 10 mV peak differential. The run was at tt with the extracted gyrator.
+
+| code (cutoff) | IM3 at 20 mVpp (dBc) | IM3 at 40 mVpp (dBc) | IM3 slope | IIP3 (mV peak, a tone) | IIP3 (dBV, rms of a tone) |
+|---|---|---|---|---|---|
+| 10 (1.003 MHz) | -70.89 | -58.62 | 3.04 | 592.1 | -7.56 |
+| 38 (1.999 MHz) | -70.15 | -57.89 | 3.03 | 567.4 | -7.93 |
+
+IM3 rises 3.0 dB per dB of input between the two levels, so the IIP3 is quoted from the 20 mVpp
+run. The IIP3 from the 40 mVpp run is 584.1 and 560.1 mV. The model's IIP3 at the same codes is
+not yet recorded.
+
+| source | IIP3, code 10 | IIP3, code 38 |
+|---|---|---|
+| transistors, extracted gyrator (this run) | 592.1 mV | 567.4 mV |
+| model | | |
+
+## THD against amplitude: `make thdsweep` (benches/thd.py --sweep)
+
+The THD bench's own deck and record (a coherent 200 kHz tone, 8 cycles after 60 us) at five
+amplitudes, differential peak-to-peak at the sources, at the codes nearest 1.0 and 2.0 MHz. The run
+was at tt with the extracted gyrator. It writes thd_sweep.csv in its run folder for the
+datasheet's plot. THD and harmonics are in dBc.
+
+| amplitude (mVpp) | THD, code 10 | HD2, code 10 | HD3, code 10 | THD, code 38 | HD2, code 38 | HD3, code 38 |
+|---|---|---|---|---|---|---|
+| 20 | -81.18 | -102.42 | -81.51 | -79.89 | -109.66 | -80.13 |
+| 50 | -65.50 | -94.53 | -65.51 | -64.08 | -101.70 | -64.08 |
+| 100 | -53.10 | -88.55 | -53.11 | -51.64 | -95.67 | -51.64 |
+| 200 | -39.65 | -82.71 | -39.66 | -38.16 | -89.54 | -38.17 |
+| 400 | -24.45 | -77.47 | -24.45 | -23.54 | -83.09 | -23.54 |
+
+HD3 sets the THD at every point and rises close to 2 dB per dB up to 200 mVpp. The 100 mVpp
+points equal the locked thd bench's figures. At 200 mVpp (twice full scale) THD is -38.2 dBc at
+code 38. Interpolated in dB between 100 and 200 mVpp, the -40 dBc limit is reached near 180 mVpp.

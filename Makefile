@@ -1,5 +1,4 @@
-# towchannelfilter: make targets. `make run` is the main job (the whole filter at typical);
-# `make check` is the test command that CI runs (tests, then signoff run on every configuration).
+# towchannelfilter make targets
 CONFIG := signoff/towchannelfilter.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim $(CONFIG)
@@ -24,6 +23,7 @@ run: deps layout
 	$(SIM) cmloop --corner tt
 	$(SIM) gyrator --corner tt
 	$(SIM) dac --corner tt
+	$(SIM) model --corner tt
 	python3 doc/plots.py build/signoff/towchannelfilter.sim.cutoff/spec/cutoff/tt build/signoff/towchannelfilter.sim.function/spec/function/tt build/signoff/towchannelfilter.sim.noise/spec/noise/tt $(if $(wildcard build/rec_thdsweep),--thd-sweep build/rec_thdsweep)
 
 # The test command: the measurement code's tests, the pending list, then every configuration.

@@ -52,7 +52,7 @@ def operating_points(codes):
     for code in codes:
         steps += [f"alterparam code={code}", "reset", "op"]
         for name, probe in PROBES.items():
-            steps += [f"let q = {probe}", f'echo "op{code}_{name} = $&q"']
+            steps += [f"let op{code}_{name} = {probe}", f"print op{code}_{name}"]
     body = "\n".join([
         "vdd vdd 0 {vdd}", "vcm vcm 0 {vdd-0.2}", "iref vdd iref dc {iref}",
         "vsp sp vcm dc 0", "vsn sn vcm dc 0",

@@ -73,9 +73,12 @@ or a budget is at risk, and low means that a user must be told.
      - 20 um^2 nfet loads put the input noise at 100 kHz near 275 nV/rtHz.
      - medium
      - Loads of 60 um^2 and input pfets of 150 um^2.
-     - Row noise (CI, tt). Each group's share is not yet printed.
-     - Figure met, 213.8 nV/rtHz (CI run, extracted gyrator). Shares open (signoff/pending
-       noise_shares).
+     - Row noise (CI, tt). The noise bench prints each group's share of the input noise power at
+       100 kHz, and the model bench sets its own split beside it.
+     - Figure met, 213.8 nV/rtHz (CI run, extracted gyrator). Shares shown at tt, code 10:
+       Gm_in 15.8%, Rs and RL 21.7%, gyrator cores 62.4%, CMFBs, bias and DAC under 1e-5 %
+       (sim noise tt, extracted gyrator). The gyrator is over its 50% share, and the total is
+       over the 200 target, under the 300 limit.
    * - DR-7
      - Step mismatch grows at the binary carries, and a 1 um^2 unit fails the 8% step.
      - medium
@@ -89,8 +92,10 @@ or a budget is at risk, and low means that a user must be told.
      - medium
      - The model takes node capacitances from block AC runs, the netlist's capacitors and the
        extraction.
-     - Row model_agreement.
-     - Open. The model is not built (signoff/pending model).
+     - Row model_agreement (model bench, every corner, codes 0, nearest 1.0 and 2.0 MHz, 63).
+     - Shown. 0.35%, 0.21% and 0.41% at tt, ss_cold and ff_hot (sim model C, extracted
+       gyrator). The drawn gyrator enters as its own devices' admittance, because the schematic
+       cells' junctions overstate the drawn ones (*Design failures*, F18).
    * - DR-9
      - pfet_01v8 carries about 10 pA a square at 0.57 V, 0 C, so no size carries microamps.
      - high
@@ -101,9 +106,12 @@ or a budget is at risk, and low means that a user must be told.
      - A node's CM error moves the G of every core that senses it by about 1% a millivolt.
      - high
      - CMFB that sets the loads' current by ratio, with no error voltage (see R3-2 for the repair).
-     - Project row node_cm_error (function bench, codes 0 and 63, every corner).
+     - Project row node_cm (function bench, codes 0 and 63, every corner). The model bench
+       takes each node's CM from the filter's operating point and prints its cutoff error with
+       and without that correction.
      - Shown at the locked corners, 4.04 mV worst at ss_cold code 0 (CI run, extracted
-       gyrator). Open at one crossing (R3-2).
+       gyrator). The model's cutoff error is 0.35, 0.21 and 0.41% with the correction and 0.62,
+       0.60 and 0.93% without it (sim model C). Open at one crossing (R3-2).
    * - DR-11
      - vdd rising before vcm forward-biases every source-to-well junction, and the CMFBs start from
        vcn = 0.
@@ -112,8 +120,8 @@ or a budget is at risk, and low means that a user must be told.
      - Function bench from a 10 us ramp at every corner (CI), and make vcmlag (*Recorded runs
        outside CI*).
      - Shown. From a 10 us ramp the output CM is within 0.9 mV of vcm at 90 to 100 us at every
-       corner, and no crossing latched (CI run, make crossings). The vcm-lagging run (make
-       vcmlag) was recorded for the first cut and not run again.
+       corner, and no crossing latched (CI run, make crossings). With vcm 5 us late every node is
+       within 0.82 mV of vcm at 80 us at the three corners (sim vcmlag C, extracted gyrator).
    * - DR-12
      - A code step from 0 to 63 moves vbp by about 50 mV and kicks each node's CM.
      - medium
@@ -165,15 +173,17 @@ or a budget is at risk, and low means that a user must be told.
      - The model bench makes its own fixed-seed mismatch runs.
      - Model bench prints the pair offset sigma it drew, and a unit test runs with an empty
        mismatch table.
-     - Open. The model is not built.
+     - Shown. Pair sigma 1.94, 1.92 and 1.97 mV referred to the input at tt, ss_cold and ff_hot
+       (20 samples, seed 11, sim model C). Model output offset 5.74 mV at tt against 7.20 mV from
+       the offset bench.
    * - R3-4
      - Once the estimates leave the drawn cells, node 1 carries 105 fF and node 3 75 fF that block
        admittances no longer show.
      - medium
      - The model takes every capacitor of the netlist it simulates and the extraction.
      - Model bench prints each node's total capacitance, and a unit test adds 100 fF on node 1.
-     - Open. The model is not built. The estimates now stand beside the undrawn cores in
-       cells/tcf_core.spice.
+     - Shown. Node 1, x and 3 carry 2480, 2116 and 2492 fF a side at tt, code 10 (sim model tt,
+       extracted gyrator), and the test passes.
    * - R3-5
      - At 1.2 uA of iref fc_lo is above 1.0 MHz at fast and hot with cap low. At 0.8 uA fc_hi
        falls near 2.0 MHz at ss_cold with cap high.

@@ -11,6 +11,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+import matplotlib.ticker  # noqa: E402
 import numpy as np  # noqa: E402
 from PIL import Image  # noqa: E402
 
@@ -47,7 +48,7 @@ def response(cutoff_dir):
     curves = responses(cutoff_dir)
     figure, (gain_axis, cutoff_axis) = plt.subplots(1, 2, figsize=(8, 3.6))
 
-    # Gain at every eighth code
+    # Plot the gain at every eighth code
     for code in list(range(0, 64, 8)) + [63]:
         freq, gain_db = curves[code]
         gain_axis.semilogx(freq, gain_db, lw=1, label=f"code {code}")
@@ -58,7 +59,7 @@ def response(cutoff_dir):
     gain_axis.legend(fontsize=6, ncol=2)
     gain_axis.set_title("differential gain", fontsize=9)
 
-    # Cutoff against code
+    # Plot the cutoff against code
     cutoff_mhz = [cutoff_hz(*curves[code], ref_hz=10e3) / 1e6 for code in range(64)]
     cutoff_axis.plot(range(64), cutoff_mhz, ".-", ms=3)
     for level in (1.0, 2.0):
@@ -77,7 +78,7 @@ def powerup(function_dir):
     time_us = data.scale * 1e6
     figure, (level_axis, signal_axis) = plt.subplots(2, 1, figsize=(8, 4), sharex=True)
 
-    # Supply, reference and output CM
+    # Plot supply, reference and output CM
     level_axis.plot(time_us, data["v(vdd)"], lw=1, label="vdd")
     level_axis.plot(time_us, data["v(vcm)"], lw=1, label="vcm")
     level_axis.plot(time_us, (data["v(outp)"] + data["v(outn)"]) / 2, lw=1, label="output CM")
@@ -86,7 +87,7 @@ def powerup(function_dir):
     level_axis.grid(True, alpha=0.3)
     level_axis.set_title("power-up at code 32, 200 kHz tone, 50 mV CM kick at 70 us", fontsize=9)
 
-    # Differential input and output
+    # Plot the differential input and output
     signal_axis.plot(time_us, 1e3 * (data["v(inp)"] - data["v(inn)"]), lw=0.8, label="input")
     signal_axis.plot(time_us, 1e3 * (data["v(outp)"] - data["v(outn)"]), lw=0.8, label="output")
     signal_axis.set_xlabel("time (us)")
@@ -102,9 +103,10 @@ def noise_density(noise_dir):
     if not files:
         raise SystemExit(f"plots: {noise_dir} holds no noise_c*.txt")
     codes = sorted(int(re.search(r"noise_c(\d+)\.txt$", path).group(1)) for path in files)
+
     figure, axis = plt.subplots(figsize=(6, 3.6))
 
-    # Plot the bench's own figure: twice the density referred to vsp
+    # Plot what the bench prints, twice the density referred to vsp
     for code in codes:
         data = read_wrdata(os.path.join(noise_dir, f"noise_c{code}.txt"), ["inoise_spectrum"])
         axis.semilogx(data.scale, 2e9 * data["inoise_spectrum"], lw=1.2, label=f"code {code}")
@@ -130,6 +132,8 @@ def find_sweep(path):
 def thd_amplitude(sweep):
     path = find_sweep(sweep)
     progress(f"THD against amplitude from {path}")
+
+    # Read the sweep by code
     rows = {}
     with open(path, newline="") as handle:
         reader = csv.DictReader(handle)
@@ -139,20 +143,27 @@ def thd_amplitude(sweep):
         for row in reader:
             point = [float(row[name]) for name in expected[1:]]
             rows.setdefault(int(row["code"]), []).append(point)
+
     figure, axis = plt.subplots(figsize=(6, 3.6))
 
-    # THD solid, HD3 dashed, one colour a code
+    # Draw THD solid and HD2 dashed, one colour a code
     for code, points in sorted(rows.items()):
         table = np.array(sorted(points))
-        line, = axis.plot(table[:, 0], table[:, 1], "o-", ms=3, lw=1.2, label=f"code {code}, THD")
-        axis.plot(table[:, 0], table[:, 3], "--", lw=0.8, color=line.get_color(),
-                  label=f"code {code}, HD3")
+        line, = axis.semilogx(table[:, 0], table[:, 1], "o-", ms=3, lw=1.2,
+                              label=f"code {code}, THD")
+        axis.semilogx(table[:, 0], table[:, 2], "--", lw=0.8, color=line.get_color(),
+                      label=f"code {code}, HD2")
+
+    # Mark the limit, the stretch goal and full scale
     axis.axhline(-40, color="gray", lw=0.8)
     axis.axhline(-50, color="gray", lw=0.8, ls=":")
     axis.axvline(100, color="gray", lw=0.6)
     axis.set_xlabel("differential input amplitude (mVpp)")
     axis.set_ylabel("dBc")
-    axis.grid(True, alpha=0.3)
+    amplitudes = sorted({point[0] for points in rows.values() for point in points})
+    axis.set_xticks(amplitudes, [f"{value:g}" for value in amplitudes])
+    axis.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
+    axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=7)
     axis.set_title("distortion of a 200 kHz tone", fontsize=9)
     save(figure, "thd_amplitude.png")

@@ -9,7 +9,7 @@ FS = 25.6e6
 SETTLE = 1024
 TONE_HZ = 200e3
 FULL_SCALE = 0.05           # 100 mVpp differential, peak
-TWO_TONE_BINS = (115, 141)  # 179.7 and 220.3 kHz in 16384 points
+TWO_TONE_BINS = (90, 110)   # 180 and 220 kHz in 12800 points, as the transistor run
 TWO_TONE_LEVEL = 0.01       # 20 mVpp differential a tone, peak
 NOISE_SEED = 5
 
@@ -55,7 +55,7 @@ def sndr(ladder, samples=32768):
     return float(10 * np.log10(signal / rest))
 
 
-def iip3(ladder, samples=16384):
+def iip3(ladder, samples=12800):
     """Input IIP3 (V peak differential a tone) from two noiseless tones"""
     f1, f2 = (k * FS / samples for k in TWO_TONE_BINS)
     t = np.arange(SETTLE + samples) / FS

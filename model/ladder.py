@@ -1,22 +1,4 @@
-"""The Gm-C ladder's small-signal equations, per side, and the predistortion of its capacitances.
-
-Nodes 1, x, 3 each have a capacitance to ground C1, Cx, C3 and a conductance: node 1 carries Rs
-(G) and the outputs of n1 cores, node x the outputs of nx cores, node 3 RL (G) and n3 core
-outputs, each core output a conductance go = G / A (A: the core's body gm x ro with its load).
-Gm_in (nin cores) drives node 1; the gyrator's four cores couple the nodes (signs as built:
-Gm_a1 crossed, Gm_a3 straight, Gm_b1 straight, Gm_b3 crossed, DR-1):
-
-    Y1 v1 = nin G vin - G vx        Y1 = G + n1 go + s C1
-    Yx vx = G v1 - G v3             Yx = nx go + s Cx
-    Y3 v3 = G vx                    Y3 = G + n3 go + s C3
-
-so that H = v3 / vin = nin G^3 / D with D(s) = Y1 Yx Y3 + G^2 (Y1 + Y3), a cubic in s.
-
-Predistortion: for a given G, A and cutoff wc, choose C1, Cx, C3 so that D's monic coefficients
-equal Butterworth's, s^3 + 2 wc s^2 + 2 wc^2 s + wc^3. With A infinite this gives the textbook
-C1 = C3 = G / wc, Cx = 2 G / wc; with lossy cores it moves capacitance from node x to nodes 1
-and 3. The built counts are nin = 3, n1 = 5, nx = 2, n3 = 2 (tcf_core).
-"""
+"""Ideal ladder and its capacitance predistortion"""
 import numpy as np
 from scipy.optimize import least_squares
 

@@ -25,7 +25,7 @@ Every core is inverting on each side, and Gm_in's inputs are crossed so the filt
 non-inverting. The gyrator has one crossing in each loop (design review DR-1), so it is a positive
 inductor. Each CMFB has a ratio path, which sets the loads' current and the CM loop's speed, and
 a slow trim path, which compares the node with vcm at the cores' own drain voltage and removes
-the ratio path's error (doc/design.md). The IP has no logic: the code is six static pins, and the
+the ratio path's error (*Design centre as built*). The IP has no logic: the code is six static pins, and the
 tuning loop that will drive them is later work.
 
 ![The drawn gyrator](doc/gyrator_layout.png)
@@ -56,7 +56,7 @@ combined models. signoff's own table is build/signoff/towchannelfilter/spec/tabl
 | power at the code nearest 2.0 MHz | at most 100 uW | | 60.9 | | |
 | gain at 200 kHz from power-up, code 32 | -4 to +1 dB | | -3.48 | -3.41 | -3.69 |
 | output offset sigma, 20 samples | at most 5 mV (stretch) | | 7.20 (missed) | | |
-| model cutoff against transistors | at most 5% | | not built | | |
+| model cutoff against transistors, worst of four codes | at most 5% | 0.28 | 0.35 | 0.21 | 0.41 |
 | project row: node 1's vcn below vdd - 0.1 V, code 32 | at least 0 mV | | 89.4 | 20.3 | 169.8 |
 | project row: worst node CM error, codes 0 / 63 | at most 5 mV | | 1.97 / 0.74 | 4.04 / 2.16 | 0.95 / 0.38 |
 | gyrator alone: L at 100 kHz, code 32 (signoff/gyrator.toml, its own CI run) | more than 0 | 5.17 mH | 5.20 mH | 5.39 mH | 4.95 mH |
@@ -66,23 +66,31 @@ gyrator. Every binding row is met at every corner with the extracted gyrator, an
 project's rows and its goal of 55 degrees of CM margin. The stretch row for THD is met; the
 stretch row for offset is missed. signoff/gyrator.toml (the drawn gyrator alone) passes DRC in
 KLayout's and Magic's decks, LVS, PEX and the row gyrator_inductive at the three corners, and
-ends SIGNOFF PASS. The models configuration ends SIGNOFF OPEN, because the model and its row
-model_agreement are not built.
+ends SIGNOFF PASS. The models configuration ends SIGNOFF OPEN, because the offset stretch row is
+missed and other items stand in signoff/pending. The model row is from `signoff sim
+signoff/towchannelfilter.toml model --corner C` (the schematic column with `--schematic`).
 
-The crossings (`make crossings`, doc/records.md) were run once with the extracted gyrator: every
+The crossings (`make crossings`, *Recorded runs outside CI*) were run once with the extracted gyrator: every
 locked row holds at all nine, including fc_hi 2.12 MHz at sf 0.57 V 0 C cap high (design review
 R3-1, fixed by a shorter pair at the same gate area) and fc_lo 0.89 MHz at fs 0.63 V 70 C cap low.
 One project row misses there: at fs 0.57 V 0 C cap high, code 0, node x is still 20 mV from vcm
 40 us after power-up while the CMFB's trim settles. The code range holds for iref from 0.95 to
 1.15 uA (`make irefrange`).
 
-What is not met or not built stands in signoff/pending, which CI prints: the model, its planted
-fault and the per-group noise split, the offset stretch row, the DAC headroom at the slow cold
-corners, the gyrator's apparent inductance against the plan, node x's conditionally stable CM
-loop, and the fs cold crossing's node CM error. doc/design.md has the design centre, the node
-capacitances schematic against extracted and the error budget; doc/design_review.rst the
-design review's findings and their runs; doc/failures.md the failures met on the way;
-doc/records.md the runs outside CI.
+What is not met stands in signoff/pending, which CI prints: the offset stretch row, the DAC
+headroom at the slow cold corners, the gyrator's apparent inductance against the plan, node x's
+conditionally stable CM loop, and the fs cold crossing's node CM error. The documents are in
+doc/: *towchannelfilter datasheet* (how you use the IP and its figures), *Filter model* (the model
+and its figures), *Design centre as built* (the design centre, the node capacitances schematic
+against extracted and the error budget), *Design review table* (the findings and their runs),
+*Design failures* (the failures met on the way), *Recorded runs outside CI*, *Kit check* and
+*Bias and DAC*.
+
+The model (model/, bench model) writes the ladder's state equations with every value from block
+runs at the corner. Its cutoff agrees with the transistors' within 0.41% at every corner, and it
+gives the figures too long for transistor runs in CI: at tt, an SNDR of 41.5 dB for a full-scale
+200 kHz tone with the noise, and an IIP3 of 770 mV peak differential a tone at the code nearest
+1.0 MHz, against 592 mV from the transistor two-tone run (`make iip3`).
 
 ![Response over codes](doc/response.png)
 
@@ -90,7 +98,7 @@ doc/records.md the runs outside CI.
 
 The input pairs, the DAC's replica and the CMFB's pfets are **pfet_01v8_lvt**: the kit's
 pfet_01v8 carries about 10 pA a square at 0.57 V, 0 C with its gate at vss, so no size of it can
-carry microamps from a 0.6 V supply (design review DR-9; doc/kitcheck.md). The loads, mirrors,
+carry microamps from a 0.6 V supply (design review DR-9; *Kit check*). The loads, mirrors,
 DAC units and switches are **nfet_01v8_lvt**: nfet_01v8 loads would need their gates above the
 supply at ss_cold. Every capacitor is the kit's **cap_mim_m3_1**.
 
@@ -102,9 +110,9 @@ SKY130A kit under $PDK_ROOT; Magic and Netgen; and `signoff`):
 
     make run      # the main job: draws the gyrator, then the whole filter at typical with the
                   # extracted gyrator: its response over all 64 codes and its figures (cutoff,
-                  # function, power, THD, noise, CM loops, gyrator, DAC), then doc/response.png
-                  # and doc/powerup.png
-    make check    # the tests: pytest on the measurement code and the ladder model, then the
+                  # function, power, THD, noise, CM loops, gyrator, DAC, model), then the plots
+                  # in doc/
+    make check    # the tests: pytest on the measurement code and the model, then the
                   # layout, then `signoff run` on every configuration in signoff/ (what CI runs)
 
 `signoff` is a tool this project needs: the sign-off command installed on the machine. It runs
@@ -115,9 +123,11 @@ configuration ends SIGNOFF OPEN while a part is on the pending list.
 
 Other targets: `make layout` (build/layout/gyrator.gds, never committed, and
 doc/gyrator_layout.png), `make crossings` and `make irefrange` (the crossings and the reference
-current off nominal, recorded in doc/records.md), `make kitcheck` (the DR-9 single-device check),
-`make vcmlag` and `make codestep` (DR-11 and DR-12 runs, recorded for the first cut), `make dac`
-(types out cells/dac.spice from cells/gen_dac.py).
+current off nominal), `make kitcheck` (the DR-9 single-device check), `make vcmlag` and
+`make codestep` (DR-11 and DR-12 runs), `make iip3` (the transistor two-tone run that checks the
+model's IIP3), `make thdsweep` (THD against amplitude, for the datasheet's plot), `make dac`
+(types out cells/dac.spice from cells/gen_dac.py). Their results are in *Recorded runs outside
+CI*.
 
 ## Layout of the repository
 
@@ -126,12 +136,15 @@ current off nominal, recorded in doc/records.md), `make kitcheck` (the DR-9 sing
   include).
 - layout/: gyrator.py, the klayout.db script that draws the gyrator.
 - benches/: one plain ngspice deck a bench (cutoff, cmloop, function, offset, gyrator, dac,
-  vcmlag, codestep, kitcheck) with its Python post-processing; thd, noise and power are command
-  benches that first find the codes nearest 1.0 and 2.0 MHz (benches/tcfbench.py);
-  benches/crossings.py runs the crossings from a scratch configuration.
+  vcmlag, codestep, kitcheck) with its Python post-processing; thd, noise, power, iip3 and model
+  are command benches that first find the codes nearest 1.0 and 2.0 MHz (benches/tcfbench.py);
+  benches/modelbench.py is the model's bench; benches/crossings.py runs the crossings from a
+  scratch configuration.
 - measure/: the measurement code (cutoff finder, coherent FFT and THD, Tian's loop gain and its
-  margins, the gyrator's port fit, capacitance per net, code search, ngspice readers); model/:
-  the ladder's equations; tests/: their tests, with their inputs in tests/cases/ and the planted
-  faults in tests/faults/.
+  margins, the gyrator's port fit, capacitance per net, code search, two-tone IIP3, noise by
+  device group, ngspice readers); model/: the filter's model (the ladder's state equations, its
+  block runs read in, node capacitance from the netlists, SNDR and IIP3); tests/: their tests,
+  with their inputs in tests/cases/ and the planted faults in tests/faults/ (gyrator_uncrossed
+  and dac_bit1_short on the filter, wells_merged on the drawn gyrator).
 - signoff/: the two configurations, the locked limits (copies of the specification's) and
   pending.

@@ -28,10 +28,11 @@ The DAC has 77 units, each of two instances of the bias diode's device (12 um^2 
 fixed units have their gates on vbn, and bit b's 2^b units share the gate net gb. Every drain is
 on vbp and every source on vss.
 
-A unit copies iref x 2/16 by device count alone. In circuit the units run at Vds = vbp
-(0.18 to 0.27 V at tt in the first cut) while the diode runs at 0.38 V, and DIBL takes 3 to 6%.
-A unit therefore carries 118 to 121 nA, the iref/8.5 of the budget. In the first cut, counting 17
-diode devices (2/17) gave 1.83 and 8.79 uA at codes 0 and 63, and 16 gave 1.94 and 9.32 uA.
+A unit copies iref x 2/16 by device count alone. In circuit the units run at Vds = vbp (0.24 to
+0.33 V at tt, dac bench) while the diode runs at 0.38 V, and DIBL takes a few percent. A switched
+unit carries 119.6 nA at tt, (i_code63 - i_code0)/63 from the table below, close to the iref/8.5
+of the budget. In the first cut, counting 17 diode devices (2/17) gave 1.83 and 8.79 uA at codes
+0 and 63, and 16 gave 1.94 and 9.32 uA.
 
 The unit device is nfet_01v8_lvt with W/L = 1.5 and L = 2, in weak inversion at 60 nA a device.
 Its current is within 5% of saturation from Vds = 0.14 V (the weak-inversion bound is about 4 Ut).
@@ -109,46 +110,46 @@ static sources. The DAC has its own vdd source, and the replica's current is tha
 current less what the replica's well passes to vcm. Inverter leakage adds at most 9 nA (0.1%) at
 ff 70 C, checked against a 0 V probe in series with the replica in a scratch copy.
 
-The table below comes from `signoff sim signoff/towchannelfilter.toml dac --corner tt`, with the
-same run at `--corner ss_cold` and `--corner ff_hot`, on the schematic. These figures are the first
-cut's, with 16 fixed units and the 150/1.5 replica, and the table has not been remade for the DAC as
-built. For the DAC as built, *Recorded runs outside CI* gives vbp at the locked corners (DAC
-headroom, attempt 2) and at each crossing (Crossings). Currents are in uA and voltages in V.
+The table below comes from `signoff sim signoff/towchannelfilter.toml dac --corner C` at the three
+locked corners, on the DAC as built (14 fixed units, the 240/1 replica). Currents are in uA and
+voltages in V.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| i_code0_ua | 1.9412 | 1.7935 | 2.0683 |
-| i_code1_ua | 2.0607 | 1.9018 | 2.1967 |
-| i_code2_ua | 2.1800 | 2.0096 | 2.3241 |
-| i_code3_ua | 2.2992 | 2.1170 | 2.4523 |
-| i_code4_ua | 2.4183 | 2.2239 | 2.5789 |
-| i_code7_ua | 2.7750 | 2.5420 | 2.9619 |
-| i_code8_ua | 2.8937 | 2.6471 | 3.0875 |
-| i_code15_ua | 3.7222 | 3.3672 | 3.9770 |
-| i_code16_ua | 3.8402 | 3.4677 | 4.0997 |
-| i_code31_ua | 5.6028 | 4.8831 | 5.9940 |
-| i_code32_ua | 5.7197 | 4.9705 | 6.1137 |
-| i_code63_ua | 9.3229 | 7.1684 | 9.9953 |
-| step_max_pct | 6.15 | 6.03 | 6.21 |
-| step_min_pct | 2.09 | 1.79 | 2.00 |
-| vbp_code0_v | 0.273 | 0.109 | 0.466 |
-| vbp_code63_v | 0.184 | 0.036 | 0.371 |
+| i_code0_ua | 1.7279 | 1.6151 | 1.8345 |
+| i_code1_ua | 1.8495 | 1.7282 | 1.9648 |
+| i_code2_ua | 1.9711 | 1.8411 | 2.0941 |
+| i_code3_ua | 2.0925 | 1.9539 | 2.2242 |
+| i_code4_ua | 2.2138 | 2.0665 | 2.3527 |
+| i_code7_ua | 2.5772 | 2.4032 | 2.7414 |
+| i_code8_ua | 2.6981 | 2.5151 | 2.8690 |
+| i_code15_ua | 3.5424 | 3.2941 | 3.7717 |
+| i_code16_ua | 3.6626 | 3.4048 | 3.8964 |
+| i_code31_ua | 5.4602 | 5.0477 | 5.8197 |
+| i_code32_ua | 5.5795 | 5.1560 | 5.9413 |
+| i_code63_ua | 9.2617 | 8.4303 | 9.8858 |
+| step_max_pct | 7.04 | 7.00 | 7.10 |
+| step_min_pct | 2.18 | 2.15 | 2.09 |
+| vbp_code0_v | 0.334 | 0.168 | 0.525 |
+| vbp_code63_v | 0.244 | 0.083 | 0.432 |
 | vbn_v (iref pin) | 0.381 | 0.425 | 0.325 |
 
 The steps are taken between adjacent codes among those printed (0-1, 1-2, 2-3, 3-4, 7-8, 15-16
 and 31-32).
 
-- **Monotonic** at every corner. The largest step is always 0 to 1, 1/16 nominal.
-- **All 64 codes (scratch sweep)** are monotonic at all three corners. The smallest step is 62 to
-  63, 1.26% at tt, 0.79% at ss_cold and 1.28% at ff_hot.
-- **Mismatch.** `--samples 10` at tt gave step_max_pct 6.11 to 6.66 and step_min_pct 0.88 to
-  2.56, so all ten samples are monotonic at the printed codes.
-- **Headroom at ss_cold.** vbp is 0.109 V at code 0 and 36 mV at code 63. The units leave
-  saturation, so code 63 gives 7.17 uA against 9.3 (a span of 4.0 against 4.8 at tt). That is the
-  weak-inversion bound 1 - exp(-Vds/Ut), 0.78 at 36 mV and 0 C. No unit device does better. Only a
-  wider replica (vbp up by nUt ln(ratio)) would, at the cost of the 1:1 with the core.
+- **Monotonic** at every corner. The largest step is always 0 to 1, 1/14 nominal.
+- **All 64 codes** are monotonic at every corner, as the cutoff bench shows on the whole filter
+  (step_pct and its monotonic flag). The first cut's scratch sweep of the DAC alone gave a
+  smallest step of 0.79 to 1.28% at 62 to 63, and it was not repeated for the DAC as built.
+- **Mismatch.** The row cutoff_step_mismatch covers the DAC's units on the whole filter (10
+  samples at tt, 6.75% worst, CI run). The first cut's `--samples 10` on this bench gave
+  step_max_pct 6.11 to 6.66, and it was not repeated.
+- **Headroom at ss_cold.** vbp is 0.168 V at code 0 and 83 mV at code 63. The units leave
+  saturation near the top codes, so code 63 gives 8.43 uA against 9.26 at tt (a span of 5.2
+  against 5.4). That is the weak-inversion bound 1 - exp(-Vds/Ut). No unit device does better.
+  Only a wider replica (vbp up by nUt ln(ratio)) would, at the cost of the ratio to the core.
 - **Compliance.** vbn, the iref pin, leaves the iref source 0.145 V at ss_cold (0.57 V supply).
-- **Power.** DAC plus replica draw the replica current, 1.94 to 9.32 uA at tt, and the bias draws
+- **Power.** DAC plus replica draw the replica current, 1.73 to 9.26 uA at tt, and the bias draws
   iref itself.
 - **Log warning.** ngspice warns that the kit's metal-1 resistor model has a parameter (tref) that
   it ignores. The warning comes from the kit's model line, and there is no other warning.

@@ -265,3 +265,20 @@ gate-to-well capacitance on every node.
 0.55 to 0.34 pF, C3 0.56 to 0.29 pF a side), which keeps the ladder's ratios. fc_hi is 2.12 MHz
 at sf 0.57 V 0 C cap high and fc_lo 0.89 MHz at fs 0.63 V 70 C cap low (cutoff, extracted
 gyrator), and node x keeps 58.9 degrees at tt (cmloop).
+
+## F18. The first model put every cutoff 8% low
+
+**Seen.** The model bench's first version gave fc 7.7 to 7.9% below the transistors' at codes 0,
+10, 38 and 63 (a scratch run of benches/modelbench.py at tt, extracted gyrator), and its node x
+held 2317 fF against the 2095 fF that the gyrator bench fits.
+
+**Cause.** Every core and CMFB took its device capacitance from block runs of the schematic
+cells, whose junctions carry 0.29 um of diffusion a side over the whole width. The drawn
+fingers share their diffusion, so the extraction's devices carry about half of that junction,
+and the model then added the extraction's wiring and wells on top of the schematic's junctions.
+
+**Fix.** The model takes the drawn gyrator as the block that it is: an AC run of its own
+devices (the netlist that the filter simulates, with its capacitors and MIMs taken out and node
+x brought out) gives the gyrator's admittance, and the capacitors are added from the netlist.
+The undrawn cores keep their gm_core block runs. The cutoff error fell to 0.25% at tt (same
+scratch run) and node x to 2116 fF.

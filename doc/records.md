@@ -6,24 +6,25 @@ used ngspice-45 and the SKY130A combined models.
 
 ## Kit check (DR-9): `make kitcheck`
 
-The kit check runs single-device operating points. You find the full table in doc/kitcheck.md.
+The kit check runs single-device operating points. You find the full table in *Kit check*.
 
 ## vcm lagging vdd by 5 us (DR-11): `make vcmlag` (benches/vcmlag.spice)
 
 vdd ramps from 0 in 10 us, and vcm and the inputs ramp 5 us later. The table gives the output and
 node CM against vcm after the ramp, in mV. fwd_max is the largest vdd - vcm during the lag (the
-source-to-well forward bias).
+source-to-well forward bias). The runs are `signoff sim signoff/towchannelfilter.toml vcmlag
+--corner C` on the current design with the extracted gyrator.
 
 | corner | fwd_max (V) | output CM at 50 us | output CM at 80 us | node 1 at 80 us | node x at 80 us |
 |---|---|---|---|---|---|
-| tt | 0.400 | 0.70 | 0.70 | 0.98 | 0.45 |
-| ss_cold | 0.385 | 7.88 | 7.88 | 11.16 | 4.15 |
-| ff_hot | 0.415 | -4.85 | -4.85 | -6.69 | -3.34 |
+| tt | 0.400 | -0.40 | -0.40 | -0.41 | -0.40 |
+| ss_cold | 0.385 | 0.34 | 0.41 | 0.40 | 0.47 |
+| ff_hot | 0.415 | -0.80 | -0.80 | -0.80 | -0.82 |
 
 The filter starts with the source-to-well junctions forward biased by up to 0.415 V for about
-5 us and recovers to the same CM levels as the normal power-up (function bench), and no node
-latches. The CM levels themselves miss DR-11's 5 mV at ss_cold (signoff/pending
-output_cm_powerup). This bench has no tone, because it drives the inputs at vcm.
+5 us, recovers to within 0.82 mV of vcm at every node, and no node latches. This bench has no
+tone, because it drives the inputs at vcm. iref ramps with vdd here and in the function bench, so
+iref arriving late is not run.
 
 ## Code changes while running (DR-12): `make codestep` (benches/codestep.spice)
 
@@ -40,7 +41,7 @@ in mV.
 The output CM settles within 10 us of each step at every corner (the 10 us and 25 us values
 agree to 0.1 mV), with excursions up to 18 mV on the 0 to 63 step. The settling time itself
 (about 1 us for vbp in DR-12) was not measured by this run. The DAC's gate nets alone take
-0.5 to 0.9 us for bit 5 (doc/dac.md, scratch transient).
+0.5 to 0.9 us for bit 5 (*Bias and DAC*, scratch transient).
 
 ## DAC headroom at sf 0.57 V, 0 C (R3-1)
 
@@ -146,7 +147,7 @@ margin is the worst of the six loops, and L is Im(Z)/w at 100 kHz (gyrator bench
 Every locked row holds at every crossing. One project row misses: at fs 0.57 V 0 C cap high,
 code 0, node x is 20.0 mV below vcm in the 40 to 60 us window (node 3 is 8.1 mV below, and the
 output CM is back within 0.3 mV by 90 us). On the schematic the DC operating point there is
-within 0.3 mV of vcm (doc/failures.md F15), so the trim is still settling at 40 us. The case is
+within 0.3 mV of vcm (*Design failures*, F15), so the trim is still settling at 40 us. The case is
 listed in signoff/pending. The smallest margins elsewhere are the gain at ff 0.57 V 70 C code 63 (-3.95 dB
 against the -4 dB limit), node 1's vcn headroom at fs 0.57 V 0 C cap high (4.5 mV), and node x's
 CM margin at sf 0.57 V 0 C cap high (55.5 degrees against the 55 degree goal). growth_db is at
@@ -201,6 +202,10 @@ while Gm_in and Rs and RL stay under theirs, and the total is 213.75 nV/rtHz aga
 target. The 1/f noise that DR-6 feared is
 under 4% of the total at 100 kHz.
 
+The model puts the same split beside it at the same codes (model bench, tt, extracted gyrator):
+Gm_in 15.8 and 15.7%, Rs and RL 21.7 and 21.7%, the gyrator's cores 62.4 and 62.5%, the source
+0.1%, and 213.75 and 157.33 nV/rtHz in all.
+
 ## Two-tone IIP3: `make iip3` (benches/iip3.py)
 
 Two tones of equal amplitude at 180 and 220 kHz drive the filter at the codes nearest 1.0 and
@@ -215,13 +220,16 @@ settling as the THD bench. Levels are differential peak-to-peak at the sources, 
 | 38 (1.999 MHz) | -70.15 | -57.89 | 3.03 | 567.4 | -7.93 |
 
 IM3 rises 3.0 dB per dB of input between the two levels, so the IIP3 is quoted from the 20 mVpp
-run. The IIP3 from the 40 mVpp run is 584.1 and 560.1 mV. The model's IIP3 at the same codes is
-not yet recorded.
+run. The IIP3 from the 40 mVpp run is 584.1 and 560.1 mV. The model's IIP3 at the same codes,
+tones and level is 2.3 and 3.4 dB higher (`signoff sim signoff/towchannelfilter.toml model
+--corner tt`, extracted gyrator). The model bends only each core's transconductance, with its
+output held at the operating point (*Filter model*), so the difference is what the output swing
+and the junctions add.
 
 | source | IIP3, code 10 | IIP3, code 38 |
 |---|---|---|
 | transistors, extracted gyrator (this run) | 592.1 mV | 567.4 mV |
-| model | | |
+| model, same tones and level (model bench, tt) | 770.1 mV | 843.9 mV |
 
 ## THD against amplitude: `make thdsweep` (benches/thd.py --sweep)
 

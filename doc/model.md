@@ -1,0 +1,148 @@
+# Filter model
+
+The model is the filter's ladder written as its state equations, with every value taken from
+simulations of its own blocks at the corner you run it at. It predicts the cutoff and step at a
+code, the input noise and its split by group, the output offset and its contributors, a
+long-record SNDR and the two-tone IIP3. The last two are too long for transistor runs in CI, so
+the model is where you read them. The model bench compares its cutoff with the whole filter's
+own AC response at four codes, and the locked row model_agreement holds that difference to 5%.
+
+You run it as any other bench:
+
+    signoff sim signoff/towchannelfilter.toml model --corner tt
+
+The bench is benches/modelbench.py. It lists gm_core, cmfb, bias, dac and gyrator in its `cell`,
+so signoff hands it the corner's header and the netlist that the other benches simulate, with
+the gyrator as its extraction. With `--schematic` the gyrator is its schematic. It reads nothing
+that another bench wrote.
+
+## Equations
+
+One half-circuit stands for the differential mode. Its nodes are the input pins (i), the ladder's
+nodes 1 and x, and the output node 3, so v = (vi, v1, vx, v3) and
+
+    C dv/dt = -G v + b vs + sum over cores of s_k r_k(v_in,k)
+
+where vs is half the differential source, b = (1/Rs, 0, 0, 0) with the fixture's 1 kOhm, and the
+differential output is 2 v3. G and C hold every linear part:
+
+| part | where it comes from | stamp |
+|---|---|---|
+| Gm_in (three cores), Rs, RL | gm_core block runs at each core's own bias | G_k from input to output with the sign s_k, g_o at the output, C_in, C_out and C_io |
+| gyrator (four cores, three CMFBs) | AC runs of the gyrator's own devices at the corner's bias | its 3 x 3 admittance on nodes 1, x and 3 |
+| capacitors | cells/tcf_core.spice, the gyrator's netlist, benches/fixture.spice | each half on its node, coupling terms with the sign of the two sides |
+| MIMs | every cap_mim_m3_1 of those netlists, simulated alone at the corner | as capacitors |
+| source | benches/fixture.spice (rsp) | 1/Rs at node i |
+
+s_k is -1 where exactly one port of core k is crossed (Gm_in, Gm_a1, Gm_b3) and +1 otherwise.
+r_k(v) is what core k's curve adds beyond its slope at zero. The curve is the half-circuit output
+current against half the input voltage from a DC sweep of gm_core (±0.15 V a side), fitted with an
+odd polynomial of degree 9, so the linear part is exactly the one that gives the cutoff.
+
+The cutoff comes from the linear equations, (j w C + G) v = b vs, on the same grid and with the
+same finder (measure/cutoff.py, -3.01 dB from the gain at 10 kHz) as the cutoff bench. The time
+responses step the full equations by the trapezoidal rule at 25.6 MHz, with a fixed-point loop on
+r_k inside each step.
+
+## Predistortion
+
+model/ladder.py holds the ideal ladder that set the MIM values. Each node has a capacitance to
+ground and a conductance: node 1 carries Rs (G) and n1 core outputs, node x carries nx, node 3
+carries RL (G) and n3, each core output a conductance go = G / A, with A the core's body gm x ro
+with its load. With Gm_in of nin cores,
+
+    Y1 v1 = nin G vin - G vx        Y1 = G + n1 go + s C1
+    Yx vx = G v1 - G v3             Yx = nx go + s Cx
+    Y3 v3 = G vx                    Y3 = G + n3 go + s C3
+
+so H = nin G^3 / D with D(s) = Y1 Yx Y3 + G^2 (Y1 + Y3). For a given G, A and cutoff, C1, Cx and
+C3 are chosen so that D's monic coefficients match Butterworth's. Ideal cores give C1 = C3 =
+G / wc and Cx = 2 G / wc, and lossy cores move capacitance from node x to nodes 1 and 3. The
+counts as built are nin = 3, n1 = 5, nx = 2 and n3 = 2.
+
+## Block runs
+
+Each run holds the block's ports at the whole filter's operating point at that code, read from
+its own operating-point run of the filter with the inputs at vcm. A port is driven by half a
+source on each side, through an ammeter, so one source gives the half-circuit quantity.
+
+- gm_core, once for each of its seven configurations (Gm_in, Rs, RL, Gm_a1, Gm_a3, Gm_b1, Gm_b3),
+  each at its own input and output voltages and its own load gate (vcn1, vcnx or vcn3): a DC
+  sweep for the curve, AC with the input driven (G and C_in at 10 kHz and 1 MHz), AC with the
+  output driven (g_o, C_out and C_io), and .noise of the output current for the core's current
+  noise density.
+- The gyrator's devices: the bench copies the gyrator's subcircuit from the netlist without its
+  capacitors and MIMs, brings node x out on two more ports, and drives nodes 1, x and 3 in turn.
+  Its four cores and three CMFBs are in it as drawn, so their junctions are the extraction's
+  (*Design failures*, F18). vcnK and vcnK_fb are held together at the operating point.
+- Mismatch: 20 gm_core and 20 cmfb instances in one deck at node 1's bias at code 32, with
+  mismatch switched on and the seed 11 set ahead of the corner's header. Each core's offset is
+  read with its loads on and off (vcn at 0), which splits it into the pair's and the loads' part.
+  The CMFBs' offset is the differential current into their node.
+
+The node CM errors of DR-10 enter through the operating point. The bench runs every block a
+second time with every node at vcm (fc_err_nocm_*) to show what the correction is worth.
+
+## Noise, offset, SNDR and IIP3
+
+Input noise: each core side's current noise S_k enters its output node as S_k/2 in the
+half-circuit. With Z_k the transimpedance from that node to v3 and H the gain,
+
+    vn^2 = 8 k T Rs + sum over cores of 2 |Z_k|^2 S_k / |H|^2
+
+The CMFBs, bias and DAC act on both sides alike, so their noise is common mode and has no term.
+
+Offset: each core's half-circuit offset current, as a sigma from the mismatch deck and scaled by
+its G against Rs's core, reaches the output through the DC transimpedance. The variances add.
+
+SNDR: a full-scale tone (100 mVpp differential, 200 kHz) over 32768 samples (256 cycles) after
+1024 samples of settling, with every core's noise and the source resistors' noise injected as
+seeded sequences shaped to their densities (1/f included). Everything but DC and the tone's bin
+up to 12.8 MHz counts as noise and distortion.
+
+IIP3: two noiseless tones of 20 mVpp differential each at 180 and 220 kHz, 12800 samples, the
+same tones and level as the transistor run (`make iip3`), measured by measure/intermod.py.
+
+## Results
+
+The figures below are from `signoff sim signoff/towchannelfilter.toml model --corner C`, one
+run a corner, with the gyrator as its extraction (the models configuration as CI runs it), and one
+run at tt with `--schematic`. The transistor figures beside them are the model bench's own AC runs
+for the cutoff, and the noise bench, the offset bench and `make iip3` for the rest
+(*Recorded runs outside CI*). The codes are the ones nearest 1.0 and 2.0 MHz at each corner (10 and 38 at tt,
+13 and 44 at ss_cold, 7 and 34 at ff_hot).
+
+| figure | tt | ss_cold | ff_hot | tt, schematic gyrator |
+|---|---|---|---|---|
+| cutoff error against the transistors, worst of codes 0, 1 MHz, 2 MHz, 63 (fc_err_pct, limit 5%) | 0.35% | 0.21% | 0.41% | 0.28% |
+| the same without the node CM correction (fc_err_nocm_pct) | 0.62% | 0.60% | 0.93% | 0.59% |
+| worst node CM error in the operating point, four codes | 0.68 mV | 1.13 mV | 1.04 mV | 0.68 mV |
+| step from code 0 to code 1, model / transistors | 6.26 / 6.26% | 6.24 / 6.23% | 5.74 / 5.75% | 6.23 / 6.27% |
+| node 1 / x / 3 total capacitance a side, code nearest 1 MHz | 2480 / 2116 / 2492 fF | 2470 / 2091 / 2469 fF | 2494 / 2148 / 2520 fF | 2457 / 2105 / 2458 fF |
+| input noise at 100 kHz, 1 MHz code | 213.75 nV/rtHz | 201.91 nV/rtHz | 231.26 nV/rtHz | 213.75 nV/rtHz |
+| input noise at 100 kHz, 2 MHz code | 157.33 nV/rtHz | 147.22 nV/rtHz | 172.04 nV/rtHz | 157.33 nV/rtHz |
+| SNDR, 100 mVpp 200 kHz, 1 MHz / 2 MHz code | 41.49 / 41.70 dB | 41.85 / 42.20 dB | 40.92 / 40.95 dB | 41.44 / 41.65 dB |
+| IIP3, mV peak differential a tone, 1 MHz / 2 MHz code | 770 / 844 | 719 / 776 | 846 / 942 | 771 / 844 |
+| pair / load offset sigma drawn, referred to the input | 1.94 / 2.18 mV | 1.92 / 2.21 mV | 1.97 / 2.13 mV | 1.94 / 2.18 mV |
+| output offset sigma, pairs / loads / CMFBs / total | 3.82 / 4.29 / 0.00 / 5.74 mV | 3.81 / 4.38 / 0.00 / 5.81 mV | 3.82 / 4.13 / 0.00 / 5.63 mV | 3.82 / 4.29 / 0.00 / 5.74 mV |
+
+At tt the transistors give the same noise (213.75 and 157.32 nV/rtHz, noise bench, extracted
+gyrator), with the same split: Gm_in 15.8%, Rs and RL 21.7%, the gyrator's cores 62.4% in the
+model, against 15.84, 21.65 and 62.43% from the noise bench's per-device split. The CMFBs, bias
+and DAC give under 1e-5 % there, as the model assumes. The offset bench gives 7.20 mV (extracted
+gyrator) and 6.27 mV (schematic) over its 20 samples of the whole filter, against the model's
+5.74 mV. The transistor two-tone run gives an IIP3 of 592 and 567 mV at codes 10 and 38, so the
+model reads 2.3 and 3.5 dB high. The SNDR is set by the noise. The THD of the same tone is
+-53.1 and -51.6 dBc (thd bench, tt), and the integrated output noise is about 42 dB below the
+tone.
+
+## What the model leaves out
+
+- The cores' output conductance is linear, and each core's curve is taken with its output held
+  at the operating point. The transistor two-tone run gives a lower IIP3 than the model (table
+  above), which points at the output swing and the drain junctions that the model does not bend.
+- The CM loops are not in the model's time responses. Their effect on the differential mode
+  enters only through each node's operating point.
+- The mismatch is drawn at one bias (node 1, code 32) and scaled by G for every core. The
+  offset bench draws the whole filter.
+- The 20 mismatch samples give the sigma within about 16% (one sigma of a sample sigma).

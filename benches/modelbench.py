@@ -12,8 +12,9 @@ from model.filter import TOPOLOGY, VCN, Ladder  # noqa: E402
 from model.netlist import (FIXTURE_NETS, GYRATOR_NETS, TCF_CORE_NETS, gyrator_devices,  # noqa: E402
                            mim_instances, node_capacitance, resistor)
 from model.figures import iip3, sndr  # noqa: E402
-from tcfbench import ROOT, codes_near, deck, env, run, run_dir  # noqa: E402
+from tcfbench import ROOT, codes_near, deck, env, report, run, run_dir  # noqa: E402
 
+FIXTURE = os.path.join(ROOT, "benches/fixture.spice")
 OFFSET_CODE = 32
 MISMATCH_SAMPLES = 20
 MISMATCH_SEED = 11
@@ -25,6 +26,9 @@ PROBES = {"vcm": "v(vcm)", "ip": "v(inp)", "in": "v(inn)",
           "3p": "v(outp)", "3n": "v(outn)", "vcn1": "v(x1.vcn1)", "vcnx": "v(x1.vcnx)",
           "vcn3": "v(x1.vcn3)", "vbp": "v(x1.xcore.vbp)"}
 
+# Input pins and ladder nodes, each side
+SIGNAL_NETS = ("ip", "in", "1p", "1n", "xp", "xn", "3p", "3n")
+
 # Core kinds: the nets on the core's inp, inn, outp and outn as built
 KINDS = {"gi": ("in", "ip", "1p", "1n"), "rs": ("1p", "1n", "1p", "1n"),
          "rl": ("3p", "3n", "3p", "3n"), "a1": ("1n", "1p", "xp", "xn"),
@@ -33,7 +37,7 @@ KINDS = {"gi": ("in", "ip", "1p", "1n"), "rs": ("1p", "1n", "1p", "1n"),
 
 
 def progress(text):
-    print(f"model: {text}", file=sys.stderr, flush=True)
+    report(f"model: {text}")
 
 
 def leaf_deck(title, body, seed=None):
@@ -167,7 +171,7 @@ def mismatch_runs(op):
         diff.append(((cmfb[f"i(va_k{k}_op)"] - cmfb[f"i(va_k{k}_on)"]) / 2)[0])
     pair, total = np.array(pair), np.array(total)
     return {"pair": mismatch_sigma(pair), "load": mismatch_sigma(total - pair),
-            "total": mismatch_sigma(total), "cmfb_diff": mismatch_sigma(diff)}
+            "cmfb_diff": mismatch_sigma(diff)}
 
 
 def ladder_at(tag, op, caps, temp):
@@ -177,9 +181,6 @@ def ladder_at(tag, op, caps, temp):
     cores = {name: kinds[kind] for name, kind, *_ in TOPOLOGY}
     return Ladder(cores=cores, gyrator=read_gyrator(folder, tag), node_caps=caps,
                   r_source=resistor(FIXTURE, "rsp"), temp_c=temp)
-
-
-FIXTURE = os.path.join(ROOT, "benches/fixture.spice")
 
 
 def main():
@@ -207,7 +208,7 @@ def main():
     for k, code in enumerate(tested):
         progress(f"block runs at code {code}, {k + 1} of {len(tested)}")
         ladders[code] = ladder_at(f"c{code}", ops[code], caps, temp)
-        at_vcm = {name: (ops[code]["vcm"] if name[0] in "i13x" and name[1] in "pn" else value)
+        at_vcm = {name: ops[code]["vcm"] if name in SIGNAL_NETS else value
                   for name, value in ops[code].items()}
         fc_plain = ladder_at(f"c{code}_vcm", at_vcm, caps, temp).cutoff()
         fc_model = ladders[code].cutoff()
@@ -217,7 +218,7 @@ def main():
         print(f"fc_tran_c{code}_mhz = {fc_tran[code] / 1e6:.4f}")
         print(f"fc_err_c{code}_pct = {errors[code]:.2f}")
         print(f"fc_err_nocm_c{code}_pct = {plain[code]:.2f}")
-        cm = max(abs(ops[code][n] - ops[code]["vcm"]) for n in ("1p", "1n", "xp", "xn", "3p", "3n"))
+        cm = max(abs(ops[code][n] - ops[code]["vcm"]) for n in SIGNAL_NETS[2:])
         print(f"node_cm_c{code}_mv = {1e3 * cm:.2f}")
 
     # Step from code 0 to code 1, the largest nominal step
@@ -242,7 +243,7 @@ def main():
         print(f"sndr_model_{tag}_db = {sndr(ladder):.2f}")
         amplitude = iip3(ladder)
         print(f"iip3_model_{tag}_mv = {1e3 * amplitude:.1f}")
-        print(f"iip3_model_{tag}_dbv = {20 * np.log10(amplitude):.2f}")
+        print(f"iip3_model_{tag}_dbv = {20 * np.log10(amplitude / np.sqrt(2)):.2f}")
 
     # Offset: pairs, loads and CMFB at the offset bench's code
     progress(f"mismatch samples at code {OFFSET_CODE}")

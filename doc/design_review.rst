@@ -127,8 +127,9 @@ or a budget is at risk, and low means that a user must be told.
      - medium
      - 4 pF vbp decoupling, and CMFB bandwidth well above the vbp settling.
      - make codestep (*Recorded runs outside CI*).
-     - Run recorded. The output CM settles within 10 us, with excursions up to 18 mV (first cut,
-       schematic). The 1 us vbp settling is not shown.
+     - Run recorded. The output CM is within 1.9 mV of vcm 10 us after each step, with
+       excursions up to 21.2 mV (sim codestep C, extracted gyrator). The 1 us vbp settling is not
+       shown.
    * - R2-1
      - nfet_01v8 loads need vcn above the supply at ss_cold and load node 1 with about 1 pF of
        drain.

@@ -44,12 +44,12 @@ late. The output common mode then settles within 1.5 mV of vcm, and no node latc
 |---|---|---|
 | vdd, vcm and iref ramp together over 10 us, codes 32, 0 and 63, 100 mVpp 200 kHz tone | function bench, tt, ss_cold, ff_hot | output CM within 1.49 mV of vcm at 90 to 100 us (0.88 mV at code 32), amplitude growth at most 0.13 dB |
 | vcm 5 us behind vdd, code 32, inputs at vcm | vcmlag bench, tt, ss_cold, ff_hot | source-to-well forward bias up to 0.415 V, output CM within 0.80 mV of vcm at 80 us |
-| code 32 to 0 to 63 while running, 100 mVpp tone | codestep bench, first cut, schematic | output CM settles within 10 us of each step, excursions up to 18 mV |
+| code 32 to 0 to 63 while running, 100 mVpp tone | codestep bench, tt, ss_cold, ff_hot | output CM within 1.9 mV of vcm 10 us after each step, excursions up to 21.2 mV |
 | iref after vdd | not run | |
 
-The function and vcmlag rows come from `signoff sim signoff/towchannelfilter.toml BENCH --corner
-C` with the extracted gyrator. The codestep row is recorded in *Recorded runs outside CI*,
-section *Code changes while running*, and was not repeated on the present design.
+The function, vcmlag and codestep rows come from `signoff sim signoff/towchannelfilter.toml
+BENCH --corner C` with the extracted gyrator. The vcmlag and codestep runs are recorded in
+*Recorded runs outside CI*.
 
 ## Pins
 

@@ -30,18 +30,19 @@ iref arriving late is not run.
 
 The code is 32 until 40 us, 0 until 70 us, then 63, with the code pins driven through 1 kOhm
 with 1 ns edges and a 100 mVpp 200 kHz tone throughout. The table gives the output CM minus vcm,
-in mV.
+in mV, from `signoff sim signoff/towchannelfilter.toml codestep --corner C` on the current design
+with the extracted gyrator.
 
 | corner | before | step 32 to 0: peak / min | 10 us after | 25 us after | step 0 to 63: peak / min | 10 us after | 25 us after |
 |---|---|---|---|---|---|---|---|
-| tt | 1.74 | 0.97 / -6.24 | -1.99 | -1.99 | 14.23 / -11.57 | 2.79 | 2.79 |
-| ss_cold | 9.16 | 7.97 / -0.09 | 3.44 | 3.44 | 18.43 / -5.55 | 11.48 | 11.48 |
-| ff_hot | -4.04 | -4.14 / -11.21 | -6.98 | -6.98 | 7.29 / -15.12 | -3.68 | -3.68 |
+| tt | 0.42 | 16.71 / -0.49 | 1.90 | -0.13 | 12.63 / -16.08 | -0.40 | -0.21 |
+| ss_cold | 1.38 | 8.34 / -0.08 | 1.18 | 0.34 | 7.40 / -6.30 | 0.88 | 0.96 |
+| ff_hot | -0.13 | 21.25 / -1.10 | 1.31 | -0.72 | 13.40 / -20.92 | -0.74 | -0.66 |
 
-The output CM settles within 10 us of each step at every corner (the 10 us and 25 us values
-agree to 0.1 mV), with excursions up to 18 mV on the 0 to 63 step. The settling time itself
-(about 1 us for vbp in DR-12) was not measured by this run. The DAC's gate nets alone take
-0.5 to 0.9 us for bit 5 (*Bias and DAC*, scratch transient).
+Each step kicks the output CM by up to 21.2 mV (ff_hot, 32 to 0), and 10 us later it is within
+1.9 mV of vcm at every corner, within 1.0 mV after 25 us. The settling time itself (about 1 us
+for vbp in DR-12) was not measured by this run. The DAC's gate nets alone take 0.5 to 0.9 us for
+bit 5 (*Bias and DAC*, scratch transient).
 
 ## DAC headroom at sf 0.57 V, 0 C (R3-1)
 

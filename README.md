@@ -66,9 +66,11 @@ gyrator. Every binding row is met at every corner with the extracted gyrator, an
 project's rows and its goal of 55 degrees of CM margin. The stretch row for THD is met; the
 stretch row for offset is missed. signoff/gyrator.toml (the drawn gyrator alone) passes DRC in
 KLayout's and Magic's decks, LVS, PEX and the row gyrator_inductive at the three corners, and
-ends SIGNOFF PASS. The models configuration ends SIGNOFF OPEN, because the offset stretch row is
-missed and other items stand in signoff/pending. The model row is from `signoff sim
-signoff/towchannelfilter.toml model --corner C` (the schematic column with `--schematic`).
+ends SIGNOFF PASS. The models configuration ends SIGNOFF PASS too, with both planted circuit
+faults (gyrator_uncrossed, dac_bit1_short) caught. The offset stretch row is missed, which gates
+nothing, and the items in signoff/pending stay open. The model row's tt, ss_cold and ff_hot
+figures are those of the CI run, and its schematic figure is from `signoff sim
+signoff/towchannelfilter.toml model --corner tt --schematic`.
 
 The crossings (`make crossings`, *Recorded runs outside CI*) were run once with the extracted gyrator: every
 locked row holds at all nine, including fc_hi 2.12 MHz at sf 0.57 V 0 C cap high (design review
@@ -118,8 +120,8 @@ SKY130A kit under $PDK_ROOT; Magic and Netgen; and `signoff`):
 `signoff` is a tool this project needs: the sign-off command installed on the machine. It runs
 the benches at the locked corners, checks the drawn gyrator (DRC, LVS, extraction) and judges
 each figure against the locked limits in signoff/towchannelfilter.limits.toml and
-signoff/gyrator.limits.toml. Only its last line **SIGNOFF PASS** is signed off. The models
-configuration ends SIGNOFF OPEN while a part is on the pending list.
+signoff/gyrator.limits.toml. Only its last line **SIGNOFF PASS** is signed off. What signoff/pending
+lists is not signed off by it, and CI prints that list before the runs.
 
 Other targets: `make layout` (build/layout/gyrator.gds, never committed, and
 doc/gyrator_layout.png), `make crossings` and `make irefrange` (the crossings and the reference

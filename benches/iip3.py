@@ -6,9 +6,8 @@ import sys
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 from measure.intermod import two_tone  # noqa: E402
 from measure.spectrum import resample_uniform  # noqa: E402
-from measure.spice_io import read_wrdata  # noqa: E402
-from tcfbench import codes_near, deck, report, run, run_dir  # noqa: E402
-from thd import FS, T_SETTLE  # noqa: E402
+from tcfbench import codes_near, report  # noqa: E402
+from thd import FS, T_SETTLE, tone_record  # noqa: E402
 
 # Tones 40 kHz apart on a 20 kHz grid, so 2f1-f2 (140 kHz) and 2f2-f1 (260 kHz) are bins too
 F1 = 180e3
@@ -16,35 +15,17 @@ F2 = 220e3
 RECORD = 50e-6
 LEVELS_VPP = (0.02, 0.04)
 
-# Two sources in series a side, each side a quarter of a tone's differential peak-to-peak
-TRAN = """
-vdd vdd 0 {{vdd}}
-vcm vcm 0 {{vdd-0.2}}
-iref vdd iref dc 1u
-.param code={code}
-vsp1 sp sp1 dc 0 sin(0 {peak} {f1})
-vsp2 sp1 vcm dc 0 sin(0 {peak} {f2})
-vsn1 sn sn1 dc 0 sin(0 -{peak} {f1})
-vsn2 sn1 vcm dc 0 sin(0 -{peak} {f2})
-X1 inp inn outp outn iref d5 d4 d3 d2 d1 d0 vcm vdd 0 towchannelfilter
-.control
-set num_threads=1
-set wr_singlescale
-set numdgt=12
-tran 5n {tstop} 0 20n
-wrdata {name}.txt v(outp,outn)
-.endc
-"""
-
 
 def two_tone_at(code, vpp):
     """IIP3 result for two vpp tones (differential, V, each) at code"""
     name = f"iip3_c{code}_a{round(1e3 * vpp)}"
+
+    # Put two sources in series a side, each side a quarter of a tone's peak-to-peak
     peak = f"{1e3 * vpp / 4:g}m"
-    run(name, deck(f"two tones at code {code}", TRAN.format(
-        code=code, peak=peak, f1=F1, f2=F2, tstop=T_SETTLE + RECORD, name=name)))
-    d = read_wrdata(os.path.join(run_dir(), f"{name}.txt"), ["v(outp,outn)"], single_scale=True)
-    v = resample_uniform(d.scale, d["v(outp,outn)"], T_SETTLE, round(RECORD * FS), FS)
+    sources = "\n".join([f"vsp1 sp sp1 dc 0 sin(0 {peak} {F1})", f"vsp2 sp1 vcm dc 0 sin(0 {peak} {F2})",
+                         f"vsn1 sn sn1 dc 0 sin(0 -{peak} {F1})", f"vsn2 sn1 vcm dc 0 sin(0 -{peak} {F2})"])
+    t, v = tone_record(code, sources, T_SETTLE + RECORD, name, f"two tones at code {code}")
+    v = resample_uniform(t, v, T_SETTLE, round(RECORD * FS), FS)
     return two_tone(v, FS, F1, F2, vpp / 2)
 
 

@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 from measure.spice_io import parse_values, read_wrdata  # noqa: E402
-from model.blocks import mismatch_sigma, read_cores, read_gyrator, read_mims  # noqa: E402
+from model.blocks import mismatch_sigma, read_cores, read_gyrator  # noqa: E402
 from model.filter import TOPOLOGY, VCN, Ladder  # noqa: E402
 from model.netlist import (FIXTURE_NETS, GYRATOR_NETS, TCF_CORE_NETS, gyrator_devices,  # noqa: E402
                            mim_instances, node_capacitance, resistor)
@@ -124,17 +124,15 @@ def block_runs(tag, op):
 
 
 def mim_run(sizes):
-    """Capacitance of each MIM size at the corner, 1 MHz"""
+    """Capacitance of each MIM size at the corner, 1 MHz: {(w, l): farads}"""
+    sizes = sorted(sizes)
     lines, control = [], [".control", "set num_threads=1", "set numdgt=12", "ac lin 1 1meg 1meg"]
-    for k, (w, l) in enumerate(sorted(sizes)):
-        name = f"mim_{w:g}_{l:g}".replace(".", "p")
+    for k, (w, l) in enumerate(sizes):
         lines += [f"vm{k} m{k} 0 dc 0 ac 1", f"Xm{k} m{k} 0 sky130_fd_pr__cap_mim_m3_1 w={w} l={l}"]
-        control += [f"let q = -imag(i(vm{k}))/(2*pi*1e6)", f'echo "{name} = $&q"']
+        control += [f"let mim{k} = -imag(i(vm{k}))/(2*pi*1e6)", f"print mim{k}"]
     out = run("model_mim", leaf_deck("model MIM values", "\n".join(lines + control + [".endc"])))
-    path = os.path.join(run_dir(), "model_mim.txt")
-    with open(path, "w") as handle:
-        handle.write("\n".join(ln for ln in out.splitlines() if ln.startswith("mim_")) + "\n")
-    return read_mims(path)
+    values = parse_values(out, [f"mim{k}" for k in range(len(sizes))], source="model_mim.log")
+    return {size: values[f"mim{k}"] for k, size in enumerate(sizes)}
 
 
 def mismatch_runs(op):

@@ -32,25 +32,28 @@ write noise_parts_c{code}.raw
 """
 
 
+def grid_point(scale, f):
+    """Index of f in the sweep, which must hold it"""
+    k = min(range(len(scale)), key=lambda i: abs(scale[i] - f))
+    if abs(scale[k] / f - 1) > 1e-6:
+        raise SystemExit(f"noise: {f:g} Hz is not a grid point of the sweep")
+    return k
+
+
 def density(code):
     """Differential input-referred density at 10 kHz, 100 kHz and 1 MHz, in nV/rtHz"""
     run(f"noise_c{code}", deck(f"noise at code {code}", NOISE.format(code=code)))
     d = read_wrdata(os.path.join(run_dir(), f"noise_c{code}.txt"), ["inoise_spectrum"])
     out = {}
     for f in (10e3, 100e3, 1e6):
-        k = min(range(len(d.scale)), key=lambda i: abs(d.scale[i] - f))
-        if abs(d.scale[k] / f - 1) > 1e-6:
-            raise SystemExit(f"noise: {f:g} Hz is not a grid point of the sweep")
-        out[f] = 2e9 * float(d["inoise_spectrum"][k])
+        out[f] = 2e9 * float(d["inoise_spectrum"][grid_point(d.scale, f)])
     return out
 
 
 def shares(code, roles):
     """Each group's share of the noise power at SHARE_HZ, and the 1/f part of the total"""
     plot = read_raw(os.path.join(run_dir(), f"noise_parts_c{code}.raw"))
-    k = min(range(len(plot.scale)), key=lambda i: abs(plot.scale[i] - SHARE_HZ))
-    if abs(plot.scale[k] / SHARE_HZ - 1) > 1e-6:
-        raise SystemExit(f"noise: {SHARE_HZ:g} Hz is not a grid point of the sweep")
+    k = grid_point(plot.scale, SHARE_HZ)
     point = {name: values[k] for name, values in plot.vectors.items()}
     powers = group_powers(device_densities(point), roles)
     return shares_pct(powers), 100 * flicker_fraction(point)

@@ -16,14 +16,13 @@ CYCLES = 8
 VPP = 0.1
 SWEEP_VPP = (0.02, 0.05, 0.1, 0.2, 0.4)
 
-# Each side's source carries a quarter of the differential peak-to-peak
+# Whole filter at a code, driven by the sources given
 TRAN = """
 vdd vdd 0 {{vdd}}
 vcm vcm 0 {{vdd-0.2}}
 iref vdd iref dc 1u
 .param code={code}
-vsp sp vcm dc 0 sin(0 {peak} {f0})
-vsn sn vcm dc 0 sin(0 -{peak} {f0})
+{sources}
 X1 inp inn outp outn iref d5 d4 d3 d2 d1 d0 vcm vdd 0 towchannelfilter
 .control
 set num_threads=1
@@ -35,15 +34,22 @@ wrdata {name}.txt v(outp,outn)
 """
 
 
+def tone_record(code, sources, tstop, name, title):
+    """Time points and v(outp,outn) of the filter at code from its sources"""
+    run(name, deck(title, TRAN.format(code=code, sources=sources, tstop=tstop, name=name)))
+    d = read_wrdata(os.path.join(run_dir(), f"{name}.txt"), ["v(outp,outn)"], single_scale=True)
+    return d.scale, d["v(outp,outn)"]
+
+
 def thd_at(code, vpp=VPP, name=None):
     """THD of the output for a vpp (differential, V) tone at code"""
     name = name or f"thd_c{code}"
-    tstop = T_SETTLE + CYCLES / F0
+
+    # Give each side's source a quarter of the differential peak-to-peak
     peak = f"{1e3 * vpp / 4:g}m"
-    run(name, deck(f"thd at code {code}", TRAN.format(code=code, f0=F0, tstop=tstop, peak=peak,
-                                                      name=name)))
-    d = read_wrdata(os.path.join(run_dir(), f"{name}.txt"), ["v(outp,outn)"], single_scale=True)
-    v = resample_uniform(d.scale, d["v(outp,outn)"], T_SETTLE, int(CYCLES * FS / F0), FS)
+    sources = f"vsp sp vcm dc 0 sin(0 {peak} {F0})\nvsn sn vcm dc 0 sin(0 -{peak} {F0})"
+    t, v = tone_record(code, sources, T_SETTLE + CYCLES / F0, name, f"thd at code {code}")
+    v = resample_uniform(t, v, T_SETTLE, int(CYCLES * FS / F0), FS)
     return thd_dbc(v, FS, F0, nharm=9)
 
 

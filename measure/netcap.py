@@ -23,37 +23,40 @@ def _farads(token, where):
     return number * scale
 
 
-def read_capacitors(path, subckt=None):
-    """Return {(net_a, net_b): farads} for every C element, in one subcircuit or at the top"""
+def elements(path, subckt=None):
+    """(place, words) of each element line in one subcircuit, or at the top level outside any"""
     if not os.path.isfile(path):
         raise MeasurementError(f"{path}: no such file")
-    pairs = defaultdict(float)
-    inside = subckt is None
-    found = subckt is None
+    inside, found = subckt is None, subckt is None
     with open(path, encoding="ascii", errors="replace") as handle:
         for number, line in enumerate(handle, 1):
             words = line.split()
             if not words or words[0].startswith("*"):
                 continue
             head = words[0].lower()
-            if subckt is not None and head == ".subckt":
-                inside = len(words) > 1 and words[1] == subckt
+            if head == ".subckt":
+                inside = subckt is not None and len(words) > 1 and words[1] == subckt
                 found = found or inside
-                continue
-            if subckt is not None and head == ".ends":
-                inside = False
-                continue
-            if not inside or head[0] != "c":
-                continue
-            where = f"{path}:{number}"
-            if len(words) < 4:
-                raise MeasurementError(f"{where}: capacitor with no value")
-            value = _farads(words[3], where)
-            a, b = sorted(words[1:3])
-            if a != b:
-                pairs[(a, b)] += value
+            elif head == ".ends":
+                inside = subckt is None
+            elif inside:
+                yield f"{path}:{number}", words
     if not found:
         raise MeasurementError(f"{path}: no subcircuit {subckt}")
+
+
+def read_capacitors(path, subckt=None):
+    """Return {(net_a, net_b): farads} for every C element, in one subcircuit or at the top"""
+    pairs = defaultdict(float)
+    for where, words in elements(path, subckt):
+        if words[0][0].lower() != "c":
+            continue
+        if len(words) < 4:
+            raise MeasurementError(f"{where}: capacitor with no value")
+        value = _farads(words[3], where)
+        a, b = sorted(words[1:3])
+        if a != b:
+            pairs[(a, b)] += value
     return dict(pairs)
 
 

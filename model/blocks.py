@@ -76,35 +76,6 @@ def read_cores(folder, tag, kinds):
     return cores
 
 
-def read_cmfbs(folder, tag, nodes):
-    """(g, c) of each CMFB's differential input at its node"""
-    names = [f"i(va_c{node}_{port})" for node in nodes for port in ("op", "on")]
-    data = _read(os.path.join(folder, f"{tag}_cmfb.txt"), names, complex_values=True,
-                 single_scale=True)
-    omega = 2 * np.pi * data.scale[-1]
-    out = {}
-    for node in nodes:
-        y = -_half(data, f"c{node}", "o") / 0.5
-        out[node] = (float(y[0].real), float(y[-1].imag / omega))
-    return out
-
-
-def read_mims(path):
-    """{(w, l): farads} from the MIM run"""
-    from measure.spice_io import read_values
-    try:
-        values = read_values(path)
-    except MeasurementError as exc:
-        raise ModelError(f"MIM run: {exc}") from None
-    out = {}
-    for name, farads in values.items():
-        parts = name.split("_")
-        if len(parts) != 3 or parts[0] != "mim" or not farads > 0:
-            raise ModelError(f"{path}: {name} = {farads} is not a MIM's capacitance")
-        out[(float(parts[1].replace("p", ".")), float(parts[2].replace("p", ".")))] = farads
-    return out
-
-
 def mismatch_sigma(samples):
     """Sample sigma of a table of offsets; at least three samples"""
     values = np.asarray(samples, dtype=float)

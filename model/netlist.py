@@ -5,7 +5,8 @@ import re
 
 import numpy as np
 
-from measure.netcap import read_capacitors
+from measure.errors import MeasurementError
+from measure.netcap import elements, read_capacitors
 from .filter import INDEX, ModelError
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -37,30 +38,14 @@ def stamp(matrix, net_a, net_b, farads, nets):
 
 def mim_instances(path, subckt=None):
     """[(top net, bottom net, w, l)] of every MIM instance, in one subcircuit or at the top"""
-    if not os.path.isfile(path):
-        raise ModelError(f"{path}: no such file")
-    found, inside, seen = [], subckt is None, subckt is None
-    with open(path, encoding="ascii", errors="replace") as handle:
-        for number, line in enumerate(handle, 1):
-            words = line.split()
-            if not words or words[0].startswith("*"):
-                continue
-            head = words[0].lower()
-            if head == ".subckt":
-                inside = subckt is not None and len(words) > 1 and words[1] == subckt
-                seen = seen or inside
-                continue
-            if head == ".ends":
-                inside = subckt is None
-                continue
-            if not inside or head[0] != "x" or MIM not in words:
-                continue
-            size = dict(re.findall(r"\b([wl])\s*=\s*([0-9.eE+-]+)", line))
-            if set(size) != {"w", "l"} or words.index(MIM) != 3:
-                raise ModelError(f"{path}:{number}: cannot read the MIM's nets, w and l")
-            found.append((words[1], words[2], float(size["w"]), float(size["l"])))
-    if not seen:
-        raise ModelError(f"{path}: no subcircuit {subckt}")
+    found = []
+    for where, words in elements(path, subckt):
+        if words[0][0].lower() != "x" or MIM not in words:
+            continue
+        size = dict(re.findall(r"\b([wl])\s*=\s*([0-9.eE+-]+)", " ".join(words)))
+        if set(size) != {"w", "l"} or words.index(MIM) != 3:
+            raise ModelError(f"{where}: cannot read the MIM's nets, w and l")
+        found.append((words[1], words[2], float(size["w"]), float(size["l"])))
     return found
 
 
@@ -70,15 +55,19 @@ def node_capacitance(levels, mim_farads):
     ``levels`` is a list of (netlist path, subcircuit or None, net map); ``mim_farads`` maps a
     MIM's (w, l) to its capacitance at the corner.
     """
+    bad = [size for size, farads in mim_farads.items() if not farads > 0]
+    if bad:
+        raise ModelError(f"MIM {bad[0]}: no positive capacitance")
     matrix = np.zeros((4, 4))
     for path, subckt, nets in levels:
         try:
             pairs = read_capacitors(path, subckt=subckt)
+            mims = mim_instances(path, subckt)
         except ValueError as exc:
             raise ModelError(str(exc)) from None
         for (net_a, net_b), farads in pairs.items():
             stamp(matrix, net_a, net_b, farads, nets)
-        for top, bottom, w, l in mim_instances(path, subckt):
+        for top, bottom, w, l in mims:
             if top not in nets and bottom not in nets:
                 continue
             if (w, l) not in mim_farads:
@@ -88,19 +77,18 @@ def node_capacitance(levels, mim_farads):
 
 
 def resistor(path, name):
-    """Value (ohm) of one resistor element of a netlist"""
-    if not os.path.isfile(path):
-        raise ModelError(f"{path}: no such file")
-    with open(path, encoding="ascii", errors="replace") as handle:
-        for line in handle:
-            words = line.split()
-            if words and words[0].lower() == name.lower():
-                match = re.fullmatch(r"([0-9.]+(?:[eE][+-]?\d+)?)(k|meg)?", words[3].lower()) \
-                    if len(words) > 3 else None
-                if not match:
-                    raise ModelError(f"{path}: cannot read the value of {name}")
-                scale = {"k": 1e3, "meg": 1e6, None: 1.0}[match.group(2)]
-                return float(match.group(1)) * scale
+    """Value (ohm) of one top-level resistor element of a netlist"""
+    try:
+        for where, words in elements(path):
+            if words[0].lower() != name.lower():
+                continue
+            match = re.fullmatch(r"([0-9.]+(?:[eE][+-]?\d+)?)(k|meg)?", words[3].lower()) \
+                if len(words) > 3 else None
+            if not match:
+                raise ModelError(f"{where}: cannot read the value of {name}")
+            return float(match.group(1)) * {"k": 1e3, "meg": 1e6, None: 1.0}[match.group(2)]
+    except MeasurementError as exc:
+        raise ModelError(str(exc)) from None
     raise ModelError(f"{path}: no resistor {name}")
 
 

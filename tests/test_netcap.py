@@ -27,6 +27,7 @@ def test_top_level(cases):
     print("netcap: top level alone")
     pairs = read_capacitors(cases / "netcap.spice")
     assert to_net(pairs, "top", "vss") == pytest.approx(1e-15)
+    assert list(pairs) == [("top", "vss")]
 
 
 def test_missing_file(tmp_path):

@@ -62,9 +62,15 @@ def test_known_shares_per_group():
     assert shares["gyrator_cores"] == pytest.approx(6400 / 165)
 
 
-def test_shares_from_an_ngspice_plot(cases):
+@pytest.fixture
+def noise_raw(cases, ngspice):
+    """Rawfile of the resistor ladder's noise plot, written by tests/cases/make_noise_case.cir"""
+    return ngspice((cases / "make_noise_case.cir").read_text()) / "noise_parts.raw"
+
+
+def test_shares_from_an_ngspice_plot(noise_raw):
     print("noise groups: ngspice's plot of a resistor ladder splits as its analysis does")
-    plot_data = read_raw(cases / "noise_parts.raw")
+    plot_data = read_raw(noise_raw)
     assert list(plot_data.scale) == [1e3, 1e4]
     point = {name: values[0] for name, values in plot_data.vectors.items()}
     rules = ((("rsp",), "source"), (("rl",), "load"), (("x1", "xcore", "xgi1"), "gm_in"))
@@ -119,12 +125,18 @@ def test_empty_or_garbled_plot_raises(vectors, message):
         device_densities(vectors)
 
 
-def test_raw_reader_refuses_garbled_files(cases):
+def test_raw_reader_refuses_garbled_files(cases, noise_raw, tmp_path):
     print("noise groups: truncated, text and empty rawfiles raise")
+
+    # Keep the first 45 lines, or put "abc" in line 30
+    lines = noise_raw.read_text().splitlines(keepends=True)
+    truncated, text = tmp_path / "truncated.raw", tmp_path / "text.raw"
+    truncated.write_text("".join(lines[:45]))
+    text.write_text("".join(lines[:29] + ["abc\n"] + lines[30:]))
     with pytest.raises(MeasurementError, match="truncated"):
-        read_raw(cases / "noise_parts_truncated.raw")
+        read_raw(truncated)
     with pytest.raises(MeasurementError, match="not a number"):
-        read_raw(cases / "noise_parts_text.raw")
+        read_raw(text)
     with pytest.raises(MeasurementError):
         read_raw(cases / "empty.txt")
 

@@ -1,6 +1,5 @@
 * noise case, resistors in a hierarchy
-* Run ngspice -b make_noise_case.cir here for noise_parts.raw. noise_parts_truncated.raw keeps
-* its first 45 lines, and noise_parts_text.raw has "abc" in line 30.
+* tests/test_noise_groups.py runs it in a temporary folder for noise_parts.raw
 .subckt leaf a b
 r1 a b 1k
 .ends leaf

@@ -89,10 +89,12 @@ against extracted and the error budget), *Design review table* (the findings and
 *Bias and DAC*.
 
 The model (model/, bench model) writes the ladder's state equations with every value from block
-runs at the corner. Its cutoff agrees with the transistors' within 0.41% at every corner, and it
-gives the figures too long for transistor runs in CI: at tt, an SNDR of 41.5 dB for a full-scale
-200 kHz tone with the noise, and an IIP3 of 770 mV peak differential a tone at the code nearest
-1.0 MHz, against 592 mV from the transistor two-tone run (`make iip3`).
+runs at the corner. Its cutoff agrees with the transistors' within 0.41% at every corner (CI run,
+extracted gyrator), and it gives the figures too long for transistor runs in CI. From the model at
+tt (`signoff sim signoff/towchannelfilter.toml model --corner tt`, extracted gyrator), a
+full-scale 200 kHz tone with the noise has an SNDR of 41.5 dB, and the IIP3 at the code nearest
+1.0 MHz is 770 mV peak differential a tone, against 592 mV from the transistor two-tone run
+(`make iip3`, tt, extracted gyrator).
 
 ![Response over codes](doc/response.png)
 

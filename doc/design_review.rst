@@ -3,7 +3,8 @@ Design review table
 
 The plan was reviewed before any circuit existed (DR-1 to DR-12), again after the first cut for
 the loads and node x's CM loop (R2-1, R2-2), and a third time on the first cut as built, with the
-crossings, start-up variants and reference-current cases simulated (R3-1 to R3-5). Each row gives
+crossings, start-up variants and reference-current cases simulated (R3-1 to R3-5). A fourth round
+read the plan for the tuning loop before any of it was designed (R4-1 to R4-11). Each row gives
 the case that fails, its severity, what was done and the test or run that shows it. When you
 change a cell, rerun the tests and runs named in its rows. No finding eased a limit.
 
@@ -194,3 +195,101 @@ or a budget is at risk, and low means that a user must be told.
      - make irefrange (*Recorded runs outside CI*).
      - Recorded (make irefrange, extracted gyrator). The code range holds from 0.95 to 1.15 uA,
        and at 0.90 uA fc_hi is 1.986 MHz at sf 0.57 V 0 C cap high.
+   * - R4-1
+     - A switched-capacitor reference in MIM moves -11.1% at ss_cold and +11.6% at ff_hot, while
+       the nodes, which are about 85% device capacitance, move about 1%. The tuned cutoff is then
+       10.4% off at both locked extremes.
+     - high
+     - The master is a replica of the gyrator section whose nodes 1 and 3 copy the filter's device
+       by device, so its frequency follows the filter's G / C.
+     - Master bench, k_err_pct at codes 0, 32 and 63 at every corner (within 2%), and the tuning
+       bench's tune_err_pct at ss_cold and ff_hot.
+     - Open. The master and the tuning loop are not built (signoff/pending tcf_master, tcf_tuned).
+   * - R4-2
+     - In a balance of G dV against charge packets, the master's 5.8 mV input offset sigma against
+       at most 100 mV of dV is a 5.8% sigma error in G.
+     - high
+     - The master oscillates and the logic counts whole periods, so a static offset moves only the
+       duty cycle of osc.
+     - Master bench over 10 fixed-seed samples at tt, worst k_err_pct.
+     - Open. The master is not built (signoff/pending tcf_master).
+   * - R4-3
+     - With an integrator, the settle rule, the ripple at the strobe and the 300 us tuning time
+       could not all hold (2.1 to 6.4% of ripple error).
+     - medium
+     - No integrator. Each trial counts clk_ref cycles over 16 periods of osc, about 190 us in all.
+     - Tuning bench, tune_time_us at tgt 31 and 63. The SystemVerilog testbench checks the window
+       count for every target.
+     - Open. The tuning logic is not built (signoff/pending tune_fsm, tcf_tuned).
+   * - R4-4
+     - A reference string from vdd through vcm moves the wells' CM by 1.9 mV over the supply range
+       (about 5% of cutoff) and puts about 2 uA into vcm.
+     - medium
+     - The replica master needs no voltage reference. Its wells sit on its own nodes, and vcm
+       carries junction current only.
+     - Tuning bench at both ends of the supply (crossings run). The datasheet states vcm's current.
+     - Open. The tuning loop is not built (signoff/pending tcf_tuned).
+   * - R4-5
+     - 33 to 57 flip-flops on clk_ref take 21.6 to 37.3 uW at 16 MHz before the clock tree, over
+       the logic's 20 uW.
+     - medium
+     - Only the synchroniser and the two counters run on clk_ref, tgt and m are captured once, and
+       clk_ref is gated after done.
+     - tuneflow bench, the routed logic's power from the testbench's activity (project row, within
+       12 uW).
+     - Open. The tuning logic is not built (signoff/pending tune_fsm,
+       towchannelfilter:spec:tune_slack).
+   * - R4-6
+     - The n-well capacitance, about 85% of each node, has no corner in the kit. The locked corners
+       show only the transistors' and MIMs' spread, so the untuned cutoff spreads further on
+       silicon.
+     - medium
+     - The replica master tracks the wells by construction. The datasheet states beside the untuned
+       code table that the kit gives the wells no corner.
+     - Model bench, the cutoff's change for +10% and -10% of the n-well capacitance at each corner
+       (fc_well_p10_pct, fc_well_m10_pct).
+     - Shown for the filter alone (model bench, every corner). The master's share follows with the
+       master.
+   * - R4-7
+     - A negative core across port 1 or 3 makes the mode v1 = v3 a latch. At 1.5 times each port's
+       losses, D(s) has a real root at +3.26 /us while the complex pair is damped.
+     - high
+     - The negative conductance sits at node x only, sized from the marginal value with a margin of
+       1.5, so both ports stay net positive.
+     - Master bench, the linearised master's roots at ss_cold and ff_hot, codes 0 and 63, and
+       transients kicked with v1 = v3 and v1 = -v3.
+     - Open. The master is not built (signoff/pending tcf_master).
+   * - R4-8
+     - Nothing limited the amplitude below the wells' conduction. Compression by the cores reaches
+       near 180 mV a side, 0.38 V of forward bias, and moves k by 3 to 11%.
+     - high
+     - The negative core's current is limited so that the amplitude settles near 15 mV a side, and
+       tune_cmp is AC-coupled with hysteresis below that.
+     - Master bench, amplitude, forward bias and k_err_pct at ss_cold and ff_hot, and k with the
+       amplitude halved and doubled (within 0.3%).
+     - Open. The master and tune_cmp are not built (signoff/pending tcf_master, tune_cmp).
+   * - R4-9
+     - Joining the master's 5.2 pF of gate to vbp at once makes vbp jump 81 to 148 mV, and every
+       core falls to a few percent of its current for up to 0.8 us.
+     - high
+     - Join in two steps, through a weak device for about 10 us and then the switch. Off, the gates
+       sit at vdd.
+     - Tuning bench, vbp's largest step at en_m and the node CMs at the end of the wait, at ss_cold
+       and fs 0.57 V 0 C, code 0.
+     - Open. The master is not built (signoff/pending tcf_master).
+   * - R4-10
+     - The plan's allocations add to 105.8 uW at tt and code 38, which the search visits at tgt 63.
+     - high
+     - The power row holds in the tuning mode too: master at most 20 uW, tune_cmp 3 uW, logic 12
+       uW, 96 uW in all.
+     - Tuning bench, mean power over the windows at the code nearest 2.0 MHz at tt, held to 100 uW.
+     - Open. The tuning loop is not built (signoff/pending tcf_tuned).
+   * - R4-11
+     - With no oscillation, each trial counted osc edges with no clk_ref bound, so busy stayed high
+       forever with the master on.
+     - high
+     - Every wait and window is bounded by a clk_ref count. After 1024 cycles without 16 periods
+       the FSM sets err_osc, switches the master off, holds code 32 and raises done.
+     - SystemVerilog testbench with osc held at 0, at 1 and stopped mid-window, and the reset test
+       with osc held.
+     - Open. The tuning logic is not built (signoff/pending tune_fsm).

@@ -2,8 +2,7 @@
 
 A tunable third-order Gm-C channel-select low-pass filter for the zero-IF receive path of a radio
 chip, on SKY130 from a single 0.6 V supply (0.57 to 0.63 V, 0 to 70 C). Its cutoff is set from six
-pins, between about 0.6 and 2.8 MHz at typical (CI run, extracted gyrator), and the code range
-covers 1.0 to 2.0 MHz at every corner and crossing run. Its technique is the body-driven
+pins, and the code range covers 1.0 to 2.0 MHz at every corner and crossing run. Its technique is the body-driven
 pseudo-differential pfet pair in weak inversion: each input drives an n-well held 0.2 V below the
 supply, and each node's common mode is held by body-sensing common-mode feedback. The circuits are
 hand-written SPICE in cells/, one block a file. The gyrator (both of its transconductor pairs, the
@@ -32,69 +31,27 @@ tuning loop that will drive them is later work.
 
 The gyrator as drawn (`make layout`): the CMFB of node x at the top, the two CLx MIMs, the four
 cores in two rows (pairs A B B A over their interdigitated loads), then the CMFBs of nodes 1 and
-3. It measures 136.6 x 223.7 um (30,554 um^2, signoff's gyrator.area_um2).
+3. Its size is in the datasheet (Area).
 
 ## Results
 
-The CI run is `signoff run signoff/towchannelfilter.toml` on a clean clone: every cell is the
-schematic with junction areas and estimated wire loads, except the gyrator, which is its Magic
-extraction (C only) from layout/gyrator.py. signoff labels these figures "schematic" because the
-other cells are. The schematic column is `signoff sim signoff/towchannelfilter.toml B --corner tt
---schematic`, with the gyrator as its schematic too. All runs are ngspice-45 with the SKY130A
-combined models. signoff's own table is build/signoff/towchannelfilter/spec/table.md after a run.
+The datasheet (*towchannelfilter datasheet*, Results) holds the figure of every row at every
+corner, for both netlists, with the runs that made them. This section only says where things
+stand. Every binding row of the specification is met at the three locked corners with the
+extracted gyrator, and so are the project's own rows and the goal of 55 degrees of CM margin.
+In the CI run signoff/gyrator.toml ends SIGNOFF PASS, and signoff/towchannelfilter.toml ends
+SIGNOFF OPEN, because the locked rows of the tuning logic are not built yet and stand in
+signoff/pending. Each planted fault is caught. The
+crossings (`make crossings`) are recorded in *Recorded runs outside CI*.
 
-| row | limit | tt, schematic | tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|
-| lowest cutoff over the codes | at most 1.0 MHz | 0.628 | 0.623 | 0.568 | 0.710 |
-| highest cutoff over the codes | at least 2.0 MHz | 2.856 | 2.833 | 2.578 | 2.967 |
-| largest adjacent-code step | at most 8% | 6.27 | 6.26 | 6.23 | 5.75 |
-| largest step, 10 mismatch samples | at most 8% | | 6.75 (worst sample) | | |
-| attenuation at 3 fc, worst code | at least 22 dB | 25.19 | 25.21 | 25.11 | 25.02 |
-| THD, 100 mVpp 200 kHz, codes nearest 1 and 2 MHz | at most -40 dBc (stretch -50) | | -51.6 | -53.4 | -50.1 |
-| input noise at 100 kHz | at most 300 nV/rtHz | | 213.8 | | |
-| CM loop phase margin, worst node and code | at least 45 deg (goal 55) | | 58.9 | 57.9 | 59.3 |
-| power at the code nearest 2.0 MHz | at most 100 uW | | 60.9 | | |
-| gain at 200 kHz from power-up, code 32 | -4 to +1 dB | | -3.48 | -3.41 | -3.69 |
-| output offset sigma, 20 samples | at most 5 mV (stretch) | | 7.20 (missed) | | |
-| model cutoff against transistors, worst of four codes | at most 5% | 0.28 | 0.35 | 0.21 | 0.41 |
-| project row: node 1's vcn below vdd - 0.1 V, code 32 | at least 0 mV | | 89.4 | 20.3 | 169.8 |
-| project row: worst node CM error, codes 0 / 63 | at most 5 mV | | 1.97 / 0.74 | 4.04 / 2.16 | 0.95 / 0.38 |
-| gyrator alone: L at 100 kHz, code 32 (signoff/gyrator.toml, its own CI run) | more than 0 | 5.17 mH | 5.20 mH | 5.39 mH | 4.95 mH |
-
-Blank cells are corners the specification does not ask for, or runs not made with the schematic
-gyrator. Every binding row is met at every corner with the extracted gyrator, and so are the
-project's rows and its goal of 55 degrees of CM margin. The stretch row for THD is met; the
-stretch row for offset is missed. signoff/gyrator.toml (the drawn gyrator alone) passes DRC in
-KLayout's and Magic's decks, LVS, PEX and the row gyrator_inductive at the three corners, and
-ends SIGNOFF PASS. The models configuration ends SIGNOFF PASS too, with both planted circuit
-faults (gyrator_uncrossed, dac_bit1_short) caught. The offset stretch row is missed, which gates
-nothing, and the items in signoff/pending stay open. The model row's tt, ss_cold and ff_hot
-figures are those of the CI run, and its schematic figure is from `signoff sim
-signoff/towchannelfilter.toml model --corner tt --schematic`.
-
-The crossings (`make crossings`, *Recorded runs outside CI*) were run once with the extracted gyrator: every
-locked row holds at all nine, including fc_hi 2.12 MHz at sf 0.57 V 0 C cap high (design review
-R3-1, fixed by a shorter pair at the same gate area) and fc_lo 0.89 MHz at fs 0.63 V 70 C cap low.
-One project row misses there: at fs 0.57 V 0 C cap high, code 0, node x is still 20 mV from vcm
-40 us after power-up while the CMFB's trim settles. The code range holds for iref from 0.95 to
-1.15 uA (`make irefrange`).
-
-What is not met stands in signoff/pending, which CI prints: the offset stretch row, the DAC
-headroom at the slow cold corners, the gyrator's apparent inductance against the plan, node x's
-conditionally stable CM loop, and the fs cold crossing's node CM error. The documents are in
-doc/: *towchannelfilter datasheet* (how you use the IP and its figures), *Filter model* (the model
-and its figures), *Design centre as built* (the design centre, the node capacitances schematic
-against extracted and the error budget), *Design review table* (the findings and their runs),
-*Design failures* (the failures met on the way), *Recorded runs outside CI*, *Kit check* and
-*Bias and DAC*.
+What is not yet met, and every part of the specification not yet built (the tuning master, its
+comparator and logic, the IP with its tuning mode and the whole IP drawn), stands in
+signoff/pending, which CI prints before the runs. A stretch row gates nothing, and the datasheet
+states which one is missed.
 
 The model (model/, bench model) writes the ladder's state equations with every value from block
-runs at the corner. Its cutoff agrees with the transistors' within 0.41% at every corner (CI run,
-extracted gyrator), and it gives the figures too long for transistor runs in CI. From the model at
-tt (`signoff sim signoff/towchannelfilter.toml model --corner tt`, extracted gyrator), a
-full-scale 200 kHz tone with the noise has an SNDR of 41.5 dB, and the IIP3 at the code nearest
-1.0 MHz is 770 mV peak differential a tone, against 592 mV from the transistor two-tone run
-(`make iip3`, tt, extracted gyrator).
+runs at the corner, and gives the figures that are too long for transistor runs in CI (*Filter
+model*).
 
 ![Response over codes](doc/response.png)
 

@@ -159,7 +159,8 @@ or a budget is at risk, and low means that a user must be told.
        (signoff/pending dac_headroom).
    * - R3-2
      - The CMFB pfets sit at Vsd = vdd - vcn (0.1 V at ss_cold) against the cores' 0.2 V. Node 1
-       is 12.7 mV high at ss_cold and 35.9 mV at fs 0.57 V 0 C, code 63.
+       is 12.7 mV high at ss_cold code 32, and at code 63 it is 17.6 mV high at ss_cold and 35.9 mV
+       at fs 0.57 V 0 C.
      - high
      - The CMFB keeps its ratio path and gains a slow trim path that compares the node with vcm at
        the cores' drain voltage and drives a sink at vcn (*Design failures*, F11 to F13 and F15).

@@ -134,12 +134,12 @@ The proportional path is the first cut's ratio CMFB. Sense pfets (wells at the n
 Is = 0.75 I0 and reference pfets (wells at vcm) carry Ir. The sense current is mirrored 1:1 and
 taken from Ir, and the rest feeds the vcn diode, 0.75 of one load, so the loads carry I0 by ratio.
 Its CM conductance a side is N G for the N cores on the node, and it sets the loop's crossover
-(0.67 MHz at code 0 and 2.2 MHz at code 63 at ss_cold, cmloop).
+(the cmloop bench's fu_mhz figures, which the datasheet gives for node x at each corner).
 
 The ratio alone is not exact. The sense and reference pfets drain at vcn (Vsd = vdd - vcn, 0.1 V
 at ss_cold against the cores' 0.2 V) and the vcn diode's drain is at vcn instead of vcm, so the
-node moves until the loop makes up the difference. The error is 17.6 mV at ss_cold and 35.9 mV at
-fs 0.57 V 0 C at code 63 (*Design failures*, F10).
+node moves until the loop makes up the difference. With the ratio path alone, node 1 is 12.7 mV high
+at ss_cold code 32, and at code 63 it is 17.6 mV high at ss_cold and 35.9 mV at fs 0.57 V 0 C (*Design failures*, F10).
 
 The trim path removes that error. A small body-driven pair compares the node (wells at outp and
 outn) with vcm at equal drain voltages, and its mirror's high-impedance output h drives an nfet
@@ -236,7 +236,7 @@ column is the CI run with the extracted gyrator.
 | attenuation at 3 fc | 22 dB | 24.6 | 26.1 to 26.9 dB | 25.0 to 25.2 dB |
 | power at the 2 MHz code | 100 uW | 34 | 54.9 uW (code 30) | 60.9 uW (code 38) |
 | CM loop phase margin | 45 deg | 55 | 60.3 to 63.1 | 57.9 to 59.3 |
-| node CM error, codes 0 and 63 | 5 mV (R3-2) | 3 | 17.6 mV at ss_cold | 4.04 mV worst (ss_cold, code 0) |
+| node CM error, codes 0 and 63 | 5 mV (R3-2) | 3 | 17.6 mV (ss_cold, code 63) | 4.04 mV worst (ss_cold, code 0) |
 | passband gain, code 32 | -4 to +1 dB | | -2.46 to -1.76 dB | -3.69 to -3.41 dB |
 | DAC headroom vbp, code 63 | 0.1 V at ss_cold | | 36 mV (ss_cold) | 83 mV at ss 0.57 V 0 C (crossings) |
 

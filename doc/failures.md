@@ -84,7 +84,7 @@ fc is 26.1 to 26.9 dB over the corners, and fc per unit G rises by half.
 until the loop makes it up.
 
 **Fix, partial.** Is/Id = 1 gives more loop gain for the same current, and 1.0 to 2.2 mV at
-typical. At ss_cold, where vcn comes within 0.1 V of vdd, node 1 is still 12.7 mV high. This was
+typical. At ss_cold, where vcn comes within 0.1 V of vdd, node 1 is still 12.7 mV high at code 32. This was
 left open and listed in signoff/pending (node_cm_error).
 
 ## F8. Node x's CM loop had 25 degrees of margin

@@ -3,15 +3,35 @@ CONFIG := signoff/towchannelfilter.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim $(CONFIG)
 
-.PHONY: deps run check test layout signoff dac kitcheck vcmlag codestep iip3 thdsweep crossings irefrange clean
+# Put the project's virtual environment first on PATH, because signoff runs the benches' python3
+# with the environment that make gives it. An empty HOME gets a scratch one, where pip and
+# matplotlib write.
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+ifeq ($(strip $(HOME)),)
+export HOME := $(CURDIR)/build/home
+endif
+export MPLCONFIGDIR ?= $(HOME)/.mpl
 
-# What the project uses: ngspice (Debian) and the Python packages of requirements.txt. signoff
-# and the SKY130A kit are the machine's; their absence fails here, plainly.
-deps:
+.PHONY: deps venv run check test layout signoff dac kitcheck vcmlag codestep iip3 thdsweep crossings irefrange clean
+
+# What the project uses: ngspice (Debian) and the Python packages of requirements.txt in build/venv.
+# signoff and the SKY130A kit are the machine's; their absence fails here, plainly.
+deps: venv
 	@command -v ngspice >/dev/null || { apt-get update -qq && apt-get install -y -qq ngspice; }
 	@command -v signoff >/dev/null || { echo "signoff is not installed: the project's sign-off needs it"; exit 1; }
 	@test -d "$${PDK_ROOT:-/opt/pdk}/sky130A" || { echo "the sky130A kit is missing under PDK_ROOT"; exit 1; }
-	@python3 -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
+
+venv: $(VENV)/installed
+
+# Debian's python3 has no venv module until python3-venv is installed, and a failed attempt leaves
+# a broken folder behind, so it is removed before the second try.
+$(VENV)/installed: requirements.txt
+	@mkdir -p "$$HOME"
+	@test -x $(VENV)/bin/python3 || python3 -m venv $(VENV) || { rm -rf $(VENV) && \
+	  apt-get update -qq && apt-get install -y -qq python3-venv && python3 -m venv $(VENV); }
+	$(VENV)/bin/python3 -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
+	@touch $@
 
 # The whole filter at typical: its response over codes and its figures, then the plots.
 run: deps layout
@@ -30,10 +50,10 @@ run: deps layout
 check: deps test signoff
 
 # The gyrator's GDS (build/layout, never committed) and its picture (doc/gyrator_layout.png)
-layout:
+layout: venv
 	python3 layout/gyrator.py --png
 
-test:
+test: venv
 	python3 -m pytest -q tests
 
 signoff: layout
@@ -53,17 +73,17 @@ kitcheck:
 
 # Recorded runs outside CI (results in doc/records.md): vcm lagging vdd (DR-11) and code
 # changes while running (DR-12), at the three corners, one folder each.
-vcmlag codestep:
+vcmlag codestep: venv
 	for c in tt ss_cold ff_hot; do $(SIM) $@ --corner $$c --out build/rec_$@_$$c || exit 1; done
 
 # Two-tone IIP3 and THD against amplitude at typical, outside CI (results in doc/records.md)
-iip3 thdsweep:
+iip3 thdsweep: venv
 	$(SIM) $@ --corner tt --out build/rec_$@
 
 # Crossing corners and reference-current runs outside CI (results in doc/records.md); each corner
 # runs in its own folder under build/crossings or build/irefrange.
-crossings:
+crossings: venv
 	python3 benches/crossings.py --out build/crossings
 
-irefrange:
+irefrange: venv
 	python3 benches/crossings.py --iref --out build/irefrange

@@ -7,9 +7,10 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 from measure.spectrum import resample_uniform, thd_dbc  # noqa: E402
 from measure.spice_io import read_wrdata  # noqa: E402
+from measure.tone import TONE_HZ as F0  # noqa: E402
+from model.topology import NETS  # noqa: E402
 from tcfbench import report  # noqa: E402
 
-F0 = 200e3
 FS = 64 * F0
 NAMES = ["v(inp)", "v(inn)", "v(outp)", "v(outn)", "v(vcm)", "v(x1.xcore.n1p)",
          "v(x1.xcore.n1n)", "v(x1.xcore.xgy.xp)", "v(x1.xcore.xgy.xn)", "v(iref)", "v(vdd)", "i(vdd)",
@@ -39,9 +40,7 @@ def main():
     def cm_err(p, n, t0, cycles):
         return 1e3 * float(np.mean(window(d, t0, cycles, lambda x: (x[p] + x[n]) / 2 - x["v(vcm)"])))
 
-    nodes = {"node1": ("v(x1.xcore.n1p)", "v(x1.xcore.n1n)"),
-             "nodex": ("v(x1.xcore.xgy.xp)", "v(x1.xcore.xgy.xn)"),
-             "node3": ("v(outp)", "v(outn)")}
+    nodes = {f"node{node}": tuple(f"v({net})" for net in NETS["bench"][node]) for node in "1x3"}
     errors = {name: cm_err(p, n, 40e-6, 4) for name, (p, n) in nodes.items()}
     for name, err in errors.items():
         print(f"{name}_cm_mv = {err:.3f}")

@@ -8,32 +8,31 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 from measure.spice_io import parse_values, read_wrdata  # noqa: E402
 from model.blocks import mismatch_sigma, read_cores, read_gyrator  # noqa: E402
-from model.filter import TOPOLOGY, VCN, Ladder  # noqa: E402
+from model.filter import Ladder  # noqa: E402
 from model.netlist import (FIXTURE_NETS, GYRATOR_NETS, TCF_CORE_NETS, gyrator_devices,  # noqa: E402
-                           mim_instances, node_capacitance, resistor)
+                           mim_instances, node_capacitance, resistor, well_capacitance)
 from model.figures import iip3, sndr  # noqa: E402
+from model.topology import GYRATOR_CORES, NETS, PORTS, TOPOLOGY, VCN  # noqa: E402
 from tcfbench import ROOT, codes_near, deck, env, report, run, run_dir  # noqa: E402
 
 FIXTURE = os.path.join(ROOT, "benches/fixture.spice")
 OFFSET_CODE = 32
 MISMATCH_SAMPLES = 20
 MISMATCH_SEED = 11
+WELL_STEPS = {"p10": 1.1, "m10": 0.9}
+WELL_GRID = np.logspace(4, np.log10(30e6), 3001)
 
-# Nets of the whole filter's operating point, as probed from the bench's top level
-PROBES = {"vcm": "v(vcm)", "ip": "v(inp)", "in": "v(inn)",
-          "1p": "v(x1.xcore.n1p)", "1n": "v(x1.xcore.n1n)",
-          "xp": "v(x1.xcore.xgy.xp)", "xn": "v(x1.xcore.xgy.xn)",
-          "3p": "v(outp)", "3n": "v(outn)", "vcn1": "v(x1.vcn1)", "vcnx": "v(x1.vcnx)",
+# Input pins and ladder nodes, each side, as probed from the bench's top level
+SIGNAL_PROBES = {f"{node}{side}": f"v({net})" for node, pair in NETS["bench"].items()
+                 for side, net in zip("pn", pair)}
+SIGNAL_NETS = tuple(SIGNAL_PROBES)
+
+# Nets of the whole filter's operating point
+PROBES = {"vcm": "v(vcm)", **SIGNAL_PROBES, "vcn1": "v(x1.vcn1)", "vcnx": "v(x1.vcnx)",
           "vcn3": "v(x1.vcn3)", "vbp": "v(x1.xcore.vbp)"}
 
-# Input pins and ladder nodes, each side
-SIGNAL_NETS = ("ip", "in", "1p", "1n", "xp", "xn", "3p", "3n")
-
 # Core kinds: the nets on the core's inp, inn, outp and outn as built
-KINDS = {"gi": ("in", "ip", "1p", "1n"), "rs": ("1p", "1n", "1p", "1n"),
-         "rl": ("3p", "3n", "3p", "3n"), "a1": ("1n", "1p", "xp", "xn"),
-         "a3": ("3p", "3n", "xp", "xn"), "b1": ("xp", "xn", "1p", "1n"),
-         "b3": ("xp", "xn", "3n", "3p")}
+KINDS = {kind: ports for kind, (ports, _) in PORTS.items()}
 
 
 def progress(text):
@@ -172,13 +171,18 @@ def mismatch_runs(op):
             "cmfb_diff": mismatch_sigma(diff)}
 
 
-def ladder_at(tag, op, caps, temp):
+def ladder_at(tag, op, caps, wells, temp):
     block_runs(tag, op)
     folder = run_dir()
     kinds = read_cores(folder, tag, list(KINDS))
     cores = {name: kinds[kind] for name, kind, *_ in TOPOLOGY}
     return Ladder(cores=cores, gyrator=read_gyrator(folder, tag), node_caps=caps,
-                  r_source=resistor(FIXTURE, "rsp"), temp_c=temp)
+                  r_source=resistor(FIXTURE, "rsp"), temp_c=temp, wells=wells)
+
+
+def well_shift(ladder, factor):
+    """Cutoff change (%) for the wells' capacitance to substrate scaled by factor"""
+    return 100 * (ladder.with_wells(factor).cutoff(WELL_GRID) / ladder.cutoff(WELL_GRID) - 1)
 
 
 def main():
@@ -198,17 +202,26 @@ def main():
     sizes = {(w, l) for path, sub, _ in levels for _, _, w, l in mim_instances(path, sub)}
     caps = node_capacitance(levels, mim_run(sizes))
 
+    # Find the wells: the undrawn cores' estimates in tcf_core, the gyrator's in its extraction.
+    # The kit gives them no corner (design review R4-6), so the bench scales them by +-10%.
+    undrawn = [name for name, *_ in TOPOLOGY if name not in GYRATOR_CORES]
+    wells, bare = well_capacitance([(tcf_core, "tcf_core", TCF_CORE_NETS, undrawn),
+                                    (netlist, "gyrator", GYRATOR_NETS, None)])
+    for cell in bare:
+        progress(f"the {cell} netlist is a schematic with no well capacitance to scale")
+
     # Operating points and block runs
     progress(f"operating points at codes {tested}, 1 and {OFFSET_CODE}")
     ops = operating_points(sorted(set(tested) | {1, OFFSET_CODE}))
     errors, plain = {}, {}
     ladders = {}
+    shifts = {label: {} for label in WELL_STEPS}
     for k, code in enumerate(tested):
         progress(f"block runs at code {code}, {k + 1} of {len(tested)}")
-        ladders[code] = ladder_at(f"c{code}", ops[code], caps, temp)
+        ladders[code] = ladder_at(f"c{code}", ops[code], caps, wells, temp)
         at_vcm = {name: ops[code]["vcm"] if name in SIGNAL_NETS else value
                   for name, value in ops[code].items()}
-        fc_plain = ladder_at(f"c{code}_vcm", at_vcm, caps, temp).cutoff()
+        fc_plain = ladder_at(f"c{code}_vcm", at_vcm, caps, wells, temp).cutoff()
         fc_model = ladders[code].cutoff()
         errors[code] = 100 * (fc_model / fc_tran[code] - 1)
         plain[code] = 100 * (fc_plain / fc_tran[code] - 1)
@@ -218,9 +231,12 @@ def main():
         print(f"fc_err_nocm_c{code}_pct = {plain[code]:.2f}")
         cm = max(abs(ops[code][n] - ops[code]["vcm"]) for n in SIGNAL_NETS[2:])
         print(f"node_cm_c{code}_mv = {1e3 * cm:.2f}")
+        for label, factor in WELL_STEPS.items():
+            shifts[label][code] = well_shift(ladders[code], factor)
+            print(f"fc_well_{label}_c{code}_pct = {shifts[label][code]:.2f}")
 
     # Step from code 0 to code 1, the largest nominal step
-    step_model = 100 * (ladder_at("c1", ops[1], caps, temp).cutoff() / ladders[0].cutoff() - 1)
+    step_model = 100 * (ladder_at("c1", ops[1], caps, wells, temp).cutoff() / ladders[0].cutoff() - 1)
     print(f"step_model_c0_pct = {step_model:.2f}")
     print(f"step_tran_c0_pct = {100 * (fc_tran[1] / fc_tran[0] - 1):.2f}")
 
@@ -229,6 +245,8 @@ def main():
     for node, k in (("1", 1), ("x", 2), ("3", 3)):
         print(f"c{node}_ff = {1e15 * c[k, k]:.1f}")
     print(f"c1x_ff = {-1e15 * c[1, 2]:.2f}")
+    for node, k in (("1", 1), ("x", 2), ("3", 3)):
+        print(f"cwell{node}_ff = {1e15 * wells[k, k]:.1f}")
 
     # Noise, SNDR and IIP3 at the codes nearest 1.0 and 2.0 MHz
     for tag, n in zip(("1mhz", "2mhz"), near):
@@ -246,7 +264,7 @@ def main():
     # Offset: pairs, loads and CMFB at the offset bench's code
     progress(f"mismatch samples at code {OFFSET_CODE}")
     sigma = mismatch_runs(ops[OFFSET_CODE])
-    ladder = ladder_at(f"c{OFFSET_CODE}", ops[OFFSET_CODE], caps, temp)
+    ladder = ladder_at(f"c{OFFSET_CODE}", ops[OFFSET_CODE], caps, wells, temp)
     g = ladder.cores["XRS"].g
     print(f"pair_sigma_mv = {1e3 * sigma['pair'] / g:.3f}")
     print(f"load_sigma_mv = {1e3 * sigma['load'] / g:.3f}")
@@ -263,6 +281,10 @@ def main():
     worst = max(errors, key=lambda code: abs(errors[code]))
     print(f"fc_err_nocm_pct = {max(abs(v) for v in plain.values()):.2f}")
     print(f"fc_err_pct = {abs(errors[worst]):.2f}")
+
+    # Largest well sensitivity over the codes, with its sign
+    for label, by_code in shifts.items():
+        print(f"fc_well_{label}_pct = {max(by_code.values(), key=abs):.2f}")
 
 
 if __name__ == "__main__":

@@ -7,13 +7,12 @@ import sys
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 from measure.spectrum import resample_uniform, thd_dbc  # noqa: E402
 from measure.spice_io import read_wrdata  # noqa: E402
+from measure.tone import TONE_HZ as F0, TONE_VPP as VPP  # noqa: E402
 from tcfbench import codes_near, deck, report, run, run_dir  # noqa: E402
 
-F0 = 200e3
 FS = 128 * F0
 T_SETTLE = 60e-6    # twelve cycles, after which the filter and the CM loops have settled
 CYCLES = 8
-VPP = 0.1
 SWEEP_VPP = (0.02, 0.05, 0.1, 0.2, 0.4)
 
 # Whole filter at a code, driven by the sources given

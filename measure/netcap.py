@@ -1,26 +1,17 @@
 """Capacitance per net in a netlist"""
 
 import os
-import re
 from collections import defaultdict
 
 from .errors import MeasurementError
-
-_SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
-_VALUE = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)([a-zA-Z]*)$")
+from .spice_value import spice_value
 
 
 def _farads(token, where):
-    match = _VALUE.match(token)
-    if not match:
-        raise MeasurementError(f"{where}: {token!r} is not a capacitance")
-    number, unit = float(match.group(1)), match.group(2).lower()
-    if unit.startswith("meg") or (unit and unit[0] not in _SUFFIX):
-        raise MeasurementError(f"{where}: {token!r} has an unknown unit")
-    if number < 0:
+    value = spice_value(token, where)
+    if value < 0:
         raise MeasurementError(f"{where}: {token!r} is negative")
-    scale = _SUFFIX[unit[0]] if unit else 1.0
-    return number * scale
+    return value
 
 
 def elements(path, subckt=None):

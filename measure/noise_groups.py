@@ -6,23 +6,17 @@ from collections import namedtuple
 
 import numpy as np
 
+from model.topology import NOISE_GROUPS, TOPOLOGY
 from .errors import MeasurementError
+from .spice_value import spice_value
 
 # Instance paths of the filter as the benches place it (X1, then XCORE)
 FILTER_GROUPS = (
     (("rsp",), "source"),
     (("rsn",), "source"),
-    (("rb0",), "code_pins"),
-    (("rb1",), "code_pins"),
-    (("rb2",), "code_pins"),
-    (("rb3",), "code_pins"),
-    (("rb4",), "code_pins"),
-    (("rb5",), "code_pins"),
-    (("x1", "xcore", "xgi1"), "gm_in"),
-    (("x1", "xcore", "xgi2"), "gm_in"),
-    (("x1", "xcore", "xgi3"), "gm_in"),
-    (("x1", "xcore", "xrs"), "rs_rl"),
-    (("x1", "xcore", "xrl"), "rs_rl"),
+    *((("rb" + str(bit),), "code_pins") for bit in range(6)),
+    *((("x1", "xcore", name.lower()), NOISE_GROUPS[kind]) for name, kind, *_ in TOPOLOGY
+      if kind in NOISE_GROUPS),
     (("x1", "xcore", "xb"), "bias_dac"),
     (("x1", "xcore", "xd"), "bias_dac"),
 )
@@ -34,9 +28,6 @@ Element = namedtuple("Element", "name nodes ref params")
 Subckt = namedtuple("Subckt", "ports elements")
 
 _REL_TOL = 1e-6
-_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-           "p": 1e-12, "f": 1e-15, "a": 1e-18}
-_NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$")
 
 
 def _close(a, b):
@@ -152,13 +143,6 @@ def shares_pct(powers):
     return {group: 100.0 * power / total for group, power in powers.items()}
 
 
-def _value(token, where):
-    match = _NUMBER.match(token.lower())
-    if not match:
-        raise MeasurementError(f"{where}: {token!r} is not a number")
-    return float(match.group(1)) * _SUFFIX.get(match.group(2), 1.0)
-
-
 def read_subckts(path):
     """Every subcircuit of a SPICE netlist: {name: Subckt(ports, elements)}, names in lower case"""
     if not os.path.isfile(path):
@@ -220,9 +204,9 @@ def _finger(element, where):
     for key in ("w", "l"):
         if key not in element.params:
             raise MeasurementError(f"{where}: {element.name} has no {key}=")
-    fingers = _value(element.params.get("nf", "1"), where)
-    width = _value(element.params["w"], where) / fingers
-    return element.ref, width, _value(element.params["l"], where)
+    fingers = spice_value(element.params.get("nf", "1"), where)
+    width = spice_value(element.params["w"], where) / fingers
+    return element.ref, width, spice_value(element.params["l"], where)
 
 
 def _templates(schematic, cells, where):

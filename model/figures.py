@@ -3,12 +3,13 @@
 import numpy as np
 
 from measure.intermod import two_tone
-from .filter import BOLTZMANN, INDEX, NODES, TOPOLOGY, ModelError
+from measure.tone import TONE_HZ, TONE_VPP
+from .filter import BOLTZMANN, ModelError
+from .topology import INDEX, NODES, TOPOLOGY
 
 FS = 25.6e6
 SETTLE = 1024
-TONE_HZ = 200e3
-FULL_SCALE = 0.05           # 100 mVpp differential, peak
+FULL_SCALE = TONE_VPP / 2   # differential, peak
 TWO_TONE_BINS = (90, 110)   # 180 and 220 kHz in 12800 points, as the transistor run
 TWO_TONE_LEVEL = 0.01       # 20 mVpp differential a tone, peak
 NOISE_SEED = 5

@@ -1,32 +1,11 @@
 """Gm-C ladder state equations"""
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 
 from measure.cutoff import cutoff_hz
-
-# Half-circuit nodes: the input pins and the ladder's nodes 1, x and 3
-NODES = ("i", "1", "x", "3")
-INDEX = {name: k for k, name in enumerate(NODES)}
-
-# Cores as built (tcf_core, gyrator): input node, output node, sign, CMFB that biases the load.
-# The sign is -1 where exactly one of the core's ports is crossed.
-TOPOLOGY = (
-    ("XGI1", "gi", "i", "1", -1),
-    ("XGI2", "gi", "i", "1", -1),
-    ("XGI3", "gi", "i", "1", -1),
-    ("XRS", "rs", "1", "1", +1),
-    ("XRL", "rl", "3", "3", +1),
-    ("XA1", "a1", "1", "x", -1),
-    ("XA3", "a3", "3", "x", +1),
-    ("XB1", "b1", "x", "1", +1),
-    ("XB3", "b3", "x", "3", -1),
-)
-
-# Load of each core configuration
-VCN = {"gi": "vcn1", "rs": "vcn1", "b1": "vcn1", "a1": "vcnx", "a3": "vcnx",
-       "rl": "vcn3", "b3": "vcn3"}
+from .topology import GYRATOR_CORES, INDEX, NOISE_GROUPS, TOPOLOGY
 
 BOLTZMANN = 1.380649e-23
 
@@ -61,9 +40,6 @@ class Core:
         return np.exp(np.interp(np.log(f), np.log(self.noise_freq), np.log(self.noise_psd)))
 
 
-GYRATOR_CORES = ("XA1", "XA3", "XB1", "XB3")
-
-
 @dataclass
 class Ladder:
     """C dv/dt = -G v + b vs + sum of s_k r_k(v_in,k), half-circuit, v = (vi, v1, vx, v3)
@@ -78,6 +54,14 @@ class Ladder:
     node_caps: np.ndarray       # 4 x 4 capacitance matrix of the netlist's capacitors
     r_source: float
     temp_c: float = 27.0
+    wells: np.ndarray = field(default_factory=lambda: np.zeros((4, 4)))   # part of node_caps
+
+    def with_wells(self, factor):
+        """The same ladder with the wells' capacitance to substrate scaled by factor"""
+        wells = np.asarray(self.wells, dtype=float)
+        if wells.shape != (4, 4) or not wells.any():
+            raise ModelError("the ladder has no well capacitance to scale")
+        return replace(self, node_caps=self.node_caps + (factor - 1) * wells, wells=factor * wells)
 
     def _undrawn(self):
         for name, _, a, b, sign in TOPOLOGY:
@@ -131,9 +115,8 @@ class Ladder:
         gain = abs(self.response([f])[0])
         z = self.transimpedance(f)
         parts = {"source": 8 * BOLTZMANN * (273.15 + self.temp_c) * self.r_source}
-        groups = {"gi": "gm_in", "rs": "rs_rl", "rl": "rs_rl"}
         for name, kind, _, b, _ in TOPOLOGY:
-            group = groups.get(kind, "gyrator")
+            group = NOISE_GROUPS.get(kind, "gyrator")
             density = 2 * abs(z[INDEX[b]]) ** 2 * self.cores[name].noise_at(f) / gain ** 2
             parts[group] = parts.get(group, 0.0) + density
         return sum(parts.values()), parts

@@ -7,16 +7,16 @@ import numpy as np
 
 from measure.errors import MeasurementError
 from measure.netcap import elements, read_capacitors
-from .filter import INDEX, ModelError
+from measure.spice_value import spice_value
+from .filter import ModelError
+from .topology import INDEX, net_map
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 # Signal nets of each level: net -> (half-circuit node, side)
-TCF_CORE_NETS = {"inp": ("i", 1), "inn": ("i", -1), "n1p": ("1", 1), "n1n": ("1", -1),
-                 "outp": ("3", 1), "outn": ("3", -1)}
-GYRATOR_NETS = {"ap": ("1", 1), "an": ("1", -1), "bp": ("3", 1), "bn": ("3", -1),
-                "xp": ("x", 1), "xn": ("x", -1)}
-FIXTURE_NETS = {"inp": ("i", 1), "inn": ("i", -1), "outp": ("3", 1), "outn": ("3", -1)}
+TCF_CORE_NETS = net_map("tcf_core")
+GYRATOR_NETS = net_map("gyrator")
+FIXTURE_NETS = net_map("bench")
 
 
 def stamp(matrix, net_a, net_b, farads, nets):
@@ -42,10 +42,14 @@ def mim_instances(path, subckt=None):
     for where, words in elements(path, subckt):
         if words[0][0].lower() != "x" or MIM not in words:
             continue
-        size = dict(re.findall(r"\b([wl])\s*=\s*([0-9.eE+-]+)", " ".join(words)))
+        size = dict(re.findall(r"\b([wl])\s*=\s*(\S+)", " ".join(words)))
         if set(size) != {"w", "l"} or words.index(MIM) != 3:
             raise ModelError(f"{where}: cannot read the MIM's nets, w and l")
-        found.append((words[1], words[2], float(size["w"]), float(size["l"])))
+        try:
+            w, l = spice_value(size["w"], where), spice_value(size["l"], where)
+        except MeasurementError as exc:
+            raise ModelError(str(exc)) from None
+        found.append((words[1], words[2], w, l))
     return found
 
 
@@ -76,17 +80,90 @@ def node_capacitance(levels, mim_farads):
     return matrix
 
 
+def estimated_wells(path, subckt, nets, cores, ground="vss"):
+    """[(net, farads)] of the undrawn cores' estimated input wells in a schematic
+
+    Each core's wells are the capacitors C<core>WP and C<core>WN (the instance without its X)
+    from a signal net to ground. A core without both raises.
+    """
+    wanted = {f"c{core[1:]}w{side}".lower(): core for core in cores for side in "pn"}
+    found = {}
+    try:
+        for where, words in elements(path, subckt):
+            name = words[0].lower()
+            if name not in wanted:
+                continue
+            if len(words) < 4 or ground not in words[1:3] or not set(words[1:3]) & set(nets):
+                raise ModelError(f"{where}: {words[0]} is not a well from a signal net to {ground}")
+            net = words[2] if words[1] == ground else words[1]
+            found[name] = (net, spice_value(words[3], where))
+    except MeasurementError as exc:
+        raise ModelError(str(exc)) from None
+    missing = sorted(set(wanted) - set(found))
+    if missing:
+        raise ModelError(f"{path}: no estimated well {', '.join(missing)} in {subckt}")
+    return list(found.values())
+
+
+def extracted_wells(path, subckt, nets, ground="vss"):
+    """[(net, farads)] of the wells on signal nets in an extraction, or None for a schematic
+
+    A signal net that is a flat pfet's body is a well. Magic books the well's capacitance to
+    substrate (a fixed value per um^2) inside the net's capacitance to ground, together with the
+    net's own routes over the substrate, and that whole capacitor is what is returned. A well
+    net with no capacitance to ground raises.
+    """
+    bodies, pfets = set(), 0
+    try:
+        for _, words in elements(path, subckt):
+            if words[0][0].lower() in "xm" and len(words) > 5 and "pfet" in words[5].lower():
+                pfets += 1
+                bodies.add(words[4])
+        if not pfets:
+            return None
+        pairs = read_capacitors(path, subckt=subckt)
+    except ValueError as exc:
+        raise ModelError(str(exc)) from None
+    wells = []
+    for net in sorted(bodies & set(nets)):
+        farads = pairs.get(tuple(sorted((net, ground))), 0.0)
+        if not farads > 0:
+            raise ModelError(f"{path}: the well {net} of {subckt} has no capacitance to {ground}")
+        wells.append((net, farads))
+    return wells
+
+
+def well_capacitance(levels):
+    """4 x 4 matrix of the input wells' capacitance to substrate, and the levels that carry none
+
+    ``levels`` lists (netlist path, subcircuit, net map, undrawn cores or None): a level that
+    names its undrawn cores is a schematic with estimated wells, the others extractions.
+    """
+    matrix, bare = np.zeros((4, 4)), []
+    for path, subckt, nets, cores in levels:
+        if cores is not None:
+            wells = estimated_wells(path, subckt, nets, cores)
+        else:
+            wells = extracted_wells(path, subckt, nets)
+        if wells is None:
+            bare.append(subckt)
+            continue
+        for net, farads in wells:
+            stamp(matrix, net, "vss", farads, nets)
+    if not matrix.any():
+        raise ModelError("no well capacitance in any netlist")
+    return matrix, bare
+
+
 def resistor(path, name):
     """Value (ohm) of one top-level resistor element of a netlist"""
     try:
         for where, words in elements(path):
             if words[0].lower() != name.lower():
                 continue
-            match = re.fullmatch(r"([0-9.]+(?:[eE][+-]?\d+)?)(k|meg)?", words[3].lower()) \
-                if len(words) > 3 else None
-            if not match:
-                raise ModelError(f"{where}: cannot read the value of {name}")
-            return float(match.group(1)) * {"k": 1e3, "meg": 1e6, None: 1.0}[match.group(2)]
+            if len(words) < 4:
+                raise ModelError(f"{where}: {name} has no value")
+            return spice_value(words[3], where)
     except MeasurementError as exc:
         raise ModelError(str(exc)) from None
     raise ModelError(f"{path}: no resistor {name}")

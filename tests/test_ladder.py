@@ -3,7 +3,7 @@ import numpy as np
 import pytest
 
 from measure.cutoff import atten_at_hz, cutoff_hz
-from model.ladder import denominator, predistort, response
+from model.ladder import butterworth, denominator, ideal_ladder, predistort, response
 
 G = 18.8e-6
 
@@ -22,6 +22,7 @@ def test_lossless_gives_textbook_butterworth():
     c, err = predistort(G, 1e12, 2e6)
     assert err < 1e-9
     assert c == pytest.approx((G / wc, 2 * G / wc, G / wc), rel=1e-6)
+    assert butterworth(G, 2e6) == pytest.approx(c, rel=1e-6)
     fc, a3 = _fc_a3(c, 1e12)
     assert fc == pytest.approx(2e6, rel=2e-3)
     assert a3 == pytest.approx(28.63, abs=0.05)
@@ -30,8 +31,7 @@ def test_lossless_gives_textbook_butterworth():
 
 def test_predistortion_restores_the_stop_band():
     print("ladder: predistortion restores the stop band at A = 7")
-    wc = 2 * np.pi * 2e6
-    plain = (G / wc, 2 * G / wc, G / wc)
+    plain = butterworth(G, 2e6)
     c, err = predistort(G, 7, 2e6)
     assert err < 0.05
 
@@ -44,10 +44,13 @@ def test_predistortion_restores_the_stop_band():
 
 
 def test_denominator_is_the_nodal_determinant():
-    print("ladder: D(s) equals the nodal determinant")
+    print("ladder: D(s) equals the determinant of the model's nodal matrix")
     C1, Cx, C3, A = 2.5e-12, 2.0e-12, 2.4e-12, 7.0
     s = 2j * np.pi * 1.3e6
-    go = G / A
-    y1, yx, y3 = G + 5 * go + s * C1, 2 * go + s * Cx, G + 2 * go + s * C3
-    m = np.array([[y1, G, 0], [-G, yx, G], [0, -G, y3]])
-    assert np.polyval(denominator(G, C1, Cx, C3, A), s) == pytest.approx(np.linalg.det(m), rel=1e-9)
+    ladder = ideal_ladder(G, (C1, Cx, C3), A=A)
+    y = (s * ladder.capacitance() + ladder.conductance())[1:, 1:]
+    assert np.polyval(denominator(G, C1, Cx, C3, A), s) == pytest.approx(np.linalg.det(y), rel=1e-9)
+
+    # Check the gain too, so a wrong input count or sign shows
+    f = np.array([1e4, 1.3e6])
+    assert ladder.response(f) == pytest.approx(response(f, G, C1, Cx, C3, A), rel=1e-9)

@@ -6,10 +6,12 @@ import numpy as np
 import pytest
 
 from measure.cutoff import atten_at_hz, cutoff_hz
+from measure.tone import TONE_VPP
 from model.blocks import mismatch_sigma, read_cores, read_gyrator
 from model.figures import iip3, sndr
-from model.filter import GYRATOR_CORES, INDEX, TOPOLOGY, Core, Ladder, ModelError
-from model.netlist import TCF_CORE_NETS, node_capacitance
+from model.filter import ModelError
+from model.ladder import butterworth, ideal_ladder as ladder_of, response
+from model.netlist import GYRATOR_NETS, TCF_CORE_NETS, node_capacitance, well_capacitance
 
 CASES = os.path.join(os.path.dirname(__file__), "cases", "model")
 G = 18.8e-6
@@ -19,21 +21,9 @@ MIM = {(10.0, 10.0): 200e-15}
 
 def ideal_ladder(curve_gi=None, c1=0.0):
     """Lossless Butterworth at FC: C1 = C3 = G / wc, Cx = 2 G / wc, gain 3/2"""
-    wc = 2 * np.pi * FC
-    linear = np.array([-G, 0.0])
-    flat = np.array([1e-300, 1e-300])
-    cores = {}
-    for name, kind, *_ in TOPOLOGY:
-        curve = curve_gi if (kind == "gi" and curve_gi is not None) else linear
-        cores[name] = Core(g=G, go=0.0, c_in=0.0, c_out=0.0, c_io=0.0, curve=curve,
-                           noise_freq=np.array([1.0, 1e9]), noise_psd=flat)
-    gyrator = np.zeros((4, 4))
-    for name, _, a, b, sign in TOPOLOGY:
-        if name in GYRATOR_CORES:
-            gyrator[INDEX[b], INDEX[a]] += sign * G
-    caps = np.diag([0.0, G / wc + c1, 2 * G / wc, G / wc])
-    return Ladder(cores=cores, gyrator=(gyrator, np.zeros((4, 4))), node_caps=caps,
-                  r_source=1e3)
+    c1_plain, cx, c3 = butterworth(G, FC)
+    return ladder_of(G, (c1_plain + c1, cx, c3),
+                     curves=None if curve_gi is None else {"gi": curve_gi})
 
 
 def test_ideal_butterworth():
@@ -124,8 +114,52 @@ def test_iip3_of_a_known_cubic():
 
 def test_sndr_of_a_known_cubic():
     print("model: SNDR set by a known third harmonic")
-    amplitude = 0.025                           # full scale, a side
+    amplitude = TONE_VPP / 4                    # full scale, a side
     a3 = 0.04 * G / amplitude ** 2              # HD3 of -40 dBc at the input current
     ladder = ideal_ladder(curve_gi=np.array([a3, 0.0, -G, 0.0]))
     # The cubic also takes 3 HD3 off the fundamental
     assert sndr(ladder) == pytest.approx(-20 * np.log10(0.01 / 0.97), abs=0.05)
+
+
+def test_wells_of_a_known_netlist():
+    print("model: wells estimated in tcf_core and extracted in the gyrator")
+    path = os.path.join(CASES, "wells.spice")
+    wells, bare = well_capacitance([(path, "tcf_core", TCF_CORE_NETS, ["XGI1", "XRS", "XRL"]),
+                                    (path, "gyrator", GYRATOR_NETS, None),
+                                    (path, "gyrator_schematic", GYRATOR_NETS, None)])
+    expected = np.diag([45e-15, 40e-15 + 75e-15, 119e-15, 30e-15])
+    assert wells == pytest.approx(expected, abs=1e-21)
+    assert bare == ["gyrator_schematic"]
+
+
+def test_missing_well_fails():
+    print("model: a missing well estimate or extracted well capacitance")
+    path = os.path.join(CASES, "wells_missing.spice")
+    with pytest.raises(ModelError, match="cgi1wn"):
+        well_capacitance([(path, "tcf_core", TCF_CORE_NETS, ["XGI1", "XRS"])])
+    with pytest.raises(ModelError, match="well an"):
+        well_capacitance([(path, "gyrator", GYRATOR_NETS, None)])
+    with pytest.raises(ModelError, match="no well"):
+        ideal_ladder().with_wells(1.1)
+
+
+def test_well_scaling_of_a_known_ladder():
+    print("model: +-10% of the wells on a ladder whose node x is all well")
+    c1, cx, c3 = butterworth(G, FC)
+    grid = np.logspace(4, np.log10(2e7), 4001)
+    ladder = ladder_of(G, (c1, cx, c3), A=7.0, wells=(0.0, cx, 0.0))
+
+    # Expect what the ladder's closed form gives for Cx scaled alone
+    def closed_form(scale):
+        gain = 20 * np.log10(np.abs(response(grid, G, c1, scale * cx, c3, 7.0)))
+        return cutoff_hz(grid, gain, ref_hz=10e3)
+
+    for factor in (1.1, 0.9):
+        shift = ladder.with_wells(factor).cutoff(grid) / ladder.cutoff(grid) - 1
+        assert shift == pytest.approx(closed_form(factor) / closed_form(1.0) - 1, abs=2e-5)
+    assert ladder.with_wells(1.1).cutoff(grid) < ladder.cutoff(grid) < ladder.with_wells(0.9).cutoff(grid)
+
+    # Scale every node, all well, and the cutoff scales by exactly 1 / 1.1
+    everything = ladder_of(G, (c1, cx, c3), wells=(c1, cx, c3))
+    shift = everything.with_wells(1.1).cutoff(grid) / everything.cutoff(grid) - 1
+    assert shift == pytest.approx(1 / 1.1 - 1, abs=2e-5)

@@ -4,11 +4,11 @@ import numpy as np
 import pytest
 
 from measure import MeasurementError, resample_uniform, thd_dbc
+from measure.tone import TONE_HZ as F0, TONE_VPP
 
-F0 = 200e3
 N = 4096
 FS = F0 * N / 7          # 7 cycles in the record: coherent, and 7 is prime to N
-A1 = 0.05                # 100 mVpp differential
+A1 = TONE_VPP / 2        # differential, peak
 THD_KNOWN = 20 * np.log10(np.hypot(0.01, 0.003))   # -39.625 dB
 
 

@@ -25,11 +25,11 @@ deps: venv
 venv: $(VENV)/installed
 
 # Debian's python3 has no venv module until python3-venv is installed, and a failed attempt leaves
-# a broken folder behind, so it is removed before the second try.
+# a folder without pip behind, so it is removed before the second try.
 $(VENV)/installed: requirements.txt
 	@mkdir -p "$$HOME"
-	@test -x $(VENV)/bin/python3 || python3 -m venv $(VENV) || { rm -rf $(VENV) && \
-	  apt-get update -qq && apt-get install -y -qq python3-venv && python3 -m venv $(VENV); }
+	@$(VENV)/bin/python3 -m pip --version >/dev/null 2>&1 || { rm -rf $(VENV) && python3 -m venv $(VENV); } || \
+	  { rm -rf $(VENV) && apt-get update -qq && apt-get install -y -qq python3-venv && python3 -m venv $(VENV); }
 	$(VENV)/bin/python3 -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
 	@touch $@
 

@@ -119,6 +119,13 @@ SKY130A kit under $PDK_ROOT; Magic and Netgen; and `signoff`):
     make check    # the tests: pytest on the measurement code and the model, then the
                   # layout, then `signoff run` on every configuration in signoff/ (what CI runs)
 
+The Python packages of requirements.txt are installed in a virtual environment, build/venv,
+because a Debian python3 refuses pip (where `python3 -m venv` fails, make installs python3-venv
+first). The Makefile puts build/venv/bin first on PATH for every recipe, so the benches that
+signoff starts use it too. When you run `signoff` or a script by hand, put it first on your own
+PATH (`export PATH=$PWD/build/venv/bin:$PATH`) after `make deps`. `make test` runs the tests
+alone.
+
 `signoff` is a tool this project needs: the sign-off command installed on the machine. It runs
 the benches at the locked corners, checks the drawn gyrator (DRC, LVS, extraction) and judges
 each figure against the locked limits in signoff/towchannelfilter.limits.toml and

@@ -3,7 +3,8 @@ Design review table
 
 The plan was reviewed before any circuit existed (DR-1 to DR-12), again after the first cut for
 the loads and node x's CM loop (R2-1, R2-2), and a third time on the first cut as built, with the
-crossings, start-up variants and reference-current cases simulated (R3-1 to R3-5). Each row gives
+crossings, start-up variants and reference-current cases simulated (R3-1 to R3-5). The fourth
+review, of the plan for the tuning loop, is in the table only where a run exists (R4-6). Each row gives
 the case that fails, its severity, what was done and the test or run that shows it. When you
 change a cell, rerun the tests and runs named in its rows. No finding eased a limit.
 
@@ -194,3 +195,17 @@ or a budget is at risk, and low means that a user must be told.
      - make irefrange (*Recorded runs outside CI*).
      - Recorded (make irefrange, extracted gyrator). The code range holds from 0.95 to 1.15 uA,
        and at 0.90 uA fc_hi is 1.986 MHz at sf 0.57 V 0 C cap high.
+   * - R4-6
+     - The kit gives the n-wells' capacitance to substrate no corner. The schematic carries
+       estimates and the extraction Magic's fixed value, so no locked corner moves it.
+     - medium
+     - The replica master of the tuning loop will track the wells (not built). Until then the
+       model bench scales the wells that are signal nodes by +10% and -10% and prints the cutoff's
+       change (*Filter model*, well capacitance).
+     - Model bench fc_well_p10_pct and fc_well_m10_pct, with a unit test on a ladder whose node x
+       is all well and one in which a well is missing.
+     - Shown. 10% of the wells moves the cutoff by -0.53 and +0.54% at tt and ss_cold and by
+       -0.53 and +0.53% at ff_hot, the largest of four codes (sim model C, extracted gyrator). The
+       wells without a corner are about 5% of each node (121 of 2480 fF at node 1), not 85%, because
+       the pfets' junctions and gate-to-body capacitance come from the kit's models at the corner.
+       The tests pass. Open until the master is built.

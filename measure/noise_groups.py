@@ -113,7 +113,7 @@ def group_powers(densities, roles, rules=FILTER_GROUPS, gyrator=GYRATOR_PATH):
     if not densities:
         raise MeasurementError("no device noise to group")
     powers = {group: 0.0 for _, group in rules}
-    powers.update({group: 0.0 for group in set(roles.values())})
+    powers.update({group: 0.0 for group in sorted(set(roles.values()))})
     counts = dict.fromkeys(powers, 0)
     for device, density in densities.items():
         path = device_path(device)

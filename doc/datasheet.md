@@ -226,10 +226,15 @@ differential at 200 kHz for the SNDR, over 256 cycles with every core's noise, a
 | IIP3, mV peak differential a tone | nearest 1.0 MHz | 719 | 770 | 846 |
 | | nearest 2.0 MHz | 776 | 844 | 942 |
 | output offset sigma (mV) | 32 | 5.81 | 5.74 | 5.63 |
+| cutoff change for +10% / -10% of the wells' capacitance to substrate (%) | largest of 0, 1.0 MHz, 2.0 MHz and 63 | -0.53 / +0.54 | -0.53 / +0.54 | -0.53 / +0.53 |
 
 The noise sets the SNDR, and the THD of the same tone is 9 to 12 dB lower. At tt the
 transistor two-tone run (`make iip3`) gives an IIP3 of 592 and 567 mV, 2.3 and 3.4 dB under the
 model's, and the offset bench gives 7.20 mV. Take the transistor figures where both exist.
+
+Note that the kit gives the n-wells' capacitance to substrate no corner, so the cutoffs in
+*Results* do not show its spread on silicon. It is about 5% of each node (121 of 2480 fF at node 1),
+and 10% of it moves the cutoff by about 0.5%, which a code step of 6.3% covers.
 
 ## Open items
 

@@ -58,7 +58,8 @@ with its load. With Gm_in of nin cores,
 so H = nin G^3 / D with D(s) = Y1 Yx Y3 + G^2 (Y1 + Y3). For a given G, A and cutoff, C1, Cx and
 C3 are chosen so that D's monic coefficients match Butterworth's. Ideal cores give C1 = C3 =
 G / wc and Cx = 2 G / wc, and lossy cores move capacitance from node x to nodes 1 and 3. The
-counts as built are nin = 3, n1 = 5, nx = 2 and n3 = 2.
+counts as built are nin = 3, n1 = 5, nx = 2 and n3 = 2, and they are taken from model/topology.py,
+which lists each core with the nets on its ports for the model, its bench and the noise split.
 
 ## Block runs
 
@@ -103,6 +104,27 @@ up to 12.8 MHz counts as noise and distortion.
 IIP3: two noiseless tones of 20 mVpp differential each at 180 and 220 kHz, 12800 samples, the
 same tones and level as the transistor run (`make iip3`), measured by measure/intermod.py.
 
+## Well capacitance
+
+The kit gives the n-wells' capacitance to substrate no corner (design review R4-6), so the bench
+scales it by +10% and -10% at each code it tests and prints the cutoff's change, fc_well_p10_cK_pct
+and fc_well_m10_cK_pct at code K, and the largest of each over the codes as fc_well_p10_pct and
+fc_well_m10_pct. The wells scaled are those that are signal nodes: the input well of every core
+and the sense wells of every CMFB.
+
+| wells | read from | what is scaled |
+|---|---|---|
+| Gm_in, Rs and RL (undrawn) | tcf_core's estimates, the capacitors C<core>WP and C<core>WN | those capacitors, 45 fF each |
+| the gyrator's cores and CMFB sense pfets (drawn) | the extraction: every signal net that is a pfet's body | the net's whole capacitance to vss |
+
+Magic books each well (0.12 fF/um^2) inside its net's capacitance to vss, together with the net's
+own routes over the substrate. At ap that capacitance is 76 fF, of which the well is 64.6 fF, and
+at xp 118 fF with 92.9 fF of well (*Design centre as built*), so the gyrator's part of the figure
+is 18 to 27% high. With `--schematic` the gyrator has no well capacitors, so only the undrawn
+cores' wells are scaled, and the bench says so on its progress lines. A missing estimate, or a well net of the extraction with
+no capacitance to vss, stops the bench. The pfets' junctions and their gate-to-body capacitance
+are not scaled, because they come from the kit's device models at the corner.
+
 ## Results
 
 The figures below are from `signoff sim signoff/towchannelfilter.toml model --corner C`, one
@@ -110,7 +132,9 @@ run a corner, with the gyrator as its extraction (the models configuration as CI
 run at tt with `--schematic`. The transistor figures beside them are the model bench's own AC runs
 for the cutoff, and the noise bench, the offset bench and `make iip3` for the rest
 (*Recorded runs outside CI*). The codes are the ones nearest 1.0 and 2.0 MHz at each corner (10 and 38 at tt,
-13 and 44 at ss_cold, 7 and 34 at ff_hot).
+13 and 44 at ss_cold, 7 and 34 at ff_hot). The two well rows are from the same commands, run again
+once the bench printed them (*Recorded runs outside CI*, well sensitivity), and every other figure
+of those runs was unchanged.
 
 | figure | tt | ss_cold | ff_hot | tt, schematic gyrator |
 |---|---|---|---|---|
@@ -119,6 +143,8 @@ for the cutoff, and the noise bench, the offset bench and `make iip3` for the re
 | worst node CM error in the operating point, four codes | 0.68 mV | 1.13 mV | 1.04 mV | 0.68 mV |
 | step from code 0 to code 1, model / transistors | 6.26 / 6.26% | 6.24 / 6.23% | 5.74 / 5.75% | 6.23 / 6.27% |
 | node 1 / x / 3 total capacitance a side, code nearest 1 MHz | 2480 / 2116 / 2492 fF | 2470 / 2091 / 2469 fF | 2494 / 2148 / 2520 fF | 2457 / 2105 / 2458 fF |
+| of which well to substrate, node 1 / x / 3 (cwell1_ff, cwellx_ff, cwell3_ff) | 121.0 / 117.3 / 121.8 fF | 121.0 / 117.3 / 121.8 fF | 121.0 / 117.3 / 121.8 fF | 45.0 / 0 / 45.0 fF |
+| cutoff change for +10% / -10% of the wells, largest of the four codes (fc_well_p10_pct, fc_well_m10_pct) | -0.53 / +0.54% | -0.53 / +0.54% | -0.53 / +0.53% | -0.09 / +0.09% |
 | input noise at 100 kHz, 1 MHz code | 213.75 nV/rtHz | 201.91 nV/rtHz | 231.26 nV/rtHz | 213.75 nV/rtHz |
 | input noise at 100 kHz, 2 MHz code | 157.33 nV/rtHz | 147.22 nV/rtHz | 172.04 nV/rtHz | 157.33 nV/rtHz |
 | SNDR, 100 mVpp 200 kHz, 1 MHz / 2 MHz code | 41.49 / 41.70 dB | 41.85 / 42.20 dB | 40.92 / 40.95 dB | 41.44 / 41.65 dB |

@@ -250,3 +250,40 @@ datasheet's plot. THD and harmonics are in dBc.
 HD3 sets the THD at every point and rises close to 2 dB per dB up to 200 mVpp. The 100 mVpp
 points equal the locked thd bench's figures. At 200 mVpp (twice full scale) THD is -38.2 dBc at
 code 38. Interpolated in dB between 100 and 200 mVpp, the -40 dBc limit is reached near 180 mVpp.
+
+## Well sensitivity of the cutoff (R4-6): `signoff sim signoff/towchannelfilter.toml model --corner C`
+
+The model bench scales the capacitance to substrate of every n-well that is a signal node by +10%
+and -10% at the four codes it tests (*Filter model*, well capacitance). One run was made at each
+locked corner with the extracted gyrator (`--corner tt`, then `--corner ss_cold,ff_hot -j 2`), and
+one at tt with `--schematic`. The wells are the same at every corner, because neither the
+estimates nor Magic's value has a corner.
+
+| corner, netlist | codes | well to substrate a side, node 1 / x / 3 | fc change, +10% | fc change, -10% |
+|---|---|---|---|---|
+| tt, extracted gyrator | 0, 10, 38, 63 | 121.0 / 117.3 / 121.8 fF | -0.52 to -0.53% | +0.53 to +0.54% |
+| ss_cold, extracted gyrator | 0, 13, 44, 63 | 121.0 / 117.3 / 121.8 fF | -0.53% | +0.53 to +0.54% |
+| ff_hot, extracted gyrator | 0, 7, 34, 63 | 121.0 / 117.3 / 121.8 fF | -0.52 to -0.53% | +0.52 to +0.53% |
+| tt, schematic gyrator | 0, 10, 38, 63 | 45.0 / 0 / 45.0 fF | -0.09% | +0.09% |
+
+The schematic gyrator carries no well capacitor, so its run scales only the undrawn cores' 45 fF
+estimates. The wells that have no corner are about 5% of each node (121 of 2480 fF at node 1, 117 of 2116 fF
+at node x, tt), not the 85% that the review assumed. The rest of each node's device capacitance is
+the pfets' junctions and gate-to-body capacitance, which the kit's device models give at each
+corner. So a 10% error in the wells moves the untuned cutoff by about 0.5%, a twelfth of one code
+step. The gyrator's share is taken as its nets' whole capacitance to vss, which holds 15 to 21% of
+routing besides the well, so the figure is slightly high.
+
+## Shared code checked against the benches before it
+
+SPICE values, the filter's topology and the test tone were each written once (measure/spice_value.py,
+model/topology.py, measure/tone.py), and every user now calls them. The benches that use them were
+run at tt with the extracted gyrator, before and after, and print the same figures:
+
+| bench | command | figures compared |
+|---|---|---|
+| model | `signoff sim signoff/towchannelfilter.toml model --corner tt` (and ss_cold, ff_hot) | every figure of the run before, to the last digit printed; the new ones are added |
+| function | `signoff sim signoff/towchannelfilter.toml function --corner tt --samples 0` | the post-processing of the same waveforms by the old and the new function_post.py, byte for byte |
+| noise | `signoff sim signoff/towchannelfilter.toml noise --corner tt --samples 0` | 213.75 nV/rtHz and the shares, the old and the new grouping on the same rawfiles |
+| thd | `signoff sim signoff/towchannelfilter.toml thd --corner tt --samples 0` | -53.10 and -51.64 dBc, equal to *THD against amplitude* at 100 mVpp |
+| cutoff | `signoff sim signoff/towchannelfilter.toml cutoff --corner tt -j 2` | CUTOFF_SUMMARY |

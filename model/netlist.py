@@ -124,6 +124,8 @@ def extracted_wells(path, subckt, nets, ground="vss"):
         pairs = read_capacitors(path, subckt=subckt)
     except ValueError as exc:
         raise ModelError(str(exc)) from None
+    if not bodies & set(nets):
+        raise ModelError(f"{path}: no pfet of {subckt} has its well on a signal net")
     wells = []
     for net in sorted(bodies & set(nets)):
         farads = pairs.get(tuple(sorted((net, ground))), 0.0)

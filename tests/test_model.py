@@ -139,6 +139,8 @@ def test_missing_well_fails():
         well_capacitance([(path, "tcf_core", TCF_CORE_NETS, ["XGI1", "XRS"])])
     with pytest.raises(ModelError, match="well an"):
         well_capacitance([(path, "gyrator", GYRATOR_NETS, None)])
+    with pytest.raises(ModelError, match="signal net"):
+        well_capacitance([(path, "gyrator", {"bp": ("3", 1), "bn": ("3", -1)}, None)])
     with pytest.raises(ModelError, match="no well"):
         ideal_ladder().with_wells(1.1)
 

@@ -286,4 +286,4 @@ run at tt with the extracted gyrator, before and after, and print the same figur
 | function | `signoff sim signoff/towchannelfilter.toml function --corner tt --samples 0` | the post-processing of the same waveforms by the old and the new function_post.py, byte for byte |
 | noise | `signoff sim signoff/towchannelfilter.toml noise --corner tt --samples 0` | 213.75 nV/rtHz and the shares, the old and the new grouping on the same rawfiles |
 | thd | `signoff sim signoff/towchannelfilter.toml thd --corner tt --samples 0` | -53.10 and -51.64 dBc, equal to *THD against amplitude* at 100 mVpp |
-| cutoff | `signoff sim signoff/towchannelfilter.toml cutoff --corner tt -j 2` | CUTOFF_SUMMARY |
+| cutoff | `signoff sim signoff/towchannelfilter.toml cutoff --corner tt -j 2` | every figure of the nominal run and of the 10 mismatch samples (fc 0.6225 to 2.833 MHz, step 6.262%, 6.746% worst sample, 25.21 dB at 3 fc) |

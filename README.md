@@ -153,9 +153,10 @@ CI*.
   scratch configuration.
 - measure/: the measurement code (cutoff finder, coherent FFT and THD, Tian's loop gain and its
   margins, the gyrator's port fit, capacitance per net, code search, two-tone IIP3, noise by
-  device group, ngspice readers); model/: the filter's model (the ladder's state equations, its
-  block runs read in, node capacitance from the netlists, SNDR and IIP3); tests/: their tests,
-  with their inputs in tests/cases/ and the planted faults in tests/faults/ (gyrator_uncrossed
-  and dac_bit1_short on the filter, wells_merged on the drawn gyrator).
+  device group, ngspice readers, SPICE values, the full-scale tone); model/: the filter's model
+  (its topology, the ladder's state equations, its block runs read in, node and well capacitance
+  from the netlists, SNDR and IIP3); tests/: their tests, with their inputs in tests/cases/ and
+  the planted faults in tests/faults/ (gyrator_uncrossed and dac_bit1_short on the filter,
+  wells_merged on the drawn gyrator).
 - signoff/: the two configurations, the locked limits (copies of the specification's) and
   pending.

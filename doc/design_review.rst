@@ -241,16 +241,19 @@ or a budget is at risk, and low means that a user must be told.
      - Open. The tuning logic is not built (signoff/pending tune_fsm,
        towchannelfilter:spec:tune_slack).
    * - R4-6
-     - The n-well capacitance, about 85% of each node, has no corner in the kit. The locked corners
-       show only the transistors' and MIMs' spread, so the untuned cutoff spreads further on
-       silicon.
+     - The kit gives the n-wells' capacitance to substrate no corner. The schematic carries
+       estimates and the extraction Magic's fixed value, so no locked corner moves it.
      - medium
-     - The replica master tracks the wells by construction. The datasheet states beside the untuned
-       code table that the kit gives the wells no corner.
-     - Model bench, the cutoff's change for +10% and -10% of the n-well capacitance at each corner
-       (fc_well_p10_pct, fc_well_m10_pct).
-     - Shown for the filter alone (model bench, every corner). The master's share follows with the
-       master.
+     - The replica master of the tuning loop will track the wells (not built). Until then the
+       model bench scales the wells that are signal nodes by +10% and -10% and prints the cutoff's
+       change (*Filter model*, well capacitance).
+     - Model bench fc_well_p10_pct and fc_well_m10_pct, with a unit test on a ladder whose node x
+       is all well and one in which a well is missing.
+     - Shown. 10% of the wells moves the cutoff by -0.53 and +0.54% at tt and ss_cold and by
+       -0.53 and +0.53% at ff_hot, the largest of four codes (sim model C, extracted gyrator). The
+       wells without a corner are about 5% of each node (121 of 2480 fF at node 1), not 85%, because
+       the pfets' junctions and gate-to-body capacitance come from the kit's models at the corner.
+       The tests pass. Open until the master is built.
    * - R4-7
      - A negative core across port 1 or 3 makes the mode v1 = v3 a latch. At 1.5 times each port's
        losses, D(s) has a real root at +3.26 /us while the complex pair is damped.

@@ -76,6 +76,13 @@ SKY130A kit under $PDK_ROOT; Magic and Netgen; and `signoff`):
     make check    # the tests: pytest on the measurement code and the model, then the
                   # layout, then `signoff run` on every configuration in signoff/ (what CI runs)
 
+The Python packages of requirements.txt are installed in a virtual environment, build/venv,
+because a Debian python3 refuses pip (where `python3 -m venv` fails, make installs python3-venv
+first). The Makefile puts build/venv/bin first on PATH for every recipe, so the benches that
+signoff starts use it too. When you run `signoff` or a script by hand, put it first on your own
+PATH (`export PATH=$PWD/build/venv/bin:$PATH`) after `make deps`. `make test` runs the tests
+alone.
+
 `signoff` is a tool this project needs: the sign-off command installed on the machine. It runs
 the benches at the locked corners, checks the drawn gyrator (DRC, LVS, extraction) and judges
 each figure against the locked limits in signoff/towchannelfilter.limits.toml and
@@ -103,9 +110,10 @@ CI*.
   scratch configuration.
 - measure/: the measurement code (cutoff finder, coherent FFT and THD, Tian's loop gain and its
   margins, the gyrator's port fit, capacitance per net, code search, two-tone IIP3, noise by
-  device group, ngspice readers); model/: the filter's model (the ladder's state equations, its
-  block runs read in, node capacitance from the netlists, SNDR and IIP3); tests/: their tests,
-  with their inputs in tests/cases/ and the planted faults in tests/faults/ (gyrator_uncrossed
-  and dac_bit1_short on the filter, wells_merged on the drawn gyrator).
+  device group, ngspice readers, SPICE values, the full-scale tone); model/: the filter's model
+  (its topology, the ladder's state equations, its block runs read in, node and well capacitance
+  from the netlists, SNDR and IIP3); tests/: their tests, with their inputs in tests/cases/ and
+  the planted faults in tests/faults/ (gyrator_uncrossed and dac_bit1_short on the filter,
+  wells_merged on the drawn gyrator).
 - signoff/: the two configurations, the locked limits (copies of the specification's) and
   pending.

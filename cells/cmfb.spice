@@ -9,10 +9,10 @@ XSN ns vbp vdd outn sky130_fd_pr__pfet_01v8_lvt w=56.25 l=1 nf=6 ad=16.31 as=16.
 XRP vcn vbp vdd vcm sky130_fd_pr__pfet_01v8_lvt w=133.5 l=1 nf=10 ad=38.71 as=38.71 pd=267.6 ps=267.6
 XRN vcn vbp vdd vcm sky130_fd_pr__pfet_01v8_lvt w=133.5 l=1 nf=10 ad=38.71 as=38.71 pd=267.6 ps=267.6
 * Sense mirror 1:1 at the loads' density and L
-XM1 ns ns vss vss sky130_fd_pr__nfet_01v8_lvt w=45 l=1 nf=12 ad=13.1 as=13.1 pd=90.6 ps=90.6
-XM2 vcn ns vss vss sky130_fd_pr__nfet_01v8_lvt w=45 l=1 nf=12 ad=13.1 as=13.1 pd=90.6 ps=90.6
+XM1 ns ns vss vss sky130_fd_pr__nfet_01v8_lvt w=112.5 l=1 nf=12 ad=32.63 as=32.63 pd=225.6 ps=225.6
+XM2 vcn ns vss vss sky130_fd_pr__nfet_01v8_lvt w=112.5 l=1 nf=12 ad=32.63 as=32.63 pd=225.6 ps=225.6
 * vcn diode, 0.75 of one load, so Is/Id = 1 and the CM conductance is N G for N cores
-XMD vcn vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=45 l=1 nf=12 ad=13.1 as=13.1 pd=90.6 ps=90.6
+XMD vcn vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=112.5 l=1 nf=12 ad=32.63 as=32.63 pd=225.6 ps=225.6
 
 * Trim integrator
 * The proportional path alone leaves the node 5 to 36 mV off vcm, because its pfets and the vcn

@@ -18,7 +18,9 @@ XC1 ap an vcm vbp vcn1 vdd vss cmfb
 XCX xp xn vcm vbp vcnx vdd vss cmfb
 XC3 bp bn vcm vbp vcn3 vdd vss cmfb
 
-* CLx, 0.34 pF a side, grounded so that its CM capacitance holds node x's CM loop margin
-XCL1 xp vss sky130_fd_pr__cap_mim_m3_1 w=12.98 l=12.98
-XCL2 xn vss sky130_fd_pr__cap_mim_m3_1 w=12.98 l=12.98
+* CLx, 0.24 pF a side, returned to vcnx rather than vss. vcnx is a CM node, so the differential
+* mode sees the same capacitor, while a CM step at node x reaches the loads' gates at once. That
+* lead holds node x's CM margin against the wide loads' gate capacitance on vcnx.
+XCL1 xp vcnx sky130_fd_pr__cap_mim_m3_1 w=10.87 l=10.87
+XCL2 xn vcnx sky130_fd_pr__cap_mim_m3_1 w=10.87 l=10.87
 .ends gyrator

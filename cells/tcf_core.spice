@@ -21,12 +21,12 @@ XD d5 d4 d3 d2 d1 d0 vbn vcm vbp vdd vss dac
 
 * Node capacitors
 * Grounded MIMs, so each adds CM capacitance too, in the predistorted Butterworth ratios
-* C1, 0.37 pF a side
-XC1P n1p vss sky130_fd_pr__cap_mim_m3_1 w=13.45 l=13.45
-XC1N n1n vss sky130_fd_pr__cap_mim_m3_1 w=13.45 l=13.45
-* C3, 0.29 pF a side beside the 0.5 pF ADC load
-XC3P outp vss sky130_fd_pr__cap_mim_m3_1 w=11.89 l=11.89
-XC3N outn vss sky130_fd_pr__cap_mim_m3_1 w=11.89 l=11.89
+* C1, 0.07 pF a side, because five core drains already load node 1
+XC1P n1p vss sky130_fd_pr__cap_mim_m3_1 w=5.62 l=5.62
+XC1N n1n vss sky130_fd_pr__cap_mim_m3_1 w=5.62 l=5.62
+* C3, 0.18 pF a side beside the 0.5 pF ADC load
+XC3P outp vss sky130_fd_pr__cap_mim_m3_1 w=9.28 l=9.28
+XC3N outn vss sky130_fd_pr__cap_mim_m3_1 w=9.28 l=9.28
 * vbp decoupling, 4 pF to vdd, because vbp sits a Vsg below vdd
 XCB vdd vbp sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
 

@@ -12,16 +12,16 @@ GDS = ROOT / "build/layout/gyrator.gds"
 
 # Device sizes (um), checked against cells/ below
 PAIR_W, PAIR_L = 150.0, 1.0
-LOAD_W, LOAD_L = 60.0, 1.0
+LOAD_W, LOAD_L = 150.0, 1.0
 SENSE_W, SENSE_L = 56.25, 1.0
 REF_W, REF_L = 133.5, 1.0
-MIRROR_W, MIRROR_L = 45.0, 1.0
-DIODE_W, DIODE_L = 45.0, 1.0
+MIRROR_W, MIRROR_L = 112.5, 1.0
+DIODE_W, DIODE_L = 112.5, 1.0
 TRIM_W, TRIM_L = 24.0, 6.0              # XTSP XTSN XTRP XTRN
 TRIM_MIRROR_W, TRIM_MIRROR_L = 16.8, 4.0
 TRIM_SINK_W, TRIM_SINK_L = 84.0, 4.0
 TRIM_CAP_W, TRIM_CAP_L = 10.0, 10.0
-CLX_SIDE = 12.98
+CLX_SIDE = 10.87
 
 # Fingers
 PAIR_FINGERS = 6            # a half, so 12 a side
@@ -48,7 +48,7 @@ CLX = {"XCL1": "xp", "XCL2": "xn"}
 
 # Floorplan rows, top to bottom, each a pair either side of the central channel or one across it
 ROWS = ["XCX", "CLX", ("XA1", "XA3"), ("XB1", "XB3"), "XC1", "XC3"]
-TRUNKS = ["ap", None, "an", None, "vcnx_fb", "vbp", None, "xp", None, "vdd", "vss", None, "xn", None, "vcm", None,
+TRUNKS = ["ap", None, "an", "vcnx", "vcnx_fb", "vbp", None, "xp", None, "vdd", "vss", None, "xn", None, "vcm", None,
           "bp", None, "bn"]
 PORTS = ["ap", "an", "bp", "bn", "vbp", "vcm", "vdd", "vss",
          "vcn1", "vcn1_fb", "vcnx", "vcnx_fb", "vcn3", "vcn3_fb"]
@@ -105,8 +105,8 @@ def check_netlist():
             "XCT": ("t h t t", "pfet_01v8_lvt", TRIM_CAP_W, TRIM_CAP_L),
         },
         "gyrator": {
-            "XCL1": ("xp vss", "cap_mim_m3_1", CLX_SIDE, CLX_SIDE),
-            "XCL2": ("xn vss", "cap_mim_m3_1", CLX_SIDE, CLX_SIDE),
+            "XCL1": ("xp vcnx", "cap_mim_m3_1", CLX_SIDE, CLX_SIDE),
+            "XCL2": ("xn vcnx", "cap_mim_m3_1", CLX_SIDE, CLX_SIDE),
         },
     }
     found = {}
@@ -526,7 +526,7 @@ def build():
                 labelled.add(net)
                 top.text(net, x + 0.5, (y0 + y1) / 2)
 
-    # Draw CLx in its row either side of the channel, bottom plates strapped to vss in met2
+    # Draw CLx in its row either side of the channel, bottom plates strapped to vcnx in met2
     plate = CLX_SIDE + 0.40
     for instance, net in CLX.items():
         direction = -1 if instance == "XCL1" else 1
@@ -538,7 +538,7 @@ def build():
         top.box(M3, x0, clx_y, x1, capm_y + CLX_SIDE + 0.2)
         strap = clx_y + 0.4
         top.row(VIA2, strap, x0, x1, 0.20, 0.60, 0.3)
-        top.box(M2, far, strap - 0.2, trunk_x["vss"] - direction * 0.2, strap + 0.2)
+        top.box(M2, far, strap - 0.2, trunk_x["vcnx"] - direction * 0.2, strap + 0.2)
 
         # Strap the top plate in met4, over one row of via3, to its trunk
         middle = capm_y + CLX_SIDE / 2
@@ -547,8 +547,8 @@ def build():
         top.box(M4, far - direction * 0.2, middle - 0.25, xt - direction * 0.25, middle + 0.25)
         top.square(VIA3, xt, middle, 0.20)
         reach[net].append(middle)
-    top.square(VIA2, trunk_x["vss"], strap, 0.20)
-    reach["vss"].append(strap)
+    top.square(VIA2, trunk_x["vcnx"], strap, 0.20)
+    reach["vcnx"].append(strap)
 
     # Draw the trunks
     for net, points in reach.items():

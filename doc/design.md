@@ -25,8 +25,11 @@ in fingers of one width (*Design failures*, F16).
 The pair is pfet_01v8_lvt 150/1 um in 12 fingers of 12.5 um, with its sources at vdd, its gates at
 vbp and its wells as the inputs. L = 1 at the first cut's gate area (100/1.5) lowers the current
 density, which gives the DAC's units about 50 mV more vbp at sf 0.57 V 0 C (R3-1, *Recorded runs
-outside CI*, DAC headroom). Body gm x ro is about 8 at typical. The loads are nfet_01v8_lvt 60/1 um
-in 16 fingers, with their gates at the node's vcn.
+outside CI*, DAC headroom). Body gm x ro is about 8 at typical. The loads are nfet_01v8_lvt 150/1 um
+in 16 fingers of 9.375 um, with their gates at the node's vcn. Their width holds node 1's vcn at
+least 20 mV below vdd - 0.1 V at every corner, crossing and code (the CMFB's reference pfets drain
+at vcn). Their length stays at 1 um, because their gate capacitance on vcn sets the CM loops'
+second pole (*Design failures*, wider and longer loads).
 
 One core side at the code-32 current (5.43 uA into the replica, the gyrator bench's reference
 side, tt) has G = 17.97 uS (sim gyrator tt).
@@ -46,16 +49,19 @@ Gm_in is three cores with their inputs crossed (*Design failures*, F4). Two idea
 dB. Each core's output conductance (about G/5.5 at L = 1) loads nodes 1, x and 3 and costs about 5
 dB, which the third core buys back.
 
-Every MIM is grounded, so each node's CM capacitance equals its differential one, and DR-4's
-doubling of floating capacitors does not arise. Once the trim's sense wells and the fingered pair
-had lowered the fc law, every MIM was cut by about 11% of its node's total (*Design failures*, F17).
-If you change one, keep the ratios.
+C1 and C3 are grounded. CLx returns to vcnx, which is a CM node, so the differential mode sees
+it as grounded too, and DR-4's doubling of floating capacitors does not arise. For the CM mode
+CLx is a lead from node x to its loads' gates (CMFB below). Once the trim's sense wells and the
+fingered pair had lowered the fc law, every MIM was cut by about 11% of its node's total (*Design
+failures*, F17). The 150 um loads' drains then took about 307, 97 and 113 fF a side from C1, CLx
+and C3, which keeps the fc law (0.623 to 2.834 MHz at tt, against 0.623 to 2.833 before, sim
+cutoff tt). If you change one, keep the ratios.
 
 | capacitor | cell | value a side | MIM (um) |
 |---|---|---|---|
-| C1 | tcf_core | 0.37 pF | 13.45 x 13.45 |
-| CLx | gyrator | 0.34 pF | 12.98 x 12.98 |
-| C3 | tcf_core | 0.29 pF, beside the 0.5 pF ADC load | 11.89 x 11.89 |
+| C1 | tcf_core | 0.07 pF | 5.62 x 5.62 |
+| CLx | gyrator | 0.24 pF, node x to vcnx | 10.87 x 10.87 |
+| C3 | tcf_core | 0.18 pF, beside the 0.5 pF ADC load | 9.28 x 9.28 |
 | vbp decoupling, vdd to vbp | tcf_core | 4 pF | 44.57 x 44.57 |
 
 The decoupling MIM returns to vdd because vbp sits a Vsg below vdd. With the replica's 1/gm (about
@@ -155,38 +161,43 @@ with t at power-up instead of slewing up from 0 V on the trim current.
 | trim pair | 24/6 um, 2.0 to 2.3% of I0 a device |
 | trim mirror | 16.8/4 um, gm x ro near 140, t at 0.40 V at ss_cold code 63, which leaves the trim pfets 0.17 V of Vsd |
 | trim sink | 84/4 um, 5 times the trim mirror, 0.21 I0 with h at t |
-| DC loop gain, node 1 / x / 3, ss_cold code 0 | 37.2 / 44.3 / 32.2 dB (first cut 11.5 / 18.2 / 7.3) |
+| DC loop gain, node 1 / x / 3, ss_cold code 0 | 38.5 / 45.5 / 33.4 dB (first cut 11.5 / 18.2 / 7.3) |
 
 The capacitance at h sets both the trim's speed and node x's margin, and most of it is the sink's
 gate. Keep the sink at L = 4. The same density at L = 2 with a larger pfet from h to t settled
 faster but cost node x 4 to 6 degrees (53.6 at ff_hot).
 
+CLx gives node x's loop a lead. It returns to vcnx, so a CM step at node x reaches the loads'
+gates through CLx before the sense path's poles at ns and vcn respond. The 150 um loads put 2.5
+times the first cut's gate capacitance on vcn, and without that lead node x had 43 degrees at
+ss_cold (*Design failures*, wider loads). The loads stay at L = 1 for the same reason.
+
 Note that node x's loop no longer has a negative DC gain. With its own CMFB open, its plant has a
-right-half-plane pole pair, near 30 kHz at code 0 and 100 kHz at code 63 (the gyrator's positive
-CM path with the trims of nodes 1 and 3), and the loop is stable with two encirclements. The
-phase therefore unwraps by +360 degrees before the crossover, and benches/cmloop_post.py prints
-node x's margin measured from the -1 point. The loop is conditionally stable. It stays stable if
-node x's loop gain falls by less than about 18 dB (ss_cold, code 63) in the band where its phase
-passes 180 degrees.
+right-half-plane pole pair (the gyrator's positive CM path with the trims of nodes 1 and 3), and
+at 0 C and 0.57 V the loop is stable with two encirclements. The phase therefore unwraps by +360
+degrees before the crossover, and benches/cmloop_post.py prints node x's margin measured from
+the -1 point. There the loop is conditionally stable. It stays stable if node x's loop gain falls
+by less than 26.1 dB at ss_cold and 22.9 dB at fs 0.57 V 0 C cap high (code 63), and with its
+gain cut by 20 dB it keeps 27.3 and 18.8 degrees (*Recorded runs outside CI*, node x's CM loop
+with its gain cut by 20 dB). At tt, ff_hot and the warm or 0.63 V crossings it is
+unconditionally stable.
 
-The results below are from the schematic, with the cmfb in cells/cmfb.spice. Each was one
-`signoff sim` run of one bench at one corner on a scratch copy of the configuration whose gyrator
-is the schematic, with the two crossings added as corners. The tt function run was repeated on
-the committed configuration with `--schematic` and gave the same figures. The function bench's
-node_cm takes the mean over 40 to 60 us from power-up.
+The results below are from the filter with the extracted gyrator, one `signoff sim` run of one
+bench at one corner, and the crossings from benches/crossings.py. The function bench's node_cm
+takes the mean over 40 to 60 us from power-up.
 
-| run | node_cm, code 0 / 63 | node x margin, worst code | vcn1 margin, code 32 |
+| run | node_cm, code 0 / 63 | node x margin, worst code | vcn1 margin, codes 0 / 32 / 63 |
 |---|---|---|---|
-| tt | 1.87 / 0.76 mV | 59.4 deg | 91.8 mV |
-| ss_cold | 4.02 / 2.17 mV | 58.4 deg | 24.1 mV |
-| ff_hot | 0.88 / 0.36 mV | 60.0 deg | 170.3 mV |
-| ss 0.57 V 0 C cap high | 3.96 / 2.17 mV | not run | 24.1 mV |
-| fs 0.57 V 0 C cap high | 15.35 / 2.92 mV | not run | 8.2 mV |
+| tt | 1.74 / 0.43 mV | 62.6 deg | 169.5 / 127.2 / 107.9 mV |
+| ss_cold | 3.71 / 1.28 mV | 59.4 deg | 95.1 / 56.6 / 39.2 mV |
+| ff_hot | 0.93 / 0.58 mV | 65.3 deg | 255.9 / 210.2 / 189.1 mV |
+| ss 0.57 V 0 C cap high | 3.72 / 1.28 mV | 64.6 deg | 95.1 / 56.6 / 39.2 mV |
+| fs 0.57 V 0 C cap high | 12.96 / 1.09 mV | 69.6 deg | 78.2 / 40.9 / 22.9 mV |
 
 The fs crossing misses 5 mV at code 0. Its DC operating point is within 0.3 mV of vcm, so the
 error is the trim still settling at 40 us, and the slow pfets make it slowest there
-(*Design failures*, F15). At code 63 there, node 1's vcn is 10.8 mV above vdd - 0.1 V. Nodes 1
-and 3 keep 75.8 degrees or more at the three corners.
+(*Design failures*, F15). Node 1's vcn is 22.9 mV clear there at code 63, its worst case over
+the corners and crossings. Nodes 1 and 3 keep 65.6 degrees or more at the three corners.
 
 ## Bias and DAC (cells/bias.spice, cells/dac.spice by cells/gen_dac.py)
 

@@ -282,3 +282,34 @@ devices (the netlist that the filter simulates, with its capacitors and MIMs tak
 x brought out) gives the gyrator's admittance, and the capacitors are added from the netlist.
 The undrawn cores keep their gm_core block runs. The cutoff error fell to 0.25% at tt (same
 scratch run) and node x to 2116 fF.
+
+## F?. Wider loads cost node x 14 degrees of CM margin
+
+**Seen.** With the loads widened from 60/1 to 150/1 for node 1's vcn headroom (the CMFB's mirror
+and vcn diode widened with them), node x's CM margin fell from 57.4 to 43.1 degrees at ss_cold,
+code 63, and nodes 1 and 3 lost 12 to 16 degrees (cmloop bench on a scratch deck of the
+whole filter, schematic gyrator).
+
+**Cause.** The loads' gates are most of the capacitance on vcn. At the same current and diode,
+2.5 times the gate area puts the vcn pole 2.5 times lower, near node x's crossover (1.8 MHz at
+ss_cold, code 63). Node x cannot cross over lower instead, because its plant's right-half-plane
+pair (*Design centre as built*, CMFB) then takes the margin from below. A smaller sense current
+gave 19 degrees there, and a larger vcn diode 39 degrees.
+
+**Fix.** CLx returns to vcnx instead of vss. The differential mode sees the same 0.24 pF a side,
+while a CM step at node x reaches the loads' gates through CLx at once, which puts a zero ahead
+of the vcn pole. Node x has 59.4 degrees at ss_cold (cmloop, extracted gyrator).
+
+## F?. Longer loads for the offset cost every CM loop
+
+**Seen.** At 150/1.5 um (1.5 times the gate area of 150/1) node x had 39.7 to 42.2 degrees over
+the three corners, and at 120/2 um (the plan's four times the first cut's area) 33.0 to 35.7
+degrees, both with CLx on vcnx (scratch decks, schematic). Their offset sigma fell only from
+4.62 to 4.33 and 4.28 mV over the same 20 seeds.
+
+**Cause.** The gate capacitance on vcn grows with W L at the same current, so the vcn pole falls
+as 1/L at a fixed W. The load offset falls only as the square root of the area, and the pairs'
+3.5 mV stays.
+
+**Fix.** None. The loads stay at L = 1 and the offset stretch row stays missed
+(*Recorded runs outside CI*, Loads and vcn headroom).

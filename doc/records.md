@@ -250,3 +250,120 @@ datasheet's plot. THD and harmonics are in dBc.
 HD3 sets the THD at every point and rises close to 2 dB per dB up to 200 mVpp. The 100 mVpp
 points equal the locked thd bench's figures. At 200 mVpp (twice full scale) THD is -38.2 dBc at
 code 38. Interpolated in dB between 100 and 200 mVpp, the -40 dBc limit is reached near 180 mVpp.
+
+## Loads, node 1's vcn headroom and node x's CM loop
+
+These attempts size the loads for node 1's vcn headroom (the project row vcn1_headroom, now at
+codes 0, 32 and 63, with a design target of 20 mV) and for the offset stretch row, and they
+answer node x's conditionally stable CM loop. Node 1's vcn is the loads' Vgs at the core
+current, and every node's vcn is the same within 1.5 mV. Its worst case is the crossing fs
+0.57 V 0 C cap high at code 63, where the slow nfet and the fast pfets meet.
+
+Each attempt widens the loads and keeps the CMFB's mirror and vcn diode at the loads' L and
+finger width (0.75 of a load, so the ratio holds). Where the drains grew, the MIMs were cut by
+the added junction so that each node's total, and the fc law, stay.
+
+| attempt | loads | mirror and vcn diode | C1 / CLx / C3 a side | CLx returns to |
+|---|---|---|---|---|
+| as built | 60/1, 16 fingers of 3.75 um | 45/1, 12 fingers | 0.37 / 0.34 / 0.29 pF | vss |
+| 1 (kept) | 150/1, 16 fingers of 9.375 um | 112.5/1, 12 fingers | 0.07 / 0.24 / 0.18 pF | vcnx |
+| 2 | 120/2, 16 fingers | 90/2, 12 fingers | 0.17 / 0.28 / 0.22 pF | vcnx |
+| 3 | 150/1.5, 16 fingers | 112.5/1.5, 12 fingers | 0.07 / 0.24 / 0.18 pF | vcnx |
+
+Attempt 1 was drawn (layout/gyrator.py) and run with the extracted gyrator, bench by bench:
+`signoff sim signoff/towchannelfilter.toml B --corner C` and the crossings by
+`python3 benches/crossings.py --only NAMES --benches B`. Attempts 2 and 3 failed node x's CM
+margin on a scratch deck of the whole filter, schematic gyrator (build/x, ngspice with the kit's
+corner files, never committed), so they were not drawn. That scratch deck gives every attempt
+its figures on one footing: the offset over seeds 1 to 20 at tt (operating point), vcn1 at
+code 63 and node x's margin from the cmloop deck with its own post-processing. The as-built
+column of the bench rows is the CI run, except vcn1 at ss_cold code 63 (sim function ss_cold).
+
+| figure | as built | attempt 1 | attempt 2 | attempt 3 |
+|---|---|---|---|---|
+| offset sigma, offset bench, 20 samples, tt (mV) | 7.20 | 5.29 | not drawn | not drawn |
+| offset sigma, scratch deck, seeds 1 to 20 (mV) | 5.71 | 4.62 | 4.28 | 4.33 |
+| model's output offset, pairs / loads (mV, sim model tt) | 3.82 / 4.29 | 3.85 / 2.90 | | |
+| input noise at 100 kHz, tt (nV/rtHz) | 213.8 | 213.7 | not run | not run |
+| THD, tt / ss_cold / ff_hot (dBc) | -51.6 / -53.4 / -50.1 | -51.1 / -52.4 / -49.7 | not run | not run |
+| adjacent step, tt (%) | 6.26 | 6.26 | not run | not run |
+| power at the 2 MHz code, tt (uW) | 60.9 | 61.3 | 61.2 (scratch, code 38) | 61.3 (scratch, code 38) |
+| vcn1 margin, ss_cold code 63 (mV) | 1.65 | 39.2 | 30.6 (scratch) | 41.3 (scratch) |
+| vcn1 margin, fs 0.57 V 0 C cap high, code 63 (mV) | -12.4 (scratch) | 22.9 | 15.1 (scratch) | 25.8 (scratch) |
+| node 1 / x / 3 total a side, tt (fF, sim model tt) | 2480 / 2116 / 2492 | 2489 / 2121 / 2499 | MIMs sized for the same | MIMs sized for the same |
+| CM margin, worst node and code, ss_cold (deg) | 57.9 | 59.4 | 33.3 (scratch) | 39.7 (scratch) |
+| CM margin, worst over tt, ss_cold, ff_hot (deg) | 57.9 | 59.4 | 33.0 (scratch) | 39.7 (scratch) |
+
+Attempt 1 is kept. It holds vcn1 20 mV clear at every corner and crossing, cuts the offset from
+7.20 to 5.29 mV, and keeps the CM margin, the power and the noise. The offset stretch row is
+still missed by 0.29 mV. The THD stretch figure at ff_hot moved from -50.1 to -49.7 dBc (the
+locked row is -40). Attempts 2 and 3 cut the offset further only on the scratch deck (4.28 and
+4.33 mV against 4.62), and both fail the CM row's 45 degrees at node x, because the loads' gate
+capacitance on vcn grows with L (*Design failures*, longer loads). Attempt 2 also misses the
+20 mV target at the fs crossing.
+
+Without CLx on vcnx, attempt 1's loads alone gave node x 43.1 degrees at ss_cold (scratch deck,
+40 fingers of 3.75 um), so that change is part of the attempt (*Design failures*, wider loads).
+
+Attempt 1 at the locked corners, extracted gyrator (sim B C):
+
+| figure | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|
+| fc_lo / fc_hi (MHz) | 0.623 / 2.834 | 0.562 / 2.561 | 0.719 / 3.003 | 1.0 / 2.0 |
+| step (%) / 3 fc (dB) | 6.26 / 25.4 | 6.27 / 25.4 | 5.75 / 25.1 | 8 / 22 |
+| gain, codes 32 / 0 / 63 (dB) | -3.30 / -3.20 / -3.40 | -3.23 / -3.29 / -3.24 | -3.53 / -3.27 / -3.77 | -4 to +1 |
+| node CM worst, codes 0 / 63 (mV) | 1.74 / 0.43 | 3.71 / 1.28 | 0.93 / 0.58 | 5 |
+| vcn1 margin, codes 0 / 32 / 63 (mV) | 169.5 / 127.2 / 107.9 | 95.1 / 56.6 / 39.2 | 255.9 / 210.2 / 189.1 | 0 (target 20) |
+| CM margin, worst (deg) / gain reduction margin (dB) | 62.6 / none | 59.4 / 26.1 | 65.3 / none | 45 (goal 55) |
+| model cutoff against transistors (%) | 0.35 | 0.22 | 0.47 | 5 |
+| THD (dBc) | -51.1 | -52.4 | -49.7 | -40 (stretch -50) |
+
+At tt, the step over 10 mismatch samples is STEPMM (sim cutoff tt), the input noise 213.7 nV/rtHz
+(sim noise tt), the power 61.3 uW at code 38 (sim power tt) and the gyrator's L at 100 kHz
+5.24 mH with G = 17.97 uS (sim gyrator tt). signoff/gyrator.toml ends SIGNOFF PASS (DRC, LVS,
+PEX, gyrator_inductive, wells_merged caught).
+
+Attempt 1 at the crossings, extracted gyrator (crossings as above, function and cmloop at every
+crossing, cutoff at the three that bound the range):
+
+| corner | fc_lo / fc_hi (MHz) | gain, codes 32 / 0 / 63 (dB) | node CM worst, codes 0 / 63 (mV) | vcn1 margin, codes 0 / 32 / 63 (mV) | CM margin (deg) | gain reduction margin (dB) |
+|---|---|---|---|---|---|---|
+| ss 0.57 V 0 C cap high | not run | -3.23 / -3.30 / -3.24 | 3.72 / 1.28 | 95.1 / 56.6 / 39.2 | 64.6 | 26.2 |
+| ff 0.63 V 70 C cap low | not run | -3.52 / -3.27 / -3.77 | 0.93 / 0.58 | 255.9 / 210.2 / 189.1 | 59.3 | none |
+| ff 0.57 V 70 C | not run | -3.59 / -3.35 / -3.84 | 1.06 / 0.41 | 195.7 / 150.1 / 128.9 | 63.1 | none |
+| ss 0.63 V 0 C | not run | -3.16 / -3.18 / -3.18 | 2.50 / 0.70 | 155.4 / 116.4 / 98.5 | 61.1 | none |
+| ss 0.57 V 70 C | not run | -3.34 / -3.16 / -3.51 | 1.11 / 0.58 | 161.3 / 113.5 / 91.9 | 59.2 | none |
+| ff 0.63 V 0 C | not run | -3.31 / -3.33 / -3.36 | 2.03 / 0.35 | 192.6 / 153.6 / 135.6 | 64.4 | none |
+| sf 0.57 V 0 C cap high | 0.539 / 2.153 | -3.27 / -3.26 / -3.28 | 2.62 / 0.90 | 148.1 / 111.0 / 97.1 | 60.7 | 32.3 |
+| fs 0.57 V 0 C cap high | 0.676 / 3.065 | -3.33 / -3.52 / -3.40 | 12.96 / 1.09 | 78.2 / 40.9 / 22.9 | 69.6 | 22.9 |
+| fs 0.63 V 70 C cap low | 0.875 / 3.166 | -3.54 / -3.27 / -3.82 | 0.85 / 0.52 | 195.6 / 155.4 / 134.8 | 59.8 | none |
+
+Every node keeps vcn1 at least 22.9 mV clear (fs 0.57 V 0 C cap high, code 63), and every locked
+row holds at every crossing. The node CM error at fs 0.57 V 0 C cap high, code 0, is 13.0 mV
+(20.0 before), still the trim settling at 40 us (signoff/pending crossing_fs_cold_nodecm).
+
+### Node x's CM loop with its gain cut by 20 dB
+
+Node x's loop is now conditionally stable only at 0 C and 0.57 V (gain reduction margin 26.1 dB
+at ss_cold, 26.2, 32.3 and 22.9 dB at the ss, sf and fs crossings with cap high). At tt, ff_hot
+and the other crossings its phase never passes -180 degrees above unity. To show the margin that is left when the CMFB's
+gain falls by 20 dB, a scratch copy of benches/cmloop_post.py (build/cmloop_minus20.py) scales
+each loop gain T of the cmloop bench's runs by 0.1 before it takes the margins. Tian's T is the
+return ratio at the break between vcnK and vcnK_fb, so 0.1 T is the loop with an ideal 20 dB
+attenuator placed there. The runs are sim cmloop C, extracted gyrator.
+
+| corner | node x, code 0: margin (deg) / crossover (MHz) | node x, code 63 | a further reduction that it holds | nodes 1 and 3, worst |
+|---|---|---|---|---|
+| tt | 51.6 / 0.095 | 48.8 / 0.417 | unconditional | 107.1 deg |
+| ss_cold | 40.9 / 0.082 | 27.3 / 0.339 | 6.1 dB (code 63) | 108.9 deg |
+| ff_hot | 60.6 / 0.111 | 63.4 / 0.461 | unconditional | 105.8 deg |
+
+The same scaling on the crossings' runs gives node x 27.7 degrees (6.2 dB more to spare) at ss
+0.57 V 0 C cap high, 35.9 degrees (12.3 dB) at sf 0.57 V 0 C cap high and 18.8 degrees (2.9 dB)
+at fs 0.57 V 0 C cap high, all at code 63.
+
+With 20 dB less gain every loop is still stable at the three corners and the crossings. The
+thinnest case is node x at fs 0.57 V 0 C cap high, code 63, with 18.8 degrees and 2.9 dB to
+spare, and at the locked corners node x at ss_cold, code 63, with 27.3 degrees and 6.1 dB. As
+built, the same cut would have made node x's loop unstable at ss_cold, since its gain reduction
+margin was 18.7 dB.

@@ -49,5 +49,24 @@ meas tran cm_peak_step2_mv max ocm from=70u to=100u
 meas tran cm_min_step2_mv min ocm from=70u to=100u
 meas tran cm_10us_step2_mv find ocm at=80u
 meas tran cm_25us_step2_mv find ocm at=95u
+
+* Measure vbp's settling to 1 mV of its level at the end of each step, and its overshoot
+let bias = v(x1.xcore.vbp)
+meas tran vbp_end1 find bias at=69.9u
+meas tran vbp_end2 find bias at=99.9u
+let vbp_err1 = abs(bias - vbp_end1)
+let vbp_err2 = abs(bias - vbp_end2)
+meas tran vbp_settled1 when vbp_err1=1m cross=last from=40u to=69.9u
+meas tran vbp_settled2 when vbp_err2=1m cross=last from=70u to=99.9u
+meas tran vbp_max1 max bias from=40u to=70u
+meas tran vbp_min2 min bias from=70u to=100u
+let vbp_settle_step1_us = 1e6*(vbp_settled1 - 40u)
+let vbp_settle_step2_us = 1e6*(vbp_settled2 - 70u)
+let vbp_over_step1_mv = 1e3*(vbp_max1 - vbp_end1)
+let vbp_over_step2_mv = 1e3*(vbp_end2 - vbp_min2)
+print vbp_settle_step1_us
+print vbp_over_step1_mv
+print vbp_settle_step2_us
+print vbp_over_step2_mv
 .endc
 .end

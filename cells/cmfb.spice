@@ -32,4 +32,21 @@ XTM h t vss vss sky130_fd_pr__nfet_01v8_lvt w=16.8 l=4 ad=4.872 as=4.872 pd=34.1
 XMT vcn h vss vss sky130_fd_pr__nfet_01v8_lvt w=84 l=4 nf=5 ad=24.36 as=24.36 pd=168.6 ps=168.6
 * Capacitance from h to t, tied to t rather than vss so that h rises with t at power-up
 XCT t h t t sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.6 ps=20.6
+
+* Trim start-up hold
+* XHS ties h to t while release is low, so the trim starts with its sink at 5 times XTD's current
+* and has tens of mV to go rather than 0.2 V. wait rides up with vdd and is pulled back to vdd
+* while vcm is absent. Once vdd, vcm and iref are all there, XHD drains it on a copy of the trim
+* reference, and release rises through the inverter XHP XHN some 10 us later at code 0.
+* Switch in XCT's well, 8/0.5 for about 1 uS at fs 0.57 V 0 C, off by 0.2 V or more once released
+XHS h release t t sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Timing capacitance to vdd, so that wait starts high in any order of arrival
+XHC vdd wait vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* Reset while vcm is absent, long so that it leaks well under XHD's current at vsg = 0.2 V
+XHR wait vcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Drain at 1/20 of XTD, about 2.4 nA at code 0
+XHD wait t vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Inverter
+XHP release wait vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XHN release wait vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends cmfb

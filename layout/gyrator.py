@@ -21,6 +21,14 @@ TRIM_W, TRIM_L = 24.0, 6.0              # XTSP XTSN XTRP XTRN
 TRIM_MIRROR_W, TRIM_MIRROR_L = 16.8, 4.0
 TRIM_SINK_W, TRIM_SINK_L = 84.0, 4.0
 TRIM_CAP_W, TRIM_CAP_L = 10.0, 10.0
+HOLD = {                                # XHS XHC XHR XHD XHP XHN, one finger each
+    "XHS": ("h release t t", "pfet_01v8_lvt", 8.0, 0.5),
+    "XHC": ("vdd wait vdd vdd", "pfet_01v8_lvt", 6.0, 6.0),
+    "XHR": ("wait vcm vdd vdd", "pfet_01v8_lvt", 0.42, 10.0),
+    "XHD": ("wait t vss vss", "nfet_01v8_lvt", 1.0, 1.0),
+    "XHP": ("release wait vdd vdd", "pfet_01v8_lvt", 0.42, 1.0),
+    "XHN": ("release wait vss vss", "nfet_01v8_lvt", 0.42, 1.0),
+}
 CLX_SIDE = 12.98
 
 # Fingers
@@ -103,6 +111,7 @@ def check_netlist():
             "XTM": ("h t vss vss", "nfet_01v8_lvt", TRIM_MIRROR_W, TRIM_MIRROR_L),
             "XMT": ("vcn h vss vss", "nfet_01v8_lvt", TRIM_SINK_W, TRIM_SINK_L),
             "XCT": ("t h t t", "pfet_01v8_lvt", TRIM_CAP_W, TRIM_CAP_L),
+            **HOLD,
         },
         "gyrator": {
             "XCL1": ("xp vss", "cap_mim_m3_1", CLX_SIDE, CLX_SIDE),
@@ -405,6 +414,13 @@ def abba(source, a, b, count):
     return regions + [source]
 
 
+def hold_strip(name):
+    """One finger of a start-up hold device"""
+    drain, gate, source, _ = HOLD[name][0].split()
+    _, _, w, l = HOLD[name]
+    return (w, l, [drain, source], [gate])
+
+
 def core_block(layout):
     half_w = PAIR_W / 2 / PAIR_FINGERS
     pair = lambda net, out: (net, [(half_w, PAIR_L, fingers(PAIR_FINGERS, "vdd", out), ["vbp"] * PAIR_FINGERS)])
@@ -427,8 +443,11 @@ def cmfb_block(layout):
     # Draw the trim reference in fingers of the sense halves' width, because the kit's models
     # bin by finger width and a 14 um finger carries 30% less a micron than a 3.5 um one at L = 6
     trim_reference = ("vcm", [(TRIM_W / 2, TRIM_L, fingers(4, "vdd", "t"), ["vbp"] * 4)])
-    trim_cap = ("t", [(TRIM_CAP_W, TRIM_CAP_L, ["t", "t"], ["h"])])
+    trim_cap = ("t", [(TRIM_CAP_W, TRIM_CAP_L, ["t", "t"], ["h"]), hold_strip("XHS")])
+    hold = ("vdd", [hold_strip(name) for name in ("XHC", "XHR", "XHP")])
     dummy = ("vdd", [(DUMMY_W, SENSE_L, ["vdd", "vdd"], ["vdd"])])
+    # Keep the right edge clear for the shared nets' jumpers
+    end = ("vdd", [(DUMMY_W, SENSE_L, fingers(4, "vdd", "vdd"), ["vdd"] * 4)])
 
     # Place the mirror halves either side of its output, then the vcn diode, trim mirror and sink
     width = MIRROR_W / MIRROR_FINGERS
@@ -442,12 +461,13 @@ def cmfb_block(layout):
     return Block(
         layout, "gyrator_cmfb",
         buses=[("outp", False), ("vbp", False), ("outn", False), ("vcm", False)],
-        shared=["ns", "vcn", "h", "t"],
+        shared=["ns", "vcn", "h", "t", "wait", "release"],
         pfets=[dummy, sense("outp"), sense("outn"), sense("outn"), sense("outp"), dummy,
-               reference, trim_reference, trim_cap, dummy],
+               reference, trim_reference, trim_cap, hold, end],
         nfets=[(width, MIRROR_L, regions, gates),
                (trim_w, TRIM_MIRROR_L, ["t", "vss", "h"], ["t", "t"]),
-               (trim_w, TRIM_SINK_L, fingers(TRIM_SINK_FINGERS, "vss", "vcn"), ["h"] * TRIM_SINK_FINGERS)],
+               (trim_w, TRIM_SINK_L, fingers(TRIM_SINK_FINGERS, "vss", "vcn"), ["h"] * TRIM_SINK_FINGERS),
+               hold_strip("XHD"), hold_strip("XHN")],
         nfet_x=RING_GAP + TAP_W + 0.2,
     )
 

@@ -1,0 +1,53 @@
+"""Power-up bench figures"""
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
+from measure.spectrum import resample_uniform, thd_dbc  # noqa: E402
+from measure.spice_io import read_wrdata  # noqa: E402
+from tcfbench import report  # noqa: E402
+
+F0 = 200e3
+FS = 64 * F0
+NAMES = ["v(tlast)", "v(vdd)", "v(vcm)", "v(inp)", "v(inn)", "v(x1.xcore.n1p)", "v(x1.xcore.n1n)",
+         "v(x1.xcore.xgy.xp)", "v(x1.xcore.xgy.xn)", "v(outp)", "v(outn)"]
+NODES = {"node1": ("v(x1.xcore.n1p)", "v(x1.xcore.n1n)"),
+         "nodex": ("v(x1.xcore.xgy.xp)", "v(x1.xcore.xgy.xn)"),
+         "node3": ("v(outp)", "v(outn)")}
+
+
+def main():
+    report("powerup: reading the transient")
+    d = read_wrdata(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "powerup_tran.txt"), NAMES,
+                    single_scale=True)
+    last = float(d["v(tlast)"][0])
+    start = last + 40e-6
+    report(f"powerup: last arrival at {last * 1e6:.0f} us, window from {start * 1e6:.0f} us")
+
+    def window(t0, expr):
+        return resample_uniform(d.scale, expr(d), t0, int(4 * FS / F0), FS)
+
+    # Node CM errors over four tone periods from 40 us after the last arrival
+    errors = {}
+    for name, (p, n) in NODES.items():
+        cm = window(start, lambda x: (x[p] + x[n]) / 2 - x["v(vcm)"])
+        errors[name] = 1e3 * float(np.mean(cm))
+        print(f"{name}_cm_mv = {errors[name]:.3f}")
+    print(f"node_cm_worst_mv = {max(abs(e) for e in errors.values()):.3f}")
+
+    # Largest forward bias of a body-driven pfet's source (vdd) over its well, whole run
+    wells = [d["v(vcm)"], d["v(inp)"], d["v(inn)"]] + [d[v] for pair in NODES.values() for v in pair]
+    print(f"fwd_max_v = {float(np.max(d['v(vdd)'] - np.min(wells, axis=0))):.4f}")
+
+    # Tone growth from the window to the next four periods
+    vout = lambda x: x["v(outp)"] - x["v(outn)"]  # noqa: E731
+    early = thd_dbc(window(start, vout), FS, F0).fund_amp
+    late = thd_dbc(window(start + 20e-6, vout), FS, F0).fund_amp
+    print(f"tone_mv = {1e3 * early:.3f}")
+    print(f"growth_db = {20 * np.log10(late / early):.3f}")
+
+
+if __name__ == "__main__":
+    main()

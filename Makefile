@@ -3,7 +3,7 @@ CONFIG := signoff/towchannelfilter.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim $(CONFIG)
 
-.PHONY: deps run check test layout signoff dac kitcheck vcmlag codestep iip3 thdsweep crossings irefrange clean
+.PHONY: deps run check test layout signoff dac kitcheck vcmlag codestep powerup iip3 thdsweep crossings irefrange clean
 
 # What the project uses: ngspice (Debian) and the Python packages of requirements.txt. signoff
 # and the SKY130A kit are the machine's; their absence fails here, plainly.
@@ -55,6 +55,14 @@ kitcheck:
 # changes while running (DR-12), at the three corners, one folder each.
 vcmlag codestep:
 	for c in tt ss_cold ff_hot; do $(SIM) $@ --corner $$c --out build/rec_$@_$$c || exit 1; done
+
+# Power-up in every order of vdd, vcm and iref (digits: their slots), at code 0 at the three
+# corners and the crossings, and iref late (112) at code 63 too. Results in doc/records.md.
+ORDERS := 112,123,132,213,231,312,321
+powerup:
+	for c in tt ss_cold ff_hot; do $(SIM) powerup --corner $$c --samples 0 -j 2 --at code=0 --at order=$(ORDERS) --out build/rec_powerup_$$c || exit 1; done
+	for c in tt ss_cold ff_hot; do $(SIM) powerup --corner $$c --samples 0 -j 2 --at code=63 --at order=112 --out build/rec_powerup63_$$c || exit 1; done
+	python3 benches/crossings.py --benches powerup --at code=0 order=$(ORDERS) --jobs 1 --out build/crossings_powerup
 
 # Two-tone IIP3 and THD against amplitude at typical, outside CI (results in doc/records.md)
 iip3 thdsweep:

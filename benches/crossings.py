@@ -57,10 +57,11 @@ def write_config(folder, corners):
     return path
 
 
-def run_corner(config, folder, name, benches):
+def run_corner(config, folder, name, benches, at):
     out = folder / name
     command = ["signoff", "sim", str(config.relative_to(ROOT)), *benches, "--corner", name,
                "--samples", "0", "-j", "1", "--out", str(out.relative_to(ROOT))]
+    command += [word for value in at for word in ("--at", value)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     return name, result.returncode, result.stdout
@@ -73,6 +74,7 @@ def main():
     parser.add_argument("--iref", action="store_true", help="run the iref corners (cutoff only)")
     parser.add_argument("--only", nargs="*", help="corner names to run")
     parser.add_argument("--benches", nargs="*", help="benches to run (default: every block's shortest)")
+    parser.add_argument("--at", nargs="*", default=[], help="parameter values, as signoff sim --at takes them")
     args = parser.parse_args()
 
     folder = ROOT / args.out
@@ -88,7 +90,7 @@ def main():
     # Run one folder a corner
     failed = []
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        jobs = [pool.submit(run_corner, config, folder, c[0], benches) for c in corners]
+        jobs = [pool.submit(run_corner, config, folder, c[0], benches, args.at) for c in corners]
         for done, job in enumerate(concurrent.futures.as_completed(jobs), 1):
             name, code, stdout = job.result()
             print(f"crossings: {name} done ({done} of {len(corners)}), exit {code}", file=sys.stderr)

@@ -38,8 +38,8 @@ XCT t h t t sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.6 ps=20.6
 * and has tens of mV to go rather than 0.2 V. wait rides up with vdd and is pulled back to vdd
 * while vcm is absent. Once vdd, vcm and iref are all there, XHD drains it on a copy of the trim
 * reference, and release rises through the inverter XHP XHN some 10 us later at code 0.
-* Switch in XCT's well, 8/0.5 for about 1 uS at fs 0.57 V 0 C, off by 0.2 V or more once released
-XHS h release t t sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Switch in XCT's well, 10/0.6 for about 1 uS at fs 0.57 V 0 C, off by 0.2 V or more once released
+XHS h release t t sky130_fd_pr__pfet_01v8_lvt w=10 l=0.6 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * Timing capacitance to vdd, so that wait starts high in any order of arrival
 XHC vdd wait vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * Reset while vcm is absent, long so that it leaks well under XHD's current at vsg = 0.2 V

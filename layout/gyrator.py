@@ -22,7 +22,7 @@ TRIM_MIRROR_W, TRIM_MIRROR_L = 16.8, 4.0
 TRIM_SINK_W, TRIM_SINK_L = 84.0, 4.0
 TRIM_CAP_W, TRIM_CAP_L = 10.0, 10.0
 HOLD = {                                # XHS XHC XHR XHD XHP XHN, one finger each
-    "XHS": ("h release t t", "pfet_01v8_lvt", 8.0, 0.5),
+    "XHS": ("h release t t", "pfet_01v8_lvt", 10.0, 0.6),
     "XHC": ("vdd wait vdd vdd", "pfet_01v8_lvt", 6.0, 6.0),
     "XHR": ("wait vcm vdd vdd", "pfet_01v8_lvt", 0.42, 10.0),
     "XHD": ("wait t vss vss", "nfet_01v8_lvt", 1.0, 1.0),
@@ -170,7 +170,7 @@ class Drawing:
         last micron at end (+1 top, -1 bottom), because met1 along the strip would couple to the gates"""
         low, high = self.column(LICON, x, y0, y1, 0.17, 0.34, 0.06)
         self.box(LI, x - 0.085, low - 0.08, x + 0.085, high + 0.08)
-        low, high = (high - CONTACT_END, high) if end > 0 else (low, low + CONTACT_END)
+        low, high = (max(high - CONTACT_END, low), high) if end > 0 else (low, min(low + CONTACT_END, high))
         low, high = self.column(MCON, x, low, high, 0.17, 0.36, 0)
         self.box(M1, x - STRIPE / 2, low - 0.06, x + STRIPE / 2, high + 0.06)
         return (low + high) / 2

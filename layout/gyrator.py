@@ -23,11 +23,11 @@ TRIM_SINK_W, TRIM_SINK_L = 84.0, 4.0
 TRIM_CAP_W, TRIM_CAP_L = 10.0, 10.0
 HOLD = {                                # XHS XHC XHR XHD XHP XHN, one finger each
     "XHS": ("h release t t", "pfet_01v8_lvt", 10.0, 0.6),
-    "XHC": ("vdd wait vdd vdd", "pfet_01v8_lvt", 6.0, 6.0),
-    "XHR": ("wait vcm vdd vdd", "pfet_01v8_lvt", 0.42, 10.0),
-    "XHD": ("wait t vss vss", "nfet_01v8_lvt", 1.0, 1.0),
-    "XHP": ("release wait vdd vdd", "pfet_01v8_lvt", 0.42, 1.0),
-    "XHN": ("release wait vss vss", "nfet_01v8_lvt", 0.42, 1.0),
+    "XHC": ("wait vdd wait wait", "pfet_01v8_lvt", 8.0, 8.0),
+    "XHR": ("wait vcm vdd vdd", "pfet_01v8_lvt", 0.5, 4.0),
+    "XHD": ("wait t vss vss", "nfet_01v8_lvt", 2.0, 1.0),
+    "XHP": ("release wait vdd vdd", "pfet_01v8_lvt", 0.5, 4.0),
+    "XHN": ("release wait vss vss", "nfet_01v8_lvt", 2.0, 0.6),
 }
 CLX_SIDE = 12.98
 
@@ -444,7 +444,8 @@ def cmfb_block(layout):
     # bin by finger width and a 14 um finger carries 30% less a micron than a 3.5 um one at L = 6
     trim_reference = ("vcm", [(TRIM_W / 2, TRIM_L, fingers(4, "vdd", "t"), ["vbp"] * 4)])
     trim_cap = ("t", [(TRIM_CAP_W, TRIM_CAP_L, ["t", "t"], ["h"]), hold_strip("XHS")])
-    hold = ("vdd", [hold_strip(name) for name in ("XHC", "XHR", "XHP")])
+    hold = ("vdd", [hold_strip(name) for name in ("XHR", "XHP")])
+    hold_cap = ("wait", [hold_strip("XHC")])
     dummy = ("vdd", [(DUMMY_W, SENSE_L, ["vdd", "vdd"], ["vdd"])])
     # Keep the right edge clear for the shared nets' jumpers
     end = ("vdd", [(DUMMY_W, SENSE_L, fingers(4, "vdd", "vdd"), ["vdd"] * 4)])
@@ -463,7 +464,7 @@ def cmfb_block(layout):
         buses=[("outp", False), ("vbp", False), ("outn", False), ("vcm", False)],
         shared=["ns", "vcn", "h", "t", "wait", "release"],
         pfets=[dummy, sense("outp"), sense("outn"), sense("outn"), sense("outp"), dummy,
-               reference, trim_reference, trim_cap, hold, end],
+               reference, trim_reference, trim_cap, hold, hold_cap, end],
         nfets=[(width, MIRROR_L, regions, gates),
                (trim_w, TRIM_MIRROR_L, ["t", "vss", "h"], ["t", "t"]),
                (trim_w, TRIM_SINK_L, fingers(TRIM_SINK_FINGERS, "vss", "vcn"), ["h"] * TRIM_SINK_FINGERS),

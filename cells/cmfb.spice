@@ -45,7 +45,7 @@ XHS h release t t sky130_fd_pr__pfet_01v8_lvt w=10 l=0.6 ad=2.9 as=2.9 pd=20.58 
 XHC wait vdd wait wait sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * Reset while vcm is absent, long so that it leaks well under XHD's current at vsg = 0.2 V
 XHR wait vcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* Drain at a quarter of XTD, about 11 nA at code 0
+* Drain on a copy of the trim reference, half of XTD's W/L
 XHD wait t vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Inverter, its threshold well below wait's level while vdd ramps
 XHP release wait vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58

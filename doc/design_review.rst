@@ -117,19 +117,26 @@ or a budget is at risk, and low means that a user must be told.
        vcn = 0.
      - high
      - vcm tracks vdd in the system, and the CMFB pulls every node back to vcm.
-     - Function bench from a 10 us ramp at every corner (CI), and make vcmlag (*Recorded runs
-       outside CI*).
+     - Function bench from a 10 us ramp at every corner (CI), make vcmlag, and the powerup bench
+       with vdd, vcm and iref in every order (project row powerup_node_cm for iref 20 us late, code
+       0, in CI; make powerup for every order, *Recorded runs outside CI*).
      - Shown. From a 10 us ramp the output CM is within 0.9 mV of vcm at 90 to 100 us at every
        corner, and no crossing latched (CI run, make crossings). With vcm 5 us late every node is
-       within 0.82 mV of vcm at 80 us at the three corners (sim vcmlag C, extracted gyrator).
+       within 0.82 mV of vcm at 80 us at the three corners (sim vcmlag C, extracted gyrator). In
+       every order of arrival every node is within POWERUP_WORST mV of vcm from 40 us after the last
+       arrival, at the three corners and the nine crossings, with no tone growth (make powerup,
+       extracted gyrator).
    * - DR-12
      - A code step from 0 to 63 moves vbp by about 50 mV and kicks each node's CM.
      - medium
      - 4 pF vbp decoupling, and CMFB bandwidth well above the vbp settling.
      - make codestep (*Recorded runs outside CI*).
-     - Run recorded. The output CM is within 1.9 mV of vcm 10 us after each step, with
-       excursions up to 21.2 mV (sim codestep C, extracted gyrator). The 1 us vbp settling is not
-       shown.
+     - Run recorded. The output CM is within 1.7 mV of vcm 10 us after each step, with
+       excursions up to 21.1 mV (sim codestep C, extracted gyrator). vbp settles to 1 mV in 2.2 to
+       2.5 us after the step to code 0 and 1.9 to 2.7 us after the step to code 63, with at most
+       0.43 mV of overshoot and no ringing. That is about twice DR-12's 1 us, because vbp holds
+       15.7 pF (the 4 pF MIM and the pfet gates) against the replica's 1/gm of 28.6 kOhm at code 0,
+       a time constant of 0.45 us (tt, extracted gyrator).
    * - R2-1
      - nfet_01v8 loads need vcn above the supply at ss_cold and load node 1 with about 1 pF of
        drain.
@@ -165,9 +172,11 @@ or a budget is at risk, and low means that a user must be told.
      - Project row node_cm_error (at most 5 mV, codes 0 and 63, three corners), and the function
        bench at the crossings (make crossings).
      - Fixed at the three corners, 4.04 mV worst (project row node_cm, CI run), and at eight of
-       nine crossings. Open at fs 0.57 V 0 C cap high, code 0, where node x is 20.0 mV from vcm
-       40 us after power-up while the trim settles (make crossings, signoff/pending
-       crossing_fs_cold_nodecm).
+       nine crossings. At fs 0.57 V 0 C cap high, code 0, node x was 20.0 mV from vcm 40 us after
+       power-up while the trim settled (make crossings). A start-up hold now ties each trim's h to
+       t until vdd, vcm and iref have all arrived (*Design failures*), and the figure there is
+       0.63 mV (crossings.py function, extracted gyrator), with node x's CM margin at 60.56 deg
+       against 60.68 without the hold.
    * - R3-3
      - The model cannot take its mismatch from the offset runs of another bench.
      - medium

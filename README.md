@@ -32,7 +32,7 @@ tuning loop that will drive them is later work.
 
 The gyrator as drawn (`make layout`): the CMFB of node x at the top, the two CLx MIMs, the four
 cores in two rows (pairs A B B A over their interdigitated loads), then the CMFBs of nodes 1 and
-3. It measures 136.6 x 223.7 um (30,554 um^2, signoff's gyrator.area_um2).
+3. It measures 164.9 x 237.2 um (39,118 um^2, signoff's gyrator.area_um2).
 
 ## Results
 
@@ -75,13 +75,16 @@ signoff/towchannelfilter.toml model --corner tt --schematic`.
 The crossings (`make crossings`, *Recorded runs outside CI*) were run once with the extracted gyrator: every
 locked row holds at all nine, including fc_hi 2.12 MHz at sf 0.57 V 0 C cap high (design review
 R3-1, fixed by a shorter pair at the same gate area) and fc_lo 0.89 MHz at fs 0.63 V 70 C cap low.
-One project row misses there: at fs 0.57 V 0 C cap high, code 0, node x is still 20 mV from vcm
-40 us after power-up while the CMFB's trim settles. The code range holds for iref from 0.95 to
-1.15 uA (`make irefrange`).
+One project row missed there: at fs 0.57 V 0 C cap high, code 0, node x was still 20 mV from vcm
+40 us after power-up while the CMFB's trim settled. Each CMFB now holds its trim at a preset until
+vdd, vcm and iref have all arrived, and node x is within 0.63 mV there (*Recorded runs outside
+CI*, trim start-up hold). `make powerup` brings vdd, vcm and iref up in every order, and every
+node is within POWERUP_WORST mV of vcm 40 us after the last arrival at the three corners and the nine
+crossings. The code range holds for iref from 0.95 to 1.15 uA (`make irefrange`).
 
 What is not met stands in signoff/pending, which CI prints: the offset stretch row, the DAC
-headroom at the slow cold corners, the gyrator's apparent inductance against the plan, node x's
-conditionally stable CM loop, and the fs cold crossing's node CM error. The documents are in
+headroom at the slow cold corners, the gyrator's apparent inductance against the plan, and node
+x's conditionally stable CM loop. The documents are in
 doc/: *towchannelfilter datasheet* (how you use the IP and its figures), *Filter model* (the model
 and its figures), *Design centre as built* (the design centre, the node capacitances schematic
 against extracted and the error budget), *Design review table* (the findings and their runs),
@@ -128,7 +131,7 @@ lists is not signed off by it, and CI prints that list before the runs.
 Other targets: `make layout` (build/layout/gyrator.gds, never committed, and
 doc/gyrator_layout.png), `make crossings` and `make irefrange` (the crossings and the reference
 current off nominal), `make kitcheck` (the DR-9 single-device check), `make vcmlag` and
-`make codestep` (DR-11 and DR-12 runs), `make iip3` (the transistor two-tone run that checks the
+`make codestep` (DR-11 and DR-12 runs), `make powerup` (vdd, vcm and iref in every order), `make iip3` (the transistor two-tone run that checks the
 model's IIP3), `make thdsweep` (THD against amplitude, for the datasheet's plot), `make dac`
 (types out cells/dac.spice from cells/gen_dac.py). Their results are in *Recorded runs outside
 CI*.

@@ -161,6 +161,29 @@ The capacitance at h sets both the trim's speed and node x's margin, and most of
 gate. Keep the sink at L = 4. The same density at L = 2 with a larger pfet from h to t settled
 faster but cost node x 4 to 6 degrees (53.6 at ff_hot).
 
+### Trim start-up hold
+
+From power-up h would have to climb about 0.2 V on the trim's own error current, which took some
+60 us at fs 0.57 V 0 C, code 0 (*Design failures*). A hold in each CMFB ties h to t until the
+supplies and the bias have settled, so the trim starts with its sink at 5 times XTD's current and
+only has tens of mV to go. The hold has no clock and no port of its own.
+
+| device | size (um) | job |
+|---|---|---|
+| XHS | pfet 10/0.6, well on t | switch from h to t, on while release is low |
+| XHC | pfet 8/8 in accumulation, well on wait | timing capacitance from wait to vdd, so wait rides up with vdd |
+| XHR | pfet 0.5/4, gate on vcm | pulls wait back to vdd while vcm is absent |
+| XHD | nfet 2/1, gate on t | drains wait on about half of XTD's current, which flows only once vdd, vcm and iref are all there |
+| XHP, XHN | pfet 0.5/4, nfet 2/0.6 | inverter from wait to release, threshold near 0.3 V |
+
+wait starts near vdd in any order of arrival. After the last of vdd, vcm and iref arrives, XHD
+pulls it down, and release rises when wait crosses the inverter's threshold. This happens 17 to
+19 us after the start of the last ramp at code 0 (fs 0.57 V 0 C and ff_hot, extracted gyrator) and
+sooner at code 63, where the trim is faster too. Once released, XHS has 0.2 to 0.4 V of reverse
+gate drive, and the hold draws only XHR's leakage, with wait near vss and release at vdd. Node x's
+CM margin is 57.77 degrees at ss_cold with the hold against 57.93 without it, and the gain
+reduction margin 18.77 against 18.74 dB (cmloop, ss_cold, extracted gyrator).
+
 Note that node x's loop no longer has a negative DC gain. With its own CMFB open, its plant has a
 right-half-plane pole pair, near 30 kHz at code 0 and 100 kHz at code 63 (the gyrator's positive
 CM path with the trims of nodes 1 and 3), and the loop is stable with two encirclements. The

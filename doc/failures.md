@@ -282,3 +282,67 @@ devices (the netlist that the filter simulates, with its capacitors and MIMs tak
 x brought out) gives the gyrator's admittance, and the capacitors are added from the netlist.
 The undrawn cores keep their gm_core block runs. The cutoff error fell to 0.25% at tt (same
 scratch run) and node x to 2116 fF.
+
+## F?. The trim still settling 40 us after power-up at fs 0.57 V 0 C (R3-2)
+
+**Seen.** At fs 0.57 V 0 C cap high, code 0, node x was 20.0 mV below vcm in the function bench's
+40 to 60 us window (extracted gyrator). The powerup bench at that crossing gave 20.0 mV with iref
+arriving last, 22.0 mV with vcm last and 4.1 mV with iref 20 us behind vdd and vcm, but 0.49 mV
+with vdd last. A probe of the all-together ramp showed each trim's h at 0.17 V at the end of the
+ramp against t at 0.36 V, and node x's h reached t only at about 70 us.
+
+**Cause.** XCT lifts h by only about half of t's rise, because the sink's gate holds the rest of
+the capacitance at h. From there the trim integrates its small error current into that gate, so
+h climbs at about 3 mV/us. The fs crossing has the slowest trim, and its final h sits within a few
+mV of t, so the whole climb is spent there.
+
+**Fix.** A start-up hold in each CMFB (XHS, XHC, XHR, XHD, XHP, XHN in cells/cmfb.spice). XHS ties
+h to t until release rises, so the trim starts within tens of mV of its final h. release is the
+inverted level of wait, which rides up with vdd on XHC and is pulled back to vdd while vcm is
+absent. Once vdd, vcm and iref are all present, XHD drains wait on a copy of the trim reference
+and the hold lets go about 8 to 10 us later at code 0. The next two notes give the first tries.
+
+## F?. The first start-up holds did not let go, or let go too slowly
+
+**Seen.** The first hold drove XHS's gate straight from a timing node that a pfet on vbp charged,
+and reset it with a ratioed vcm detector (0.42/4 pfet, 1/1 nfet). At fs 0.57 V 0 C the detector's
+output sat at 0.44 V with vcm present, so the hold never released (schematic). With a stronger
+detector it released, but at ff_hot code 0 node 1 was still 22 mV low at 40 us, because h was held
+near t while the timing node ramped from 0.1 to 0.3 V.
+
+**Cause.** XHS is in weak inversion even when fully on, so its conductance falls a decade for each
+90 mV on its gate. A linear ramp therefore lets go over most of its own length, and the trim fights
+a partly closed switch. The detector's 1/1 nfet at a gate of 0.37 V was no match for a forward
+body-biased pfet.
+
+**Fix.** The timing node now falls from vdd and drives XHS through an inverter, so the release takes
+a few tens of mV of wait. The reset is a long pfet gated by vcm on wait itself, with no detector.
+
+## F?. The hold timer lost its level in the extracted gyrator
+
+**Seen.** With the extracted gyrator at fs 0.57 V 0 C, code 0, wait reached 0.36 V against 0.48 V on
+the schematic, the inverter (then 0.42/1 a side) sat at its threshold with release at 0.24 to
+0.31 V, and h started 150 mV under t. Node x was 8.5 mV from vcm in the function bench's window
+(make crossings style run, fs_057_0c_caphi).
+
+**Cause.** The wiring puts about 28 fF on wait (12 fF to vss, 8 fF each to release and t), and the
+timing capacitor was a 6/6 pfet in depletion, only a few tens of fF while wait is near vdd. At fs
+the inverter's threshold is near 0.35 V.
+
+**Fix.** XHC is an 8/8 pfet in accumulation (gate on vdd, source, drain and well on wait, in a well
+of its own), XHN is 2/0.6 and XHP 0.5/4, which puts the threshold near 0.3 V, and XHD is 2/1 to keep
+the delay. wait now reaches 0.42 V at the end of the ramp at fs 0.57 V 0 C (extracted), and the hold
+lets go at 19 us there.
+
+## F?. Hold devices broke DRC and LVS in the drawn CMFB
+
+**Seen.** The first drawing of the hold failed LVS (release merged with vss) and DRC (met1.2 and
+nwell.1, `signoff run signoff/gyrator.toml`).
+
+**Cause.** The contact routine placed its mcons over the last micron of a strip, which on a 0.42 um
+finger ran past the diffusion into the ring tap. A gate at L = 0.5 leaves 0.105 um between its
+met1 and the source and drain stripes, and a well holding only 0.42 um fingers is 0.78 um wide.
+
+**Fix.** The mcons stay within the strip's own licons, XHS is drawn at L = 0.6 and XHN at 0.6, and no
+hold pfet is narrower than 0.5 um. The drawn gyrator passes DRC, LVS, PEX and its row, and the
+wells_merged fault is caught.

@@ -250,3 +250,74 @@ datasheet's plot. THD and harmonics are in dBc.
 HD3 sets the THD at every point and rises close to 2 dB per dB up to 200 mVpp. The 100 mVpp
 points equal the locked thd bench's figures. At 200 mVpp (twice full scale) THD is -38.2 dBc at
 code 38. Interpolated in dB between 100 and 200 mVpp, the -40 dBc limit is reached near 180 mVpp.
+
+## Trim start-up hold at fs 0.57 V 0 C (R3-2)
+
+The crossing fs 0.57 V 0 C cap high missed node_cm at code 0 because the trim was still settling
+(*Design failures*). Each CMFB now has a start-up hold (*Design centre as built*, Trim start-up
+hold). The runs below use the extracted gyrator. The figures before the hold are from the same
+commands in a plain copy of the commit before it (`git archive cf7c73a`, made under build/).
+
+    python3 benches/crossings.py --only fs_057_0c_caphi --benches function cmloop --jobs 1 --out build/x1
+    signoff sim signoff/towchannelfilter.toml cmloop --corner C -j 1 --samples 0
+    signoff sim signoff/towchannelfilter.toml function --corner C -j 1 --samples 0
+
+| corner | figure | before | with the hold |
+|---|---|---|---|
+| fs_057_0c_caphi | node CM worst, codes 32 / 0 / 63 (mV) | 1.31 / 20.00 / 2.99 | 1.66 / 0.63 / 3.16 |
+| fs_057_0c_caphi | node x at code 0 (mV) | -20.00 | 0.54 |
+| fs_057_0c_caphi | growth_db at code 0 | 0.055 | -0.008 |
+| fs_057_0c_caphi | CM margin, worst loop and code (deg) | 60.68 | 60.56 |
+| fs_057_0c_caphi | gm_reduction_db | 14.41 | 14.43 |
+| ss_cold | CM margin (deg) / gm_reduction_db | 57.93 / 18.74 | 57.77 / 18.77 |
+| ss_cold, schematic gyrator | CM margin (deg) / gm_reduction_db | 58.56 / 18.39 | 58.57 / 18.40 |
+| tt | CM margin (deg) | 58.89 (CI run) | 58.70 |
+| ff_hot | CM margin (deg) | 59.30 (CI run) | 59.10 |
+| tt | node CM worst, codes 0 / 63 (mV) | 1.97 / 0.74 (CI run) | 0.64 / 0.74 |
+| ss_cold | node CM worst, codes 0 / 63 (mV) | 4.04 / 2.16 (CI run) | 1.09 / 2.16 |
+| ff_hot | node CM worst, codes 0 / 63 (mV) | 0.95 / 0.38 (CI run) | 0.73 / 0.38 |
+
+The hold brings the crossing within 0.63 mV at code 0 and halves the slow corners' code 0 error.
+On the schematic the hold leaves node x's margin unchanged (58.57 against 58.56 degrees at
+ss_cold). With the extracted gyrator the margin falls by 0.12 to 0.2 degrees, which follows from
+the wider CMFB block and its longer shared buses rather than from the hold's devices. The gain
+reduction margin does not fall anywhere.
+
+## Power-up in every order: `make powerup` (benches/powerup.spice)
+
+vdd, vcm and iref each ramp over 10 us, in the slots that the order's digits give (vdd, vcm, iref),
+each slot 20 us after the one before, with the inputs at vcm and a 100 mVpp 200 kHz tone. 112 is
+iref 20 us behind vdd and vcm. The bench prints the worst node CM error over four tone periods
+from 40 us after the start of the last ramp, the largest vdd minus the lowest well (input, node
+or vcm) over the run, and the tone's growth over the next four periods. The runs use the extracted
+gyrator, code 0, `signoff sim signoff/towchannelfilter.toml powerup --corner C --samples 0 -j 1
+--at code=0 --at order=112,123,132,213,231,312,321` at the three corners, and
+`benches/crossings.py --benches powerup --at code=0 order=...` at the crossings. Worst node CM
+error in mV:
+
+POWERUP_TABLE
+
+With iref 20 us behind vdd and vcm at code 63 the worst node is within 0.74, 2.16 and 0.38 mV at
+tt, ss_cold and ff_hot (same bench, `--at code=63 --at order=112`). The forward bias reaches the
+supply only in the orders with vcm after vdd, while vcm is absent. CI holds order 112 at code 0
+at the three corners (project row powerup_node_cm, about 40 s a corner).
+
+## vbp settling after a code step (DR-12): `make codestep`
+
+The codestep bench now also prints the time for vbp to stay within 1 mV of its level at the end
+of each step, and its overshoot. The runs are `signoff sim signoff/towchannelfilter.toml codestep
+--corner C -j 1 --samples 0` with the hold, extracted gyrator.
+
+| corner | step 32 to 0: settling (us) / overshoot (mV) | step 0 to 63: settling (us) / overshoot (mV) | output CM 10 us after the steps (mV) |
+|---|---|---|---|
+| tt | 2.38 / 0.41 | 2.00 / 0.02 | 1.68 / -0.38 |
+| ss_cold | 2.16 / 0.43 | 2.65 / 0.02 | 0.94 / 0.93 |
+| ff_hot | 2.47 / 0.35 | 1.93 / 0.02 | 1.12 / -0.74 |
+
+vbp settles in 1.9 to 2.7 us without ringing, against DR-12's 1 us. A scratch AC run of the whole
+filter at tt (a 1 A AC current into vbp, extracted gyrator) gives 1/gm of 28.6 kOhm and a pole at
+354 kHz at code 0, so vbp holds 15.7 pF: the 4 pF MIM and about 12 pF of the pfet gates on vbp.
+The time constant is 0.45 us, and a step of several tens of mV needs four to five of them to come
+within 1 mV.
+At code 63 the same run gives 6.1 kOhm and 18.9 pF (0.12 us), so the step to code 63 is set mostly
+by the DAC's own switching (its gate nets take 0.5 to 0.9 us for bit 5, *Bias and DAC*).

@@ -40,8 +40,7 @@ XCT t h t t sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.6 ps=20.6
 * reference, and release rises through the inverter XHP XHN some 10 us later at code 0.
 * Switch in XCT's well, 10/0.6 for about 1 uS at fs 0.57 V 0 C, off by 0.2 V or more once released
 XHS h release t t sky130_fd_pr__pfet_01v8_lvt w=10 l=0.6 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* Timing capacitance to vdd, a pfet in accumulation in a well of its own, so that wait starts high
-* in any order of arrival
+* Timing capacitance to vdd in accumulation, so that wait starts high in any order of arrival
 XHC wait vdd wait wait sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * Reset while vcm is absent, long so that it leaks well under XHD's current at vsg = 0.2 V
 XHR wait vcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -173,7 +173,7 @@ only has tens of mV to go. The hold has no clock and no port of its own.
 | XHS | pfet 10/0.6, well on t | switch from h to t, on while release is low |
 | XHC | pfet 8/8 in accumulation, well on wait | timing capacitance from wait to vdd, so wait rides up with vdd |
 | XHR | pfet 0.5/4, gate on vcm | pulls wait back to vdd while vcm is absent |
-| XHD | nfet 2/1, gate on t | drains wait on a copy of the trim reference (half of XTD's W/L), which flows only once vdd, vcm and iref are all there |
+| XHD | nfet 2/1, gate on t | drains wait on a copy of the trim reference (half of XTD's W/L), which flows only once vdd and iref are there |
 | XHP, XHN | pfet 0.5/4, nfet 2/0.6 | inverter from wait to release, threshold near 0.3 V |
 
 wait starts near vdd in any order of arrival. After the last of vdd, vcm and iref arrives, XHD

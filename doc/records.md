@@ -300,7 +300,7 @@ POWERUP_TABLE
 With iref 20 us behind vdd and vcm at code 63 the worst node is within 0.74, 2.16 and 0.38 mV at
 tt, ss_cold and ff_hot (same bench, `--at code=63 --at order=112`). The forward bias reaches the
 supply only in the orders with vcm after vdd, while vcm is absent. CI holds order 112 at code 0
-at the three corners (project row powerup_node_cm, about 40 s a corner).
+at the three corners (project row powerup_node_cm), which took about 50 s a corner here.
 
 ## vbp settling after a code step (DR-12): `make codestep`
 

@@ -32,4 +32,21 @@ XTM h t vss vss sky130_fd_pr__nfet_01v8_lvt w=16.8 l=4 ad=4.872 as=4.872 pd=34.1
 XMT vcn h vss vss sky130_fd_pr__nfet_01v8_lvt w=84 l=4 nf=5 ad=24.36 as=24.36 pd=168.6 ps=168.6
 * Capacitance from h to t, tied to t rather than vss so that h rises with t at power-up
 XCT t h t t sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.6 ps=20.6
+
+* Trim start-up hold
+* XHS ties h to t while release is low, so the trim starts with its sink at 5 times XTD's current
+* and has tens of mV to go rather than 0.2 V. wait rides up with vdd and is pulled back to vdd
+* while vcm is absent. Once vdd, vcm and iref are all there, XHD drains it on a copy of the trim
+* reference, and release rises through the inverter XHP XHN some 10 us later at code 0.
+* Switch in XCT's well, 10/0.6 for about 1 uS at fs 0.57 V 0 C, off by 0.2 V or more once released
+XHS h release t t sky130_fd_pr__pfet_01v8_lvt w=10 l=0.6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Timing capacitance to vdd in accumulation, so that wait starts high in any order of arrival
+XHC wait vdd wait wait sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Reset while vcm is absent, long so that it leaks well under XHD's current at vsg = 0.2 V
+XHR wait vcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Drain on a copy of the trim reference, half of XTD's W/L
+XHD wait t vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Inverter, its threshold well below wait's level while vdd ramps
+XHP release wait vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XHN release wait vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends cmfb

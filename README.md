@@ -92,7 +92,7 @@ lists is not signed off by it, and CI prints that list before the runs.
 Other targets: `make layout` (build/layout/gyrator.gds, never committed, and
 doc/gyrator_layout.png), `make crossings` and `make irefrange` (the crossings and the reference
 current off nominal), `make kitcheck` (the DR-9 single-device check), `make vcmlag` and
-`make codestep` (DR-11 and DR-12 runs), `make iip3` (the transistor two-tone run that checks the
+`make codestep` (DR-11 and DR-12 runs), `make powerup` (vdd, vcm and iref in every order), `make iip3` (the transistor two-tone run that checks the
 model's IIP3), `make thdsweep` (THD against amplitude, for the datasheet's plot), `make dac`
 (types out cells/dac.spice from cells/gen_dac.py). Their results are in *Recorded runs outside
 CI*.

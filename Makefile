@@ -82,7 +82,7 @@ ORDERS := 112,123,132,213,231,312,321
 powerup: venv
 	for c in tt ss_cold ff_hot; do $(SIM) powerup --corner $$c --samples 0 -j 2 --at code=0 --at order=$(ORDERS) --out build/rec_powerup_$$c || exit 1; done
 	for c in tt ss_cold ff_hot; do $(SIM) powerup --corner $$c --samples 0 -j 2 --at code=63 --at order=112 --out build/rec_powerup63_$$c || exit 1; done
-	python3 benches/crossings.py --benches powerup --at code=0 order=$(ORDERS) --jobs 1 --out build/crossings_powerup
+	python3 benches/crossings.py --benches powerup --at code=0 order=$(ORDERS) --jobs 3 --out build/crossings_powerup
 
 # Two-tone IIP3 and THD against amplitude at typical, outside CI (results in doc/records.md)
 iip3 thdsweep: venv

@@ -3,13 +3,18 @@ import os
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
-from measure.loop import phase_margin, read_tian  # noqa: E402
+from measure.loop import cut_gain, phase_margin, read_tian  # noqa: E402
 from tcfbench import report  # noqa: E402
+
+# The CMFB's gain cut by this much in every loop, to show that node x's conditionally stable loop
+# does not lose stability when its CMFB is weak (design review DR-2, *Design centre as built*)
+CUT_DB = 20.0
 
 
 def main():
     run_dir = os.environ.get("SIGNOFF_DIR", ".")
     worst = None
+    worst_cut = None
     reductions = []
     for code in (0, 63):
         for node, vs in (("1", "vp1"), ("x", "vpx"), ("3", "vp3")):
@@ -33,8 +38,14 @@ def main():
             if m.flags:
                 print(f"# {tag}: {' '.join(m.flags)}")
             worst = m.pm_deg if worst is None else min(worst, m.pm_deg)
+            cut = phase_margin(freq, cut_gain(t, CUT_DB))
+            print(f"pm_cut20_{tag} = {cut.pm_deg:.2f}")
+            if cut.fu_hz is not None:
+                print(f"fu_cut20_mhz_{tag} = {cut.fu_hz / 1e6:.4f}")
+            worst_cut = cut.pm_deg if worst_cut is None else min(worst_cut, cut.pm_deg)
     if reductions:
         print(f"gm_reduction_db = {min(reductions):.2f}")
+    print(f"pm_cut20_deg = {worst_cut:.2f}")
     print(f"pm_deg = {worst:.2f}")
 
 

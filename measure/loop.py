@@ -79,6 +79,13 @@ def _wrap(degrees):
     return float((degrees + 180.0) % 360.0 - 180.0)
 
 
+def cut_gain(loop_gain, db):
+    """T with its gain lowered by db decibels at every frequency, as an attenuator at the break"""
+    if not np.isfinite(db) or db < 0:
+        raise MeasurementError(f"a gain cut must be a finite number of dB at least 0, not {db}")
+    return np.asarray(loop_gain) * 10.0 ** (-db / 20.0)
+
+
 def phase_margin(freq, loop_gain):
     """Phase and gain margins of T(f), interpolated linearly in log10(f)
 

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from measure import MeasurementError, phase_margin, read_tian, tian_loop_gain
+from measure import MeasurementError, cut_gain, phase_margin, read_tian, tian_loop_gain
 
 T0, F1, F2 = 100.0, 10e3, 1e6
 
@@ -219,3 +219,29 @@ def test_plain_loop_has_no_reduction_margin():
     print("loop: plain loop has no gain reduction margin")
     m = phase_margin(*triple_pole(4.0))
     assert m.gm_reduction_db is None
+
+
+def test_gain_cut_divides_by_ten_at_20_db():
+    print("loop: a 20 dB cut divides T by 10 and keeps its phase")
+    t = np.array([100.0 - 5.0j, -3.0 + 0.5j])
+    assert np.allclose(cut_gain(t, 20.0), t / 10.0)
+    assert np.allclose(cut_gain(t, 0.0), t)
+
+
+@pytest.mark.parametrize("db", [-20.0, float("nan")])
+def test_gain_cut_refuses_a_rise_or_nan(db):
+    print("loop: a negative or unknown cut raises")
+    with pytest.raises(MeasurementError, match="gain cut"):
+        cut_gain(np.array([1.0 + 0j]), db)
+
+
+@pytest.mark.parametrize("cut, stable", [(10.0, True), (18.0, False)])
+def test_conditional_loop_under_a_gain_cut(cut, stable):
+    print("loop: a cut under the gain reduction margin keeps a conditional loop stable")
+    f, t = conditional_loop(30.0, 15.0)
+    m = phase_margin(f, cut_gain(t, cut))
+    # 10 dB moves the crossover to x = 4, a third of the way from +180 to 180 + 30 degrees
+    if stable:
+        assert m.pm_deg == pytest.approx(10.0, abs=0.1)
+    else:
+        assert m.pm_deg < 0

@@ -12,8 +12,8 @@ iref vdd iref dc 1u
 * Drive a 100 mVpp 200 kHz tone through 1 kOhm a side
 rsp sp inp 1k
 rsn sn inn 1k
-vsp sp vcm dc 0 sin(0 25m 200k)
-vsn sn vcm dc 0 sin(0 -25m 200k)
+vsp sp vcm dc 0 sin(0 {tone_peak} {tone_hz})
+vsn sn vcm dc 0 sin(0 {-tone_peak} {tone_hz})
 
 * Step the code 32 to 0 at 40 us, then to 63 at 70 us
 vb5 b5 0 pwl(0 {vdd} 40u {vdd} 40.001u 0 70u 0 70.001u {vdd})

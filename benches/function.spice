@@ -12,8 +12,8 @@ iref vdd iref dc 1u pwl(0 0 10u 1u)
 
 * Drive a 100 mVpp 200 kHz tone on a 50 mV CM kick at 70 us
 vkick kick vcm dc 0 pwl(0 0 70u 0 70.1u 50m 72u 50m 72.1u 0)
-vsp sp kick dc 0 sin(0 25m 200k)
-vsn sn kick dc 0 sin(0 -25m 200k)
+vsp sp kick dc 0 sin(0 {tone_peak} {tone_hz})
+vsn sn kick dc 0 sin(0 {-tone_peak} {tone_hz})
 
 * DUT
 X1 inp inn outp outn iref d5 d4 d3 d2 d1 d0 vcm vdd 0 towchannelfilter

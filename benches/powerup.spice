@@ -22,8 +22,8 @@ vcm vcm 0 dc {vdd-0.2} pwl(0 0 {tvcm} 0 {tvcm+10u} {vdd-0.2})
 iref vdd iref dc 1u pwl(0 0 {tiref} 0 {tiref+10u} 1u)
 
 * Drive a 100 mVpp 200 kHz tone around vcm
-vsp sp vcm dc 0 sin(0 25m 200k)
-vsn sn vcm dc 0 sin(0 -25m 200k)
+vsp sp vcm dc 0 sin(0 {tone_peak} {tone_hz})
+vsn sn vcm dc 0 sin(0 {-tone_peak} {tone_hz})
 
 * DUT
 X1 inp inn outp outn iref d5 d4 d3 d2 d1 d0 vcm vdd 0 towchannelfilter

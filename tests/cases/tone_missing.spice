@@ -1,0 +1,2 @@
+* tone without its amplitude
+.param tone_hz=200k

@@ -8,14 +8,13 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 from measure.spectrum import resample_uniform, thd_dbc  # noqa: E402
 from measure.spice_io import read_wrdata  # noqa: E402
 from measure.tone import TONE_HZ as F0  # noqa: E402
+from model.topology import NETS  # noqa: E402
 from tcfbench import report  # noqa: E402
 
 FS = 64 * F0
-NAMES = ["v(tlast)", "v(vdd)", "v(vcm)", "v(inp)", "v(inn)", "v(x1.xcore.n1p)", "v(x1.xcore.n1n)",
-         "v(x1.xcore.xgy.xp)", "v(x1.xcore.xgy.xn)", "v(outp)", "v(outn)"]
-NODES = {"node1": ("v(x1.xcore.n1p)", "v(x1.xcore.n1n)"),
-         "nodex": ("v(x1.xcore.xgy.xp)", "v(x1.xcore.xgy.xn)"),
-         "node3": ("v(outp)", "v(outn)")}
+NODES = {f"node{node}": tuple(f"v({net})" for net in NETS["bench"][node]) for node in "1x3"}
+NAMES = ["v(tlast)", "v(vdd)", "v(vcm)", "v(inp)", "v(inn)"]
+NAMES += [v for pair in NODES.values() for v in pair]
 
 
 def main():

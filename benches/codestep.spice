@@ -3,6 +3,7 @@
 * Include
 .include $ROOT/cells/tcf_core.spice
 .include $ROOT/cells/towchannelfilter.spice
+.include $ROOT/benches/tone.spice
 
 * Supplies and reference
 vdd vdd 0 {vdd}

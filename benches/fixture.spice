@@ -6,10 +6,6 @@
 .param code=32
 .param iref=1u
 
-* Full-scale test tone
-* measure/tone.py reads this line, so the Python benches and the model use the same tone.
-.param tone_hz=200k tone_peak=25m
-
 * Source resistance, 1 kOhm a side
 rsp sp inp 1k
 rsn sn inn 1k

@@ -4,6 +4,7 @@
 .include $ROOT/cells/tcf_core.spice
 .include $ROOT/cells/towchannelfilter.spice
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/tone.spice
 
 * Supplies and reference, ramped together over 10 us
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})

@@ -4,6 +4,7 @@
 .include $ROOT/cells/tcf_core.spice
 .include $ROOT/cells/towchannelfilter.spice
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/tone.spice
 
 * Order of arrival
 * The digits of order give the slots of vdd, vcm and iref, so 132 brings vdd, then iref, then vcm

@@ -5,11 +5,11 @@ import re
 from .errors import MeasurementError
 from .spice_value import spice_value
 
-FIXTURE = pathlib.Path(__file__).resolve().parent.parent / "benches" / "fixture.spice"
+TONE_DECK = pathlib.Path(__file__).resolve().parent.parent / "benches" / "tone.spice"
 
 
-def read_tone(path=FIXTURE):
-    """Tone frequency (Hz) and differential peak-to-peak amplitude (V) from the fixture's .param"""
+def read_tone(path=TONE_DECK):
+    """Tone frequency (Hz) and differential peak-to-peak amplitude (V) from the tone deck's .param"""
     text = pathlib.Path(path).read_text()
     found = {}
     for line in text.splitlines():

@@ -1,20 +1,20 @@
-"""Test tone read from the fixture"""
+"""Test tone read from its deck"""
 import pytest
 
 from measure import MeasurementError
 from measure.tone import TONE_HZ, TONE_VPP, read_tone
 
 
-def test_fixture_tone_is_100_mvpp_at_200_khz():
-    print("tone: the fixture's tone is 100 mVpp differential at 200 kHz")
+def test_deck_tone_is_100_mvpp_at_200_khz():
+    print("tone: the tone deck's tone is 100 mVpp differential at 200 kHz")
     assert TONE_HZ == pytest.approx(200e3)
     assert TONE_VPP == pytest.approx(0.1)
 
 
 def test_tone_read_from_a_param_line(tmp_path):
     print("tone: 30 mV peak a side at 150 kHz reads as 120 mVpp")
-    path = tmp_path / "fixture.spice"
-    path.write_text("* fixture\n.param code=3\n.param tone_peak=30m tone_hz=150k\n")
+    path = tmp_path / "tone.spice"
+    path.write_text("* tone\n.param code=3\n.param tone_peak=30m tone_hz=150k\n")
     assert read_tone(path) == pytest.approx((150e3, 0.12))
 
 

@@ -1,8 +1,8 @@
 * bias reference diode
 .subckt bias iref vbn vdd vss
 
-* Diode
-* 16 DAC unit devices, each its own instance so that it draws its own mismatch
+* Diode of 16 DAC units
+* Separate instances, so that each draws its own mismatch
 XD0 iref vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XD1 iref vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XD2 iref vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -20,8 +20,7 @@ XD13 iref vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.5
 XD14 iref vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XD15 iref vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* Pin to gate strap
-* A metal-1 resistor of about 0.1 Ohm joins iref and vbn, so both port names survive LVS.
+* Strap keeps both LVS ports
 RJ iref vbn sky130_fd_pr__res_generic_m1 w=0.5 l=0.5
 
 * Estimated wire loads until drawn

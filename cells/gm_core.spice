@@ -12,7 +12,7 @@ XMN outn vbp vdd inn sky130_fd_pr__pfet_01v8_lvt w=150 l=1 nf=12 ad=43.5 as=43.5
 * Loads
 * nfet_01v8_lvt, because nfet_01v8 would need vcn above the supply at ss 0 C (DR-9). W = 150 keeps
 * vcn 20 mV under vdd - 0.1 V at fs 0.57 V 0 C code 63, and L = 1 keeps the gate load on vcn
-* within the CM loops' margin. 16 fingers of 9.375 um, the width of the CMFB's mirror fingers.
+* within the CM loops' margin. The 9.375 um fingers match the CMFB's mirror fingers.
 XLP outp vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=150 l=1 nf=16 ad=43.5 as=43.5 pd=300.6 ps=300.6
 XLN outn vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=150 l=1 nf=16 ad=43.5 as=43.5 pd=300.6 ps=300.6
 .ends gm_core

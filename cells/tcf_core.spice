@@ -2,13 +2,13 @@
 .subckt tcf_core inp inn outp outn iref d5 d4 d3 d2 d1 d0 vcm vdd vss vcn1 vcn1_fb vcnx vcnx_fb vcn3 vcn3_fb
 
 * Gm_in
-* Three cores, inputs crossed, the third making up the gain lost to output conductance
+* Three cores, inputs crossed, the third for the gain lost to output conductance
 XGI1 inn inp n1p n1n vbp vcn1_fb vdd vss gm_core
 XGI2 inn inp n1p n1n vbp vcn1_fb vdd vss gm_core
 XGI3 inn inp n1p n1n vbp vcn1_fb vdd vss gm_core
 
 * Terminations
-* Rs at node 1, RL at node 3 (the output)
+* Rs at node 1, RL at node 3 (output)
 XRS n1p n1n n1p n1n vbp vcn1_fb vdd vss gm_core
 XRL outp outn outp outn vbp vcn3_fb vdd vss gm_core
 
@@ -20,7 +20,8 @@ XB iref vbn vdd vss bias
 XD d5 d4 d3 d2 d1 d0 vbn vcm vbp vdd vss dac
 
 * Node capacitors
-* Grounded MIMs, so each adds CM capacitance too, in the predistorted Butterworth ratios
+* Grounded MIMs in the predistorted Butterworth ratios, which add CM capacitance too
+
 * C1, 0.07 pF a side, because five core drains already load node 1
 XC1P n1p vss sky130_fd_pr__cap_mim_m3_1 w=5.62 l=5.62
 XC1N n1n vss sky130_fd_pr__cap_mim_m3_1 w=5.62 l=5.62
@@ -31,7 +32,7 @@ XC3N outn vss sky130_fd_pr__cap_mim_m3_1 w=9.28 l=9.28
 XCB vdd vbp sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
 
 * Estimated loads of the undrawn cores
-* Each input well 45 fF to substrate, each output route 10 fF
+* Input wells 45 fF each, output routes 10 fF
 CGI1WP inp vss 45f
 CGI1WN inn vss 45f
 CGI1OP n1p vss 10f

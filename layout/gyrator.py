@@ -10,7 +10,7 @@ import klayout.db as db
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build/layout/gyrator.gds"
 
-# Device sizes (um), checked against cells/ below
+# Device sizes in um
 PAIR_W, PAIR_L = 150.0, 1.0
 LOAD_W, LOAD_L = 150.0, 1.0
 SENSE_W, SENSE_L = 56.25, 1.0
@@ -31,7 +31,7 @@ HOLD = {                                # XHS XHC XHR XHD XHP XHN, one finger ea
 }
 CLX_SIDE = 10.87
 
-# Fingers
+# Finger counts
 PAIR_FINGERS = 6            # a half, so 12 a side
 LOAD_FINGERS = 8            # a quarter, so 16 a side
 SENSE_FINGERS = 3           # a half
@@ -40,7 +40,7 @@ MIRROR_FINGERS = 12
 TRIM_SINK_FINGERS = 5       # at the trim mirror's width
 DUMMY_W = PAIR_W / 2 / PAIR_FINGERS
 
-# Core wiring (inp inn outp outn vcn) as in cells/gyrator.spice
+# Core wiring (inp inn outp outn vcn)
 CORES = {
     "XA1": ("an", "ap", "xp", "xn", "vcnx_fb"),
     "XA3": ("bp", "bn", "xp", "xn", "vcnx_fb"),
@@ -54,14 +54,14 @@ CMFBS = {
 }
 CLX = {"XCL1": "xp", "XCL2": "xn"}
 
-# Floorplan rows, top to bottom, each a pair either side of the central channel or one across it
+# Floorplan rows, top first
 ROWS = ["XCX", "CLX", ("XA1", "XA3"), ("XB1", "XB3"), "XC1", "XC3"]
 TRUNKS = ["ap", None, "an", "vcnx", "vcnx_fb", "vbp", None, "xp", None, "vdd", "vss", None, "xn", None, "vcm", None,
           "bp", None, "bn"]
 PORTS = ["ap", "an", "bp", "bn", "vbp", "vcm", "vdd", "vss",
          "vcn1", "vcn1_fb", "vcnx", "vcnx_fb", "vcn3", "vcn3_fb"]
 
-# Layers
+# GDS layers
 NWELL, DIFF, TAP, POLY = (64, 20), (65, 20), (65, 44), (66, 20)
 LICON, NPC, NSDM, PSDM = (66, 44), (95, 20), (93, 44), (94, 20)
 LI, MCON, M1, VIA1 = (67, 20), (67, 44), (68, 20), (68, 44)
@@ -88,6 +88,7 @@ STUB = 1.0
 
 def check_netlist():
     """Stop where a cell's devices differ from those drawn (LVS checks the wiring between cells)"""
+    # Expected devices and sizes
     expected = {
         "gm_core": {
             "XMP": ("outp vbp vdd inp", "pfet_01v8_lvt", PAIR_W, PAIR_L),
@@ -118,6 +119,8 @@ def check_netlist():
             "XCL2": ("xn vcnx", "cap_mim_m3_1", CLX_SIDE, CLX_SIDE),
         },
     }
+
+    # Read each cell's netlist
     found = {}
     for cell in expected:
         devices = found[cell] = {}
@@ -130,6 +133,8 @@ def check_netlist():
             nodes = " ".join(words[1:words.index(model)])
             devices[words[0]] = (nodes, model.removeprefix("sky130_fd_pr__"),
                                  float(size["w"]), float(size["l"]))
+
+    # Compare both ways
     wrong = [f"{cell} {name}: drawn {want}, netlist {found[cell].get(name)}"
              for cell, devices in expected.items() for name, want in devices.items()
              if found[cell].get(name) != want]
@@ -209,10 +214,11 @@ class Block(Drawing):
         nfet_length = row_length(nfets)
         self.width = snap(max(sum(wells) + WELL_SPACE * (len(wells) - 1), nfet_length + 2 * (RING_GAP + TAP_W)))
 
-        # Stack the heights from the bottom, a low bus taking the nfet gates away from the outputs
+        # Stack the heights, bottom up
         self.vss_rail = (-0.10, 0.51)
         self.well_area = {}
         self.buses = {}
+        # A low bus takes the nfet gates away from the outputs.
         if low_bus:
             self.buses[low_bus] = (self.vss_rail[1] + 0.40, self.vss_rail[1] + 0.40 + BUS)
             self.nfet_y = self.buses[low_bus][1] + 0.40 + BAR_H + BAR_GAP
@@ -234,12 +240,12 @@ class Block(Drawing):
         self.vdd_rail = (top, top + 0.90)
         self.height = self.vdd_rail[1]
 
-        # Draw the rails now and each bus last, over its own vias only
+        # Draw the rails
         self.box(M1, 0, self.vss_rail[0], self.width, self.vss_rail[1])
         self.box(M1, 0, self.vdd_rail[0], self.width, self.vdd_rail[1])
         self.span = {}
 
-        # Draw the jumpers at the right edge, clear of every stripe
+        # Jumpers at the right edge
         for index, net in enumerate(shared):
             x = self.width - 0.6 - index * 0.7
             (_, low), (high, _) = self.buses[net + "-"], self.buses[net + "+"]
@@ -249,16 +255,16 @@ class Block(Drawing):
             self.reach(net + "-", x)
             self.reach(net + "+", x)
 
-        # Draw the pfet wells, left to right
+        # Draw the pfet wells
         x = snap((self.width - sum(wells) - WELL_SPACE * (len(wells) - 1)) / 2)
         for net, strips in pfets:
             x = self.pfet_well(x, net, strips) + WELL_SPACE
 
-        # Draw the nfet strip, centred unless placed
+        # Draw the nfet strip
         x = snap((self.width - nfet_length) / 2) if nfet_x is None else nfet_x
         self.nfet_row(x, nfets)
 
-        # Draw the buses, a bus with no vias running across the block as a shield
+        # Draw the buses and shields
         self.span = {role: self.span.get(role, (0.3, self.width - 0.3)) for role in self.buses}
         self.span = {role: (x0 - 0.3, x1 + 0.3) for role, (x0, x1) in self.span.items()}
         for role, (x0, x1) in self.span.items():
@@ -308,7 +314,7 @@ class Block(Drawing):
             cx = x + index * (l + SD) + SD / 2
             self.route(net, cx, self.contacts(cx, y, y + w, self.toward(net, y)))
 
-        # Draw the gates, their contacts and bars
+        # Draw the gates and bars
         bar_y = y + w + BAR_GAP + BAR_H / 2 if bar > 0 else y - BAR_GAP - BAR_H / 2
         for index, net in enumerate(gates):
             gx = x + SD + index * (l + SD)
@@ -320,6 +326,8 @@ class Block(Drawing):
             self.square(MCON, cx, bar_y, 0.17)
             self.square(M1, cx, bar_y, STRIPE)
             self.route(net, cx, bar_y)
+
+        # Join the gate bars
         start = 0
         for index in range(1, len(gates) + 1):
             if index == len(gates) or gates[index] != gates[start]:
@@ -349,6 +357,8 @@ class Block(Drawing):
         self.box(NWELL, x, y - WELL_ENC, right, y + w + WELL_ENC)
         self.well_area[net] = self.well_area.get(net, 0) + (right - x) * (w + 2 * WELL_ENC)
         self.box(PSDM, diff - TAP_GAP / 2, y - 0.125, diff + length + 0.125, y + w + 0.125)
+
+        # Taps, left and far right
         taps = [(x + WELL_ENC, -1)] + ([(right - WELL_ENC - TAP_W, 1)] if length > LONG_WELL else [])
         for tap, side in taps:
             self.box(TAP, tap, y, tap + TAP_W, y + w)
@@ -365,6 +375,8 @@ class Block(Drawing):
         w = max(strip[0] for strip in strips)
         length = self.strips(x, y, strips, self.nfet_bar)
         self.box(NSDM, x - 0.20, y - 0.20, x + length + 0.20, y + w + 0.20)
+
+        # Draw the p-tap ring
         inner = db.DBox(x - RING_GAP, TAP_W, x + length + RING_GAP, self.ring_top)
         outer = inner.enlarged(TAP_W, TAP_W)
         ring = self.to_region(outer) - self.to_region(inner)
@@ -372,7 +384,8 @@ class Block(Drawing):
         self.region(LI, ring)
         self.region(PSDM, self.to_region(outer.enlarged(0.125, 0.125)) - self.to_region(inner.enlarged(-0.20, -0.20)))
 
-        # Contact the ring, with mcons on the bottom side only so that met1 may cross the others
+        # Contact the ring
+        # Mcons go on the bottom side only, so that met1 can cross the other three.
         half = TAP_W / 2
         self.row(LICON, outer.bottom + half, outer.left, outer.right, 0.17, 0.34, 0.12)
         self.row(MCON, outer.bottom + half, outer.left, outer.right, 0.17, 0.36, 0.12)
@@ -440,25 +453,29 @@ def cmfb_block(layout):
     trim = (TRIM_W / 2, TRIM_L, ["vdd", "h"], ["vbp"])
     sense = lambda net: (net, [(sense_w, SENSE_L, fingers(SENSE_FINGERS, "vdd", "ns"), ["vbp"] * SENSE_FINGERS), trim])
     reference = ("vcm", [(2 * REF_W / REF_FINGERS, REF_L, fingers(REF_FINGERS, "vdd", "vcn"), ["vbp"] * REF_FINGERS)])
-    # Draw the trim reference in fingers of the sense halves' width, because the kit's models
-    # bin by finger width and a 14 um finger carries 30% less a micron than a 3.5 um one at L = 6
+    # Draw the trim reference in fingers of the sense halves' width. The kit bins its models by
+    # finger width, and a 14 um finger carries 30% less a micron than a 3.5 um one at L = 6.
     trim_reference = ("vcm", [(TRIM_W / 2, TRIM_L, fingers(4, "vdd", "t"), ["vbp"] * 4)])
     trim_cap = ("t", [(TRIM_CAP_W, TRIM_CAP_L, ["t", "t"], ["h"]), hold_strip("XHS")])
     hold = ("vdd", [hold_strip(name) for name in ("XHR", "XHP")])
     hold_cap = ("wait", [hold_strip("XHC")])
     dummy = ("vdd", [(DUMMY_W, SENSE_L, ["vdd", "vdd"], ["vdd"])])
-    # Keep the right edge clear for the shared nets' jumpers
+    # Right edge clear for jumpers
     end = ("vdd", [(DUMMY_W, SENSE_L, fingers(4, "vdd", "vdd"), ["vdd"] * 4)])
 
-    # Place the mirror halves either side of its output, then the vcn diode, trim mirror and sink
+    # Mirror halves around their output
     width = MIRROR_W / MIRROR_FINGERS
     assert DIODE_W / MIRROR_FINGERS == width and DIODE_L == MIRROR_L
     half = MIRROR_FINGERS // 2
     regions = (fingers(half, "vss", "ns")[:-1] + fingers(MIRROR_FINGERS, "vss", "vcn")[:-1]
                + fingers(half, "vss", "ns")[:-1] + fingers(MIRROR_FINGERS, "vss", "vcn"))
     gates = ["ns"] * 2 * MIRROR_FINGERS + ["vcn"] * MIRROR_FINGERS
+
+    # Trim mirror and sink
     trim_w = TRIM_SINK_W / TRIM_SINK_FINGERS
     assert trim_w == TRIM_MIRROR_W and TRIM_SINK_L == TRIM_MIRROR_L
+
+    # Build the block
     return Block(
         layout, "gyrator_cmfb",
         buses=[("outp", False), ("vbp", False), ("outn", False), ("vcm", False)],
@@ -475,16 +492,20 @@ def cmfb_block(layout):
 
 def build():
     check_netlist()
+
+    # Two blocks and the top cell
     layout = db.Layout()
     layout.dbu = 0.001
     core = core_block(layout)
     cmfb = cmfb_block(layout)
     top = Drawing(layout, "gyrator")
+
+    # Trunks along the channel
     trunk_x = {net: (index - (len(TRUNKS) - 1) / 2) * TRUNK_PITCH for index, net in enumerate(TRUNKS) if net}
     reach = {net: [] for net in trunk_x}
     labelled = set()
 
-    # Place the blocks, bottom row first, as (instance, block, x, y, side)
+    # Place the blocks, bottom first
     placed = []
     y = 0.0
     for row in reversed(ROWS):
@@ -501,7 +522,7 @@ def build():
             placed.append((row, block, snap(-block.width / 2), y, 0))
         y += block.height + ROW_GAP
 
-    # Wire each placed block, summing the well area of each net
+    # Wire blocks, sum well areas
     well_area = {}
     for name, block, x, y, side in placed:
         top.place(block, x, y)
@@ -515,7 +536,7 @@ def build():
         edge = x if side < 0 else x + block.width
         outer = x if side <= 0 else x + block.width
 
-        # Join the buses to their trunks, label each port once
+        # Join buses to trunks
         for role, net in nets.items():
             role = role if role in block.buses else role + "+"
             y0, y1 = (y + value for value in block.buses[role])
@@ -526,6 +547,8 @@ def build():
                 top.box(M2, min(left, xt - 0.2), y0, max(right, xt + 0.2), y1)
                 top.square(VIA2, xt, middle, 0.20)
                 reach[net].append(middle)
+
+            # Label each port once
             if net in PORTS and net not in labelled:
                 labelled.add(net)
                 pad = outer + (0.6 if side > 0 else -0.6)
@@ -535,7 +558,7 @@ def build():
                 top.box(M1, pad - STRIPE / 2, middle - 0.2, pad + STRIPE / 2, middle + 0.2)
                 top.text(net, pad, middle)
 
-        # Join the rails to their trunks
+        # Join rails to trunks
         for net, (y0, y1) in (("vdd", block.vdd_rail), ("vss", block.vss_rail)):
             y0, y1 = y + y0, y + y1
             xt = trunk_x[net]
@@ -547,7 +570,7 @@ def build():
                 labelled.add(net)
                 top.text(net, x + 0.5, (y0 + y1) / 2)
 
-    # Draw CLx in its row either side of the channel, bottom plates strapped to vcnx in met2
+    # Draw CLx beside the channel
     plate = CLX_SIDE + 0.40
     for instance, net in CLX.items():
         direction = -1 if instance == "XCL1" else 1
@@ -557,11 +580,13 @@ def build():
         capm_y = clx_y + 1.2
         top.box(CAPM, x0 + 0.2, capm_y, x1 - 0.2, capm_y + CLX_SIDE)
         top.box(M3, x0, clx_y, x1, capm_y + CLX_SIDE + 0.2)
+
+        # Strap bottom plate in met2
         strap = clx_y + 0.4
         top.row(VIA2, strap, x0, x1, 0.20, 0.60, 0.3)
         top.box(M2, far, strap - 0.2, trunk_x["vcnx"] - direction * 0.2, strap + 0.2)
 
-        # Strap the top plate in met4, over one row of via3, to its trunk
+        # Strap top plate in met4
         middle = capm_y + CLX_SIDE / 2
         top.row(VIA3, middle, x0 + 0.2, x1 - 0.2, 0.20, 0.40, 0.14)
         xt = trunk_x[net]
@@ -576,10 +601,12 @@ def build():
         if points:
             top.box(M3, trunk_x[net] - TRUNK / 2, min(points) - 0.3, trunk_x[net] + TRUNK / 2, max(points) + 0.3)
 
-    # Check that every port has a label
+    # Check the port labels
     missing = set(PORTS) - labelled
     if missing:
         sys.exit(f"ports without a label: {' '.join(sorted(missing))}")
+
+    # Report the well areas
     print("n-well area (um2): " + ", ".join(f"{net} {area:.0f}" for net, area in sorted(well_area.items())))
     return layout, top.cell
 
@@ -589,6 +616,8 @@ def render(layout, cell, path):
     import klayout.lay as lay
 
     colours = {NWELL: 0x9fc5e8, DIFF: 0x38a800, TAP: 0x8fce00, POLY: 0xd00000, LI: 0x8e7cc3,
+
+    # One layer a colour
                M1: 0x3d85c6, M2: 0xe69138, M3: 0x6aa84f, M4: 0xa64d79, CAPM: 0xf1c232}
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
@@ -602,6 +631,8 @@ def render(layout, cell, path):
         node.fill_color = node.frame_color = colour
         node.dither_pattern = 5
         view.insert_layer(view.end_layers(), node)
+
+    # Fit and save
     view.max_hier()
     view.zoom_fit()
     box = cell.dbbox()
@@ -609,11 +640,13 @@ def render(layout, cell, path):
 
 
 if __name__ == "__main__":
-    # Build and write the GDS, and with --png its picture
+    # Build and write the GDS
     layout, cell = build()
     GDS.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(GDS))
     print(f"wrote {GDS.relative_to(ROOT)}: {cell.dbbox().width():.1f} x {cell.dbbox().height():.1f} um")
+
+    # Picture with --png
     if "--png" in sys.argv:
         png = ROOT / "doc/gyrator_layout.png"
         render(layout, cell, png)

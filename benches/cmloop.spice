@@ -26,17 +26,21 @@ Vp3 vcn3 vcn3_fb dc 0 ac 0
 Ip3 0 vcn3 dc 0 ac 0
 
 .control
+* Simulator options
 set num_threads=1
 set wr_singlescale
 set numdgt=10
 
-* Break one loop at a time, codes 0 and 63
+* Codes 0 and 63
 foreach c 0 63
   alterparam code=$c
   reset
   op
+* Print the node CM levels
   echo "code $c: V(node 1, x, 3) - vcm in mV"
   print (v(x1.n1p)+v(x1.n1n))/2e-3-v(vcm)/1e-3 (v(x1.xgy.xp)+v(x1.xgy.xn))/2e-3-v(vcm)/1e-3 (v(outp)+v(outn))/2e-3-v(vcm)/1e-3
+
+* Break the node 1 loop
   alter vp1 acmag=1
   ac dec 20 100 1g
   wrdata cm_c{$c}_n1_v.txt v(vcn1) i(vp1)
@@ -45,6 +49,8 @@ foreach c 0 63
   ac dec 20 100 1g
   wrdata cm_c{$c}_n1_i.txt v(vcn1) i(vp1)
   alter ip1 acmag=0
+
+* Break the node x loop
   alter vpx acmag=1
   ac dec 20 100 1g
   wrdata cm_c{$c}_nx_v.txt v(vcnx) i(vpx)
@@ -53,6 +59,8 @@ foreach c 0 63
   ac dec 20 100 1g
   wrdata cm_c{$c}_nx_i.txt v(vcnx) i(vpx)
   alter ipx acmag=0
+
+* Break the node 3 loop
   alter vp3 acmag=1
   ac dec 20 100 1g
   wrdata cm_c{$c}_n3_v.txt v(vcn3) i(vp3)

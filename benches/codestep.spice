@@ -9,7 +9,7 @@ vdd vdd 0 {vdd}
 vcm vcm 0 {vdd-0.2}
 iref vdd iref dc 1u
 
-* Drive a 100 mVpp 200 kHz tone through 1 kOhm a side
+* Drive 100 mVpp, 200 kHz
 rsp sp inp 1k
 rsn sn inn 1k
 vsp sp vcm dc 0 sin(0 25m 200k)
@@ -33,12 +33,13 @@ con outn 0 0.5p
 X1 inp inn outp outn iref d5 d4 d3 d2 d1 d0 vcm vdd 0 towchannelfilter
 
 .control
+* Run on one thread
 set num_threads=1
 
 * Run through both steps
 tran 10n 100u 0 20n
 
-* Measure the output CM after each step
+* Measure the output CM
 let ocm = 1000*((v(outp)+v(outn))/2-v(vcm))
 meas tran cm_before_mv find ocm at=39u
 meas tran cm_peak_step1_mv max ocm from=40u to=70u
@@ -50,7 +51,7 @@ meas tran cm_min_step2_mv min ocm from=70u to=100u
 meas tran cm_10us_step2_mv find ocm at=80u
 meas tran cm_25us_step2_mv find ocm at=95u
 
-* Measure vbp's settling to 1 mV of its level at the end of each step, and its overshoot
+* Measure vbp's settling
 let bias = v(x1.xcore.vbp)
 meas tran vbp_end1 find bias at=69.9u
 meas tran vbp_end2 find bias at=99.9u
@@ -58,12 +59,16 @@ let vbp_err1 = abs(bias - vbp_end1)
 let vbp_err2 = abs(bias - vbp_end2)
 meas tran vbp_settled1 when vbp_err1=1m cross=last from=40u to=69.9u
 meas tran vbp_settled2 when vbp_err2=1m cross=last from=70u to=99.9u
+
+* Find the overshoot
 meas tran vbp_max1 max bias from=40u to=70u
 meas tran vbp_min2 min bias from=70u to=100u
 let vbp_settle_step1_us = 1e6*(vbp_settled1 - 40u)
 let vbp_settle_step2_us = 1e6*(vbp_settled2 - 70u)
 let vbp_over_step1_mv = 1e3*(vbp_max1 - vbp_end1)
 let vbp_over_step2_mv = 1e3*(vbp_end2 - vbp_min2)
+
+* Print the vbp figures
 print vbp_settle_step1_us
 print vbp_over_step1_mv
 print vbp_settle_step2_us

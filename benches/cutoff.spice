@@ -18,10 +18,11 @@ vsn sn vcm dc 0 ac -0.5
 X1 inp inn outp outn iref d5 d4 d3 d2 d1 d0 vcm vdd 0 towchannelfilter
 
 .control
+* Simulator options
 set num_threads=1
 set numdgt=10
 
-* Sweep every code, one file a code for cutoff_post.py
+* Sweep every code
 let c = 0
 while c < 64
   alterparam code=$&c
@@ -30,6 +31,8 @@ while c < 64
   wrdata cut_c{$&c}.txt v(outp,outn)
   let c = c + 1
 end
+
+* Report the code count
 echo "codes_run = $&c"
 .endc
 .end

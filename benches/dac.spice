@@ -7,7 +7,7 @@ vddd vddd 0 {vdd}
 vcm vcm 0 {vdd-0.2}
 iref vdd iref dc 1u
 
-* Code pins through 1 kOhm, set in the control block
+* Code pins through 1 kOhm
 vd5 dp5 0 dc 0
 rd5 dp5 d5 1k
 vd4 dp4 0 dc 0
@@ -26,6 +26,7 @@ xbias iref vbn vdd 0 bias
 xdac d5 d4 d3 d2 d1 d0 vbn vcm vbp vddd 0 dac
 
 .control
+* Run on one thread
 set num_threads=1
 
 * Read the supply level
@@ -185,8 +186,7 @@ echo "i_code31_ua = $i31"
 echo "i_code32_ua = $i32"
 echo "i_code63_ua = $i63"
 
-* Find the largest and smallest step
-* Steps are taken between adjacent measured codes (0-1 1-2 2-3 3-4 7-8 15-16 31-32), in %.
+* Steps in percent
 let s0 = 100*( $i1 - $i0 )/ $i0
 let s1 = 100*( $i2 - $i1 )/ $i1
 let s2 = 100*( $i3 - $i2 )/ $i2
@@ -194,6 +194,8 @@ let s3 = 100*( $i4 - $i3 )/ $i3
 let s4 = 100*( $i8 - $i7 )/ $i7
 let s5 = 100*( $i16 - $i15 )/ $i15
 let s6 = 100*( $i32 - $i31 )/ $i31
+
+* Find the largest and smallest
 let smax = s0
 let smin = s0
 if s1 > smax

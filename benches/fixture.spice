@@ -1,8 +1,6 @@
 * filter testbench fixture
 
 * Code and reference current
-* Bit k of the code is floor(code/2^k) mod 2. Each pin source follows the vdd node, so the code
-* pins stay at CMOS levels while vdd ramps.
 .param code=32
 .param iref=1u
 
@@ -11,6 +9,7 @@ rsp sp inp 1k
 rsn sn inn 1k
 
 * Code pins through 1 kOhm
+* Each pin source follows vdd, so that the pins stay at CMOS levels while vdd ramps.
 eb5 b5 0 vdd 0 {floor(code/32)-2*floor(code/64)}
 eb4 b4 0 vdd 0 {floor(code/16)-2*floor(code/32)}
 eb3 b3 0 vdd 0 {floor(code/8)-2*floor(code/16)}

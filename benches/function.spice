@@ -5,13 +5,15 @@
 .include $ROOT/cells/towchannelfilter.spice
 .include $ROOT/benches/fixture.spice
 
-* Supplies and reference, ramped together over 10 us
+* Supplies ramped over 10 us
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 vcm vcm 0 dc {vdd-0.2} pwl(0 0 10u {vdd-0.2})
 iref vdd iref dc 1u pwl(0 0 10u 1u)
 
-* Drive a 100 mVpp 200 kHz tone on a 50 mV CM kick at 70 us
+* CM kick at 70 us
 vkick kick vcm dc 0 pwl(0 0 70u 0 70.1u 50m 72u 50m 72.1u 0)
+
+* Drive 100 mVpp, 200 kHz
 vsp sp kick dc 0 sin(0 25m 200k)
 vsn sn kick dc 0 sin(0 -25m 200k)
 
@@ -19,12 +21,15 @@ vsn sn kick dc 0 sin(0 -25m 200k)
 X1 inp inn outp outn iref d5 d4 d3 d2 d1 d0 vcm vdd 0 towchannelfilter
 
 .control
+* Simulator options
 set num_threads=1
 set wr_singlescale
 set numdgt=12
 
-* Run 100 us, waveforms for function_post.py
+* Run 100 us
 tran 10n 100u 0 20n
+
+* Write waveforms for function_post.py
 wrdata function_tran.txt v(inp) v(inn) v(outp) v(outn) v(vcm) v(x1.xcore.n1p) v(x1.xcore.n1n) v(x1.xcore.xgy.xp) v(x1.xcore.xgy.xn) v(iref) v(vdd) i(vdd) v(x1.vcn1)
 .endc
 .end

@@ -11,21 +11,19 @@
 * Supplies
 vdd vdd 0 {vdd}
 vcm vcm 0 {vdd-0.2}
-* Circuit temperature in C for Ut
+* Temperature in C for Ut
 Btemp tcel 0 V=temper
 
-* DAC replica
-* Diode-connected 100/1.5 with its well at vcm, at 16 and 79 units
+* DAC replica diodes
 IR16 vbp16 0 {i16}
 XR16 vbp16 vbp16 vdd vcm sky130_fd_pr__pfet_01v8_lvt w=100 l=1.5 ad=29 as=29 pd=200.58 ps=200.58
 IR79 vbp79 0 {i79}
 XR79 vbp79 vbp79 vdd vcm sky130_fd_pr__pfet_01v8_lvt w=100 l=1.5 ad=29 as=29 pd=200.58 ps=200.58
-* Copy whose current is swept until vbp falls to 0.1 V
+* Swept replica copy
 IRS vbps 0 {i16}
 XRS vbps vbps vdd vcm sky130_fd_pr__pfet_01v8_lvt w=100 l=1.5 ad=29 as=29 pd=200.58 ps=200.58
 
-* Core pfet
-* Gate at an ideal copy of vbp, drain at vcm through an ammeter, well driven with AC 1 V
+* Core pfets, wells driven
 EG16 g16 0 vbp16 0 1
 VD16 d16 vcm 0
 VW16 w16 vcm dc 0 ac 1
@@ -38,7 +36,7 @@ XC79 d79 g79 vdd w79 sky130_fd_pr__pfet_01v8_lvt w=100 l=1.5 ad=29 as=29 pd=200.
 IC10 d10 0 {ilow}
 EG10 g10 0 d10 vcm 1e5
 XC10 d10 g10 vdd vcm sky130_fd_pr__pfet_01v8_lvt w=100 l=1.5 ad=29 as=29 pd=200.58 ps=200.58
-* Check gmbs at 79 units with the well 0.5 mV either side of vcm
+* Well step at 79 units
 VD79a d79a vcm 0
 VW79a w79a vcm -0.5m
 XC79a d79a g79 vdd w79a sky130_fd_pr__pfet_01v8_lvt w=100 l=1.5 ad=29 as=29 pd=200.58 ps=200.58
@@ -46,18 +44,18 @@ VD79b d79b vcm 0
 VW79b w79b vcm 0.5m
 XC79b d79b g79 vdd w79b sky130_fd_pr__pfet_01v8_lvt w=100 l=1.5 ad=29 as=29 pd=200.58 ps=200.58
 
-* Core copy with its gate swept, drain and well at vcm
+* Core copy, gate swept
 VDS dsw vcm 0
 VSG vdd gsw dc 0.3
 XCS dsw gsw vdd vcm sky130_fd_pr__pfet_01v8_lvt w=100 l=1.5 ad=29 as=29 pd=200.58 ps=200.58
 
 * nfet loads
 * A gain-1e5 servo drives each gate until the drain sits at vcm, so the gate is vcn.
-* nfet_01v8_lvt 60/1 at 79 and 43 units
+* lvt 60/1 at two currents
 IL79 0 dl79 {i79}
 EL79 gl79 0 dl79 vcm 1e5
 XL79 dl79 gl79 0 0 sky130_fd_pr__nfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-* The same load at the core pfet's own 79-unit and 16-unit currents, copied by a unity CCCS
+* Same load, core pfet currents
 FLA 0 dla VD79 1
 ELA gla 0 dla vcm 1e5
 XLA dla gla 0 0 sky130_fd_pr__nfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
@@ -67,19 +65,19 @@ XLB dlb glb 0 0 sky130_fd_pr__nfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 p
 IL43 0 dl43 {i43}
 EL43 gl43 0 dl43 vcm 1e5
 XL43 dl43 gl43 0 0 sky130_fd_pr__nfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-* Gate capacitance copy of the 79-unit lvt load, gate at its vcn plus AC 1 V
+* Gate-capacitance copy, 79 units
 EGc gc0 0 gl79 0 1
 VGc gc gc0 dc 0 ac 1
 VDc dc vcm 0
 XLc dc gc 0 0 sky130_fd_pr__nfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-* nfet_01v8 60/1 at 79 and 43 units
+* nfet_01v8 60/1
 IS79 0 ds79 {i79}
 ES79 gs79 0 ds79 vcm 1e5
 XS79 ds79 gs79 0 0 sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 IS43 0 ds43 {i43}
 ES43 gs43 0 ds43 vcm 1e5
 XS43 ds43 gs43 0 0 sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-* nfet_01v8 200/0.5 at 79 and 43 units
+* nfet_01v8 200/0.5
 IW79 0 dw79 {i79}
 EW79 gw79 0 dw79 vcm 1e5
 XW79 dw79 gw79 0 0 sky130_fd_pr__nfet_01v8 w=200 l=0.5 ad=58 as=58 pd=400.58 ps=400.58
@@ -87,17 +85,18 @@ IW43 0 dw43 {i43}
 EW43 gw43 0 dw43 vcm 1e5
 XW43 dw43 gw43 0 0 sky130_fd_pr__nfet_01v8 w=200 l=0.5 ad=58 as=58 pd=400.58 ps=400.58
 
-* pfet_01v8 10/0.5
-* Gate at vss, well and drain at vcm
+* pfet_01v8 10/0.5, gate at vss
 VDP dp vcm 0
 XP dp 0 vdd vcm sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 .control
 set num_threads=1
+* Run on one thread
 
 * Solve the operating point
 op
 
+* Print the conditions
 let tc = v(tcel)
 let ut = 1.380649e-23*(tc + 273.15)/1.602176634e-19
 let vddv = v(vdd)
@@ -119,7 +118,7 @@ echo "rep79_vsg = $&vsg79"
 echo "rep79_vbp = $&vbp79v"
 echo "rep79_vbp_minus_0p1 = $&vbp79_margin"
 
-* Print the core pfet figures at 16 and 79 units and at 10 nA
+* Read the core pfet figures
 let id16 = i(vd16)
 let gm16 = @m.xc16.msky130_fd_pr__pfet_01v8_lvt[gm]
 let gmb16 = @m.xc16.msky130_fd_pr__pfet_01v8_lvt[gmbs]
@@ -132,6 +131,7 @@ let id10 = abs(@m.xc10.msky130_fd_pr__pfet_01v8_lvt[id])
 let gm10 = @m.xc10.msky130_fd_pr__pfet_01v8_lvt[gm]
 let gmb10 = @m.xc10.msky130_fd_pr__pfet_01v8_lvt[gmbs]
 
+* Derive the ratios
 let gmbi16 = gmb16/id16
 let gmi16 = gm16/id16
 let av16 = gmb16/gds16
@@ -155,12 +155,13 @@ let ratio79_wi = gmbi79/wi79
 let ratio79_wi10 = gmbi79/wi10
 let ratio79_low = gmbi79/gmbi10
 let ratio16_low = gmbi16/gmbi10
-* Check the sign with the well step
+* Sign from the well step
 let gmb79_step = (i(vd79a) - i(vd79b))/1m
 let gmbi79_step = gmb79_step/id79
-* Take the DC well current with the source junction 0.2 V forward
+* Well current, 0.2 V forward
 let iw79 = -i(vw79)
 
+* Print the core pfet figures
 echo "core16_id = $&id16"
 echo "core16_id_over_replica = $&rc16"
 echo "core16_gmb = $&gmb16"
@@ -227,7 +228,7 @@ echo "load_lvt60x1_i43_margin = $&m_lvt43"
 echo "load_lvt60x1_i79_gm_ro = $&avl79"
 echo "load_lvt60x1_i43_gm_ro = $&avl43"
 echo "load_lvt60x1_i79_servo_err = $&ld_err"
-* Find one core side's gain, gmb over the pfet and load gds
+* Gain of one core side
 let gdsla = @m.xla.msky130_fd_pr__nfet_01v8_lvt[gds]
 let gdslb = @m.xlb.msky130_fd_pr__nfet_01v8_lvt[gds]
 let av79l = gmb79/(gds79 + gdsla)
@@ -251,7 +252,7 @@ let ipsq = ip/(10/0.5)
 echo "pfet01v8_10x0p5_id = $&ip"
 echo "pfet01v8_id_per_square = $&ipsq"
 
-* Measure the well and gate capacitance at 1 MHz
+* Measure capacitances at 1 MHz
 ac lin 1 1meg 1meg
 let w = 2*pi*1e6
 let yw79 = -i(vw79)
@@ -267,7 +268,6 @@ echo "core16_well_cap = $&cw16"
 echo "load_lvt60x1_i79_gate_cap = $&cgl"
 
 * Sweep body gm/I against current
-* W scales the density at fixed L to the width that would hold 90% at 79 units.
 set cw79val = "$&cw79"
 * Save the device's own drain current, because the ammeter resolves only about 3e-17 A here
 save @m.xcs.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcs.msky130_fd_pr__pfet_01v8_lvt[gmbs] v(vbps)
@@ -276,13 +276,16 @@ let ids = abs(@m.xcs.msky130_fd_pr__pfet_01v8_lvt[id])
 let r = @m.xcs.msky130_fd_pr__pfet_01v8_lvt[gmbs]/ids/$g10val
 meas dc i90 find ids when r=0.9 fall=last
 meas dc i80 find ids when r=0.8 fall=last
-* Check for a plateau at 10 pA and 1 nA
+* Check the low-current plateau
 meas dc r10p find r when ids=10p
 meas dc r1n find r when ids=1n
+* W scales the density at fixed L to the width that would hold 90% at 79 units.
 let i90sq = i90/(100/1.5)
 let i80sq = i80/(100/1.5)
 let w90 = 1.5*79*75n/i90sq
 let cw90 = $cw79val*w90/100
+
+* Print the sweep figures
 echo "gmb_90pct_id_per_square = $&i90sq"
 echo "gmb_80pct_id_per_square = $&i80sq"
 echo "gmb_90pct_w_at_l1p5_79u = $&w90"
@@ -291,10 +294,10 @@ echo "gmb_ratio_10pa_to_10n = $&r10p"
 echo "gmb_ratio_1na_to_10n = $&r1n"
 
 * Sweep the replica current for vbp = 0.1 V
-* The width for 0.1 V at 79 units scales the current by W at the same Vsg.
 dc IRS 0.1u 400u 0.1u
 meas dc ivbp when v(vbps)=0.1
 let uvbp = ivbp/75n
+* The width for 0.1 V at 79 units scales the current by W at the same Vsg.
 let wvbp = 100*79*75n/ivbp
 echo "rep_units_at_vbp_0p1 = $&uvbp"
 echo "rep_w_for_vbp_0p1_79u = $&wvbp"

@@ -18,9 +18,10 @@ vsn sn vcm dc 0
 X1 inp inn outp outn iref d5 d4 d3 d2 d1 d0 vcm vdd 0 towchannelfilter
 
 .control
+* Run on one thread
 set num_threads=1
 
-* Print the offset and output CM
+* Print offset and output CM
 op
 let vos = 1000*(v(outp)-v(outn))
 let vocm = 1000*((v(outp)+v(outn))/2-v(vcm))

@@ -21,7 +21,7 @@ vdd vdd 0 dc {vdd} pwl(0 0 {tvdd} 0 {tvdd+10u} {vdd})
 vcm vcm 0 dc {vdd-0.2} pwl(0 0 {tvcm} 0 {tvcm+10u} {vdd-0.2})
 iref vdd iref dc 1u pwl(0 0 {tiref} 0 {tiref+10u} 1u)
 
-* Drive a 100 mVpp 200 kHz tone around vcm
+* Drive 100 mVpp, 200 kHz
 vsp sp vcm dc 0 sin(0 25m 200k)
 vsn sn vcm dc 0 sin(0 -25m 200k)
 
@@ -31,12 +31,15 @@ X1 inp inn outp outn iref d5 d4 d3 d2 d1 d0 vcm vdd 0 towchannelfilter
 .tran 10n {tlast+80u} 0 20n
 
 .control
+* Simulator options
 set num_threads=1
 set wr_singlescale
 set numdgt=8
 
-* Run to 80 us after the last arrival, waveforms for powerup_post.py
+* Run past the last arrival
 run
+
+* Write waveforms for powerup_post.py
 wrdata powerup_tran.txt v(tlast) v(vdd) v(vcm) v(inp) v(inn) v(x1.xcore.n1p) v(x1.xcore.n1n) v(x1.xcore.xgy.xp) v(x1.xcore.xgy.xn) v(outp) v(outn)
 .endc
 .end

@@ -19,14 +19,17 @@ vsn sn vcm dc 0
 X1 inp inn outp outn iref d5 d4 d3 d2 d1 d0 vcm vdd 0 towchannelfilter
 
 .control
+* Run on one thread
 set num_threads=1
 
 * Run 80 us from power-up
 tran 10n 80u 0 50n
 
-* Measure the forward bias and the CM levels
+* Measure the forward bias
 let fwd = v(vdd) - v(vcm)
 meas tran fwd_max_v max fwd from=0 to=20u
+
+* Measure the CM levels
 let ocm = 1000*((v(outp)+v(outn))/2-v(vcm))
 let n1cm = 1000*((v(x1.xcore.n1p)+v(x1.xcore.n1n))/2-v(vcm))
 let nxcm = 1000*((v(x1.xcore.xgy.xp)+v(x1.xcore.xgy.xn))/2-v(vcm))

@@ -9,7 +9,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "towchannelfilter.toml"
 
-# Crossings of the supply, temperature and process ranges, with passives where they matter
+# Supply, temperature and process crossings
 CROSSINGS = [
     ("ss_057_0c_caphi", "ss", 0.57, 0, "high"),
     ("ff_063_70c_caplo", "ff", 0.63, 70, "low"),
@@ -68,6 +68,7 @@ def run_corner(config, folder, name, benches, at):
 
 
 def main():
+    # Parse the arguments
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default="build/crossings")
     parser.add_argument("--jobs", type=int, default=3)
@@ -77,6 +78,8 @@ def main():
     parser.add_argument("--at", nargs="*", default=[], help="parameter values, as signoff sim --at takes them")
     args = parser.parse_args()
 
+
+    # Pick the corners and benches
     folder = ROOT / args.out
     folder.mkdir(parents=True, exist_ok=True)
     corners = IREF_RUNS if args.iref else CROSSINGS
@@ -94,14 +97,18 @@ def main():
         for done, job in enumerate(concurrent.futures.as_completed(jobs), 1):
             name, code, stdout = job.result()
             print(f"crossings: {name} done ({done} of {len(corners)}), exit {code}", file=sys.stderr)
+
+            # Pass on the figures
             lines = stdout.splitlines()
             print("\n".join(line for line in lines if re.match(r"^(\w+ \S+( code=\S+)?|row .*?): ", line)))
+
+            # Note benches that printed nothing
             missing = [b for b in benches if not any(line.startswith(f"{b} {name}") for line in lines)]
             if missing:
                 print(f"{name}: no figures from {' '.join(missing)} (exit {code}, see {name}.log)")
                 failed.append(name)
 
-    # Report runs that did not finish
+    # Report unfinished runs
     if failed:
         sys.exit(f"crossings: corners with a bench that printed nothing: {' '.join(failed)}")
 

@@ -45,6 +45,8 @@ def deck(title, body):
 def run(name, text, minutes=20):
     """Run NAME.sp in the run folder; return the log or raise BenchError"""
     folder = run_dir()
+
+    # Write the deck
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as f:
         f.write(text)
@@ -58,10 +60,12 @@ def run(name, text, minutes=20):
     except subprocess.TimeoutExpired as exc:
         raise BenchError(f"{name}: ngspice ran past {minutes} minutes") from exc
 
-    # Keep the log and look for errors
+    # Keep the log
     out = done.stdout + done.stderr
     with open(os.path.join(folder, f"{name}.log"), "w") as f:
         f.write(out)
+
+    # Look for errors
     bad = [ln for ln in out.splitlines() if re.search(r"\berror\b|no simulations run|singular", ln, re.I)]
     if done.returncode != 0 or bad:
         raise BenchError(f"{name}: ngspice failed (exit {done.returncode}): {' | '.join(bad[:5])}")
@@ -73,9 +77,11 @@ def cutoff_by_code():
     with open(os.path.join(ROOT, "benches/cutoff.spice")) as f:
         text = f.read()
 
-    # Drop the deck's title, includes and .end, which deck() supplies
+    # Drop what deck() supplies
     body = "\n".join(ln for ln in text.splitlines()[1:]
                      if not ln.startswith(".include") and ln.strip() != ".end")
+
+    # Run and find each cutoff
     report("code search: AC response at all 64 codes")
     run("search", deck("code search: AC response at all 64 codes", body))
     return {code: cutoff_hz(f, g, ref_hz=10e3) for code, (f, g) in responses(run_dir()).items()}

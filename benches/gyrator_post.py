@@ -11,15 +11,17 @@ from tcfbench import report  # noqa: E402
 def main():
     run_dir = os.environ.get("SIGNOFF_DIR", ".")
 
-    # Read the reference core's G at 100 kHz
+    # Reference core G at 100 kHz
     g = read_wrdata(os.path.join(run_dir, "gyrator_g.txt"), ["g"])["g"][0]
 
-    # Fit each port's own capacitance and node x's, a side
+    # Fit each port, a side
     for port in ("a", "b"):
         report(f"gyrator: fitting port {port}")
         data = read_wrdata(os.path.join(run_dir, f"gyrator_y{port}.txt"), [f"y{port}"],
                            complex_values=True)
         fit = gyrator_port(data.scale, data[f"y{port}"], g)
+
+        # Print the fit
         print(f"c{port}_ff = {1e15 * fit.c_port:.1f}")
         print(f"cx_from_{port}_ff = {1e15 * fit.c_x:.1f}")
         print(f"l_fit_from_{port}_uh = {1e6 * fit.c_x / g ** 2:.1f}")

@@ -42,8 +42,11 @@ def grid_point(scale, f):
 
 def density(code):
     """Differential input-referred density at 10 kHz, 100 kHz and 1 MHz, in nV/rtHz"""
+    # Run and read
     run(f"noise_c{code}", deck(f"noise at code {code}", NOISE.format(code=code)))
     d = read_wrdata(os.path.join(run_dir(), f"noise_c{code}.txt"), ["inoise_spectrum"])
+
+    # Density at three frequencies
     out = {}
     for f in (10e3, 100e3, 1e6):
         out[f] = 2e9 * float(d["inoise_spectrum"][grid_point(d.scale, f)])
@@ -60,27 +63,32 @@ def shares(code, roles):
 
 
 def main():
-    # Place every gyrator device in its cell
+    # Place the gyrator devices
     roles = gyrator_roles(env("SIGNOFF_NETLIST"), os.path.join(ROOT, "cells/gyrator.spice"))
     report(f"noise: {len(roles)} gyrator elements placed")
 
-    # Find the codes, then run .noise at each
+    # Find the codes
     near, _ = codes_near()
     worst = None
     for index, (tag, n) in enumerate(zip(("1mhz", "2mhz"), near), 1):
+        # Density at each code
         report(f"noise: code {n.code}, {index} of 2")
         vn = density(n.code)
+
+        # Print the densities
         print(f"code_{tag} = {n.code}")
         print(f"vn_{tag}_10k_nv = {vn[10e3]:.2f}")
         print(f"vn_{tag}_100k_nv = {vn[100e3]:.2f}")
         print(f"vn_{tag}_1meg_nv = {vn[1e6]:.2f}")
 
-        # Split the 100 kHz noise by group
+        # Split the noise by group
         share, flicker = shares(n.code, roles)
         for group, pct in share.items():
             print(f"share_{tag}_{group}_pct = {pct:.2f}")
         print(f"flicker_{tag}_pct = {flicker:.2f}")
         worst = vn[100e3] if worst is None else max(worst, vn[100e3])
+
+    # Worst density at 100 kHz
     print(f"vn_in_nv = {worst:.2f}")
 
 

@@ -8,7 +8,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 from measure.spice_io import read_wrdata  # noqa: E402
 from tcfbench import codes_near, deck, report, run, run_dir  # noqa: E402
 
-# Inputs at vcm; the iref source hangs from vdd, so its 1 uA is counted
+# The iref source hangs from vdd, so its 1 uA is counted.
 TRAN = """
 vdd vdd 0 {{vdd}}
 vcm vcm 0 {{vdd-0.2}}
@@ -28,6 +28,7 @@ wrdata power_c{code}.txt v(vdd) i(vdd)
 
 
 def main():
+    # Find the code and run
     near, _ = codes_near(targets=(2.0e6,))
     code = near[0].code
     report(f"power: code {code}, 60 us transient")
@@ -35,13 +36,17 @@ def main():
     d = read_wrdata(os.path.join(run_dir(), f"power_c{code}.txt"), ["v(vdd)", "i(vdd)"],
                     single_scale=True)
 
-    # Average the supply power over 40 to 60 us
+    # Read the supply
+
+    # Average over 40 to 60 us
     t = d.scale
     w = (t >= 40e-6) & (t <= 60e-6)
     if w.sum() < 10:
         raise SystemExit("power: too few time points in the averaging window")
     p = -d["v(vdd)"] * d["i(vdd)"]
     mean = np.trapezoid(p[w], t[w]) / (t[w][-1] - t[w][0])
+
+    # Print the figures
     print(f"code_2mhz = {code}")
     print(f"fc_2mhz_mhz = {near[0].fc_hz / 1e6:.4f}")
     print(f"power_uw = {1e6 * mean:.3f}")

@@ -19,9 +19,12 @@ NODES = {"node1": ("v(x1.xcore.n1p)", "v(x1.xcore.n1n)"),
 
 
 def main():
+    # Read the transient
     report("powerup: reading the transient")
     d = read_wrdata(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "powerup_tran.txt"), NAMES,
                     single_scale=True)
+
+    # Window after the last arrival
     last = float(d["v(tlast)"][0])
     start = last + 40e-6
     report(f"powerup: last arrival at {last * 1e6:.0f} us, window from {start * 1e6:.0f} us")
@@ -29,7 +32,7 @@ def main():
     def window(t0, expr):
         return resample_uniform(d.scale, expr(d), t0, int(4 * FS / F0), FS)
 
-    # Node CM errors over four tone periods from 40 us after the last arrival
+    # Node CM errors
     errors = {}
     for name, (p, n) in NODES.items():
         cm = window(start, lambda x: (x[p] + x[n]) / 2 - x["v(vcm)"])
@@ -37,11 +40,11 @@ def main():
         print(f"{name}_cm_mv = {errors[name]:.3f}")
     print(f"node_cm_worst_mv = {max(abs(e) for e in errors.values()):.3f}")
 
-    # Largest forward bias of a body-driven pfet's source (vdd) over its well, whole run
+    # Worst source-to-well forward bias
     wells = [d["v(vcm)"], d["v(inp)"], d["v(inn)"]] + [d[v] for pair in NODES.values() for v in pair]
     print(f"fwd_max_v = {float(np.max(d['v(vdd)'] - np.min(wells, axis=0))):.4f}")
 
-    # Tone growth from the window to the next four periods
+    # Tone growth, next four periods
     vout = lambda x: x["v(outp)"] - x["v(outn)"]  # noqa: E731
     early = thd_dbc(window(start, vout), FS, F0).fund_amp
     late = thd_dbc(window(start + 20e-6, vout), FS, F0).fund_amp

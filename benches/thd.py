@@ -15,7 +15,7 @@ T_SETTLE = 60e-6    # twelve cycles, after which the filter and the CM loops hav
 CYCLES = 8
 SWEEP_VPP = (0.02, 0.05, 0.1, 0.2, 0.4)
 
-# Whole filter at a code, driven by the sources given
+# Whole filter at a code
 TRAN = """
 vdd vdd 0 {{vdd}}
 vcm vcm 0 {{vdd-0.2}}
@@ -35,6 +35,7 @@ wrdata {name}.txt v(outp,outn)
 
 def tone_record(code, sources, tstop, name, title):
     """Time points and v(outp,outn) of the filter at code from its sources"""
+    # Run and read
     run(name, deck(title, TRAN.format(code=code, sources=sources, tstop=tstop, name=name)))
     d = read_wrdata(os.path.join(run_dir(), f"{name}.txt"), ["v(outp,outn)"], single_scale=True)
     return d.scale, d["v(outp,outn)"]
@@ -44,9 +45,11 @@ def thd_at(code, vpp=VPP, name=None):
     """THD of the output for a vpp (differential, V) tone at code"""
     name = name or f"thd_c{code}"
 
-    # Give each side's source a quarter of the differential peak-to-peak
+    # Side peak is Vpp/4
     peak = f"{1e3 * vpp / 4:g}m"
     sources = f"vsp sp vcm dc 0 sin(0 {peak} {F0})\nvsn sn vcm dc 0 sin(0 -{peak} {F0})"
+
+    # Run and resample
     t, v = tone_record(code, sources, T_SETTLE + CYCLES / F0, name, f"thd at code {code}")
     v = resample_uniform(t, v, T_SETTLE, int(CYCLES * FS / F0), FS)
     return thd_dbc(v, FS, F0, nharm=9)
@@ -55,16 +58,22 @@ def thd_at(code, vpp=VPP, name=None):
 def locked():
     """thd_dbc, the worse of the two codes at 100 mVpp"""
     near, _ = codes_near()
+
+    # Both codes in turn
     worst = None
     for index, (tag, n) in enumerate(zip(("1mhz", "2mhz"), near), 1):
         report(f"thd: code {n.code}, {index} of 2")
         r = thd_at(n.code)
+
+        # Print the figures
         print(f"code_{tag} = {n.code}")
         print(f"fc_{tag}_mhz = {n.fc_hz / 1e6:.4f}")
         print(f"thd_{tag}_dbc = {r.thd_dbc:.2f}")
         print(f"hd2_{tag}_dbc = {r.harmonics_dbc[2]:.2f}")
         print(f"hd3_{tag}_dbc = {r.harmonics_dbc[3]:.2f}")
         print(f"vout_{tag}_mvpp = {2e3 * r.fund_amp:.2f}")
+
+    # Worse of the two codes
         worst = r.thd_dbc if worst is None else max(worst, r.thd_dbc)
     print(f"thd_dbc = {worst:.2f}")
 
@@ -74,6 +83,8 @@ def sweep():
     near, _ = codes_near()
     rows = []
     total = len(near) * len(SWEEP_VPP)
+
+    # Both codes, every amplitude
     for tag, n in zip(("1mhz", "2mhz"), near):
         print(f"code_{tag} = {n.code}")
         print(f"fc_{tag}_mhz = {n.fc_hz / 1e6:.4f}")
@@ -84,7 +95,7 @@ def sweep():
             rows.append((n.code, mvpp, r.thd_dbc, r.harmonics_dbc[2], r.harmonics_dbc[3]))
             print(f"thd_{tag}_{mvpp}mvpp_dbc = {r.thd_dbc:.2f}")
 
-    # Write the table for the datasheet's plot
+    # Table for the datasheet plot
     with open(os.path.join(run_dir(), "thd_sweep.csv"), "w", newline="") as f:
         out = csv.writer(f)
         out.writerow(["code", "amplitude_mvpp", "thd_dbc", "hd2_dbc", "hd3_dbc"])
@@ -94,6 +105,7 @@ def sweep():
 
 
 if __name__ == "__main__":
+    # Locked codes, or the sweep
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--sweep", action="store_true", help="THD against amplitude, outside CI")
     if parser.parse_args().sweep:

@@ -78,7 +78,6 @@ def main():
     parser.add_argument("--at", nargs="*", default=[], help="parameter values, as signoff sim --at takes them")
     args = parser.parse_args()
 
-
     # Pick the corners and benches
     folder = ROOT / args.out
     folder.mkdir(parents=True, exist_ok=True)

@@ -90,8 +90,8 @@ VDP dp vcm 0
 XP dp 0 vdd vcm sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 .control
-set num_threads=1
 * Run on one thread
+set num_threads=1
 
 * Solve the operating point
 op

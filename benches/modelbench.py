@@ -112,7 +112,6 @@ def block_runs(tag, op):
     lines.append("Xgy g1_op g1_on g3_op g3_on vbp vcm vdd 0 vcn1 vcn1 vcnx vcnx vcn3 vcn3 gx_op gx_on "
                  "gyrator_devices")
 
-
     # DC, AC and gyrator runs
     currents = " ".join(f"i(va_{k}_{p})" for k in KINDS for p in ("op", "on", "ip", "in"))
     gyrator = " ".join(f"i(va_g{n}_o{p})" for n in "1x3" for p in "pn")

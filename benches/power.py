@@ -33,10 +33,10 @@ def main():
     code = near[0].code
     report(f"power: code {code}, 60 us transient")
     run("power", deck(f"power at code {code}", TRAN.format(code=code)))
-    d = read_wrdata(os.path.join(run_dir(), f"power_c{code}.txt"), ["v(vdd)", "i(vdd)"],
-                    single_scale=True)
 
     # Read the supply
+    d = read_wrdata(os.path.join(run_dir(), f"power_c{code}.txt"), ["v(vdd)", "i(vdd)"],
+                    single_scale=True)
 
     # Average over 40 to 60 us
     t = d.scale

@@ -26,6 +26,7 @@ def gyrator_port(freq, admittance, gm):
     port at AC ground, over ``freq`` (Hz); ``gm`` is the transconductance of one core side (S).
     Raises ``MeasurementError`` on garbled input or a fit that misses the points by over 1%.
     """
+    # Check the inputs
     f, y = frequency_response("admittance", freq, admittance, min_len=4)
     if not np.isfinite(gm) or gm <= 0:
         raise MeasurementError(f"gm: {gm!r} is not a positive transconductance")
@@ -38,11 +39,13 @@ def gyrator_port(freq, admittance, gm):
     scale = np.array([gm, 1e-12, gm, 1e-12])
     start = np.array([max(y[0].real, 0.0), c_port0, max(inner.real, 0.0), max(inner.imag / (2 * np.pi * f[0]), 1e-15)])
 
+    # Relative residual
     def residual(p):
         g_a, c_a, g_x, c_x = p * scale
         err = (g_a + s * c_a + k / (g_x + s * c_x) - y) / np.abs(y)
         return np.concatenate([err.real, err.imag])
 
+    # Fit and check
     fit = least_squares(residual, start / scale, x_scale="jac", xtol=1e-12, ftol=1e-12, gtol=1e-12,
                         max_nfev=2000)
     g_a, c_a, g_x, c_x = fit.x * scale

@@ -9,10 +9,13 @@ class MeasurementError(ValueError):
 
 def as_finite_1d(name, values, *, complex_ok=False, min_len=1):
     """``values`` as a 1-D float (or complex) array; raise if short or non-finite"""
+    # Read as an array
     try:
         arr = np.asarray(values)
     except Exception as exc:  # ragged or otherwise unconvertible input
         raise MeasurementError(f"{name}: cannot be read as an array ({exc})") from None
+
+    # Check shape, length and type
     if arr.ndim != 1:
         raise MeasurementError(f"{name}: expected a 1-D array, got shape {arr.shape}")
     if arr.size < min_len:
@@ -23,6 +26,8 @@ def as_finite_1d(name, values, *, complex_ok=False, min_len=1):
     if kind not in "biufc":
         raise MeasurementError(f"{name}: non-numeric values (dtype {arr.dtype})")
     arr = arr.astype(complex if kind == "c" else float)
+
+    # Check for non-finite values
     bad = ~np.isfinite(arr)
     if bad.any():
         raise MeasurementError(f"{name}: non-finite value at index {int(np.argmax(bad))}")
@@ -40,6 +45,7 @@ def check_increasing(name, x):
 
 def frequency_response(name, freq, values, *, min_len=2, complex_ok=True):
     """A sweep's frequencies and values, checked for length, sign and order"""
+    # Check lengths and order
     f = as_finite_1d("freq", freq, min_len=min_len)
     y = as_finite_1d(name, values, complex_ok=complex_ok, min_len=min_len)
     if complex_ok:

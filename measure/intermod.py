@@ -36,6 +36,7 @@ def two_tone(v, fs, f1, f2, a_in):
     of bin k is 2 |X_k| / n (rectangular window). IIP3 = a_in sqrt(A_tone / A_im3), the tone and
     product taken on the same side, and the lower of the two sides is returned.
     """
+    # Check the inputs
     v = as_finite_1d("v", v, min_len=8)
     n = v.size
     for name, value in (("fs", fs), ("f1", f1), ("f2", f2), ("a_in", a_in)):
@@ -45,14 +46,18 @@ def two_tone(v, fs, f1, f2, a_in):
         raise MeasurementError(f"f1 ({f1:g} Hz) must lie below f2 ({f2:g} Hz)")
     if 2 * f1 - f2 <= 0:
         raise MeasurementError(f"2 f1 - f2 ({2 * f1 - f2:g} Hz) is not a positive frequency")
+
+    # Tone and product amplitudes
     bins = tuple(_bin(f, n, fs) for f in (f1, f2, 2 * f1 - f2, 2 * f2 - f1))
     amp = 2.0 * np.abs(np.fft.rfft(v)) / n
     tones, products = amp[list(bins[:2])], amp[list(bins[2:])]
     if (tones == 0).any():
         raise MeasurementError("a tone has zero amplitude at the output")
-    # Take a product under 1e-9 of the tones as rounding, so a linear record has no IIP3
+    # A product under 1e-9 of the tones is taken as rounding, so that a linear record has no IIP3.
     if (products < 1e-9 * np.min(tones)).any():
         raise MeasurementError("a third-order product is lost in rounding: no finite IIP3")
+
+    # IIP3 from the worse side
     iip3 = float(np.min(a_in * np.sqrt(tones / products)))
     im3 = float(20 * np.log10(np.max(products) / np.min(tones)))
     return TwoTone(iip3, tuple(map(float, tones)), tuple(map(float, products)), im3, bins)

@@ -1,5 +1,5 @@
 """Full-scale test tone"""
 
-# The specification's tone: 100 mVpp differential at 200 kHz
+# Specification tone, differential
 TONE_HZ = 200e3
 TONE_VPP = 0.1

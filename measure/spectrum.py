@@ -6,12 +6,13 @@ import numpy as np
 
 from .errors import MeasurementError, as_finite_1d, check_increasing
 
-# Cycles in the record may differ from an integer by this much
+# Allowed non-integer cycles
 COHERENCE_TOL = 1e-6
 
 
 def resample_uniform(t, v, t0, n, fs):
     """Values of ``v(t)`` at t0 + k / fs, k = 0 .. n-1, by linear interpolation, never extrapolated"""
+    # Check the inputs
     t = as_finite_1d("t", t, min_len=2)
     v = as_finite_1d("v", v, min_len=2)
     if t.shape != v.shape:
@@ -41,12 +42,15 @@ def thd_dbc(v, fs, f0, nharm=9):
     Harmonics at or above Nyquist are left out and listed, never folded back. A record that does
     not hold a whole number of cycles raises, because a rectangular window would leak.
     """
+    # Check the inputs
     v = as_finite_1d("v", v, min_len=4)
     n = v.size
     if not (np.isfinite(fs) and fs > 0 and np.isfinite(f0) and f0 > 0):
         raise MeasurementError(f"fs and f0 must be positive, got fs={fs!r}, f0={f0!r}")
     if int(nharm) != nharm or nharm < 2:
         raise MeasurementError(f"nharm must be an integer of at least 2, not {nharm!r}")
+
+    # Coherence and Nyquist
     cycles = f0 * n / fs
     m = int(round(cycles))
     if m < 1 or abs(cycles - m) > COHERENCE_TOL:
@@ -56,12 +60,14 @@ def thd_dbc(v, fs, f0, nharm=9):
     if 2 * m >= n:
         raise MeasurementError(f"fundamental bin {m} is at or above Nyquist (n={n})")
 
-    # Take each bin's amplitude as 2 |X_k| / n
+    # Bin amplitudes, 2 |X_k| / n
     spectrum = np.fft.rfft(v)
     amp = 2.0 * np.abs(spectrum) / n
     a1 = amp[m]
     if a1 == 0:
         raise MeasurementError("fundamental amplitude is zero")
+
+    # Harmonics below Nyquist
     harmonics, excluded = {}, []
     for h in range(2, int(nharm) + 1):
         if 2 * h * m >= n:
@@ -70,6 +76,8 @@ def thd_dbc(v, fs, f0, nharm=9):
             harmonics[h] = amp[h * m]
     if not harmonics:
         raise MeasurementError(f"no harmonic below Nyquist (n={n}, fundamental bin {m})")
+
+    # THD and levels
     power = sum(a ** 2 for a in harmonics.values())
     with np.errstate(divide="ignore"):
         thd = 10 * np.log10(power / a1 ** 2)

@@ -91,11 +91,14 @@ def read_wrdata_blocks(path, names, *, complex_values=False, single_scale=False)
     names = list(names)
     if not names:
         raise MeasurementError("read_wrdata: no vector names given")
+
+    # Expected columns and header
     starts, repeats, ncol = _layout(names, complex_values, single_scale)
     other = _layout(names, complex_values, not single_scale)[2]
     expected_header = _header_names(names, complex_values, single_scale)
     text = _read_text(path)
 
+    # Split the rows into runs
     blocks, rows, row_lines = [], [], []
     for lineno, line in enumerate(text.splitlines(), start=1):
         tokens = line.split()
@@ -114,6 +117,8 @@ def read_wrdata_blocks(path, names, *, complex_values=False, single_scale=False)
                 blocks.append((rows, row_lines))
                 rows, row_lines = [], []
             continue
+
+        # Data row
         where = f"{path}:{lineno}"
         if len(tokens) != ncol:
             hint = (f"; {other} would be the other scale layout (wr_singlescale)"
@@ -132,6 +137,7 @@ def read_wrdata_blocks(path, names, *, complex_values=False, single_scale=False)
     if not blocks:
         raise MeasurementError(f"{path}: no data rows")
 
+    # Check each run's columns
     out = []
     for rows, row_lines in blocks:
         table = np.array(rows)
@@ -148,11 +154,15 @@ def read_wrdata_blocks(path, names, *, complex_values=False, single_scale=False)
                     raise MeasurementError(
                         f"{path}: column {col + 1} ({name}) repeats the scale: the file looks "
                         f"written without wr_singlescale; check the vector count and layout")
+
+        # Check the scale rises
         steps = np.diff(scale)
         if (steps <= 0).any():
             k = int(np.argmax(steps <= 0)) + 1
             raise MeasurementError(
                 f"{path}:{row_lines[k]}: scale repeats {scale[k]!r}; write more digits (set numdgt=12)")
+
+        # Collect the vectors
         vectors = {}
         for name, col in zip(names, starts):
             if complex_values:
@@ -177,6 +187,8 @@ def parse_values(text, names, *, source="text"):
     names = list(names)
     if not names:
         raise MeasurementError(f"{source}: no names asked for")
+
+    # Find each name once
     found = {}
     for lineno, line in enumerate(text.splitlines(), start=1):
         match = _VALUE_LINE.match(line)
@@ -186,6 +198,8 @@ def parse_values(text, names, *, source="text"):
         if name in found:
             raise MeasurementError(f"{source}:{lineno}: {name} appears twice")
         found[name] = _number(token, f"{source}:{lineno} {name}")
+
+    # Check for missing names
     missing = [n for n in names if n not in found]
     if missing:
         raise MeasurementError(f"{source}: no line 'name = number' for {missing}")
@@ -201,6 +215,8 @@ def read_values(path, names=None):
     text = _read_text(path)
     if names is not None:
         return parse_values(text, names, source=path)
+
+    # Every line a value
     found = {}
     for lineno, line in enumerate(text.splitlines(), start=1):
         stripped = line.strip()
@@ -220,6 +236,7 @@ def read_values(path, names=None):
 
 def read_raw(path):
     """Read an ASCII rawfile of one real plot (``set filetype=ascii`` then ``write``); return ``WrData``"""
+    # Read the header
     text = _read_text(path)
     lines = text.splitlines()
     header = {}
@@ -230,6 +247,8 @@ def read_raw(path):
         header[key.strip().lower()] = value.strip()
     else:
         raise MeasurementError(f"{path}: no Variables or Values section")
+
+    # Check the kind and counts
     if "complex" in header.get("flags", ""):
         raise MeasurementError(f"{path}: complex plot, where a real one is expected")
     try:
@@ -240,7 +259,7 @@ def read_raw(path):
     if count < 2 or points < 1:
         raise MeasurementError(f"{path}: {count} variables, {points} points")
 
-    # Names, one a line, after Variables:
+    # Variable names, one a line
     if lines[number].strip() != "Variables:":
         raise MeasurementError(f"{path}:{number + 1}: expected Variables:")
     names = []
@@ -255,7 +274,7 @@ def read_raw(path):
     if number >= len(lines) or lines[number].strip() != "Values:":
         raise MeasurementError(f"{path}:{number + 1}: expected Values:")
 
-    # Values: each point starts with its index, then one value a variable
+    # Values, index first
     tokens = " ".join(lines[number + 1:]).split()
     if len(tokens) != points * (count + 1):
         raise MeasurementError(
@@ -266,6 +285,8 @@ def read_raw(path):
         if row[0] != str(p):
             raise MeasurementError(f"{path}: point {p} is numbered {row[0]!r}")
         table[p] = [_number(t, f"{path} point {p} {names[k]}") for k, t in enumerate(row[1:])]
+
+    # Check the scale rises
     if points > 1 and (np.diff(table[:, 0]) <= 0).any():
         raise MeasurementError(f"{path}: the scale {names[0]} does not rise")
     return WrData(scale=table[:, 0], vectors={n: table[:, k] for k, n in enumerate(names) if k})

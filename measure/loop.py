@@ -21,11 +21,14 @@ def tian_loop_gain(v1, i1, v2, i2):
     ``i(Vprobe)``. Note that Iprobe must inject into Vprobe's + node; the other two orientations
     do not give T.
     """
+    # Check the four runs
     arrays = [as_finite_1d(name, x, complex_ok=True)
               for name, x in (("v1", v1), ("i1", i1), ("v2", v2), ("i2", i2))]
     if len({a.size for a in arrays}) != 1:
         raise MeasurementError(f"v1, i1, v2, i2 differ in length: {[a.size for a in arrays]}")
     v1, i1, v2, i2 = (a.astype(complex) for a in arrays)
+
+    # Tian's formula
     with np.errstate(divide="ignore", invalid="ignore"):
         t = -1.0 / (1.0 - 1.0 / (2.0 * (i1 * v2 - v1 * i2) + v1 + i2))
     bad = ~np.isfinite(t)
@@ -96,10 +99,12 @@ def phase_margin(freq, loop_gain):
     reduction margin is the least |T| in dB where T crosses the negative real axis above unity,
     which is how far a conditionally stable loop's gain may fall.
     """
+    # Check the sweep
     f, t = frequency_response("loop_gain", freq, loop_gain)
     if (t == 0).any():
         raise MeasurementError(f"loop gain is zero at point {int(np.argmax(t == 0))}")
 
+    # Magnitude and unwrapped phase
     x = np.log10(f)
     mag_db = 20 * np.log10(np.abs(t))
     start = np.degrees(np.angle(t[0]))
@@ -108,6 +113,7 @@ def phase_margin(freq, loop_gain):
         start -= 360.0
     phase = start + np.degrees(np.unwrap(np.angle(t)) - np.angle(t[0]))
 
+    # Unity crossings and margins
     above = mag_db > 0
     idx = np.flatnonzero(above[:-1] != above[1:])
     if idx.size == 0 and above[0]:
@@ -119,7 +125,7 @@ def phase_margin(freq, loop_gain):
         crossings.append(float(10 ** (x[k] + frac * (x[k + 1] - x[k]))))
         pms.append(_wrap(180.0 + phase[k] + frac * (phase[k + 1] - phase[k])))
 
-    # Gain reduction margin where T crosses the negative real axis with |T| above 1
+    # Gain reduction margin
     turns = np.floor((phase + 180.0) / 360.0)
     reductions = []
     for k in np.flatnonzero(turns[:-1] != turns[1:]):
@@ -129,6 +135,7 @@ def phase_margin(freq, loop_gain):
         if gain > 0:
             reductions.append(gain)
 
+    # Gain margin at -180
     if phase[0] <= -180.0:
         gm_db, f180 = float(-mag_db[0]), float(f[0])
     else:
@@ -141,6 +148,7 @@ def phase_margin(freq, loop_gain):
         else:
             gm_db, f180 = None, None
 
+    # Collect the margins
     return LoopMargin(
         dc_gain_db=float(mag_db[0]),
         dc_sign=-1 if positive_feedback else 1,

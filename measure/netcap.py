@@ -18,6 +18,8 @@ def elements(path, subckt=None):
     """(place, words) of each element line in one subcircuit, or at the top level outside any"""
     if not os.path.isfile(path):
         raise MeasurementError(f"{path}: no such file")
+
+    # Element lines inside the subcircuit
     inside, found = subckt is None, subckt is None
     with open(path, encoding="ascii", errors="replace") as handle:
         for number, line in enumerate(handle, 1):
@@ -75,11 +77,14 @@ def to_net(pairs, net, other):
 def main(argv=None):
     """Print each differential node's capacitance a side: python3 -m measure.netcap FILE SUBCKT P:N ..."""
     import sys
+    # Read the arguments
     args = sys.argv[1:] if argv is None else argv
     if len(args) < 3:
         raise SystemExit("usage: python3 -m measure.netcap FILE SUBCKT P:N [P:N ...]")
     path, subckt, nodes = args[0], args[1], args[2:]
     pairs = read_capacitors(path, subckt=subckt)
+
+    # Print each side
     print("net, to every other net with the partner twice (fF), to vss (fF), to the partner (fF)")
     for node in nodes:
         p, n = node.split(":")

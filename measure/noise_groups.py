@@ -10,7 +10,7 @@ from model.topology import NOISE_GROUPS, TOPOLOGY
 from .errors import MeasurementError
 from .spice_value import spice_value
 
-# Instance paths of the filter as the benches place it (X1, then XCORE)
+# Filter groups by instance path
 FILTER_GROUPS = (
     (("rsp",), "source"),
     (("rsn",), "source"),
@@ -44,6 +44,8 @@ def device_densities(vectors):
     """
     if not vectors:
         raise MeasurementError("noise plot: no vectors")
+
+    # Read the densities
     values = {}
     for name, value in vectors.items():
         value = float(value)
@@ -56,7 +58,7 @@ def device_densities(vectors):
     if not names:
         raise MeasurementError("noise plot: no device vectors (give noise its summary count)")
 
-    # Sort each vector into a device or one of its generators
+    # Devices and their generators
     found = {}
     for name in names:
         parent = re.sub(r"[._][^._]+$", "", name)
@@ -66,7 +68,7 @@ def device_densities(vectors):
         else:
             found.setdefault(name, DevicePart(values[name], {}))
 
-    # Check each device against its generators, then the sum against the total
+    # Check the generators
     out = {}
     for name, device in found.items():
         if device.parts:
@@ -75,6 +77,8 @@ def device_densities(vectors):
                 raise MeasurementError(
                     f"noise plot: {name} is {device.total:.6g} but its generators give {rss:.6g}")
         out[re.sub(r"^onoise[._]", "", name)] = device.total
+
+    # Check the sum
     total = np.sqrt(sum(v * v for v in out.values()))
     if not _close(total, values["onoise_spectrum"]):
         raise MeasurementError(
@@ -115,6 +119,8 @@ def group_powers(densities, roles, rules=FILTER_GROUPS, gyrator=GYRATOR_PATH):
     powers = {group: 0.0 for _, group in rules}
     powers.update({group: 0.0 for group in sorted(set(roles.values()))})
     counts = dict.fromkeys(powers, 0)
+
+    # Place each device
     for device, density in densities.items():
         path = device_path(device)
         group = None
@@ -129,6 +135,8 @@ def group_powers(densities, roles, rules=FILTER_GROUPS, gyrator=GYRATOR_PATH):
             raise MeasurementError(f"noise of {device} is not placed in any group")
         powers[group] += density * density
         counts[group] += 1
+
+    # Check for empty groups
     empty = sorted(group for group, count in counts.items() if count == 0)
     if empty:
         raise MeasurementError(f"no device noise in group(s) {', '.join(empty)}")
@@ -163,6 +171,7 @@ def read_subckts(path):
         else:
             lines.append((number, text))
 
+    # Collect the subcircuits
     out, current, name = {}, None, None
     for number, text in lines:
         words = text.lower().split()
@@ -178,6 +187,7 @@ def read_subckts(path):
             out[name] = current
             current = None
         elif current is not None and words[0][0] in "xmrc":
+            # Nodes and parameters
             plain = [w for w in words[1:] if "=" not in w]
             params = {}
             for word in words[1:]:
@@ -211,9 +221,12 @@ def _finger(element, where):
 
 def _templates(schematic, cells, where):
     """Every finger of the gyrator's schematic: (cell, size, gate, body, drain and source)"""
+    # Named gyrator nets
     named = set(schematic.ports)
     for element in schematic.elements:
         named.update(element.nodes)
+
+    # Fingers of each cell instance
     out = []
     for element in schematic.elements:
         if element.ref not in cells:
@@ -250,6 +263,7 @@ def gyrator_roles(netlist, schematic_path, cells=("gm_core", "cmfb"), name="gyra
     net) is matched by size alone. A transistor that matches no finger, or fingers of more than
     one cell, raises, as does any other element that is neither a capacitor nor a resistor.
     """
+    # Read the netlists
     subckts = read_subckts(netlist)
     if name not in subckts:
         raise MeasurementError(f"{netlist}: no subcircuit {name}")
@@ -264,6 +278,7 @@ def gyrator_roles(netlist, schematic_path, cells=("gm_core", "cmfb"), name="gyra
     if not templates:
         raise MeasurementError(f"{schematic_path}: {name} holds none of the cells {cells}")
 
+    # Place each element
     roles = {}
     for element in subckts[name].elements:
         where = f"{netlist}: {name}.{element.name}"
@@ -277,6 +292,8 @@ def gyrator_roles(netlist, schematic_path, cells=("gm_core", "cmfb"), name="gyra
         size = _finger(element, where)
         drain, gate, source, body = element.nodes
         dummy = len(set(element.nodes)) == 1
+
+        # Match against the templates
         matches = set()
         for cell, t_size, t_gate, t_body, (t_drain, t_source) in templates:
             if not _same_size(size, t_size):

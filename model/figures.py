@@ -37,17 +37,24 @@ def sndr(ladder, samples=32768):
 
     Everything but DC and the tone's bin counts as noise and distortion, up to FS / 2.
     """
+    # Coherent record
     n = SETTLE + samples
     cycles = round(TONE_HZ * samples / FS)
     if abs(cycles - TONE_HZ * samples / FS) > 1e-9:
         raise ModelError("the tone is not coherent in the record")
+
+    # Tone plus source noise
     rng = np.random.default_rng(NOISE_SEED)
     t = np.arange(n) / FS
     source = FULL_SCALE / 2 * np.sin(2 * np.pi * TONE_HZ * t)
     kelvin = 273.15 + ladder.temp_c
     source = source + shaped_noise(lambda f: 2 * BOLTZMANN * kelvin * ladder.r_source
                                    + 0 * f, n, FS, rng)
+
+    # Simulate with node noise
     out = 2 * ladder.simulate(source, FS, noise=node_noise(ladder, n, FS, rng))[SETTLE:]
+
+    # Signal against the rest
     power = np.abs(np.fft.rfft(out)) ** 2
     signal = power[cycles]
     rest = power[1:].sum() - signal
@@ -58,9 +65,12 @@ def sndr(ladder, samples=32768):
 
 def iip3(ladder, samples=12800):
     """Input IIP3 (V peak differential a tone) from two noiseless tones"""
+    # Two tones on exact bins
     f1, f2 = (k * FS / samples for k in TWO_TONE_BINS)
     t = np.arange(SETTLE + samples) / FS
     half = TWO_TONE_LEVEL / 2
     source = half * (np.sin(2 * np.pi * f1 * t) + np.sin(2 * np.pi * f2 * t))
+
+    # Simulate and fit
     out = 2 * ladder.simulate(source, FS)[SETTLE:]
     return two_tone(out, FS, f1, f2, TWO_TONE_LEVEL).iip3

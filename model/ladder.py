@@ -35,14 +35,17 @@ def predistort(G, A, fc, n1=BUILT["n1"], nx=BUILT["nx"], n3=BUILT["n3"]):
     Returns the capacitances and the largest remaining log-ratio error of the three monic
     coefficients (0 when the match is exact, as it is for lossless cores).
     """
+    # Butterworth target and start
     wc = 2 * np.pi * fc
     target = np.array([2 * wc, 2 * wc ** 2, wc ** 3])
     lossless = np.array(butterworth(G, fc))
 
+    # Log-ratio error
     def err(x):
         d = denominator(G, *(np.exp(x) * lossless), A, n1, nx, n3)
         return np.log(d[1:] / d[0] / target)
 
+    # Solve in log ratio
     sol = least_squares(err, np.zeros(3), xtol=1e-14, ftol=1e-14, gtol=1e-14)
     return tuple(np.exp(sol.x) * lossless), float(np.max(np.abs(err(sol.x))))
 
@@ -54,6 +57,7 @@ def ideal_ladder(G, caps, A=np.inf, curves=None, wells=None, r_source=1e3):
     flat noise. ``caps`` is (C1, Cx, C3), ``curves`` maps a configuration to its curve in place
     of the linear one, and ``wells`` is (C1, Cx, C3) of well inside ``caps``.
     """
+    # One ideal core an instance
     go = G / A
     flat = np.array([1e-300, 1e-300])
     cores, gyrator = {}, np.zeros((4, 4))

@@ -1,10 +1,10 @@
 """Filter topology"""
 
-# Half-circuit nodes: the input pins and the ladder's nodes 1, x and 3
+# Half-circuit nodes
 NODES = ("i", "1", "x", "3")
 INDEX = {name: k for k, name in enumerate(NODES)}
 
-# Nets of each node, p side then n side, in each cell and at a bench's top level (X1, XCORE, XGY)
+# Node nets, p side first
 NETS = {
     "tcf_core": {"i": ("inp", "inn"), "1": ("n1p", "n1n"), "3": ("outp", "outn")},
     "gyrator": {"1": ("ap", "an"), "x": ("xp", "xn"), "3": ("bp", "bn")},
@@ -12,8 +12,7 @@ NETS = {
               "x": ("x1.xcore.xgy.xp", "x1.xcore.xgy.xn"), "3": ("outp", "outn")},
 }
 
-# Core configurations: the node sides on a core's inp, inn, outp and outn as built, and the CMFB
-# output on its load gates
+# Each configuration gives the node sides on a core's inp, inn, outp and outn, and its vcn.
 PORTS = {
     "gi": (("in", "ip", "1p", "1n"), "vcn1"),
     "rs": (("1p", "1n", "1p", "1n"), "vcn1"),
@@ -24,12 +23,12 @@ PORTS = {
     "b3": (("xp", "xn", "3n", "3p"), "vcn3"),
 }
 
-# Core instances in tcf_core and the gyrator
+# Core instances
 INSTANCES = (("XGI1", "gi"), ("XGI2", "gi"), ("XGI3", "gi"), ("XRS", "rs"), ("XRL", "rl"),
              ("XA1", "a1"), ("XA3", "a3"), ("XB1", "b1"), ("XB3", "b3"))
 GYRATOR_CORES = ("XA1", "XA3", "XB1", "XB3")
 
-# Noise group of each undrawn core; the gyrator's cores and CMFBs make the group gyrator
+# Undrawn cores' noise groups
 NOISE_GROUPS = {"gi": "gm_in", "rs": "rs_rl", "rl": "rs_rl"}
 
 

@@ -114,6 +114,7 @@ class Ladder:
         """Differential input noise density (V^2/Hz) at f and each group's part of it"""
         gain = abs(self.response([f])[0])
         z = self.transimpedance(f)
+        # Source, then each core
         parts = {"source": 8 * BOLTZMANN * (273.15 + self.temp_c) * self.r_source}
         for name, kind, _, b, _ in TOPOLOGY:
             group = NOISE_GROUPS.get(kind, "gyrator")
@@ -132,6 +133,7 @@ class Ladder:
 
     def _remainders(self):
         """Input and output node, sign and curve of every core, the slope at zero taken off"""
+        # Curves without their slope
         inputs, outputs, signs, curves = [], [], [], []
         for name, _, a, b, sign in TOPOLOGY:
             curve = np.array(self.cores[name].curve, dtype=float)
@@ -140,6 +142,8 @@ class Ladder:
             outputs.append(INDEX[b])
             signs.append(sign)
             curves.append(curve)
+
+        # Scatter matrix and padded curves
         scatter = np.zeros((4, len(inputs)))
         scatter[outputs, range(len(inputs))] = signs
         width = max(len(curve) for curve in curves)
@@ -158,6 +162,7 @@ class Ladder:
         n = len(vs)
         drive = np.outer(vs, b) + (0 if noise is None else np.asarray(noise))
 
+        # Nonlinear remainder r(v)
         def remainder(v):
             x = v[inputs]
             total = np.zeros_like(x)
@@ -165,14 +170,19 @@ class Ladder:
                 total = total * x + row
             return scatter @ total
 
+        # Trapezoidal step matrix
         step = 2 * c * fs
         solve = np.linalg.inv(step + g)
+
+        # Solve the DC start
         v = np.linalg.solve(g, drive[0])
         for _ in range(100):
             update = np.linalg.solve(g, drive[0] + remainder(v))
             if np.max(np.abs(update - v)) < 1e-13:
                 break
             v = update
+
+        # Step through the samples
         out = np.empty(n)
         out[0] = v[INDEX["3"]]
         f_old = drive[0] - g @ v + remainder(v)

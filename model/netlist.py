@@ -13,7 +13,7 @@ from .topology import INDEX, net_map
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 
-# Signal nets of each level: net -> (half-circuit node, side)
+# Signal nets of each level
 TCF_CORE_NETS = net_map("tcf_core")
 GYRATOR_NETS = net_map("gyrator")
 FIXTURE_NETS = net_map("bench")
@@ -26,6 +26,7 @@ def stamp(matrix, net_a, net_b, farads, nets):
     with the sign of the two sides, so that a capacitor between the p and n nets of one node
     counts twice.
     """
+    # Each end on a signal net
     for near, far in ((net_a, net_b), (net_b, net_a)):
         if near not in nets:
             continue
@@ -38,6 +39,7 @@ def stamp(matrix, net_a, net_b, farads, nets):
 
 def mim_instances(path, subckt=None):
     """[(top net, bottom net, w, l)] of every MIM instance, in one subcircuit or at the top"""
+    # MIM instances and their sizes
     found = []
     for where, words in elements(path, subckt):
         if words[0][0].lower() != "x" or MIM not in words:
@@ -59,9 +61,12 @@ def node_capacitance(levels, mim_farads):
     ``levels`` is a list of (netlist path, subcircuit or None, net map); ``mim_farads`` maps a
     MIM's (w, l) to its capacitance at the corner.
     """
+    # Check the MIM values
     bad = [size for size, farads in mim_farads.items() if not farads > 0]
     if bad:
         raise ModelError(f"MIM {bad[0]}: no positive capacitance")
+
+    # Stamp each level's capacitors and MIMs
     matrix = np.zeros((4, 4))
     for path, subckt, nets in levels:
         try:
@@ -86,6 +91,7 @@ def estimated_wells(path, subckt, nets, cores, ground="vss"):
     Each core's wells are the capacitors C<core>WP and C<core>WN (the instance without its X)
     from a signal net to ground. A core without both raises.
     """
+    # Find each core's two wells
     wanted = {f"c{core[1:]}w{side}".lower(): core for core in cores for side in "pn"}
     found = {}
     try:
@@ -99,6 +105,8 @@ def estimated_wells(path, subckt, nets, cores, ground="vss"):
             found[name] = (net, spice_value(words[3], where))
     except MeasurementError as exc:
         raise ModelError(str(exc)) from None
+
+    # Check for missing wells
     missing = sorted(set(wanted) - set(found))
     if missing:
         raise ModelError(f"{path}: no estimated well {', '.join(missing)} in {subckt}")
@@ -113,6 +121,7 @@ def extracted_wells(path, subckt, nets, ground="vss"):
     net's own routes over the substrate, and that whole capacitor is what is returned. A well
     net with no capacitance to ground raises.
     """
+    # Flat pfet bodies
     bodies, pfets = set(), 0
     try:
         for _, words in elements(path, subckt):
@@ -124,6 +133,8 @@ def extracted_wells(path, subckt, nets, ground="vss"):
         pairs = read_capacitors(path, subckt=subckt)
     except ValueError as exc:
         raise ModelError(str(exc)) from None
+
+    # Each body net's capacitance to ground
     if not bodies & set(nets):
         raise ModelError(f"{path}: no pfet of {subckt} has its well on a signal net")
     wells = []
@@ -141,6 +152,7 @@ def well_capacitance(levels):
     ``levels`` lists (netlist path, subcircuit, net map, undrawn cores or None): a level that
     names its undrawn cores is a schematic with estimated wells, the others extractions.
     """
+    # Estimated or extracted wells
     matrix, bare = np.zeros((4, 4)), []
     for path, subckt, nets, cores in levels:
         if cores is not None:
@@ -152,6 +164,8 @@ def well_capacitance(levels):
             continue
         for net, farads in wells:
             stamp(matrix, net, "vss", farads, nets)
+
+    # Check for any well
     if not matrix.any():
         raise ModelError("no well capacitance in any netlist")
     return matrix, bare
@@ -178,6 +192,8 @@ def gyrator_devices(path, out_path, name="gyrator_devices"):
     """
     if not os.path.isfile(path):
         raise ModelError(f"{path}: no such file")
+
+    # Copy the devices inside the subcircuit
     lines, inside, found = [], False, False
     with open(path, encoding="ascii", errors="replace") as handle:
         for line in handle:
@@ -196,6 +212,8 @@ def gyrator_devices(path, out_path, name="gyrator_devices"):
             if head.startswith("c") or MIM in words:
                 continue
             lines.append(line.rstrip("\n"))
+
+    # Check and write the copy
     if not found or inside:
         raise ModelError(f"{path}: no complete subcircuit gyrator")
     with open(out_path, "w") as handle:

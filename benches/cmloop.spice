@@ -1,6 +1,6 @@
 * cmloop testbench, each CM loop by Tian's probe
 
-* Include
+* Include netlists
 .include $ROOT/cells/tcf_core.spice
 .include $ROOT/benches/fixture.spice
 

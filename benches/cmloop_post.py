@@ -17,7 +17,7 @@ def main():
     worst_cut = None
     reductions = []
     for code in (0, 63):
-        # Read each loop and its margin
+        # Read each loop's margin
         for node, vs in (("1", "vp1"), ("x", "vpx"), ("3", "vp3")):
             report(f"cmloop: code {code}, node {node}")
             stem = os.path.join(run_dir, f"cm_c{code}_n{node}")
@@ -42,7 +42,7 @@ def main():
                 print(f"# {tag}: {' '.join(m.flags)}")
             worst = m.pm_deg if worst is None else min(worst, m.pm_deg)
 
-            # Margin with the CMFB gain cut
+            # Margin with the gain cut
             cut = phase_margin(freq, cut_gain(t, CUT_DB))
             print(f"pm_cut20_{tag} = {cut.pm_deg:.2f}")
             if cut.fu_hz is not None:

@@ -1,6 +1,6 @@
 * codestep testbench, code changes while running
 
-* Include
+* Include netlists
 .include $ROOT/cells/tcf_core.spice
 .include $ROOT/cells/towchannelfilter.spice
 
@@ -29,7 +29,7 @@ rb0 b4 d0 1k
 cop outp 0 0.5p
 con outn 0 0.5p
 
-* DUT
+* Device under test
 X1 inp inn outp outn iref d5 d4 d3 d2 d1 d0 vcm vdd 0 towchannelfilter
 
 .control

@@ -1,6 +1,6 @@
 * cutoff testbench, all codes
 
-* Include
+* Include netlists
 .include $ROOT/cells/tcf_core.spice
 .include $ROOT/cells/towchannelfilter.spice
 .include $ROOT/benches/fixture.spice
@@ -14,7 +14,7 @@ iref vdd iref dc {iref}
 vsp sp vcm dc 0 ac 0.5
 vsn sn vcm dc 0 ac -0.5
 
-* DUT
+* Device under test
 X1 inp inn outp outn iref d5 d4 d3 d2 d1 d0 vcm vdd 0 towchannelfilter
 
 .control

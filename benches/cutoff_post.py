@@ -9,14 +9,14 @@ from tcfbench import report, responses, run_dir  # noqa: E402
 
 
 def main():
-    # Cutoff and attenuation at 3 fc
+    # Cutoff and 3 fc attenuation
     report("cutoff: reading the 64 responses")
     fc, atten = {}, {}
     for code, (freq, gain_db) in responses(run_dir()).items():
         fc[code] = cutoff_hz(freq, gain_db, ref_hz=10e3)
         atten[code] = atten_at_hz(freq, gain_db, 3 * fc[code], ref_hz=10e3)
 
-    # Range, largest step, worst stop band
+    # Range, step, worst stop band
     rng = fc_range(fc)
     step = step_pct(fc)
     worst_code, worst_atten = worst_of_codes(atten, "min")
@@ -31,12 +31,12 @@ def main():
     print(f"atten_3fc_db = {worst_atten:.2f}")
     print(f"atten_code = {worst_code}")
 
-    # Codes nearest 1 and 2 MHz
+    # Codes nearest the targets
     for tag, n in zip(("1mhz", "2mhz"), near):
         print(f"code_{tag} = {n.code}")
         print(f"fc_at_code_{tag}_mhz = {n.fc_hz / 1e6:.4f}")
 
-    # A few codes on the way
+    # A few codes between
     for code in (0, 16, 32, 48, 63):
         print(f"fc_c{code}_mhz = {fc[code] / 1e6:.4f}")
 

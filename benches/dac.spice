@@ -21,7 +21,7 @@ rd1 dp1 d1 1k
 vd0 dp0 0 dc 0
 rd0 dp0 d0 1k
 
-* DUT
+* Device under test
 xbias iref vbn vdd 0 bias
 xdac d5 d4 d3 d2 d1 d0 vbn vcm vbp vddd 0 dac
 
@@ -235,7 +235,7 @@ if s6 < smin
   let smin = s6
 end
 
-* Print the steps and bias levels
+* Print steps and bias levels
 echo "step_max_pct = $&smax"
 echo "step_min_pct = $&smin"
 echo "vbp_code0_v = $vbp0"

@@ -4,7 +4,7 @@
 .param code=32
 .param iref=1u
 
-* Source resistance, 1 kOhm a side
+* Source resistors, 1 kOhm
 rsp sp inp 1k
 rsn sn inn 1k
 

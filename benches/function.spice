@@ -1,6 +1,6 @@
 * function testbench, power-up at code 32
 
-* Include
+* Include netlists
 .include $ROOT/cells/tcf_core.spice
 .include $ROOT/cells/towchannelfilter.spice
 .include $ROOT/benches/fixture.spice
@@ -17,7 +17,7 @@ vkick kick vcm dc 0 pwl(0 0 70u 0 70.1u 50m 72u 50m 72.1u 0)
 vsp sp kick dc 0 sin(0 25m 200k)
 vsn sn kick dc 0 sin(0 -25m 200k)
 
-* DUT
+* Device under test
 X1 inp inn outp outn iref d5 d4 d3 d2 d1 d0 vcm vdd 0 towchannelfilter
 
 .control

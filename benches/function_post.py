@@ -28,7 +28,7 @@ def main():
     d = read_wrdata(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "function_tran.txt"), NAMES,
                     single_scale=True)
 
-    # Gain and growth at 200 kHz (DR-1)
+    # Gain and growth (DR-1)
     vin = lambda x: x["v(inp)"] - x["v(inn)"]  # noqa: E731
     vout = lambda x: x["v(outp)"] - x["v(outn)"]  # noqa: E731
     a_in = thd_dbc(window(d, 40e-6, 4, vin), FS, F0).fund_amp

@@ -11,7 +11,7 @@ from tcfbench import report  # noqa: E402
 def main():
     run_dir = os.environ.get("SIGNOFF_DIR", ".")
 
-    # Reference core G at 100 kHz
+    # Reference G at 100 kHz
     g = read_wrdata(os.path.join(run_dir, "gyrator_g.txt"), ["g"])["g"][0]
 
     # Fit each port, a side

@@ -20,7 +20,7 @@ def two_tone_at(code, vpp):
     """IIP3 result for two vpp tones (differential, V, each) at code"""
     name = f"iip3_c{code}_a{round(1e3 * vpp)}"
 
-    # Two sources in series a side
+    # Two series sources a side
     peak = f"{1e3 * vpp / 4:g}m"
     sources = "\n".join([f"vsp1 sp sp1 dc 0 sin(0 {peak} {F1})", f"vsp2 sp1 vcm dc 0 sin(0 {peak} {F2})",
                          f"vsn1 sn sn1 dc 0 sin(0 -{peak} {F1})", f"vsn2 sn1 vcm dc 0 sin(0 -{peak} {F2})"])

@@ -8,7 +8,7 @@
 * Reference point for body gm/I
 .param ilow = 10n
 
-* Supplies
+* Supplies and vcm
 vdd vdd 0 {vdd}
 vcm vcm 0 {vdd-0.2}
 * Temperature in C for Ut
@@ -293,7 +293,7 @@ echo "gmb_90pct_well_cap_est = $&cw90"
 echo "gmb_ratio_10pa_to_10n = $&r10p"
 echo "gmb_ratio_1na_to_10n = $&r1n"
 
-* Sweep the replica current for vbp = 0.1 V
+* Sweep the replica current
 dc IRS 0.1u 400u 0.1u
 meas dc ivbp when v(vbps)=0.1
 let uvbp = ivbp/75n

@@ -38,7 +38,7 @@ def main():
     d = read_wrdata(os.path.join(run_dir(), f"power_c{code}.txt"), ["v(vdd)", "i(vdd)"],
                     single_scale=True)
 
-    # Average over 40 to 60 us
+    # Average the last 20 us
     t = d.scale
     w = (t >= 40e-6) & (t <= 60e-6)
     if w.sum() < 10:

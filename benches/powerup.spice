@@ -1,6 +1,6 @@
 * powerup testbench, vdd, vcm and iref in a given order
 
-* Include
+* Include netlists
 .include $ROOT/cells/tcf_core.spice
 .include $ROOT/cells/towchannelfilter.spice
 .include $ROOT/benches/fixture.spice
@@ -25,7 +25,7 @@ iref vdd iref dc 1u pwl(0 0 {tiref} 0 {tiref+10u} 1u)
 vsp sp vcm dc 0 sin(0 25m 200k)
 vsn sn vcm dc 0 sin(0 -25m 200k)
 
-* DUT
+* Device under test
 X1 inp inn outp outn iref d5 d4 d3 d2 d1 d0 vcm vdd 0 towchannelfilter
 
 .tran 10n {tlast+80u} 0 20n

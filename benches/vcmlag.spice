@@ -1,6 +1,6 @@
 * vcmlag testbench, vcm 5 us behind vdd
 
-* Include
+* Include netlists
 .include $ROOT/cells/tcf_core.spice
 .include $ROOT/cells/towchannelfilter.spice
 .include $ROOT/benches/fixture.spice
@@ -15,7 +15,7 @@ iref vdd iref dc 1u pwl(0 0 10u 1u)
 vsp sp vcm dc 0
 vsn sn vcm dc 0
 
-* DUT
+* Device under test
 X1 inp inn outp outn iref d5 d4 d3 d2 d1 d0 vcm vdd 0 towchannelfilter
 
 .control

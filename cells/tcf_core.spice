@@ -12,7 +12,7 @@ XGI3 inn inp n1p n1n vbp vcn1_fb vdd vss gm_core
 XRS n1p n1n n1p n1n vbp vcn1_fb vdd vss gm_core
 XRL outp outn outp outn vbp vcn3_fb vdd vss gm_core
 
-* Floating inductor and the three CMFBs
+* Floating inductor and CMFBs
 XGY n1p n1n outp outn vbp vcm vdd vss vcn1 vcn1_fb vcnx vcnx_fb vcn3 vcn3_fb gyrator
 
 * Bias and DAC

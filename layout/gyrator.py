@@ -493,7 +493,7 @@ def cmfb_block(layout):
 def build():
     check_netlist()
 
-    # Two blocks and the top cell
+    # Blocks and top cell
     layout = db.Layout()
     layout.dbu = 0.001
     core = core_block(layout)

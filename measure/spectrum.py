@@ -60,7 +60,7 @@ def thd_dbc(v, fs, f0, nharm=9):
     if 2 * m >= n:
         raise MeasurementError(f"fundamental bin {m} is at or above Nyquist (n={n})")
 
-    # Bin amplitudes, 2 |X_k| / n
+    # Bin amplitudes 2|X_k|/n
     spectrum = np.fft.rfft(v)
     amp = 2.0 * np.abs(spectrum) / n
     a1 = amp[m]

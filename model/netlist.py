@@ -26,7 +26,7 @@ def stamp(matrix, net_a, net_b, farads, nets):
     with the sign of the two sides, so that a capacitor between the p and n nets of one node
     counts twice.
     """
-    # Each end on a signal net
+    # Each signal end
     for near, far in ((net_a, net_b), (net_b, net_a)):
         if near not in nets:
             continue
@@ -66,7 +66,7 @@ def node_capacitance(levels, mim_farads):
     if bad:
         raise ModelError(f"MIM {bad[0]}: no positive capacitance")
 
-    # Stamp each level's capacitors and MIMs
+    # Stamp capacitors and MIMs
     matrix = np.zeros((4, 4))
     for path, subckt, nets in levels:
         try:
@@ -134,7 +134,7 @@ def extracted_wells(path, subckt, nets, ground="vss"):
     except ValueError as exc:
         raise ModelError(str(exc)) from None
 
-    # Each body net's capacitance to ground
+    # Body nets' capacitance to ground
     if not bodies & set(nets):
         raise ModelError(f"{path}: no pfet of {subckt} has its well on a signal net")
     wells = []
@@ -193,7 +193,7 @@ def gyrator_devices(path, out_path, name="gyrator_devices"):
     if not os.path.isfile(path):
         raise ModelError(f"{path}: no such file")
 
-    # Copy the devices inside the subcircuit
+    # Copy the subcircuit's devices
     lines, inside, found = [], False, False
     with open(path, encoding="ascii", errors="replace") as handle:
         for line in handle:

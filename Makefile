@@ -4,10 +4,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim $(CONFIG)
 
 # Put the project's virtual environment first on PATH, because signoff runs the benches' python3
-# with the environment that make gives it. An empty HOME gets a scratch one, where pip and
-# matplotlib write.
+# with the environment that make gives it.
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+# An empty HOME gets a scratch one, where pip and matplotlib write.
 ifeq ($(strip $(HOME)),)
 export HOME := $(CURDIR)/build/home
 endif
@@ -15,8 +15,7 @@ export MPLCONFIGDIR ?= $(HOME)/.mpl
 
 .PHONY: deps venv run check test layout signoff dac kitcheck vcmlag codestep powerup iip3 thdsweep crossings irefrange clean
 
-# What the project uses: ngspice (Debian) and the Python packages of requirements.txt in build/venv.
-# signoff and the SKY130A kit are the machine's; their absence fails here, plainly.
+# Check tools and kit
 deps: venv
 	@command -v ngspice >/dev/null || { apt-get update -qq && apt-get install -y -qq ngspice; }
 	@command -v signoff >/dev/null || { echo "signoff is not installed: the project's sign-off needs it"; exit 1; }
@@ -33,7 +32,7 @@ $(VENV)/installed: requirements.txt
 	$(VENV)/bin/python3 -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
 	@touch $@
 
-# The whole filter at typical: its response over codes and its figures, then the plots.
+# Typical run and plots
 run: deps layout
 	$(SIM) cutoff --corner tt
 	$(SIM) function --corner tt
@@ -46,33 +45,37 @@ run: deps layout
 	$(SIM) model --corner tt
 	python3 doc/plots.py build/signoff/towchannelfilter.sim.cutoff/spec/cutoff/tt build/signoff/towchannelfilter.sim.function/spec/function/tt build/signoff/towchannelfilter.sim.noise/spec/noise/tt $(if $(wildcard build/rec_thdsweep),--thd-sweep build/rec_thdsweep)
 
-# The test command: the measurement code's tests, the pending list, then every configuration.
+# Full check for CI
 check: deps test signoff
 
-# The gyrator's GDS (build/layout, never committed) and its picture (doc/gyrator_layout.png)
+# Gyrator GDS and its picture
 layout: venv
 	python3 layout/gyrator.py --png
 
+# Measurement code tests
 test: venv
 	python3 -m pytest -q tests
 
+# Pending list, every configuration
 signoff: layout
 	@echo "== signoff/pending (figures not yet met and parts not yet built)"
 	@cat signoff/pending
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
+# Regenerate the DAC netlist
 dac:
 	python3 cells/gen_dac.py
 
+# Remove the build folder
 clean:
 	rm -rf build
 
-# Kit check (DR-9), outside CI: single-device operating points at ss_cold, ff_hot and tt.
+# Kit check (DR-9), outside CI
 kitcheck:
 	bash benches/kitcheck.sh
 
-# Recorded runs outside CI (results in doc/records.md): vcm lagging vdd (DR-11) and code
-# changes while running (DR-12), at the three corners, one folder each.
+# Recorded runs outside CI at the three corners: vcm lagging vdd (DR-11) and code changes while
+# running (DR-12)
 vcmlag codestep: venv
 	for c in tt ss_cold ff_hot; do $(SIM) $@ --corner $$c --out build/rec_$@_$$c || exit 1; done
 
@@ -84,12 +87,11 @@ powerup: venv
 	for c in tt ss_cold ff_hot; do $(SIM) powerup --corner $$c --samples 0 -j 2 --at code=63 --at order=112 --out build/rec_powerup63_$$c || exit 1; done
 	python3 benches/crossings.py --benches powerup --at code=0 order=$(ORDERS) --jobs 3 --out build/crossings_powerup
 
-# Two-tone IIP3 and THD against amplitude at typical, outside CI (results in doc/records.md)
+# IIP3 and THD sweep records
 iip3 thdsweep: venv
 	$(SIM) $@ --corner tt --out build/rec_$@
 
-# Crossing corners and reference-current runs outside CI (results in doc/records.md); each corner
-# runs in its own folder under build/crossings or build/irefrange.
+# Crossing and iref records
 crossings: venv
 	python3 benches/crossings.py --out build/crossings
 

@@ -31,13 +31,14 @@ def progress(text):
 
 
 def save(figure, name):
+    # Render to memory
     path = os.path.join(OUT, name)
     figure.tight_layout()
     buffer = io.BytesIO()
     figure.savefig(buffer, dpi=DPI)
     plt.close(figure)
 
-    # Store a 64-colour palette, which keeps each committed PNG to a few tens of kB
+    # Store 64 colours, so that each committed PNG stays at a few tens of kB.
     image = Image.open(buffer).convert("RGB").quantize(colors=64)
     image.save(path, optimize=True)
     progress(f"wrote {path} ({os.path.getsize(path) // 1024} kB)")
@@ -48,7 +49,7 @@ def response(cutoff_dir):
     curves = responses(cutoff_dir)
     figure, (gain_axis, cutoff_axis) = plt.subplots(1, 2, figsize=(8, 3.6))
 
-    # Plot the gain at every eighth code
+    # Gain at every eighth code
     for code in list(range(0, 64, 8)) + [63]:
         freq, gain_db = curves[code]
         gain_axis.semilogx(freq, gain_db, lw=1, label=f"code {code}")
@@ -59,7 +60,7 @@ def response(cutoff_dir):
     gain_axis.legend(fontsize=6, ncol=2)
     gain_axis.set_title("differential gain", fontsize=9)
 
-    # Plot the cutoff against code
+    # Cutoff against code
     cutoff_mhz = [cutoff_hz(*curves[code], ref_hz=10e3) / 1e6 for code in range(64)]
     cutoff_axis.plot(range(64), cutoff_mhz, ".-", ms=3)
     for level in (1.0, 2.0):
@@ -76,9 +77,11 @@ def powerup(function_dir):
     data = read_wrdata(os.path.join(function_dir, "function_tran.txt"), FUNCTION_NAMES,
                        single_scale=True)
     time_us = data.scale * 1e6
+
+    # Levels and signals
     figure, (level_axis, signal_axis) = plt.subplots(2, 1, figsize=(8, 4), sharex=True)
 
-    # Plot supply, reference and output CM
+    # Supplies and output CM
     level_axis.plot(time_us, data["v(vdd)"], lw=1, label="vdd")
     level_axis.plot(time_us, data["v(vcm)"], lw=1, label="vcm")
     level_axis.plot(time_us, (data["v(outp)"] + data["v(outn)"]) / 2, lw=1, label="output CM")
@@ -87,7 +90,7 @@ def powerup(function_dir):
     level_axis.grid(True, alpha=0.3)
     level_axis.set_title("power-up at code 32, 200 kHz tone, 50 mV CM kick at 70 us", fontsize=9)
 
-    # Plot the differential input and output
+    # Differential input and output
     signal_axis.plot(time_us, 1e3 * (data["v(inp)"] - data["v(inn)"]), lw=0.8, label="input")
     signal_axis.plot(time_us, 1e3 * (data["v(outp)"] - data["v(outn)"]), lw=0.8, label="output")
     signal_axis.set_xlabel("time (us)")
@@ -99,6 +102,7 @@ def powerup(function_dir):
 
 def noise_density(noise_dir):
     progress(f"input noise density from {noise_dir}")
+    # Find the codes
     files = glob.glob(os.path.join(noise_dir, "noise_c*.txt"))
     if not files:
         raise SystemExit(f"plots: {noise_dir} holds no noise_c*.txt")
@@ -106,10 +110,12 @@ def noise_density(noise_dir):
 
     figure, axis = plt.subplots(figsize=(6, 3.6))
 
-    # Plot what the bench prints, twice the density referred to vsp
+    # Twice the density referred to vsp
     for code in codes:
         data = read_wrdata(os.path.join(noise_dir, f"noise_c{code}.txt"), ["inoise_spectrum"])
         axis.semilogx(data.scale, 2e9 * data["inoise_spectrum"], lw=1.2, label=f"code {code}")
+
+    # Limit and axes
     axis.plot([100e3], [300], "kx", label="limit at 100 kHz")
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("input noise (nV/rtHz)")
@@ -146,7 +152,7 @@ def thd_amplitude(sweep):
 
     figure, axis = plt.subplots(figsize=(6, 3.6))
 
-    # Draw THD solid and HD2 dashed, one colour a code
+    # THD solid, HD2 dashed
     for code, points in sorted(rows.items()):
         table = np.array(sorted(points))
         line, = axis.semilogx(table[:, 0], table[:, 1], "o-", ms=3, lw=1.2,
@@ -154,7 +160,7 @@ def thd_amplitude(sweep):
         axis.semilogx(table[:, 0], table[:, 2], "--", lw=0.8, color=line.get_color(),
                       label=f"code {code}, HD2")
 
-    # Mark the limit, the stretch goal and full scale
+    # Limit, stretch goal, full scale
     axis.axhline(-40, color="gray", lw=0.8)
     axis.axhline(-50, color="gray", lw=0.8, ls=":")
     axis.axvline(100, color="gray", lw=0.6)
@@ -170,6 +176,7 @@ def thd_amplitude(sweep):
 
 
 def main():
+    # Read the run folders
     parser = argparse.ArgumentParser(description="Datasheet plots")
     parser.add_argument("cutoff_dir", help="cutoff run folder (cut_c0.txt to cut_c63.txt)")
     parser.add_argument("function_dir", help="function run folder (function_tran.txt)")
@@ -177,6 +184,7 @@ def main():
     parser.add_argument("--thd-sweep", help="thd_sweep.csv, or a folder that holds exactly one")
     args = parser.parse_args()
 
+    # Response, power-up and noise
     response(args.cutoff_dir)
     powerup(args.function_dir)
     noise_density(args.noise_dir)

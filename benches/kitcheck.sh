@@ -14,7 +14,7 @@ cat > "$work/kitcheck_corner_tt.spice" <<'EOF'
 .temp 27
 EOF
 
-# Run each corner and check its values
+# Run and check each corner
 expected=$(grep -c '^echo "[a-z0-9_]* = ' "$here/kitcheck.spice")
 status=0
 for corner in ss_cold ff_hot tt; do
@@ -28,8 +28,12 @@ for corner in ss_cold ff_hot tt; do
     # Set ngbehavior=hsa as the kit's own spinit does
     (cd "$work" && ngspice -D ngbehavior=hsa -D ng_nomodcheck -b "$header" "$here/kitcheck.spice") \
         > "$log" 2>&1 || rc=$?
+
+    # Collect the values
     values=$(grep -E '^[a-z0-9_]+ = ' "$log" || true)
     got=$(printf '%s\n' "$values" | grep -cE '^[a-z0-9_]+ = [-+0-9.eE]+$' || true)
+
+    # Print and check
     echo "# $corner"
     printf '%s\n' "$values"
     if [ "$rc" -ne 0 ] || grep -qiE 'error|failed|transient op|timestep too small' "$log" \

@@ -3,13 +3,16 @@
 * from ac_default.txt (ac_truncated.txt cut in its last row, ac_text.txt with "abc" in row 4,
 * ac_nan.txt with "nan" in row 3), and empty.txt, values_garbled.txt and values_nan.txt typed.
 
-* Low-pass, 1 kOhm and 1 nF with a 1 kOhm load (gain 0.5, pole 318.31 kHz)
+* Low-pass, gain 0.5, pole 318.31 kHz
 V1 in 0 DC 1 AC 1 SIN(0 1 100k)
 R1 in out 1k
 C1 out 0 1n
 R2 out 0 1k
 .control
+* Run on one thread
 set num_threads=1
+
+* AC runs in three layouts
 ac dec 2 1k 1meg
 wrdata ac_default.txt v(out) i(V1)
 set wr_singlescale
@@ -21,6 +24,8 @@ wrdata ac_appended.txt v(out)
 set appendwrite
 wrdata ac_appended.txt v(out)
 unset appendwrite
+
+* Transient and values
 tran 1u 5u
 wrdata tran_default.txt v(out) v(in)
 meas tran vmax max v(out)

@@ -1,5 +1,5 @@
 * noise case, resistors in a hierarchy
-* tests/test_noise_groups.py runs it in a temporary folder for noise_parts.raw
+* Run by tests/test_noise_groups.py
 .subckt leaf a b
 r1 a b 1k
 .ends leaf

@@ -48,12 +48,16 @@ wrdata tian2.txt v(a) i(Vprobe)
 
 def test_tian_probe_in_ngspice_two_pole_loop(ngspice):
     print("loop: Tian probe on a two-pole loop in ngspice")
-    # Expect fu 786 kHz and 51.8 degrees, and no gain margin from two poles
+    # Run the probe
     folder = ngspice(loop_deck(+1))
     f, t = read_tian(folder / "tian1.txt", folder / "tian2.txt", "a")
+
+    # Compare with the analytic T
     s = 2j * np.pi * f
     np.testing.assert_allclose(t, T0 / ((1 + s / (2 * np.pi * F1)) * (1 + s / (2 * np.pi * F2))),
                                rtol=1e-3)
+
+    # Expect fu 786 kHz and 51.8 degrees, and no gain margin from two poles
     m = phase_margin(f, t)
     fu, pm = two_pole_analytic()
     assert m.dc_gain_db == pytest.approx(40.0, abs=0.01) and m.dc_sign == 1
@@ -93,10 +97,14 @@ def test_tian_formula_sign_conventions():
         ya, yb, gm = rng.normal(size=3) + 1j * rng.normal(size=3)
         y = np.array([[ya, gm], [0, yb]])
         true = gm / (ya + yb)
+
+        # All four orientations
         for plus, node, ok in (("A", "A", True), ("B", "B", True), ("A", "B", False), ("B", "A", False)):
             v1, i1 = solve_probe(y, plus, node, 1, 0)
             v2, i2 = solve_probe(y, plus, node, 0, 1)
             assert np.isclose(tian_loop_gain([v1], [i1], [v2], [i2])[0], true) == ok
+
+        # Current sign reversed
         v1, i1 = solve_probe(y, "A", "A", 1, 0)
         v2, i2 = solve_probe(y, "A", "A", 0, 1)
         assert not np.isclose(tian_loop_gain([v1], [-i1], [v2], [-i2])[0], true)

@@ -84,10 +84,13 @@ def test_shares_from_an_ngspice_plot(noise_raw):
 
 def test_unplaced_device_raises():
     print("noise groups: a device outside every group raises")
+    # Device outside the filter
     densities = filter_densities()
     densities[PAIR.format("xspare.xmp")] = 1e-9
     with pytest.raises(MeasurementError, match="not placed"):
         group_powers(densities, ROLES)
+
+    # Gyrator element with no role
     densities = filter_densities()
     densities[PAIR.format("xgy.x99")] = 1e-9
     with pytest.raises(MeasurementError, match="not placed"):
@@ -103,10 +106,13 @@ def test_empty_group_raises():
 
 def test_inconsistent_plot_raises():
     print("noise groups: generators or devices that miss the total raise")
+    # Generators off their device
     vectors = plot({"rsp": {"thermal": 1e-9}, "rsn": {"thermal": 1e-9}})
     vectors["onoise_rsp"] = 2e-9
     with pytest.raises(MeasurementError, match="generators"):
         device_densities(vectors)
+
+    # Devices off the total
     vectors = plot({"rsp": {"thermal": 1e-9}, "rsn": {"thermal": 1e-9}})
     vectors["onoise_spectrum"] *= 1.01
     with pytest.raises(MeasurementError, match="onoise_spectrum"):

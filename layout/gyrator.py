@@ -358,7 +358,7 @@ class Block(Drawing):
         self.well_area[net] = self.well_area.get(net, 0) + (right - x) * (w + 2 * WELL_ENC)
         self.box(PSDM, diff - TAP_GAP / 2, y - 0.125, diff + length + 0.125, y + w + 0.125)
 
-        # Taps, left and far right
+        # Left tap, right if long
         taps = [(x + WELL_ENC, -1)] + ([(right - WELL_ENC - TAP_W, 1)] if length > LONG_WELL else [])
         for tap, side in taps:
             self.box(TAP, tap, y, tap + TAP_W, y + w)

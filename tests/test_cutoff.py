@@ -68,7 +68,7 @@ wrdata ladder.txt gdb
     data = read_wrdata(ngspice(deck) / "ladder.txt", ["gdb"])
     gain = data["gdb"]
 
-    # Check gain, cutoff and stop band
+    # Check the ladder's figures
     assert gain[0] == pytest.approx(-6.02, abs=0.01)
     fc = cutoff_hz(data.scale, gain)
     assert fc == pytest.approx(FC, rel=0.005)

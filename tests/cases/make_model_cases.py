@@ -37,7 +37,7 @@ def main():
     zero = np.zeros_like(vd)
     write("c0_dc.txt", vd, [I0 + curve(vd / 2), I0 + curve(-vd / 2), zero, zero])
 
-    # AC runs, 0.5 V a side
+    # Half-volt AC drive a side
     s = 2j * np.pi * FREQ
     y11, y21 = s * (C_IN + C_IO), G - s * C_IO
     y22, y12 = GO + s * (C_OUT + C_IO), -s * C_IO

@@ -1,7 +1,7 @@
 * bias reference diode
 .subckt bias iref vbn vdd vss
 
-* Diode of 16 DAC units
+* Diode of 16 DAC unit devices
 * Separate instances, so that each draws its own mismatch
 XD0 iref vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XD1 iref vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58

@@ -77,7 +77,7 @@ def main():
         o(mos(f"XIN{b}", f"db{b}", f"d{b}", "vss", "vss", LVT_N, 0.42, 0.5))
         o("* Pass pfet from vbn, L = 0.35 and well at vcm because its Vsg is only vbn")
         o(mos(f"XPS{b}", f"g{b}", f"db{b}", "vbn", "vcm", LVT_P, wps, 0.35))
-        o("* Pull-down, 1/8 um a unit")
+        o("* Pull-down, 1/8 um a unit, at least 0.42")
         o(mos(f"XPD{b}", f"g{b}", f"db{b}", "vss", "vss", LVT_N, wpd, 0.5))
 
     # Wire loads

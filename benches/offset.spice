@@ -1,6 +1,6 @@
 * offset testbench, operating point at code 32
 
-* Include
+* Include netlists
 .include $ROOT/cells/tcf_core.spice
 .include $ROOT/cells/towchannelfilter.spice
 .include $ROOT/benches/fixture.spice
@@ -14,13 +14,14 @@ iref vdd iref dc 1u
 vsp sp vcm dc 0
 vsn sn vcm dc 0
 
-* DUT
+* Device under test
 X1 inp inn outp outn iref d5 d4 d3 d2 d1 d0 vcm vdd 0 towchannelfilter
 
 .control
+* Run on one thread
 set num_threads=1
 
-* Print the offset and output CM
+* Print offset and output CM
 op
 let vos = 1000*(v(outp)-v(outn))
 let vocm = 1000*((v(outp)+v(outn))/2-v(vcm))

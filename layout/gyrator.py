@@ -21,11 +21,12 @@ TRIM_W, TRIM_L = 24.0, 6.0              # XTSP XTSN XTRP XTRN
 TRIM_MIRROR_W, TRIM_MIRROR_L = 16.8, 4.0
 TRIM_SINK_W, TRIM_SINK_L = 84.0, 4.0
 TRIM_CAP_W, TRIM_CAP_L = 10.0, 10.0
-HOLD = {                                # XHS XHC XHR XHD XHP XHN, one finger each
+HOLD = {                                # XHS XHC XHR XHV XHD XHP XHN, one finger each
     "XHS": ("h release t t", "pfet_01v8_lvt", 10.0, 0.6),
     "XHC": ("wait vdd wait wait", "pfet_01v8_lvt", 8.0, 8.0),
-    "XHR": ("wait vcm vdd vdd", "pfet_01v8_lvt", 0.5, 4.0),
-    "XHD": ("wait t vss vss", "nfet_01v8_lvt", 2.0, 1.0),
+    "XHR": ("wait vcm vdd vdd", "pfet_01v8_lvt", 0.5, 16.0),
+    "XHV": ("wait vcm hm vss", "nfet_01v8_lvt", 4.0, 0.6),
+    "XHD": ("hm t vss vss", "nfet_01v8_lvt", 2.0, 1.0),
     "XHP": ("release wait vdd vdd", "pfet_01v8_lvt", 0.5, 4.0),
     "XHN": ("release wait vss vss", "nfet_01v8_lvt", 2.0, 0.6),
 }
@@ -78,6 +79,7 @@ RING_GAP = 0.40
 STRIP_GAP = 0.40
 LONG_WELL = 13.5            # a tap at each end beyond this (LU.3)
 STRIPE = 0.29               # met1 over a contact column
+LOCAL = {"hm"}              # nets inside a strip pair, joined without a bus
 CONTACT_END = 1.0
 BUS, TALL_BUS, BUS_SPACE = 0.32, 0.75, 0.80
 TRUNK, TRUNK_PITCH = 0.40, 1.00
@@ -312,6 +314,9 @@ class Block(Drawing):
         # Contact the sources and drains
         for index, net in enumerate(regions):
             cx = x + index * (l + SD) + SD / 2
+            if net in LOCAL:
+                self.joints.setdefault(net, []).append((cx, self.contacts(cx, y, y + w, -1)))
+                continue
             self.route(net, cx, self.contacts(cx, y, y + w, self.toward(net, y)))
 
         # Draw the gates and bars
@@ -339,8 +344,16 @@ class Block(Drawing):
     def strips(self, x, y, strips, bar):
         """Strips side by side from x under one lvtn, returning their length"""
         start = x
+        self.joints = {}
         for w, l, regions, gates in strips:
             x += self.strip(x, y, w, l, regions, gates, bar) + STRIP_GAP
+
+        # Join a stack's middle node across the gap between its strips, low on met1
+        for net, points in self.joints.items():
+            if len(points) < 2:
+                sys.exit(f"layout/gyrator.py: local net {net} has one end only")
+            xs, ys = [p[0] for p in points], [p[1] for p in points]
+            self.box(M1, min(xs) - STRIPE / 2, min(ys) - STRIPE / 2, max(xs) + STRIPE / 2, max(ys) + STRIPE / 2)
         height = max(strip[0] for strip in strips)
         self.box(LVTN, start - 0.18, y - 0.18, x - STRIP_GAP + 0.18, y + height + 0.18)
         return x - STRIP_GAP - start
@@ -478,14 +491,14 @@ def cmfb_block(layout):
     # Build the block
     return Block(
         layout, "gyrator_cmfb",
-        buses=[("outp", False), ("vbp", False), ("outn", False), ("vcm", False)],
-        shared=["ns", "vcn", "h", "t", "wait", "release"],
+        buses=[("outp", False), ("vbp", False), ("outn", False)],
+        shared=["ns", "vcn", "h", "t", "wait", "release", "vcm"],
         pfets=[dummy, sense("outp"), sense("outn"), sense("outn"), sense("outp"), dummy,
                reference, trim_reference, trim_cap, hold, hold_cap, end],
         nfets=[(width, MIRROR_L, regions, gates),
                (trim_w, TRIM_MIRROR_L, ["t", "vss", "h"], ["t", "t"]),
                (trim_w, TRIM_SINK_L, fingers(TRIM_SINK_FINGERS, "vss", "vcn"), ["h"] * TRIM_SINK_FINGERS),
-               hold_strip("XHD"), hold_strip("XHN")],
+               hold_strip("XHV"), hold_strip("XHD"), hold_strip("XHN")],
         nfet_x=RING_GAP + TAP_W + 0.2,
     )
 

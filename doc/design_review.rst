@@ -33,11 +33,10 @@ or a budget is at risk, and low means that a user must be told.
      - Row gyrator_inductive on the drawn and extracted gyrator (signoff/gyrator.toml). The gyrator
        bench prints the signed L at 100 kHz and 2 MHz, and the function bench prints growth_db.
        The planted fault gyrator_uncrossed fails the function row.
-     - Shown. gyrator_inductive is met at the three corners on the extracted gyrator (5.20, 5.39,
-       4.95 mH, CI run of signoff/gyrator.toml). growth_db is at most 0.13 dB at every corner and
-       crossing. gyrator_uncrossed, planted in the schematic and the layout's wiring table, fails
-       the function row (CI run). Open. The apparent L at 100 kHz is 20% under Cx/G^2
-       (signoff/pending gyrator_inductance).
+     - Shown. gyrator_inductive is met at the three corners on the extracted gyrator
+       (datasheet, Results), growth_db stays within the power-up figures of the datasheet at every
+       corner and crossing, and gyrator_uncrossed fails the function row (CI run). Open in part. The
+       apparent L at 100 kHz is under Cx/G^2 (signoff/pending gyrator_inductance).
    * - DR-2
      - The CM path through the gyrator has positive loop gain. A node with only about G of CM
        conductance runs to a rail at power-up while an ota-by-ota bench still shows margin.
@@ -46,9 +45,11 @@ or a budget is at risk, and low means that a user must be told.
        turn on the whole filter at codes 0 and 63, and the function bench adds a 50 mV CM kick.
      - Row cm_phase_margin (45 deg) and the project's goal of 55 deg (cmloop bench, CI). Function
        bench kick_peak_mv.
-     - Shown. 57.9 deg worst over the corners (CI run) and 55.5 deg worst over the crossings
-       (make crossings), extracted gyrator. Node x's loop is conditionally stable, with a gain
-       reduction margin of 18.7 dB at worst (signoff/pending nodex_open_loop).
+     - Shown. The row and the goal are met at the corners (datasheet, Results) and at
+       the crossings (*Recorded runs outside CI*, Crossings). Node x's loop is conditionally stable at
+       0 C and 0.57 V. With the CMFB's gain cut by 20 dB every loop keeps a positive margin there too
+       (cmloop pm_cut20, same places), and the powerup bench ends within the node_cm limit in every
+       order at every corner and crossing, so a start-up state of low gain does not latch.
    * - DR-3
      - Four CMFBs on node 1 fight over one node with their own offsets.
      - medium
@@ -68,25 +69,24 @@ or a budget is at risk, and low means that a user must be told.
      - Node budget with every well, and the fc law recentred (code 0 at most 0.9 MHz, code 63 at
        least 2.2 MHz over the corners).
      - Rows cutoff_low and cutoff_high at every corner (CI).
-     - Shown with the extracted gyrator. 0.57 to 0.71 MHz at code 0 and 2.58 to 2.97 MHz at
-       code 63 over the corners (CI run), and the range holds at every crossing.
+     - Shown with the extracted gyrator (datasheet, Results, cutoff_low and cutoff_high),
+       and the range holds at every crossing (*Recorded runs outside CI*, Crossings).
    * - DR-6
      - 20 um^2 nfet loads put the input noise at 100 kHz near 275 nV/rtHz.
      - medium
      - Loads of 60 um^2 and input pfets of 150 um^2.
      - Row noise (CI, tt). The noise bench prints each group's share of the input noise power at
        100 kHz, and the model bench sets its own split beside it.
-     - Figure met, 213.8 nV/rtHz (CI run, extracted gyrator). Shares shown at tt, code 10:
-       Gm_in 15.8%, Rs and RL 21.7%, gyrator cores 62.4%, CMFBs, bias and DAC under 1e-5 %
-       (sim noise tt, extracted gyrator). The gyrator is over its 50% share, and the total is
-       over the 200 target, under the 300 limit.
+     - Figure met (datasheet, Results, noise). The shares are in *Recorded runs outside
+       CI* (Noise by block). The gyrator's cores are over their 50% share, and the total is over the 200
+       target, under the 300 limit.
    * - DR-7
      - Step mismatch grows at the binary carries, and a 1 um^2 unit fails the 8% step.
      - medium
      - DAC unit of 12 um^2 (sigma about 4%).
      - Row cutoff_step_mismatch, 10 fixed-seed samples at typical (CI).
-     - Shown. 6.75% worst of 10 samples (CI run, extracted gyrator). The 14-unit offset makes the
-       0 to 1 step 7.1% of current nominal (*Design failures*, F14).
+     - Shown (datasheet, Results, cutoff_step_mismatch). The 14-unit offset makes the 0 to
+       1 step 7.1% of current nominal (*Design failures*, F14).
    * - DR-8
      - A model built from G(v), output conductance and MIM values alone misses 20 to 30% of each
        node's capacitance.
@@ -94,9 +94,9 @@ or a budget is at risk, and low means that a user must be told.
      - The model takes node capacitances from block AC runs, the netlist's capacitors and the
        extraction.
      - Row model_agreement (model bench, every corner, codes 0, nearest 1.0 and 2.0 MHz, 63).
-     - Shown. 0.35%, 0.21% and 0.41% at tt, ss_cold and ff_hot (sim model C, extracted
-       gyrator). The drawn gyrator enters as its own devices' admittance, because the schematic
-       cells' junctions overstate the drawn ones (*Design failures*, F18).
+     - Shown (datasheet, Results, model_agreement). The drawn gyrator enters as its own
+       devices' admittance, because the schematic cells' junctions overstate the drawn ones (*Design
+       failures*, F18).
    * - DR-9
      - pfet_01v8 carries about 10 pA a square at 0.57 V, 0 C, so no size carries microamps.
      - high
@@ -110,9 +110,9 @@ or a budget is at risk, and low means that a user must be told.
      - Project row node_cm (function bench, codes 0 and 63, every corner). The model bench
        takes each node's CM from the filter's operating point and prints its cutoff error with
        and without that correction.
-     - Shown at the locked corners, 4.04 mV worst at ss_cold code 0 (CI run, extracted
-       gyrator). The model's cutoff error is 0.35, 0.21 and 0.41% with the correction and 0.62,
-       0.60 and 0.93% without it (sim model C). Open at one crossing (R3-2).
+     - Shown at the corners (datasheet, Results, node_cm) and at the crossings
+       (*Recorded runs outside CI*, Crossings). The model bench prints its cutoff error with and
+       without the node CM correction (*Filter model*).
    * - DR-11
      - vdd rising before vcm forward-biases every source-to-well junction, and the CMFBs start from
        vcn = 0.
@@ -121,37 +121,33 @@ or a budget is at risk, and low means that a user must be told.
      - Function bench from a 10 us ramp at every corner (CI), make vcmlag, and the powerup bench
        with vdd, vcm and iref in every order (project row powerup_node_cm for iref 20 us late, code
        0, in CI; make powerup for every order, *Recorded runs outside CI*).
-     - Shown. From a 10 us ramp the output CM is within 0.9 mV of vcm at 90 to 100 us at every
-       corner, and no crossing latched (CI run, make crossings). With vcm 5 us late every node is
-       within 0.82 mV of vcm at 80 us at the three corners (sim vcmlag C, extracted gyrator). In
-       every order of arrival every node is within POWERUP_WORST mV of vcm from 40 us after the last
-       arrival, at the three corners and the nine crossings, with no tone growth (make powerup,
-       extracted gyrator).
+     - Shown. The function bench's power-up and the powerup bench in every order of
+       arrival are in the datasheet (Power-up and code changes), and make vcmlag and make powerup in
+       *Recorded runs outside CI*. No node latched at any corner or crossing.
    * - DR-12
      - A code step from 0 to 63 moves vbp by about 50 mV and kicks each node's CM.
      - medium
      - 4 pF vbp decoupling, and CMFB bandwidth well above the vbp settling.
      - make codestep (*Recorded runs outside CI*).
-     - Run recorded. The output CM is within 1.7 mV of vcm 10 us after each step, with
-       excursions up to 21.1 mV (sim codestep C, extracted gyrator). vbp settles to 1 mV in 2.2 to
-       2.5 us after the step to code 0 and 1.9 to 2.7 us after the step to code 63, with at most
-       0.43 mV of overshoot and no ringing. That is about twice DR-12's 1 us, because vbp holds
-       15.7 pF (the 4 pF MIM and the pfet gates) against the replica's 1/gm of 28.6 kOhm at code 0,
-       a time constant of 0.45 us (tt, extracted gyrator).
+     - Run recorded, open. The output CM and vbp after each step are in the datasheet
+       (Power-up and code changes). vbp takes about twice DR-12's 1 us to come within 1 mV, and a run
+       without the 4 pF MIM was no faster (*Recorded runs outside CI*, vbp settling after a code step;
+       signoff/pending vbp_settling).
    * - R2-1
      - nfet_01v8 loads need vcn above the supply at ss_cold and load node 1 with about 1 pF of
        drain.
      - high
      - nfet_01v8_lvt loads 60/1 sized at ss_cold for the 2 MHz code.
      - Project row vcn1_headroom (function bench, CI).
-     - Kept as the project row vcn1_headroom. 89.4, 20.3 and 169.8 mV at tt, ss_cold and ff_hot
-       (CI run), and 4.5 mV at fs 0.57 V 0 C cap high (make crossings).
+     - Kept as the project row vcn1_headroom, now at codes 0, 32 and 63, with the loads
+       at 150/1 for a 20 mV design target (datasheet, Results, and *Recorded runs outside CI*,
+       Crossings and Loads).
    * - R2-2
      - Node x's CM loop had 25 to 29 degrees with Is/Id = 2.
      - high
      - Is/Id = 1 and node x's MIM grounded.
      - Goal of 55 deg on cm_phase_margin (cmloop bench, CI).
-     - Goal met, 57.9 deg worst (CI run).
+     - Goal met (datasheet, Results, cm_phase_margin).
    * - R3-1
      - At sf, 0.57 V, 0 C the replica leaves the DAC units 14 mV of vbp at code 63, and fc_hi is
        1.49 MHz with cap high.
@@ -161,8 +157,8 @@ or a budget is at risk, and low means that a user must be told.
        outside CI*, DAC headroom, and *Design failures*, F14).
      - Cutoff and dac benches at sf 0.57 V 0 C cap high (make crossings, *Recorded runs outside
        CI*).
-     - Fixed. fc_hi is 2.12 MHz at sf 0.57 V 0 C cap high with the extracted gyrator (make
-       crossings). vbp there is 38 mV at code 63, so the top codes still compress
+     - Fixed. fc_hi at sf 0.57 V 0 C cap high is in *Recorded runs outside CI*
+       (Crossings). vbp there at code 63 is under the plan's 0.1 V, so the top codes still compress
        (signoff/pending dac_headroom).
    * - R3-2
      - The CMFB pfets sit at Vsd = vdd - vcn (0.1 V at ss_cold) against the cores' 0.2 V. Node 1
@@ -173,29 +169,25 @@ or a budget is at risk, and low means that a user must be told.
        the cores' drain voltage and drives a sink at vcn (*Design failures*, F11 to F13 and F15).
      - Project row node_cm_error (at most 5 mV, codes 0 and 63, three corners), and the function
        bench at the crossings (make crossings).
-     - Fixed at the three corners, 4.04 mV worst (project row node_cm, CI run), and at eight of
-       nine crossings. At fs 0.57 V 0 C cap high, code 0, node x was 20.0 mV from vcm 40 us after
-       power-up while the trim settled (make crossings). A start-up hold now ties each trim's h to
-       t until vdd, vcm and iref have all arrived (*Design failures*), and the figure there is
-       0.63 mV (crossings.py function, extracted gyrator), with node x's CM margin at 60.56 deg
-       against 60.68 without the hold.
+     - Fixed at the three corners (datasheet, Results, node_cm and powerup_node_cm) and
+       at every crossing in every order of arrival (*Recorded runs outside CI*, Crossings and Power-up
+       in every order), with the trim's start-up hold (*Design failures*, F21 to F25).
    * - R3-3
      - The model cannot take its mismatch from the offset runs of another bench.
      - medium
      - The model bench makes its own fixed-seed mismatch runs.
      - Model bench prints the pair offset sigma it drew, and a unit test runs with an empty
        mismatch table.
-     - Shown. Pair sigma 1.94, 1.92 and 1.97 mV referred to the input at tt, ss_cold and ff_hot
-       (20 samples, seed 11, sim model C). Model output offset 5.74 mV at tt against 7.20 mV from
-       the offset bench.
+     - Shown. The drawn sigmas and the model's output offset are in *Filter model* (Figures),
+       beside the offset bench's figure.
    * - R3-4
      - Once the estimates leave the drawn cells, node 1 carries 105 fF and node 3 75 fF that block
        admittances no longer show.
      - medium
      - The model takes every capacitor of the netlist it simulates and the extraction.
      - Model bench prints each node's total capacitance, and a unit test adds 100 fF on node 1.
-     - Shown. Node 1, x and 3 carry 2480, 2116 and 2492 fF a side at tt, code 10 (sim model tt,
-       extracted gyrator), and the test passes.
+     - Shown. The model bench prints each node's total capacitance (*Filter model*), and
+       the test passes.
    * - R3-5
      - At 1.2 uA of iref fc_lo is above 1.0 MHz at fast and hot with cap low. At 0.8 uA fc_hi
        falls near 2.0 MHz at ss_cold with cap high.
@@ -203,8 +195,8 @@ or a budget is at risk, and low means that a user must be told.
      - None in the circuit, because the bench reference is exact. The datasheet states the iref
        range over which the code range holds.
      - make irefrange (*Recorded runs outside CI*).
-     - Recorded (make irefrange, extracted gyrator). The code range holds from 0.95 to 1.15 uA,
-       and at 0.90 uA fc_hi is 1.986 MHz at sf 0.57 V 0 C cap high.
+     - Recorded (make irefrange, extracted gyrator, *Recorded runs outside CI*). The
+       datasheet gives the iref range over which the code range holds.
    * - R4-1
      - A switched-capacitor reference in MIM moves -11.1% at ss_cold and +11.6% at ff_hot, while
        the nodes, which are about 85% device capacitance, move about 1%. The tuned cutoff is then

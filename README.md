@@ -103,14 +103,16 @@ CI*.
   from its extraction), tcf_core and towchannelfilter (the levels above, which the benches
   include).
 - layout/: gyrator.py, the klayout.db script that draws the gyrator.
-- benches/: one plain ngspice deck a bench (cutoff, cmloop, function, offset, gyrator, dac,
-  vcmlag, codestep, kitcheck) with its Python post-processing; thd, noise, power, iip3 and model
+- benches/: one plain ngspice deck a bench (cutoff, cmloop, function, powerup, offset, gyrator,
+  dac, vcmlag, codestep, kitcheck) with its Python post-processing, the fixture that every
+  whole-filter deck includes, and tone.spice, the full-scale tone that the decks and
+  measure/tone.py share; thd, noise, power, iip3 and model
   are command benches that first find the codes nearest 1.0 and 2.0 MHz (benches/tcfbench.py);
   benches/modelbench.py is the model's bench; benches/crossings.py runs the crossings from a
   scratch configuration.
 - measure/: the measurement code (cutoff finder, coherent FFT and THD, Tian's loop gain and its
   margins, the gyrator's port fit, capacitance per net, code search, two-tone IIP3, noise by
-  device group, ngspice readers, SPICE values, the full-scale tone); model/: the filter's model
+  device group, ngspice readers, SPICE values, the tone read from its deck); model/: the filter's model
   (its topology, the ladder's state equations, its block runs read in, node and well capacitance
   from the netlists, SNDR and IIP3); tests/: their tests, with their inputs in tests/cases/ and
   the planted faults in tests/faults/ (gyrator_uncrossed and dac_bit1_short on the filter,

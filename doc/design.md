@@ -64,10 +64,11 @@ cutoff tt). If you change one, keep the ratios.
 | C3 | tcf_core | 0.18 pF, beside the 0.5 pF ADC load | 9.28 x 9.28 |
 | vbp decoupling, vdd to vbp | tcf_core | 4 pF | 44.57 x 44.57 |
 
-The decoupling MIM returns to vdd because vbp sits a Vsg below vdd. With the replica's 1/gm (about
-11 kOhm at code 32, estimated from its current) it makes a time constant near 50 ns, plus the cores'
-gates. The codestep run (*Recorded runs outside CI*, code changes) shows the output CM settled 10 us
-after a step, and the 1 us of DR-12 is not yet shown.
+The decoupling MIM returns to vdd because vbp sits a Vsg below vdd, so vbp follows the supply.
+It does not set vbp's settling after a code step. The pfet gates on vbp hold about 12 pF of their
+own, and a run without the MIM settled as slowly as one with it (*Recorded runs outside CI*, vbp
+settling after a code step). DR-12's 1 us is not met, and signoff/pending vbp_settling holds the
+figures.
 
 ### Estimated loads
 
@@ -110,8 +111,8 @@ whole width, so the totals differ by only 1 to 3%. The cutoff follows.
 
 ### The drawn gyrator
 
-`make layout` runs layout/gyrator.py, which draws the gyrator with its two CLx MIMs in
-136.6 x 223.7 um (doc/gyrator_layout.png). Each core pair is split into halves placed A B B A in
+`make layout` runs layout/gyrator.py, which draws the gyrator with its two CLx MIMs
+(doc/gyrator_layout.png, size in the datasheet's Area). Each core pair is split into halves placed A B B A in
 one row. Each half sits in an n-well of its own net with its n-tap on that net, and a dummy well
 closes each end. The CMFB sense halves are placed the same way, the reference and trim reference
 pfets sit in wells at vcm, and the loads are interdigitated in one vss-tapped region. DRC
@@ -176,28 +177,14 @@ Note that node x's loop no longer has a negative DC gain. With its own CMFB open
 right-half-plane pole pair (the gyrator's positive CM path with the trims of nodes 1 and 3), and
 at 0 C and 0.57 V the loop is stable with two encirclements. The phase therefore unwraps by +360
 degrees before the crossover, and benches/cmloop_post.py prints node x's margin measured from
-the -1 point. There the loop is conditionally stable. It stays stable if node x's loop gain falls
-by less than 26.1 dB at ss_cold and 22.9 dB at fs 0.57 V 0 C cap high (code 63), and with its
-gain cut by 20 dB it keeps 27.3 and 18.8 degrees (*Recorded runs outside CI*, node x's CM loop
-with its gain cut by 20 dB). At tt, ff_hot and the warm or 0.63 V crossings it is
+the -1 point. There the loop is conditionally stable, and the cmloop bench prints how far its
+gain may fall (gm_reduction_db) and every loop's margin with the CMFB's gain cut by 20 dB
+(pm_cut20). Both are in the datasheet for the corners and in *Recorded runs outside CI*
+(Crossings) for the crossings. At tt, ff_hot and the warm or 0.63 V crossings it is
 unconditionally stable.
 
-The results below are from the filter with the extracted gyrator, one `signoff sim` run of one
-bench at one corner, and the crossings from benches/crossings.py. The function bench's node_cm
-takes the mean over 40 to 60 us from power-up.
-
-| run | node_cm, code 0 / 63 | node x margin, worst code | vcn1 margin, codes 0 / 32 / 63 |
-|---|---|---|---|
-| tt | 1.74 / 0.43 mV | 62.6 deg | 169.5 / 127.2 / 107.9 mV |
-| ss_cold | 3.71 / 1.28 mV | 59.4 deg | 95.1 / 56.6 / 39.2 mV |
-| ff_hot | 0.93 / 0.58 mV | 65.3 deg | 255.9 / 210.2 / 189.1 mV |
-| ss 0.57 V 0 C cap high | 3.72 / 1.28 mV | 64.6 deg | 95.1 / 56.6 / 39.2 mV |
-| fs 0.57 V 0 C cap high | 12.96 / 1.09 mV | 69.6 deg | 78.2 / 40.9 / 22.9 mV |
-
-The fs crossing misses 5 mV at code 0. Its DC operating point is within 0.3 mV of vcm, so the
-error is the trim still settling at 40 us, and the slow pfets make it slowest there
-(*Design failures*, F15). Node 1's vcn is 22.9 mV clear there at code 63, its worst case over
-the corners and crossings. Nodes 1 and 3 keep 65.6 degrees or more at the three corners.
+The node CM error, node 1's vcn margin and the CM loops' margins at the corners are in the
+datasheet (Results), and at the crossings in *Recorded runs outside CI* (Crossings).
 
 ### Trim start-up hold
 
@@ -210,17 +197,21 @@ only has tens of mV to go. The hold has no clock and no port of its own.
 |---|---|---|
 | XHS | pfet 10/0.6, well on t | switch from h to t, on while release is low |
 | XHC | pfet 8/8 in accumulation, well on wait | timing capacitance from wait to vdd, so wait rides up with vdd |
-| XHR | pfet 0.5/4, gate on vcm | pulls wait back to vdd while vcm is absent |
+| XHR | pfet 0.5/16, gate on vcm | pulls wait back to vdd while vcm is absent |
+| XHV | nfet 4/0.6, gate on vcm | lets XHD drain wait only while vcm is present |
 | XHD | nfet 2/1, gate on t | drains wait on a copy of the trim reference (half of XTD's W/L), which flows only once vdd and iref are there |
 | XHP, XHN | pfet 0.5/4, nfet 2/0.6 | inverter from wait to release, threshold near 0.3 V |
 
-wait starts near vdd in any order of arrival. After the last of vdd, vcm and iref arrives, XHD
-pulls it down, and release rises when wait crosses the inverter's threshold. This happens 17 to
-19 us after the start of the last ramp at code 0 (fs 0.57 V 0 C and ff_hot, extracted gyrator) and
-sooner at code 63, where the trim is faster too. Once released, XHS has 0.2 to 0.4 V of reverse
-gate drive, and the hold draws only XHR's leakage, with wait near vss and release at vdd. Node x's
-CM margin is 57.77 degrees at ss_cold with the hold against 57.93 without it, and the gain
-reduction margin 18.77 against 18.74 dB (cmloop, ss_cold, extracted gyrator).
+wait starts near vdd in any order of arrival. After the last of vdd, vcm and iref arrives, XHV and
+XHD pull it down, and release rises when wait crosses the inverter's threshold. Once released,
+XHS has 0.2 to 0.4 V of reverse gate drive, and the hold draws only leakage, with wait near vss
+and release at vdd.
+
+With vcm present, XHR still sees 0.2 V of Vsg and leaks against the drain. XHV is there so that
+XHR can be long. At fs 0.63 V 70 C the stack carries 8.7 nA at code 0 against 2.5 nA through XHR,
+where a 0.5/4 XHR alone would leak 12.2 nA against XHD's 9.5 nA and hold the trim for good
+(single-device operating points with t at 0.31 V, *Design failures*, F25). While vcm is absent,
+XHV is off and XHR only has to beat its leakage.
 
 ## Bias and DAC (cells/bias.spice, cells/dac.spice by cells/gen_dac.py)
 
@@ -257,22 +248,22 @@ pin. The fixture holds the real sources that the specification asks for.
 
 ## Error budget
 
-The first cut's column is the schematic with every estimated load (its CI run). The current
-column is the CI run with the extracted gyrator.
+The first cut's column is the schematic with every estimated load (its CI run). The figures as
+built are in the datasheet (Results), each with its run.
 
-| figure | limit | plan | first cut | now |
-|---|---|---|---|---|
-| input noise at 100 kHz, worse code | 300 nV/rtHz | 200 | 207.8 (tt) | 213.8 (tt, code 10) |
-| THD, 100 mVpp, 200 kHz | -40 dBc | -46 | -50.1 tt, -49.1 ss_cold, -49.4 ff_hot | -51.6 tt, -53.4 ss_cold, -50.1 ff_hot |
-| offset sigma | 5 mV (stretch) | about 5 | 7.14 mV (tt) | 7.20 mV (tt) |
-| cutoff span, code 0 to 63 | 1.0 and 2.0 MHz covered | 0.68 to 3.05 MHz | 0.80 to 3.10 tt, 0.74 to 2.53 ss_cold, 0.85 to 3.08 ff_hot | 0.62 to 2.83 tt, 0.57 to 2.58 ss_cold, 0.71 to 2.97 ff_hot |
-| adjacent step | 8% | 6.25% + mismatch | 5.52% tt, 5.76% worst of 10 samples | 6.26% tt, 6.75% worst of 10 samples |
-| attenuation at 3 fc | 22 dB | 24.6 | 26.1 to 26.9 dB | 25.0 to 25.2 dB |
-| power at the 2 MHz code | 100 uW | 34 | 54.9 uW (code 30) | 60.9 uW (code 38) |
-| CM loop phase margin | 45 deg | 55 | 60.3 to 63.1 | 57.9 to 59.3 |
-| node CM error, codes 0 and 63 | 5 mV (R3-2) | 3 | 17.6 mV (ss_cold, code 63) | 4.04 mV worst (ss_cold, code 0) |
-| passband gain, code 32 | -4 to +1 dB | | -2.46 to -1.76 dB | -3.69 to -3.41 dB |
-| DAC headroom vbp, code 63 | 0.1 V at ss_cold | | 36 mV (ss_cold) | 83 mV at ss 0.57 V 0 C (crossings) |
+| figure | limit | plan | first cut |
+|---|---|---|---|
+| input noise at 100 kHz, worse code | 300 nV/rtHz | 200 | 207.8 (tt) |
+| THD, 100 mVpp, 200 kHz | -40 dBc | -46 | -50.1 tt, -49.1 ss_cold, -49.4 ff_hot |
+| offset sigma | 5 mV (stretch) | about 5 | 7.14 mV (tt) |
+| cutoff span, code 0 to 63 | 1.0 and 2.0 MHz covered | 0.68 to 3.05 MHz | 0.80 to 3.10 tt, 0.74 to 2.53 ss_cold, 0.85 to 3.08 ff_hot |
+| adjacent step | 8% | 6.25% + mismatch | 5.52% tt, 5.76% worst of 10 samples |
+| attenuation at 3 fc | 22 dB | 24.6 | 26.1 to 26.9 dB |
+| power at the 2 MHz code | 100 uW | 34 | 54.9 uW (code 30) |
+| CM loop phase margin | 45 deg | 55 | 60.3 to 63.1 |
+| node CM error, codes 0 and 63 | 5 mV (R3-2) | 3 | 17.6 mV (ss_cold, code 63) |
+| passband gain, code 32 | -4 to +1 dB | | -2.46 to -1.76 dB |
+| DAC headroom vbp, code 63 | 0.1 V at ss_cold | | 36 mV (ss_cold) |
 
 ## Runs
 

@@ -377,3 +377,24 @@ met1 and the source and drain stripes, and a well holding only 0.42 um fingers i
 **Fix.** The mcons stay within the strip's own licons, XHS is drawn at L = 0.6 and XHN at 0.6, and no
 hold pfet is narrower than 0.5 um. The drawn gyrator passes DRC, LVS, PEX and its row, and the
 wells_merged fault is caught.
+
+## F25. The start-up hold never let go at fs 0.63 V 70 C
+
+**Seen.** With the hold and the 150 um loads, the crossing fs 0.63 V 70 C cap low had node x
+23.6 mV from vcm at code 0 in the function bench (make crossings, extracted gyrator). A probe of
+the same run showed wait at 0.53 V and release at 0 V in all three CMFBs from 10 to 100 us, so
+the trims were held for good. The cutoff at code 0 there rose from 0.875 MHz before the hold to
+0.958 MHz (cutoff bench, same crossing).
+
+**Cause.** XHR, the 0.5/4 pfet that resets wait while vcm is absent, still has 0.2 V of Vsg once
+vcm is there. With fast pfets at 70 C and 0.63 V it leaks 12.2 nA, against 9.5 nA through XHD
+with t at 0.31 V (single-device operating points at that crossing). The hold had not been run at
+that crossing before.
+
+**Fix.** A longer XHR alone (0.5/16, 2.5 nA there) let go at fs 0.63 V 70 C, but at sf 0.57 V 0 C
+cap high with vcm arriving last XHD then beat the reset while vcm was absent, and node x was
+6.0 and 8.3 mV off in orders 132 and 231 (powerup bench, schematic gyrator). XHV, an nfet gated by
+vcm, now sits in series with XHD, so the drain stops while vcm is absent and XHR only has to beat
+leakage. XHR is 0.5/16. In the drawing XHV's gate route crossed the reference pfets' vcn stripes
+(LVS: vcm shorted to vcn1, vcnx and vcn3), so vcm became a shared net of the CMFB block with a bus
+on each side of the rows.

@@ -35,21 +35,25 @@ XMT vcn h vss vss sky130_fd_pr__nfet_01v8_lvt w=84 l=4 nf=5 ad=24.36 as=24.36 pd
 XCT t h t t sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
 * Trim start-up hold
-* XHS ties h to t while release is low, so the trim starts tens of mV from its end, not 0.2 V.
-* Once vdd, vcm and iref are present, XHV and XHD drain wait, and release rises some 10 us later
+* XHS and XHSN tie h to t while release is low, so the trim starts tens of mV from its end, not 0.2 V.
+* Once vdd, vcm and iref are present, XHV and XHD drain wait, and release rises 5 to 15 us later
 * at code 0.
 
 * Switch in XCT's well, 10/0.6 for about 1 uS at fs 0.57 V 0 C
 XHS h release t t sky130_fd_pr__pfet_01v8_lvt w=10 l=0.6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* nfet half of the switch, gate on wait: with t near 0.3 V the pfet alone passes a few nA at
+* sf 0.57 V 0 C, and h fell 150 mV below t while vcm was absent
+XHSN h wait t vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.6 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * Timing capacitance to vdd, so that wait starts high in any order
 XHC wait vdd wait wait sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * Reset while vcm is absent, L = 16 to leak a third of the drain at vsg = 0.2 V at fs 0.63 V 70 C
 XHR wait vcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* Drain gated by vcm, so the reset only fights its leakage while vcm is absent. 4/0.6 so that the
+* Drain gated by vcm, so the reset only fights its leakage while vcm is absent. 16/0.6 so that the
 * stack carries within 20% of XHD alone at code 0.
-XHV wait vcm hm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Drain on a copy of the trim reference, half of XTD's W/L
-XHD hm t vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XHV wait vcm hm vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.6 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* Drain on a copy of the trim reference, twice XTD's W/L, so release comes 5 to 15 us after the
+* last arrival at code 0, cold (2/1 let go 25 us late at sf 0.57 V 0 C)
+XHD hm t vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * Inverter, threshold well below wait while vdd ramps
 XHP release wait vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XHN release wait vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.6 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -171,7 +171,7 @@ or a budget is at risk, and low means that a user must be told.
        bench at the crossings (make crossings).
      - Fixed at the three corners (datasheet, Results, node_cm and powerup_node_cm) and
        at every crossing in every order of arrival (*Recorded runs outside CI*, Crossings and Power-up
-       in every order), with the trim's start-up hold (*Design failures*, F21 to F25).
+       in every order), with the trim's start-up hold (*Design failures*, F21 to F26).
    * - R3-3
      - The model cannot take its mismatch from the offset runs of another bench.
      - medium

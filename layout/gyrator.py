@@ -21,12 +21,13 @@ TRIM_W, TRIM_L = 24.0, 6.0              # XTSP XTSN XTRP XTRN
 TRIM_MIRROR_W, TRIM_MIRROR_L = 16.8, 4.0
 TRIM_SINK_W, TRIM_SINK_L = 84.0, 4.0
 TRIM_CAP_W, TRIM_CAP_L = 10.0, 10.0
-HOLD = {                                # XHS XHC XHR XHV XHD XHP XHN, one finger each
+HOLD = {                                # XHS XHSN XHC XHR XHV XHD XHP XHN, one finger each
     "XHS": ("h release t t", "pfet_01v8_lvt", 10.0, 0.6),
+    "XHSN": ("h wait t vss", "nfet_01v8_lvt", 10.0, 0.6),
     "XHC": ("wait vdd wait wait", "pfet_01v8_lvt", 8.0, 8.0),
     "XHR": ("wait vcm vdd vdd", "pfet_01v8_lvt", 0.5, 16.0),
-    "XHV": ("wait vcm hm vss", "nfet_01v8_lvt", 4.0, 0.6),
-    "XHD": ("hm t vss vss", "nfet_01v8_lvt", 2.0, 1.0),
+    "XHV": ("wait vcm hm vss", "nfet_01v8_lvt", 16.0, 0.6),
+    "XHD": ("hm t vss vss", "nfet_01v8_lvt", 8.0, 1.0),
     "XHP": ("release wait vdd vdd", "pfet_01v8_lvt", 0.5, 4.0),
     "XHN": ("release wait vss vss", "nfet_01v8_lvt", 2.0, 0.6),
 }
@@ -498,7 +499,7 @@ def cmfb_block(layout):
         nfets=[(width, MIRROR_L, regions, gates),
                (trim_w, TRIM_MIRROR_L, ["t", "vss", "h"], ["t", "t"]),
                (trim_w, TRIM_SINK_L, fingers(TRIM_SINK_FINGERS, "vss", "vcn"), ["h"] * TRIM_SINK_FINGERS),
-               hold_strip("XHV"), hold_strip("XHD"), hold_strip("XHN")],
+               hold_strip("XHV"), hold_strip("XHD"), hold_strip("XHN"), hold_strip("XHSN")],
         nfet_x=RING_GAP + TAP_W + 0.2,
     )
 

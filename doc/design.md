@@ -93,21 +93,21 @@ C is the gyrator's own capacitance at that node (its cores' wells and outputs, t
 and trim wells, wiring) and Cx is node x's total. The undrawn cores, the MIMs C1 and C3 and the
 ADC load add the same to nodes 1 and 3 in both columns.
 
-| node, a side | schematic (sim gyrator tt schematic) | extracted (sim gyrator tt) |
+| node, a side | schematic (sim gyrator tt schematic, final design) | extracted (sim gyrator tt, final design) |
 |---|---|---|
-| node 1, the gyrator's part (port a) | 1131.6 fF | 1157.4 fF |
-| node x, total | 2083.6 fF | 2095.5 fF |
-| node 3, the gyrator's part (port b) | 1131.5 fF | 1161.4 fF |
-| inductance Cx/G^2 | 6.45 mH | 6.49 mH |
+| node 1, the gyrator's part (port a) | 1195.7 fF | 1216.1 fF |
+| node x, total | 2105.8 fF | 2104.4 fF |
+| node 3, the gyrator's part (port b) | 1195.6 fF | 1221.5 fF |
+| inductance Cx/G^2 | 6.52 mH | 6.52 mH |
 
-The extraction adds 130 to 215 fF of wiring and well to each net (table below). Its drawn
+The extraction adds 140 to 230 fF of wiring and well to each net (table below). Its drawn
 junctions share diffusion between fingers, while the schematic's carry 0.29 um a side over the
-whole width, so the totals differ by only 1 to 3%. The cutoff follows.
+whole width, so the totals differ by only 0 to 2%. The cutoff follows.
 
 | cutoff at tt | code 0 | code 32 | code 63 |
 |---|---|---|---|
-| schematic (sim cutoff tt schematic) | 0.628 MHz | 1.806 MHz | 2.856 MHz |
-| extracted (sim cutoff tt) | 0.623 MHz | 1.791 MHz | 2.833 MHz |
+| schematic (sim cutoff tt schematic) | 0.624 MHz | 1.794 MHz | 2.836 MHz |
+| extracted (sim cutoff tt) | 0.622 MHz | 1.790 MHz | 2.830 MHz |
 
 ### The drawn gyrator
 
@@ -118,15 +118,15 @@ closes each end. The CMFB sense halves are placed the same way, the reference an
 pfets sit in wells at vcm, and the loads are interdigitated in one vss-tapped region. DRC
 (KLayout and Magic), LVS and PEX pass (signoff/gyrator.toml).
 
-The table gives the extracted capacitance a side (measure/netcap.py on the netlist of sim gyrator
-tt, with the partner net counted twice) against the schematic estimates that the drawing
-replaced.
+The table gives the extracted capacitance a side (`python3 -m measure.netcap` on the netlist of
+sim gyrator tt on the final design, with the partner net counted twice) against the schematic
+estimates that the drawing replaced. The well areas are the drawing's.
 
 | net | to every other net | to vss | n-well on the net, x 0.12 fF/um^2 | first cut's estimate |
 |---|---|---|---|---|
-| ap, an | 130.0, 131.7 fF | 76.3, 75.7 fF | 538 um^2, 64.6 fF | 85 fF |
-| xp, xn | 213.5, 210.5 fF | 117.6, 117.1 fF | 774 um^2, 92.9 fF | 160 fF |
-| bp, bn | 141.4, 141.4 fF | 75.4, 78.3 fF | 538 um^2, 64.6 fF | 85 fF |
+| ap, an | 140.0, 141.8 fF | 79.5, 77.6 fF | 538 um^2, 64.6 fF | 85 fF |
+| xp, xn | 227.2, 223.6 fF | 120.6, 119.5 fF | 774 um^2, 92.9 fF | 160 fF |
+| bp, bn | 151.0, 150.5 fF | 78.5, 82.3 fF | 538 um^2, 64.6 fF | 85 fF |
 
 Each input well's capacitance to substrate is in the extraction. Magic puts 0.12 fF/um^2 of the
 n-well on the net, inside its capacitance to vss, with no perimeter part and no diode. The undrawn
@@ -196,21 +196,25 @@ only has tens of mV to go. The hold has no clock and no port of its own.
 | device | size (um) | job |
 |---|---|---|
 | XHS | pfet 10/0.6, well on t | switch from h to t, on while release is low |
+| XHSN | nfet 10/0.6, gate on wait | the switch's nfet half, on while wait is high, because with t near 0.3 V the pfet alone passes only a few nA at sf 0.57 V 0 C |
 | XHC | pfet 8/8 in accumulation, well on wait | timing capacitance from wait to vdd, so wait rides up with vdd |
 | XHR | pfet 0.5/16, gate on vcm | pulls wait back to vdd while vcm is absent |
-| XHV | nfet 4/0.6, gate on vcm | lets XHD drain wait only while vcm is present |
-| XHD | nfet 2/1, gate on t | drains wait on a copy of the trim reference (half of XTD's W/L), which flows only once vdd and iref are there |
+| XHV | nfet 16/0.6, gate on vcm | lets XHD drain wait only while vcm is present |
+| XHD | nfet 8/1, gate on t | drains wait on a copy of the trim reference (about twice XTD's W/L), which flows only once vdd and iref are there, so release comes 5 to 15 us after the last arrival at code 0 |
 | XHP, XHN | pfet 0.5/4, nfet 2/0.6 | inverter from wait to release, threshold near 0.3 V |
 
 wait starts near vdd in any order of arrival. After the last of vdd, vcm and iref arrives, XHV and
 XHD pull it down, and release rises when wait crosses the inverter's threshold. Once released,
-XHS has 0.2 to 0.4 V of reverse gate drive, and the hold draws only leakage, with wait near vss
-and release at vdd.
+XHS has 0.2 to 0.4 V of reverse gate drive and XHSN's gate is at vss, and the hold draws only
+leakage, with wait near vss and release at vdd.
 
 With vcm present, XHR still sees 0.2 V of Vsg and leaks against the drain. XHV is there so that
-XHR can be long. At fs 0.63 V 70 C the stack carries 8.7 nA at code 0 against 2.5 nA through XHR,
-where a 0.5/4 XHR alone would leak 12.2 nA against XHD's 9.5 nA and hold the trim for good
-(single-device operating points with t at 0.31 V, *Design failures*, F25). While vcm is absent,
+XHR can be long. At fs 0.63 V 70 C the first stack (XHV 4/0.6, XHD 2/1) carried 8.7 nA at code 0
+against 2.5 nA through XHR, where a 0.5/4 XHR alone would leak 12.2 nA against XHD's 9.5 nA and
+hold the trim for good (single-device operating points with t at 0.31 V, *Design failures*, F25).
+The stack is now four times wider, because the first one let go 20 to 25 us after vcm at
+sf 0.57 V 0 C, and the pfet switch alone let h fall 150 mV below t while vcm was absent
+(*Design failures*, F26). While vcm is absent,
 XHV is off and XHR only has to beat its leakage.
 
 ## Bias and DAC (cells/bias.spice, cells/dac.spice by cells/gen_dac.py)

@@ -398,3 +398,23 @@ vcm, now sits in series with XHD, so the drain stops while vcm is absent and XHR
 leakage. XHR is 0.5/16. In the drawing XHV's gate route crossed the reference pfets' vcn stripes
 (LVS: vcm shorted to vcn1, vcnx and vcn3), so vcm became a shared net of the CMFB block with a bus
 on each side of the rows.
+
+## F26. The hold's pfet switch could not hold h at sf 0.57 V 0 C
+
+**Seen.** Power-up in every order at the crossings (`make powerup`, extracted gyrator, code 0)
+missed the 5 mV node CM limit at two of them: 7.25 mV at sf 0.57 V 0 C cap high with vcm last
+(order 231), 6.07 mV there in order 132, and 5.64 mV at ss 0.63 V 0 C with iref last (order 123).
+Every locked corner held (3.33 mV at worst, ss_cold). A probe of a scratch copy of the sf run
+(schematic gyrator) showed h 150 to 190 mV below t while vcm was absent and still 50 mV below it
+at release, and release 20 to 25 us after vcm.
+
+**Cause.** t sits near 0.3 V, so XHS, a pfet with its gate at vss, has only about 0.3 V of
+Vsg and passes a few nA, while the trim's own currents on h are tens of nA. Making XHS four times
+wider moved h by only 40 mV. The drain XHD (2/1) carried a few nA at code 0 in the cold corners,
+so the release came late as well.
+
+**Fix.** XHSN, an nfet 10/0.6 with its gate on wait, now sits beside XHS, so the switch conducts
+with either gate, and the stack is four times wider (XHV 16/0.6, XHD 8/1). On the scratch runs
+every node was within 1.4 mV of vcm 40 us after the last arrival in the three missed cases and
+at fs 0.57 V 0 C and fs 0.63 V 70 C (*Recorded runs outside CI*, Trim start-up hold at the cold
+crossings). The crossings and the power-up runs were then made again on the drawn design.

@@ -13,36 +13,35 @@ The kit check runs single-device operating points. You find the full table in *K
 vdd ramps from 0 in 10 us, and vcm and the inputs ramp 5 us later. The table gives the output and
 node CM against vcm after the ramp, in mV. fwd_max is the largest vdd - vcm during the lag (the
 source-to-well forward bias). The runs are `signoff sim signoff/towchannelfilter.toml vcmlag
---corner C` on the current design with the extracted gyrator.
+--corner C` on the final design with the extracted gyrator (24 Dec 2026).
 
 | corner | fwd_max (V) | output CM at 50 us | output CM at 80 us | node 1 at 80 us | node x at 80 us |
 |---|---|---|---|---|---|
-| tt | 0.400 | -0.40 | -0.40 | -0.41 | -0.40 |
-| ss_cold | 0.385 | 0.34 | 0.41 | 0.40 | 0.47 |
-| ff_hot | 0.415 | -0.80 | -0.80 | -0.80 | -0.82 |
+| tt | 0.400 | -0.64 | -0.64 | -0.65 | -0.64 |
+| ss_cold | 0.385 | -0.11 | -0.11 | -0.11 | -0.11 |
+| ff_hot | 0.415 | -0.99 | -0.99 | -1.00 | -0.98 |
 
 The filter starts with the source-to-well junctions forward biased by up to 0.415 V for about
-5 us, recovers to within 0.82 mV of vcm at every node, and no node latches. This bench has no
-tone, because it drives the inputs at vcm. iref ramps with vdd here and in the function bench, so
-iref arriving late is not run.
+5 us, recovers to within 1.0 mV of vcm at every node, and no node latches. This bench has no
+tone, because it drives the inputs at vcm. iref ramps with vdd here and in the function bench;
+iref arriving late is run by the powerup bench (*Power-up in every order*).
 
 ## Code changes while running (DR-12): `make codestep` (benches/codestep.spice)
 
 The code is 32 until 40 us, 0 until 70 us, then 63, with the code pins driven through 1 kOhm
 with 1 ns edges and a 100 mVpp 200 kHz tone throughout. The table gives the output CM minus vcm,
-in mV, from `signoff sim signoff/towchannelfilter.toml codestep --corner C` on the current design
-with the extracted gyrator.
+in mV, from `signoff sim signoff/towchannelfilter.toml codestep --corner C` on the final design
+with the extracted gyrator (24 Dec 2026).
 
 | corner | before | step 32 to 0: peak / min | 10 us after | 25 us after | step 0 to 63: peak / min | 10 us after | 25 us after |
 |---|---|---|---|---|---|---|---|
-| tt | 0.42 | 16.71 / -0.49 | 1.90 | -0.13 | 12.63 / -16.08 | -0.40 | -0.21 |
-| ss_cold | 1.38 | 8.34 / -0.08 | 1.18 | 0.34 | 7.40 / -6.30 | 0.88 | 0.96 |
-| ff_hot | -0.13 | 21.25 / -1.10 | 1.31 | -0.72 | 13.40 / -20.92 | -0.74 | -0.66 |
+| tt | 0.18 | 21.97 / -2.99 | 1.64 | -0.42 | 18.69 / -21.74 | -0.64 | -0.51 |
+| ss_cold | 0.85 | 14.70 / -2.72 | 1.64 | 0.16 | 15.30 / -13.89 | -0.10 | 0.16 |
+| ff_hot | -0.31 | 26.34 / -3.18 | 0.91 | -0.99 | 17.55 / -25.95 | -0.92 | -0.86 |
 
-Each step kicks the output CM by up to 21.2 mV (ff_hot, 32 to 0), and 10 us later it is within
-1.9 mV of vcm at every corner, within 1.0 mV after 25 us. The settling time itself (about 1 us
-for vbp in DR-12) was not measured by this run. The DAC's gate nets alone take 0.5 to 0.9 us for
-bit 5 (*Bias and DAC*, scratch transient).
+Each step kicks the output CM by up to 26.3 mV (ff_hot, 32 to 0), and 10 us later it is within
+1.7 mV of vcm at every corner, within 1.0 mV after 25 us. vbp's settling is in *vbp settling
+after a code step* below.
 
 ## DAC headroom at sf 0.57 V, 0 C (R3-1)
 
@@ -130,82 +129,90 @@ dac, gyrator) at the nine crossings, one folder a corner, from a scratch copy of
 signoff/towchannelfilter.toml with the crossings added as corners. The gyrator is its extraction
 (layout/gyrator.py, Magic, C only), and every other cell is the schematic. Corner names give process,
 supply, temperature and, where set, res and cap (caphi is both high, caplo both low). The node CM
-figure is the largest |V(node) - vcm| over nodes 1, x and 3, 40 to 60 us after power-up; the CM
-margin is the worst of the six loops, and L is Im(Z)/w at 100 kHz (gyrator bench).
+figure is the largest |V(node) - vcm| over nodes 1, x and 3, 40 to 60 us after power-up. The CM
+margin is the worst of the six loops (nodes 1, x and 3 at codes 0 and 63), and the margin with
+the gain cut by 20 dB is the worst of the same six loops with each loop gain scaled by 0.1
+(pm_cut20 of the cmloop bench). The gain reduction margin is the further cut at which a loop
+whose phase passes -180 degrees above unity would go unstable (gmr_db; none where the phase never
+passes it). L is Im(Z)/w at 100 kHz (gyrator bench).
 
-| corner | fc_lo / fc_hi (MHz) | step (%) | 3 fc (dB) | gain, codes 32 / 0 / 63 (dB) | node CM worst, codes 32 / 0 / 63 (mV) | vcn1 margin (mV) | CM margin (deg) | vbp, codes 0 / 63 (mV) | L (mH) |
-|---|---|---|---|---|---|---|---|---|---|
-| ss_057_0c_caphi | 0.546 / 2.483 | 6.24 | 25.1 | -3.41 / -3.57 / -3.37 | 1.54 / 4.00 / 2.16 | 20.2 | 58.5 | 168 / 83 | 5.64 |
-| ff_063_70c_caplo | 0.737 / 3.082 | 5.75 | 25.0 | -3.69 / -3.51 / -3.88 | 0.44 / 0.95 / 0.38 | 169.8 | 58.9 | 525 / 432 | 4.73 |
-| ff_057_70c | 0.711 / 2.980 | 5.78 | 25.0 | -3.76 / -3.61 / -3.95 | 0.36 / 1.34 / 0.43 | 109.6 | 59.8 | 466 / 373 | 4.83 |
-| ss_063_0c | 0.571 / 2.659 | 6.26 | 25.2 | -3.34 / -3.44 / -3.30 | 0.83 / 2.67 / 0.95 | 80.0 | 57.5 | 227 / 141 | 5.49 |
-| ss_057_70c | 0.571 / 2.579 | 6.26 | 25.1 | -3.50 / -3.41 / -3.61 | 0.80 / 1.24 / 0.99 | 72.0 | 56.9 | 304 / 210 | 6.05 |
-| ff_063_0c | 0.679 / 3.126 | 6.26 | 25.2 | -3.50 / -3.62 / -3.49 | 0.45 / 2.35 / 0.50 | 118.2 | 59.8 | 392 / 304 | 4.50 |
-| sf_057_0c_caphi | 0.531 / 2.121 | 6.19 | 25.0 | -3.47 / -3.56 / -3.44 | 1.18 / 2.87 / 1.33 | 75.6 | 55.5 | 114 / 38 | 5.85 |
-| fs_057_0c_caphi | 0.674 / 3.034 | 6.33 | 25.2 | -3.51 / -3.67 / -3.52 | 1.31 / 20.00 / 2.99 | 4.5 | 60.7 | 391 / 303 | 4.40 |
-| fs_063_70c_caplo | 0.888 / 3.213 | 4.54 | 25.1 | -3.69 / -3.50 / -3.92 | 0.36 / 1.05 / 0.30 | 114.0 | 59.9 | 574 / 489 | 4.10 |
+This run is on the final design (the loads of attempt 1 and the hold with XHSN, *Design failures*,
+F26): `make crossings`, one run, 24 Dec 2026.
 
-Every locked row holds at every crossing. One project row misses: at fs 0.57 V 0 C cap high,
-code 0, node x is 20.0 mV below vcm in the 40 to 60 us window (node 3 is 8.1 mV below, and the
-output CM is back within 0.3 mV by 90 us). On the schematic the DC operating point there is
-within 0.3 mV of vcm (*Design failures*, F15), so the trim is still settling at 40 us. The case is
-listed in signoff/pending. The smallest margins elsewhere are the gain at ff 0.57 V 70 C code 63 (-3.95 dB
-against the -4 dB limit), node 1's vcn headroom at fs 0.57 V 0 C cap high (4.5 mV), and node x's
-CM margin at sf 0.57 V 0 C cap high (55.5 degrees against the 55 degree goal). growth_db is at
-most 0.13 dB at every crossing and code, so no run grew or latched.
+| corner | fc_lo / fc_hi (MHz) | step (%) | 3 fc (dB) | gain, codes 32 / 0 / 63 (dB) | node CM worst, codes 32 / 0 / 63 (mV) | vcn1 margin, codes 0 / 32 / 63 (mV) | CM margin (deg) | CM margin, gain cut 20 dB (deg) | gain reduction margin (dB) | vbp, codes 0 / 63 (mV) | L (mH) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ff_057_70c | 0.714 / 2.986 | 5.77 | 25.1 | -3.594 / -3.335 / -3.835 | 0.462 / 0.65 / 0.429 | 195.74 / 150.08 / 128.87 | 62.76 | 57.32 (code 0) | none | 466 / 373 | 4.87 |
+| ff_063_0c | 0.682 / 3.139 | 6.27 | 25.4 | -3.308 / -3.284 / -3.357 | 0.394 / 0.757 / 0.347 | 192.82 / 153.58 / 135.64 | 64.06 | 51.99 (code 63) | none | 392 / 304 | 4.54 |
+| ff_063_70c_caplo | 0.735 / 3.067 | 5.74 | 25.2 | -3.524 / -3.263 / -3.766 | 0.609 / 0.765 / 0.583 | 255.89 / 210.21 / 189.09 | 58.9 | 59.81 (code 0) | none | 525 / 432 | 4.80 |
+| fs_057_0c_caphi | 0.675 / 3.060 | 6.33 | 25.5 | -3.325 / -3.382 / -3.403 | 0.705 / 2.286 / 1.089 | 79.56 / 40.92 / 22.92 | 69.25 | 18.93 (code 63) | code 0 38.83, code 63 22.95 | 391 / 303 | 4.41 |
+| fs_063_70c_caplo | 0.874 / 3.162 | 4.59 | 25.3 | -3.535 / -3.263 / -3.822 | 0.596 / 0.738 / 0.587 | 195.6 / 155.4 / 134.79 | 59.44 | 57.03 (code 0) | none | 574 / 489 | 4.18 |
+| sf_057_0c_caphi | 0.538 / 2.150 | 6.16 | 25.1 | -3.267 / -3.232 / -3.281 | 0.83 / 1.828 / 0.9 | 148.26 / 110.99 / 97.07 | 60.33 | 36.18 (code 63) | code 63 32.32 | 114 / 38 | 5.84 |
+| ss_057_0c_caphi | 0.548 / 2.500 | 6.25 | 25.3 | -3.231 / -3.191 / -3.244 | 1.054 / 0.754 / 1.28 | 95.58 / 56.63 / 39.18 | 64.26 | 27.88 (code 63) | code 0 41.25, code 63 26.19 | 168 / 83 | 5.65 |
+| ss_057_70c | 0.568 / 2.564 | 6.25 | 25.3 | -3.337 / -3.139 / -3.505 | 0.532 / 0.373 / 0.583 | 161.38 / 113.47 / 91.91 | 58.82 | 46.84 (code 63) | none | 304 / 210 | 6.12 |
+| ss_063_0c | 0.569 / 2.647 | 6.26 | 25.4 | -3.164 / -3.117 / -3.178 | 0.652 / 0.878 / 0.703 | 155.67 / 116.39 / 98.45 | 60.77 | 43.71 (code 63) | none | 227 / 141 | 5.55 |
+
+Every locked row and every project row holds at every crossing. The smallest margins are node 1's
+vcn at fs 0.57 V 0 C cap high, code 63 (22.92 mV against the 20 mV target), the gain at ff 0.57 V
+70 C, code 63 (-3.84 dB against -4 dB), node x's CM loop with its gain cut by 20 dB at the same fs
+crossing, code 63 (18.93 degrees, still stable), and vbp at code 63 at sf 0.57 V 0 C cap high
+(38 mV, signoff/pending dac_headroom). The node CM error is at most 2.29 mV (fs 0.57 V 0 C cap
+high, code 0), and growth_db is at most 0.06 dB, so no run grew or latched.
 
 ## Reference current off nominal: `make irefrange` (R3-5)
 
 The cutoff bench with iref set through a corner parameter, from the same kind of scratch
-configuration as the crossings, extracted gyrator. The runs at the crossings that bound the range
-(fs 0.63 V 70 C cap low for the lowest cutoff, sf 0.57 V 0 C cap high for the highest) decide it.
+configuration as the crossings, extracted gyrator, on the final design (`make irefrange`, one
+run, 24 Dec 2026). The runs at the crossings that bound the range (fs 0.63 V 70 C cap low for the
+lowest cutoff, sf 0.57 V 0 C cap high for the highest) decide it.
 
 | corner | iref (uA) | fc_lo / fc_hi (MHz) | codes nearest 1.0 / 2.0 MHz | step (%) | 3 fc (dB) |
 |---|---|---|---|---|---|
-| fs 0.63 V 70 C cap low | 1.10 | 0.942 / 3.460 | 1 / 25 | 4.69 | 25.1 |
-| fs 0.63 V 70 C cap low | 1.15 | 0.968 / 3.585 | 1 / 23 | 4.86 | 25.1 |
-| ff 0.63 V 70 C cap low | 1.20 | 0.854 / 3.582 | 3 / 25 | 5.85 | 25.0 |
-| tt | 1.20 | 0.730 / 3.319 | 6 / 29 | 6.28 | 25.2 |
-| tt | 0.80 | 0.513 / 2.326 | 16 / 51 | 6.21 | 25.2 |
-| ss 0.57 V 0 C cap high | 0.80 | 0.450 / 2.044 | 21 / 61 | 6.19 | 25.1 |
-| sf 0.57 V 0 C cap high | 1.20 | 0.621 / 2.341 | 10 / 45 | 6.18 | 25.0 |
-| sf 0.57 V 0 C cap high | 0.95 | 0.508 / 2.053 | 17 / 60 | 6.16 | 25.0 |
-| sf 0.57 V 0 C cap high | 0.90 | 0.484 / 1.986 | 18 / 63 | 6.16 | 25.0 |
+| fs 0.63 V 70 C cap low | 1.10 | 0.927 / 3.404 | 2 / 26 | 4.74 | 25.2 |
+| fs 0.63 V 70 C cap low | 1.15 | 0.954 / 3.525 | 1 / 24 | 4.87 | 25.2 |
+| ff 0.63 V 70 C cap low | 1.20 | 0.851 / 3.566 | 3 / 25 | 5.85 | 25.1 |
+| tt | 1.20 | 0.729 / 3.315 | 6 / 29 | 6.27 | 25.4 |
+| tt | 0.80 | 0.513 / 2.324 | 16 / 51 | 6.21 | 25.4 |
+| ss 0.57 V 0 C cap high | 0.80 | 0.452 / 2.055 | 20 / 61 | 6.20 | 25.3 |
+| sf 0.57 V 0 C cap high | 1.20 | 0.631 / 2.378 | 10 / 43 | 6.19 | 25.1 |
+| sf 0.57 V 0 C cap high | 0.95 | 0.515 / 2.084 | 16 / 58 | 6.17 | 25.1 |
+| sf 0.57 V 0 C cap high | 0.90 | 0.491 / 2.015 | 18 / 62 | 6.17 | 25.1 |
 
-At 1.0 uA the same two crossings give fc_lo 0.888 MHz and fc_hi 2.121 MHz (crossings). The code
-range therefore covers 1.0 and 2.0 MHz at every corner and crossing run for iref from 0.95 to
-1.15 uA. At 0.90 uA fc_hi falls to 1.986 MHz at sf 0.57 V 0 C cap high. 1.20 uA was not run at
-fs 0.63 V 70 C cap low, so the upper end is given as 1.15 uA.
+At 1.0 uA the same two crossings give fc_lo 0.874 MHz and fc_hi 2.150 MHz (*Crossings*). The code
+range therefore covers 1.0 and 2.0 MHz at every corner and crossing run for iref from 0.90 to
+1.15 uA. At 0.90 uA fc_hi is 2.015 MHz at sf 0.57 V 0 C cap high, 0.7% above 2.0 MHz. Neither
+0.85 uA at that crossing nor 1.20 uA at fs 0.63 V 70 C cap low was run, so the range is given as
+0.90 to 1.15 uA.
 
 ## Noise by block (DR-6): `signoff sim signoff/towchannelfilter.toml noise --corner tt`
 
 The noise bench splits the output noise at 100 kHz by device (the noise command's summary count)
 and sums it by block. Inside the extracted gyrator each transistor is placed in its cell by its
 finger size and its gate, body, drain and source nets (measure/noise_groups.py). The run was at tt
-with the extracted gyrator, nominal. Shares are of the input noise power, in percent.
+with the extracted gyrator, nominal, on the final design (24 Dec 2026). Shares are of the input
+noise power, in percent, as the bench prints them (two decimals).
 
-| group | budget | code 10 (1.003 MHz) | code 38 (1.999 MHz) |
+| group | budget | code 10 (1.002 MHz) | code 38 (1.997 MHz) |
 |---|---|---|---|
-| Gm_in (three cores) | 25 | 15.84 | 15.70 |
-| Rs and RL | 25 | 21.65 | 21.66 |
-| gyrator cores | 50 | 62.43 | 62.50 |
-| CMFBs | under 10 with bias and DAC | 7e-6 | 3e-6 |
-| bias and DAC | | 2e-7 | 1e-7 |
-| 1 kOhm source resistors | | 0.07 | 0.13 |
-| 1 kOhm code-pin resistors | | 1e-25 | 7e-25 |
-| input noise, nV/rtHz | 200 (limit 300) | 213.75 | 157.32 |
-| 1/f part of the total | | 1.82 | 3.36 |
+| Gm_in (three cores) | 25 | 16.32 | 16.06 |
+| Rs and RL | 25 | 21.54 | 21.58 |
+| gyrator cores | 50 | 62.07 | 62.23 |
+| CMFBs | under 10 with bias and DAC | 0.00 | 0.00 |
+| bias and DAC | | 0.00 | 0.00 |
+| 1 kOhm source resistors | | 0.07 | 0.14 |
+| 1 kOhm code-pin resistors | | 0.00 | 0.00 |
+| input noise, nV/rtHz | 200 (limit 300) | 213.71 | 156.45 |
+| 1/f part of the total | | 1.55 | 2.89 |
 
 The CMFBs, bias and DAC act on both sides of every core alike, so their noise is common mode and
-cancels at the differential output of a nominal run. Mismatch can let part of it through, and
-no mismatch run of the noise bench was made. The gyrator cores take 62% against their 50% budget,
-while Gm_in and Rs and RL stay under theirs, and the total is 213.75 nV/rtHz against the 200
-target. The 1/f noise that DR-6 feared is
-under 4% of the total at 100 kHz.
+cancels at the differential output of a nominal run (an earlier run that printed more digits put
+them near 1e-5 %). Mismatch can let part of it through, and no mismatch run of the noise bench was
+made. The gyrator cores take 62% against their 50% budget, while Gm_in and Rs and RL stay under
+theirs, and the total is 213.71 nV/rtHz against the 200 target. The 1/f noise that DR-6 feared
+is under 3% of the total at 100 kHz.
 
 The model puts the same split beside it at the same codes (model bench, tt, extracted gyrator):
-Gm_in 15.8 and 15.7%, Rs and RL 21.7 and 21.7%, the gyrator's cores 62.4 and 62.5%, the source
-0.1%, and 213.75 and 157.33 nV/rtHz in all.
+Gm_in 16.3 and 16.1%, Rs and RL 21.5 and 21.6%, the gyrator's cores 62.1 and 62.2%, the source
+0.1%, and 213.72 and 156.45 nV/rtHz in all.
 
 ## Two-tone IIP3: `make iip3` (benches/iip3.py)
 
@@ -213,66 +220,69 @@ Two tones of equal amplitude at 180 and 220 kHz drive the filter at the codes ne
 2.0 MHz, with third-order products at 140 and 260 kHz. Every tone and product falls on an exact
 bin of a 50 us record (1280 points at 25.6 MHz, bins of 20 kHz), taken after the same 60 us of
 settling as the THD bench. Levels are differential peak-to-peak at the sources, each tone, so
-20 mVpp is 10 mV peak differential. The run was at tt with the extracted gyrator.
+20 mVpp is 10 mV peak differential. The run was at tt with the extracted gyrator, on the final
+design (`signoff sim signoff/towchannelfilter.toml iip3 --corner tt -j 2`, 24 Dec 2026).
 
 | code (cutoff) | IM3 at 20 mVpp (dBc) | IM3 at 40 mVpp (dBc) | IM3 slope | IIP3 (mV peak, a tone) | IIP3 (dBV, rms of a tone) |
 |---|---|---|---|---|---|
-| 10 (1.003 MHz) | -70.89 | -58.62 | 3.04 | 592.1 | -7.56 |
-| 38 (1.999 MHz) | -70.15 | -57.89 | 3.03 | 567.4 | -7.93 |
+| 10 (1.002 MHz) | -70.85 | -58.56 | 3.04 | 590.6 | -7.58 |
+| 38 (1.997 MHz) | -70.04 | -57.77 | 3.03 | 563.7 | -7.99 |
 
 IM3 rises 3.0 dB per dB of input between the two levels, so the IIP3 is quoted from the 20 mVpp
-run. The IIP3 from the 40 mVpp run is 584.1 and 560.1 mV. The model's IIP3 at the same codes,
-tones and level is 2.3 and 3.4 dB higher (`signoff sim signoff/towchannelfilter.toml model
+run. The IIP3 from the 40 mVpp run is 582.3 and 556.2 mV. The model's IIP3 at the same codes,
+tones and level is 2.4 and 3.6 dB higher (`signoff sim signoff/towchannelfilter.toml model
 --corner tt`, extracted gyrator). The model bends only each core's transconductance, with its
 output held at the operating point (*Filter model*), so the difference is what the output swing
 and the junctions add.
 
 | source | IIP3, code 10 | IIP3, code 38 |
 |---|---|---|
-| transistors, extracted gyrator (this run) | 592.1 mV | 567.4 mV |
-| model, same tones and level (model bench, tt) | 770.1 mV | 843.9 mV |
+| transistors, extracted gyrator (this run) | 590.6 mV | 563.7 mV |
+| model, same tones and level (model bench, tt) | 776.8 mV | 850.9 mV |
 
 ## THD against amplitude: `make thdsweep` (benches/thd.py --sweep)
 
 The THD bench's own deck and record (a coherent 200 kHz tone, 8 cycles after 60 us) at five
 amplitudes, differential peak-to-peak at the sources, at the codes nearest 1.0 and 2.0 MHz. The run
-was at tt with the extracted gyrator. It writes thd_sweep.csv in its run folder for the
-datasheet's plot. THD and harmonics are in dBc.
+was at tt with the extracted gyrator, on the final design (`signoff sim
+signoff/towchannelfilter.toml thdsweep --corner tt -j 2`, 24 Dec 2026). It writes thd_sweep.csv
+in its run folder for the datasheet's plot. THD and harmonics are in dBc.
 
 | amplitude (mVpp) | THD, code 10 | HD2, code 10 | HD3, code 10 | THD, code 38 | HD2, code 38 | HD3, code 38 |
 |---|---|---|---|---|---|---|
-| 20 | -81.18 | -102.42 | -81.51 | -79.89 | -109.66 | -80.13 |
-| 50 | -65.50 | -94.53 | -65.51 | -64.08 | -101.70 | -64.08 |
-| 100 | -53.10 | -88.55 | -53.11 | -51.64 | -95.67 | -51.64 |
-| 200 | -39.65 | -82.71 | -39.66 | -38.16 | -89.54 | -38.17 |
-| 400 | -24.45 | -77.47 | -24.45 | -23.54 | -83.09 | -23.54 |
+| 20 | -80.39 | -106.04 | -80.64 | -79.39 | -114.12 | -79.60 |
+| 50 | -64.57 | -98.13 | -64.58 | -63.55 | -106.16 | -63.55 |
+| 100 | -52.18 | -92.29 | -52.18 | -51.12 | -100.10 | -51.12 |
+| 200 | -38.75 | -86.93 | -38.76 | -37.69 | -93.69 | -37.69 |
+| 400 | -23.66 | -81.65 | -23.66 | -23.20 | -85.89 | -23.20 |
 
 HD3 sets the THD at every point and rises close to 2 dB per dB up to 200 mVpp. The 100 mVpp
-points equal the locked thd bench's figures. At 200 mVpp (twice full scale) THD is -38.2 dBc at
-code 38. Interpolated in dB between 100 and 200 mVpp, the -40 dBc limit is reached near 180 mVpp.
+points equal the locked thd bench's figures at tt. At 200 mVpp (twice full scale) THD is
+-37.7 dBc at code 38. Interpolated in dB between 100 and 200 mVpp, the -40 dBc limit is reached
+near 178 mVpp at code 38 and 188 mVpp at code 10.
 
 ## Well sensitivity of the cutoff (R4-6): `signoff sim signoff/towchannelfilter.toml model --corner C`
 
 The model bench scales the capacitance to substrate of every n-well that is a signal node by +10%
 and -10% at the four codes it tests (*Filter model*, well capacitance). One run was made at each
-locked corner with the extracted gyrator (`--corner tt`, then `--corner ss_cold,ff_hot -j 2`), and
-one at tt with `--schematic`. The wells are the same at every corner, because neither the
-estimates nor Magic's value has a corner.
+locked corner with the extracted gyrator and one at tt with `--schematic`, on the final design
+(24 Dec 2026). The wells are the same at every corner, because neither the estimates nor Magic's
+value has a corner.
 
 | corner, netlist | codes | well to substrate a side, node 1 / x / 3 | fc change, +10% | fc change, -10% |
 |---|---|---|---|---|
-| tt, extracted gyrator | 0, 10, 38, 63 | 121.0 / 117.3 / 121.8 fF | -0.52 to -0.53% | +0.53 to +0.54% |
-| ss_cold, extracted gyrator | 0, 13, 44, 63 | 121.0 / 117.3 / 121.8 fF | -0.53% | +0.53 to +0.54% |
-| ff_hot, extracted gyrator | 0, 7, 34, 63 | 121.0 / 117.3 / 121.8 fF | -0.52 to -0.53% | +0.52 to +0.53% |
-| tt, schematic gyrator | 0, 10, 38, 63 | 45.0 / 0 / 45.0 fF | -0.09% | +0.09% |
+| tt, extracted gyrator | 0, 10, 38, 63 | 123.5 / 120.0 / 125.4 fF | -0.53 to -0.54% | +0.54 to +0.55% |
+| ss_cold, extracted gyrator | 0, 13, 44, 63 | 123.5 / 120.0 / 125.4 fF | -0.53 to -0.54% | +0.54% |
+| ff_hot, extracted gyrator | 0, 7, 34, 63 | 123.5 / 120.0 / 125.4 fF | -0.54% | +0.54 to +0.55% |
+| tt, schematic gyrator | 0, 10, 38, 63 | 45.0 / 0 / 45.0 fF | -0.08 to -0.09% | +0.08 to +0.09% |
 
 The schematic gyrator carries no well capacitor, so its run scales only the undrawn cores' 45 fF
-estimates. The wells that have no corner are about 5% of each node (121 of 2480 fF at node 1, 117 of 2116 fF
-at node x, tt), not the 85% that the review assumed. The rest of each node's device capacitance is
-the pfets' junctions and gate-to-body capacitance, which the kit's device models give at each
-corner. So a 10% error in the wells moves the untuned cutoff by about 0.5%, a twelfth of one code
-step. The gyrator's share is taken as its nets' whole capacitance to vss, which holds 15 to 21% of
-routing besides the well, so the figure is slightly high.
+estimates. The wells that have no corner are about 5% of each node (124 of 2492 fF at node 1, 120
+of 2124 fF at node x, tt), not the 85% that the review assumed. The rest of each node's device
+capacitance is the pfets' junctions and gate-to-body capacitance, which the kit's device models
+give at each corner. So a 10% error in the wells moves the untuned cutoff by about 0.5%, a twelfth
+of one code step. The gyrator's share is taken as its nets' whole capacitance to vss, which holds
+15 to 21% of routing besides the well, so the figure is slightly high.
 
 ## Shared code checked against the benches before it
 
@@ -315,20 +325,27 @@ corner files, never committed), so they were not drawn. That scratch deck gives 
 its figures on one footing: the offset over seeds 1 to 20 at tt (operating point), vcn1 at
 code 63 and node x's margin from the cmloop deck with its own post-processing. The as-built
 column of the bench rows is the CI run, except vcn1 at ss_cold code 63 (sim function ss_cold).
+The rows marked schematic for attempts 2 and 3 are the locked benches themselves on a scratch
+copy of the project with that attempt's loads, mirror, diode and MIMs, `signoff sim
+signoff/towchannelfilter.toml B --corner tt --schematic`, since neither attempt was drawn; their
+run folders were not kept. Their node capacitance was not extracted: the MIMs were cut by the
+drains' added junction so that each node's total stays that of the as-built column.
 
 | figure | as built | attempt 1 | attempt 2 | attempt 3 |
 |---|---|---|---|---|
-| offset sigma, offset bench, 20 samples, tt (mV) | 7.20 | 5.29 | not drawn | not drawn |
+| offset sigma, offset bench, 20 samples, tt, extracted gyrator (mV) | 7.20 | 5.29 | not drawn | not drawn |
+| offset sigma, offset bench, 20 samples, tt, schematic gyrator (mV) | 6.27 | 5.17 | 4.68 | 4.73 |
 | offset sigma, scratch deck, seeds 1 to 20 (mV) | 5.71 | 4.62 | 4.28 | 4.33 |
 | model's output offset, pairs / loads (mV, sim model tt) | 3.82 / 4.29 | 3.85 / 2.90 | | |
-| input noise at 100 kHz, tt (nV/rtHz) | 213.8 | 213.7 | not run | not run |
-| THD, tt / ss_cold / ff_hot (dBc) | -51.6 / -53.4 / -50.1 | -51.1 / -52.4 / -49.7 | not run | not run |
-| adjacent step, tt (%) | 6.26 | 6.26 | not run | not run |
-| power at the 2 MHz code, tt (uW) | 60.9 | 61.3 | 61.2 (scratch, code 38) | 61.3 (scratch, code 38) |
+| input noise at 100 kHz, tt (nV/rtHz) | 213.8 | 213.7 | 205.1 (schematic) | 209.4 (schematic) |
+| THD, tt / ss_cold / ff_hot (dBc) | -51.6 / -53.4 / -50.1 | -51.1 / -52.4 / -49.7 | -50.31 / not run / not run (schematic) | -50.61 / not run / not run (schematic) |
+| adjacent step, tt (%) | 6.26 | 6.26 | 6.27 (schematic) | 6.26 (schematic) |
+| power at the 2 MHz code, tt (uW) | 60.9 | 61.3 | 61.20 (schematic) | 61.34 (schematic) |
 | vcn1 margin, ss_cold code 63 (mV) | 1.65 | 39.2 | 30.6 (scratch) | 41.3 (scratch) |
 | vcn1 margin, fs 0.57 V 0 C cap high, code 63 (mV) | -12.4 (scratch) | 22.9 | 15.1 (scratch) | 25.8 (scratch) |
 | node 1 / x / 3 total a side, tt (fF, sim model tt) | 2480 / 2116 / 2492 | 2489 / 2121 / 2499 | MIMs sized for the same | MIMs sized for the same |
 | CM margin, worst node and code, ss_cold (deg) | 57.9 | 59.4 | 33.3 (scratch) | 39.7 (scratch) |
+| CM margin, worst node and code, tt (deg) | 58.9 | 62.6 | 33.83 (schematic) | 40.07 (schematic) |
 | CM margin, worst over tt, ss_cold, ff_hot (deg) | 57.9 | 59.4 | 33.0 (scratch) | 39.7 (scratch) |
 
 Attempt 1 is kept. It holds vcn1 20 mV clear at every corner and crossing, cuts the offset from
@@ -339,10 +356,18 @@ locked row is -40). Attempts 2 and 3 cut the offset further only on the scratch 
 capacitance on vcn grows with L (*Design failures*, longer loads). Attempt 2 also misses the
 20 mV target at the fs crossing.
 
+On the final design, whose hold (F26) adds one device to each CMFB and so changes the mismatch
+draw of every device after it, the offset bench gives 3.95 mV with the extracted gyrator and
+5.10 mV on the schematic over the same 20 samples (datasheet, Results). Over the runs of attempt
+1 the draws have given 3.95, 4.35, 5.10, 5.17 and 5.29 mV, so the design sits at the 5 mV stretch
+goal, within the 16% that a 20-sample sigma carries, and signoff/pending stretch_offset says so.
+
 Without CLx on vcnx, attempt 1's loads alone gave node x 43.1 degrees at ss_cold (scratch deck,
 40 fingers of 3.75 um), so that change is part of the attempt (*Design failures*, wider loads).
 
-Attempt 1 at the locked corners, extracted gyrator (sim B C):
+Attempt 1 at the locked corners, extracted gyrator (sim B C). These runs and the crossings below
+were made before the hold of F26; the final design's figures are in the datasheet (Results) and
+in *Crossings* above.
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
@@ -355,7 +380,7 @@ Attempt 1 at the locked corners, extracted gyrator (sim B C):
 | model cutoff against transistors (%) | 0.35 | 0.22 | 0.47 | 5 |
 | THD (dBc) | -51.1 | -52.4 | -49.7 | -40 (stretch -50) |
 
-At tt, the step over 10 mismatch samples is STEPMM (sim cutoff tt), the input noise 213.7 nV/rtHz
+At tt, the step over 10 mismatch samples is 6.01 to 6.60% (sim cutoff tt), the input noise 213.7 nV/rtHz
 (sim noise tt), the power 61.3 uW at code 38 (sim power tt) and the gyrator's L at 100 kHz
 5.24 mH with G = 17.97 uS (sim gyrator tt). signoff/gyrator.toml ends SIGNOFF PASS (DRC, LVS,
 PEX, gyrator_inductive, wells_merged caught).
@@ -380,6 +405,13 @@ row holds at every crossing. The node CM error at fs 0.57 V 0 C cap high, code 0
 (20.0 before), still the trim settling at 40 us (signoff/pending crossing_fs_cold_nodecm).
 
 ### Node x's CM loop with its gain cut by 20 dB
+
+The cmloop bench now prints these margins itself (pm_cut20, gmr_db). On the final design they
+are in *Crossings* above and in the datasheet (Other figures): with the gain cut by 20 dB the
+worst loop keeps 27.5 degrees at ss_cold and 18.9 degrees at fs 0.57 V 0 C cap high (node x,
+code 63), and power-up in every order ends within 2.25 mV of vcm at every corner and crossing
+(*Power-up in every order*), so the low-gain state does not latch. The runs below are the first
+ones, on a scratch copy of the post-processing before the bench printed them.
 
 Node x's loop is now conditionally stable only at 0 C and 0.57 V (gain reduction margin 26.1 dB
 at ss_cold, 26.2, 32.3 and 22.9 dB at the ss, sf and fs crossings with cap high). At tt, ff_hot
@@ -406,6 +438,9 @@ built, the same cut would have made node x's loop unstable at ss_cold, since its
 margin was 18.7 dB.
 
 ## Trim start-up hold at fs 0.57 V 0 C (R3-2)
+
+These runs were made on the loads as built, before attempt 1 and before F26, when the hold was
+first added; they show what the hold did, and the final design's figures are in the datasheet.
 
 The crossing fs 0.57 V 0 C cap high missed node_cm at code 0 because the trim was still settling
 (*Design failures*). Each CMFB now has a start-up hold (*Design centre as built*, Trim start-up
@@ -437,6 +472,30 @@ ss_cold). With the extracted gyrator the margin falls by 0.12 to 0.2 degrees, wh
 the wider CMFB block and its longer shared buses rather than from the hold's devices. The gain
 reduction margin does not fall anywhere.
 
+## Trim start-up hold at the cold crossings (F26)
+
+`make powerup` on the drawn design with the first hold missed the 5 mV node CM limit at
+sf 0.57 V 0 C cap high (7.25 mV, order 231; 6.07 mV, order 132) and ss 0.63 V 0 C (5.64 mV,
+order 123), with the extracted gyrator (*Design failures*, F26). The changes were tried on scratch
+copies of those runs' decks (build/pux, never committed) with the schematic gyrator, code 0, and
+`ngspice -b run.sp`. The figure is the worst node's CM error in mV, averaged over 5 us around 40
+and 50 us after the start of the last ramp (the bench's window starts at 40 us). Release is the
+first 5 us sample at which node x's release is above 0.3 V, in us from the start of the run.
+
+| change | sf 0.57 V 0 C, 231 | sf 0.57 V 0 C, 132 | ss 0.63 V 0 C, 123 | fs 0.57 V 0 C, 123 / 112 | fs 0.63 V 70 C, 132 |
+|---|---|---|---|---|---|
+| as drawn (XHS 10/0.6, XHV 4/0.6, XHD 2/1) | 18.09 / 6.14, release 75 | 14.92 / 5.05, release 75 | 6.05 / 3.28, release 85 | 2.22 / 2.16 | 0.81 |
+| XHS 40/0.6 | 8.68 / 6.17, release 80 | not run | not run | not run | not run |
+| XHS 40/0.6, XHV 16/0.6, XHD 8/1 | 12.50 / 4.00, release 60 | not run | not run | not run | not run |
+| XHSN 10/0.6 beside XHS | 3.00 / 0.96, release 75 | 2.92 / 1.00, release 80 | 6.93 / 3.90, release 85 | 2.59 / 2.08 | 0.83 |
+| XHSN 10/0.6, XHV 16/0.6, XHD 8/1 (kept) | 1.39 / 0.48, release 60 | 0.85 / 0.51, release 60 | 1.68 / 0.52, release 65 | 0.72 / 0.73 | 0.68 |
+
+A wider pfet switch helps little, because its gate drive is t's 0.3 V in any width. The nfet
+half holds h at t while vcm is absent, and the wider stack brings the release 10 to 15 us after
+the last arrival at the cold corners, where the trim then has less than 10 mV to go. The kept
+change was drawn (layout/gyrator.py), signoff/gyrator.toml ended SIGNOFF PASS, and the crossings
+and the power-up runs were made again on it (*Crossings*, *Power-up in every order*).
+
 ## Power-up in every order: `make powerup` (benches/powerup.spice)
 
 vdd, vcm and iref each ramp over 10 us, in the slots that the order's digits give (vdd, vcm, iref),
@@ -444,15 +503,33 @@ each slot 20 us after the one before, with the inputs at vcm and a 100 mVpp 200 
 iref 20 us behind vdd and vcm. The bench prints the worst node CM error over four tone periods
 from 40 us after the start of the last ramp, the largest vdd minus the lowest well (input, node
 or vcm) over the run, and the tone's growth over the next four periods. The runs use the extracted
-gyrator, code 0, `signoff sim signoff/towchannelfilter.toml powerup --corner C --samples 0 -j 1
+gyrator, code 0, `signoff sim signoff/towchannelfilter.toml powerup --corner C --samples 0 -j 2
 --at code=0 --at order=112,123,132,213,231,312,321` at the three corners, and
 `benches/crossings.py --benches powerup --at code=0 order=...` at the crossings. Worst node CM
 error in mV:
 
-POWERUP_TABLE
+| corner | 112 | 123 | 132 | 213 | 231 | 312 | 321 | forward bias, worst (V) | growth, worst (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.52 | 0.61 | 0.51 | 0.52 | 0.51 | 0.42 | 0.42 | 0.623 | 0.009 |
+| ss_cold | 0.74 | 0.64 | 0.59 | 0.74 | 0.55 | 0.61 | 0.61 | 0.595 | 0.027 |
+| ff_hot | 0.77 | 0.78 | 0.76 | 0.77 | 0.76 | 0.71 | 0.71 | 0.630 | 0.001 |
+| ff_057_70c | 0.68 | 0.69 | 0.65 | 0.67 | 0.65 | 0.58 | 0.58 | 0.584 | 0.003 |
+| ff_063_0c | 0.74 | 0.85 | 0.74 | 0.74 | 0.74 | 0.63 | 0.63 | 0.654 | 0.011 |
+| ff_063_70c_caplo | 0.77 | 0.78 | 0.76 | 0.77 | 0.76 | 0.71 | 0.71 | 0.630 | 0.001 |
+| fs_057_0c_caphi | 0.45 | 0.48 | 0.47 | 0.45 | 0.47 | 0.38 | 0.37 | 0.595 | 0.009 |
+| fs_063_70c_caplo | 0.69 | 0.69 | 0.70 | 0.69 | 0.70 | 0.68 | 0.68 | 0.630 | 0.000 |
+| sf_057_0c_caphi | 1.76 | 1.06 | 0.92 | 1.76 | 2.25 | 1.82 | 1.79 | 0.595 | 0.081 |
+| ss_057_0c_caphi | 0.76 | 0.65 | 0.59 | 0.76 | 0.55 | 0.60 | 0.60 | 0.595 | 0.027 |
+| ss_057_70c | 0.37 | 0.36 | 0.38 | 0.37 | 0.38 | 0.40 | 0.40 | 0.584 | 0.005 |
+| ss_063_0c | 0.83 | 0.81 | 0.46 | 0.83 | 0.48 | 0.65 | 0.64 | 0.654 | 0.024 |
 
-With iref 20 us behind vdd and vcm at code 63 the worst node is within 0.74, 2.16 and 0.38 mV at
-tt, ss_cold and ff_hot (same bench, `--at code=63 --at order=112`). The forward bias reaches the
+The runs are on the final design (the hold with XHSN, *Design failures*, F26). Every node is
+within 2.25 mV of vcm at every corner, crossing and order, and the tone's growth is at most
+0.08 dB, so no run latched. The worst case is sf 0.57 V 0 C cap high with vcm last (order 231).
+Before F26 the same runs missed 5 mV there (7.25 mV) and at ss 0.63 V 0 C (5.64 mV, order 123).
+
+With iref 20 us behind vdd and vcm at code 63 the worst node is within 0.43, 1.28 and 0.58 mV at
+tt, ss_cold and ff_hot, with no growth (same bench, `--at code=63 --at order=112`, `make powerup`). The forward bias reaches the
 supply only in the orders with vcm after vdd, while vcm is absent. CI holds order 112 at code 0
 at the three corners (project row powerup_node_cm), which took about 50 s a corner here.
 
@@ -460,18 +537,27 @@ at the three corners (project row powerup_node_cm), which took about 50 s a corn
 
 The codestep bench now also prints the time for vbp to stay within 1 mV of its level at the end
 of each step, and its overshoot. The runs are `signoff sim signoff/towchannelfilter.toml codestep
---corner C -j 1 --samples 0` with the hold, extracted gyrator.
+--corner C -j 1` on the final design, extracted gyrator (24 Dec 2026).
 
 | corner | step 32 to 0: settling (us) / overshoot (mV) | step 0 to 63: settling (us) / overshoot (mV) | output CM 10 us after the steps (mV) |
 |---|---|---|---|
-| tt | 2.38 / 0.41 | 2.00 / 0.02 | 1.68 / -0.38 |
-| ss_cold | 2.16 / 0.43 | 2.65 / 0.02 | 0.94 / 0.93 |
-| ff_hot | 2.47 / 0.35 | 1.93 / 0.02 | 1.12 / -0.74 |
+| tt | 2.56 / 0.41 | 2.00 / 0.02 | 1.64 / -0.64 |
+| ss_cold | 2.44 / 0.42 | 2.65 / 0.02 | 1.64 / -0.10 |
+| ff_hot | 2.55 / 0.36 | 1.94 / 0.01 | 0.91 / -0.92 |
 
-vbp settles in 1.9 to 2.7 us without ringing, against DR-12's 1 us. A scratch AC run of the whole
+vbp settles in 1.9 to 2.7 us without ringing, against DR-12's 1 us (signoff/pending vbp_settling). A scratch AC run of the whole
 filter at tt (a 1 A AC current into vbp, extracted gyrator) gives 1/gm of 28.6 kOhm and a pole at
 354 kHz at code 0, so vbp holds 15.7 pF: the 4 pF MIM and about 12 pF of the pfet gates on vbp.
 The time constant is 0.45 us, and a step of several tens of mV needs four to five of them to come
 within 1 mV.
 At code 63 the same run gives 6.1 kOhm and 18.9 pF (0.12 us), so the step to code 63 is set mostly
 by the DAC's own switching (its gate nets take 0.5 to 0.9 us for bit 5, *Bias and DAC*).
+
+A scratch copy of the codestep run at tt with the 4 pF vbp MIM removed (build/, never committed,
+extracted gyrator, on the hold before F26) settled in 2.40 and 1.92 us, against about 2.38 and
+2.00 us with the MIM, so the MIM does not set the settling. In that run vbp came within 0.4 mV
+of its end 1.0 us after the step from 32 to 0, and then moved by up to 2 mV between 1.5 and
+2.5 us while vbn stayed within 5 uV. After the step from 0 to 63 the DAC's switching kicked vbn
+by -125 mV, and it recovered in about 1.5 to 2 us. The slow part is therefore the replica and the
+DAC's own nets rather than the decoupling, and DR-12's 1 us stays open (signoff/pending
+vbp_settling).

@@ -1,57 +1,49 @@
 # towchannelfilter datasheet
 
-The towchannelfilter is a third-order Butterworth Gm-C low-pass filter that runs from a 0.6 V
-supply on SKY130. You set its cutoff between about 0.6 and 2.8 MHz at typical with the code pins
-d5 to d0, and the code range covers 1.0 to 2.0 MHz at every corner. It is the channel filter of a
-zero-IF receive path and drives an ADC input directly.
+The towchannelfilter is a third-order Butterworth Gm-C low-pass filter that runs from a 0.6 V supply
+on SKY130. You set its cutoff between about 0.6 and 2.8 MHz at typical with the code pins d5 to d0,
+and the code range covers 1.0 to 2.0 MHz at every corner. It is the channel filter of a zero-IF
+receive path and drives an ADC input directly.
 
 Each side is a ladder with nodes 1, x and 3. Every transconductor is the same core, a
-pseudo-differential pfet_01v8_lvt pair (150/1 um in 12 fingers) whose n-wells are the inputs,
-with nfet_01v8_lvt loads (150/1 um in 16 fingers). Three cores drive node 1 from the input, one
-core on node 1 and one on node 3 set the source and load terminations, and a gyrator of four
-cores forms the inductor around node x. Each node has its own CMFB. The bias cell takes iref into
-a DAC of 14 fixed and 63 switched units, and the DAC feeds a replica pfet that sets vbp for every
-core. The cutoff therefore follows both the code and iref. The gyrator is drawn, and every result
-below is given twice, with the gyrator's extraction and with its schematic.
+pseudo-differential pfet_01v8_lvt pair (150/1 um in 12 fingers) whose n-wells are the inputs, with
+nfet_01v8_lvt loads (150/1 um in 16 fingers). Three cores drive node 1 from the input, one core on
+node 1 and one on node 3 set the source and load terminations, and a gyrator of four cores forms the
+inductor around node x. Each node has its own CMFB. The bias cell takes iref into a DAC of 14 fixed
+and 63 switched units, and the DAC feeds a replica pfet that sets vbp for every core. The cutoff
+therefore follows both the code and iref. The gyrator is drawn, and every result below is given
+twice, with the gyrator's extraction and with its schematic.
 
 ## Using the filter
 
-Connect vdd to a 0.57 to 0.63 V supply and vcm to a reference at vdd - 0.20 V that follows vdd.
-vcm drives only n-wells and the CMFB reference wells and carries junction current only. Both the
-input and the output common mode are vcm.
+Connect vdd to a 0.57 to 0.63 V supply and vcm to a reference at vdd - 0.20 V that follows vdd. vcm
+drives only n-wells and the CMFB reference wells and carries junction current only. Both the input
+and the output common mode are vcm.
 
 Drive inp and inn DC-coupled at vcm, each side through about 1 kOhm. Full scale is 100 mVpp
-differential, which is 25 mV peak on each side. The passband gain is about -3.3 dB, so full
-scale gives about 68 mVpp differential at outp and outn. The outputs are sized for 0.5 pF each
-(the ADC input) and sit at vcm.
+differential, which is 25 mV peak on each side. The passband gain is about -3.3 dB, so full scale
+gives about 68 mVpp differential at outp and outn. The outputs are sized for 0.5 pF each (the ADC
+input) and sit at vcm.
 
-Sink 1.0 uA into iref from a current source referred to vdd. The pin settles at
-0.32 to 0.42 V over the
-corners, which leaves the source at least 0.145 V
-(ss_cold). The cutoff scales with iref, and the code range holds for iref from 0.90 to 1.15 uA
-(see Crossings and reference current).
+Sink 1.0 uA into iref from a current source referred to vdd. The pin settles at 0.32 to 0.42 V over
+the corners, which leaves the source at least 0.145 V (ss_cold). The cutoff scales with iref, and
+the code range holds for iref from 0.90 to 1.15 uA (see Crossings and reference current).
 
-Set d5 to d0 (d5 the MSB) from static CMOS levels, each through about 1 kOhm. The cutoff rises
-with every code, by at most 6.27% a step at
-nominal and 6.67% in the worst of 10
-mismatch samples at any of the three corners. The IP has no tuning logic yet, and you choose the
-code from your own tuning loop or table. The codes nearest 1.0 and 2.0 MHz are
-10 and 38 at tt,
-13 and 44 at ss_cold,
-and 7 and 34 at ff_hot
-(cutoff bench, extracted gyrator). The kit gives the n-wells' capacitance to substrate no corner,
-so these codes do not show its spread on silicon; 10% of that capacitance moves the cutoff by
-about 0.54% (*Model figures*), which is a twelfth of a code
-step.
+Set d5 to d0 (d5 the MSB) from static CMOS levels, each through about 1 kOhm. The cutoff rises with
+every code, by at most 6.27% a step at nominal and 6.67% in the worst of 10 mismatch samples at any
+of the three corners. The IP has no tuning logic yet, and you choose the code from your own tuning
+loop or table. The codes nearest 1.0 and 2.0 MHz are 10 and 38 at tt, 13 and 44 at ss_cold, and 7
+and 34 at ff_hot (cutoff bench, extracted gyrator). The kit gives the n-wells' capacitance to
+substrate no corner, so these codes do not show its spread on silicon; 10% of that capacitance moves
+the cutoff by about 0.54% (*Model figures*), which is a twelfth of a code step.
 
 ### Power-up and code changes
 
-You can bring up vdd, vcm and iref together or in any order. Every node is within 5 mV of vcm
-40 us after the last of them has started to ramp, and no node latches. Each CMFB holds its trim
-at a preset until all three are present and then lets it go, 5 to 15 us after the last arrival at
-code 0 (less at higher codes), so allow 40 us before you rely on the common mode. While vcm is
-absent and vdd is up, the input pairs' source-to-well junctions are forward biased by up to the
-supply.
+You can bring up vdd, vcm and iref together or in any order. Every node is within 5 mV of vcm 40 us
+after the last of them has started to ramp, and no node latches. Each CMFB holds its trim at a
+preset until all three are present and then lets it go, 5 to 15 us after the last arrival at code 0
+(less at higher codes), so allow 40 us before you rely on the common mode. While vcm is absent and
+vdd is up, the input pairs' source-to-well junctions are forward biased by up to the supply.
 
 | case | run | result |
 |---|---|---|
@@ -63,12 +55,12 @@ supply.
 | code 32 to 0 at 40 us, then 0 to 63 at 70 us, while running, 100 mVpp tone | codestep bench, tt, ss_cold, ff_hot | output CM within 1.64 mV of vcm 10 us after each step, excursions up to 26.3 mV |
 | vbp after the same code steps | codestep bench, tt, ss_cold, ff_hot | vbp within 1 mV of its final value 1.94 to 2.65 us after each step, overshoot at most 0.42 mV; DR-12's 1 us is missed (*Open items*) |
 
-Every row uses the extracted gyrator. The function, vcmlag and codestep rows come from `signoff
-sim signoff/towchannelfilter.toml BENCH --corner C`, and the powerup rows from `make powerup`,
-which runs `signoff sim signoff/towchannelfilter.toml powerup --corner C --samples 0` at the three
-corners (orders 112 to 321 at code 0, order 112 at code 63) and the crossings at code 0. Each is
-recorded in *Recorded runs outside CI*, sections *vcm lagging vdd*, *Code changes while running*,
-*Power-up in every order* and *vbp settling after a code step*.
+Every row uses the extracted gyrator. The function, vcmlag and codestep rows come from `signoff sim
+signoff/towchannelfilter.toml BENCH --corner C`, and the powerup rows from `make powerup`, which
+runs `signoff sim signoff/towchannelfilter.toml powerup --corner C --samples 0` at the three corners
+(orders 112 to 321 at code 0, order 112 at code 63) and the crossings at code 0. Each is recorded in
+*Recorded runs outside CI*, sections *vcm lagging vdd*, *Code changes while running*, *Power-up in
+every order* and *vbp settling after a code step*.
 
 ## Pins
 
@@ -83,10 +75,7 @@ recorded in *Recorded runs outside CI*, sections *vcm lagging vdd*, *Code change
 | d5..d0 | digital | input | 0 V | vdd | static CMOS through 1 kOhm, d5 the MSB |
 
 The supply current is from the function bench at codes 0 and 63 and the iref level from the same
-runs. The output swing is from the thd bench
-(66.5 to
-69.2 mVpp
-differential at full scale).
+runs. The output swing is from the thd bench (66.5 to 69.2 mVpp differential at full scale).
 
 ## Conditions
 
@@ -107,16 +96,16 @@ differential at full scale).
 
 ## Results
 
-Every figure is from one run of one bench at one corner on the final design,
-`signoff sim signoff/towchannelfilter.toml BENCH --corner C`, with ngspice-45 and the SKY130A
-combined models, 24 Dec 2026. The rows marked "extracted gyrator" use the gyrator's Magic
-extraction (capacitance only) and the schematics of every other block, which is what CI runs, and
-those marked "schematic" add `--schematic`. signoff calls both "on the schematic", because the
-blocks other than the gyrator are schematics. The min, typ and max are over ss_cold, tt and
-ff_hot, and typ is tt. A row that the specification holds at tt alone has only its typ. For rows
-with an upper limit the worst case is max, and for rows with a lower limit it is min. The row
-gyrator_inductive is from `signoff sim signoff/gyrator.toml gyrator --corner C`, the drawn
-gyrator alone, and powerup_node_cm from the `make powerup` runs (order 112, the row's case).
+Every figure is from one run of one bench at one corner on the final design, `signoff sim
+signoff/towchannelfilter.toml BENCH --corner C`, with ngspice-45 and the SKY130A combined models, 24
+Dec 2026. The rows marked "extracted gyrator" use the gyrator's Magic extraction (capacitance only)
+and the schematics of every other block, which is what CI runs, and those marked "schematic" add
+`--schematic`. signoff calls both "on the schematic", because the blocks other than the gyrator are
+schematics. The min, typ and max are over ss_cold, tt and ff_hot, and typ is tt. A row that the
+specification holds at tt alone has only its typ. For rows with an upper limit the worst case is
+max, and for rows with a lower limit it is min. The row gyrator_inductive is from `signoff sim
+signoff/gyrator.toml gyrator --corner C`, the drawn gyrator alone, and powerup_node_cm from the
+`make powerup` runs (order 112, the row's case).
 
 | row | bench, corners | limit | netlist | min | typ | max | status |
 |---|---|---|---|---|---|---|---|
@@ -151,16 +140,16 @@ gyrator alone, and powerup_node_cm from the `make powerup` runs (order 112, the 
 | model_agreement, model cutoff against the transistors, worst of four codes (%) | model, 3 | at most 5 | schematic | 0.21 | 0.33 | 0.47 | met |
 | | | | extracted gyrator | 0.21 | 0.36 | 0.48 | met |
 
-The rows vcn1_headroom, node_cm and powerup_node_cm are the project's own; 20 mV is
-vcn1_headroom's design target, while its limit is 0. The two offset figures are separate draws,
-because the extraction's devices are not the schematic's, and a sigma from 20 samples is
-uncertain by about 16%. The gyrator's capacitance does not show in the noise at 100 kHz or in the
-DC power, and there the two netlists agree within 0.01.
+The rows vcn1_headroom, node_cm and powerup_node_cm are the project's own; 20 mV is vcn1_headroom's
+design target, while its limit is 0. The two offset figures are separate draws, because the
+extraction's devices are not the schematic's, and a sigma from 20 samples is uncertain by about 16%.
+The gyrator's capacitance does not show in the noise at 100 kHz or in the DC power, and there the
+two netlists agree within 0.01.
 
 ### Other figures
 
-These come from the same runs with the extracted gyrator, except the DAC bench, which simulates
-the bias and DAC cells alone.
+These come from the same runs with the extracted gyrator, except the DAC bench, which simulates the
+bias and DAC cells alone.
 
 | figure | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -178,19 +167,15 @@ the bias and DAC cells alone.
 | vbp, codes 0 / 63 (mV) | dac | 334 / 244 | 168 / 83 | 525 / 432 |
 | replica current, codes 0 / 63 (uA) | dac | 1.73 / 9.26 | 1.62 / 8.43 | 1.83 / 9.89 |
 
-At tt the input noise of the code nearest 1.0 MHz (code 10) is
-225.0, 213.7 and
-293.6 nV/rtHz at 10 kHz, 100 kHz and 1 MHz, and that of the
-code nearest 2.0 MHz (code 38) is 172.3,
-156.4 and 166.1 nV/rtHz
-(noise bench). At 100 kHz the gyrator's cores give 62%
-of the noise power, Rs and RL 22% and the input cores
-16%. On the schematic, HD2 is below -200 dBc, far under the extracted
-figure, because its two sides are exactly alike.
+At tt the input noise of the code nearest 1.0 MHz (code 10) is 225.0, 213.7 and 293.6 nV/rtHz at 10
+kHz, 100 kHz and 1 MHz, and that of the code nearest 2.0 MHz (code 38) is 172.3, 156.4 and 166.1
+nV/rtHz (noise bench). At 100 kHz the gyrator's cores give 62% of the noise power, Rs and RL 22% and
+the input cores 16%. On the schematic, HD2 is below -200 dBc, far under the extracted figure,
+because its two sides are exactly alike.
 
 The THD against amplitude and the two-tone IIP3 at tt with the extracted gyrator are recorded in
-*Recorded runs outside CI*, sections *THD against amplitude* (`make thdsweep`) and *Two-tone
-IIP3* (`make iip3`), each with the design it was run on.
+*Recorded runs outside CI*, sections *THD against amplitude* (`make thdsweep`) and *Two-tone IIP3*
+(`make iip3`), each with the design it was run on.
 
 ## Crossings and reference current
 
@@ -252,8 +237,8 @@ doc/gyrator_layout.png is written by `make layout`.
 These figures come from the filter's model (*Filter model*), which the model bench builds at each
 corner from its own block runs, `signoff sim signoff/towchannelfilter.toml model --corner C` with
 the extracted gyrator. They are model figures, not transistor runs. The tones are 100 mVpp
-differential at 200 kHz for the SNDR, over 256 cycles with every core's noise, and two tones of
-20 mVpp differential each at 180 and 220 kHz for the IIP3.
+differential at 200 kHz for the SNDR, over 256 cycles with every core's noise, and two tones of 20
+mVpp differential each at 180 and 220 kHz for the IIP3.
 
 | model figure | code | ss_cold | tt | ff_hot |
 |---|---|---|---|---|
@@ -264,14 +249,13 @@ differential at 200 kHz for the SNDR, over 256 cycles with every core's noise, a
 | output offset sigma, pairs / loads / total (mV) | 32 | 2.85 / 2.93 / 4.09 | 2.85 / 2.86 / 4.04 | 2.85 / 2.74 / 3.96 |
 | cutoff change for +10% / -10% of the wells' capacitance to substrate (%) | worst of 0, 1.0 MHz, 2.0 MHz and 63 | -0.54 / +0.54 | -0.54 / +0.55 | -0.54 / +0.55 |
 
-The noise sets the SNDR. At tt the offset bench gives 3.95 mV
-against the model's 4.04 mV. Take the transistor figures where both exist.
+The noise sets the SNDR. At tt the offset bench gives 3.95 mV against the model's 4.04 mV. Take the
+transistor figures where both exist.
 
 The kit gives the n-wells' capacitance to substrate no corner, so the cutoffs in *Results* and the
-code table in *Using the filter* do not show its spread on silicon. It is about 5% of each node
-(124 of 2492 fF at node 1, tt), and 10% of it
-moves the cutoff by about 0.5%, which a code step of 6.3% covers (*Recorded runs outside CI*,
-*Well sensitivity of the cutoff*).
+code table in *Using the filter* do not show its spread on silicon. It is about 5% of each node (124
+of 2492 fF at node 1, tt), and 10% of it moves the cutoff by about 0.5%, which a code step of 6.3%
+covers (*Recorded runs outside CI*, *Well sensitivity of the cutoff*).
 
 ## Open items
 
@@ -293,24 +277,25 @@ three from its own runs at tt, and the fourth once `make thdsweep` has written i
 
 ![Response over codes](response.png)
 
-doc/response.png shows the differential gain at every eighth code and the cutoff against code,
-from `signoff sim signoff/towchannelfilter.toml cutoff --corner tt` (extracted gyrator, nominal).
+doc/response.png shows the differential gain at every eighth code and the cutoff against code, from
+`signoff sim signoff/towchannelfilter.toml cutoff --corner tt` (extracted gyrator, nominal).
 
 ![Power-up](powerup.png)
 
-doc/powerup.png shows power-up at code 32 with a 100 mVpp 200 kHz tone and a 50 mV CM kick at
-70 us, from the function bench at tt (extracted gyrator).
+doc/powerup.png shows power-up at code 32 with a 100 mVpp 200 kHz tone and a 50 mV CM kick at 70 us,
+from the function bench at tt (extracted gyrator).
 
 ![Input noise density](noise_density.png)
 
-doc/noise_density.png shows the differential input-referred noise density at the codes nearest
-1.0 and 2.0 MHz, from the noise bench at tt (extracted gyrator). It is the density that the bench
+doc/noise_density.png shows the differential input-referred noise density at the codes nearest 1.0
+and 2.0 MHz, from the noise bench at tt (extracted gyrator). It is the density that the bench
 prints, twice the density referred to one side's source.
 
 ![THD against amplitude](thd_amplitude.png)
 
-doc/thd_amplitude.png shows THD and HD2 of a 200 kHz tone against its differential amplitude at
-the codes nearest 1.0 and 2.0 MHz, from `make thdsweep` (tt, extracted gyrator).
+doc/thd_amplitude.png shows THD and HD2 of a 200 kHz tone against its differential amplitude at the
+codes nearest 1.0 and 2.0 MHz, from `make thdsweep` (tt, extracted gyrator).
 
-The four plots were made on the final design by `python3 doc/plots.py` from the datasheet's own
-runs at tt (cutoff, function and noise benches, extracted gyrator) and `make thdsweep`.
+The four plots were made on the final design by `python3 doc/plots.py` from the datasheet's own runs
+at tt (cutoff, function and noise benches, extracted gyrator) and `make thdsweep`.
+

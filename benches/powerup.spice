@@ -37,7 +37,7 @@ set num_threads=1
 set wr_singlescale
 set numdgt=8
 
-* Run past the last arrival
+* Run 80 us past the start of the last ramp
 run
 
 * Write waveforms for powerup_post.py

@@ -23,10 +23,10 @@ def main():
     d = read_wrdata(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "powerup_tran.txt"), NAMES,
                     single_scale=True)
 
-    # Window after the last arrival
+    # Window from 40 us after the last ramp starts
     last = float(d["v(tlast)"][0])
     start = last + 40e-6
-    report(f"powerup: last arrival at {last * 1e6:.0f} us, window from {start * 1e6:.0f} us")
+    report(f"powerup: last ramp starts at {last * 1e6:.0f} us, window from {start * 1e6:.0f} us")
 
     def window(t0, expr):
         return resample_uniform(d.scale, expr(d), t0, int(4 * FS / F0), FS)

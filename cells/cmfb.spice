@@ -35,7 +35,8 @@ XMT vcn h vss vss sky130_fd_pr__nfet_01v8_lvt w=84 l=4 nf=5 ad=24.36 as=24.36 pd
 XCT t h t t sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
 * Trim start-up hold
-* XHS and XHSN tie h to t while release is low, so the trim starts tens of mV from its end, not 0.2 V.
+* XHS and XHSN tie h to t while release is low, so the trim starts tens of mV from its end, not
+* 0.2 V.
 * Once vdd, vcm and iref are present, XHV and XHD drain wait, and release rises 5 to 15 us later
 * at code 0.
 

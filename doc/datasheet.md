@@ -49,7 +49,7 @@ vdd is up, the input pairs' source-to-well junctions are forward biased by up to
 |---|---|---|
 | vdd, vcm and iref ramp together over 10 us, codes 32, 0 and 63, 100 mVpp 200 kHz tone | function bench, tt, ss_cold, ff_hot | output CM within 0.72 mV of vcm at 90 to 100 us, amplitude growth at most 0.02 dB |
 | vcm 5 us behind vdd, code 32, inputs at vcm | vcmlag bench, tt, ss_cold, ff_hot | source-to-well forward bias up to 0.415 V, output CM within 0.99 mV of vcm at 80 us |
-| vdd, vcm and iref in each of the six orders and iref 20 us behind vdd and vcm, each a 10 us ramp 20 us after the one before, 100 mVpp 200 kHz tone, code 0 | powerup bench, tt, ss_cold, ff_hot and the nine crossings (`make powerup`) | every node within 2.25 mV of vcm from 40 us after the start of the last ramp, forward bias up to 0.65 V, amplitude growth at most 0.08 dB |
+| vdd, vcm and iref in each of the six orders and iref 20 us behind vdd and vcm, each a 10 us ramp 20 us after the one before, 100 mVpp 200 kHz tone, code 0 | powerup bench, tt, ss_cold, ff_hot and the nine crossings (`make powerup`) | every node within 2.25 mV of vcm (each node's CM averaged over four tone periods) from 40 us after the start of the last ramp, forward bias up to 0.65 V, amplitude growth at most 0.08 dB |
 | iref 20 us behind vdd and vcm, code 0 | powerup bench, tt / ss_cold / ff_hot | every node within 0.52 / 0.74 / 0.77 mV of vcm |
 | iref 20 us behind vdd and vcm, code 63 | powerup bench, tt / ss_cold / ff_hot | every node within 0.42 / 1.28 / 0.58 mV of vcm |
 | code 32 to 0 at 40 us, then 0 to 63 at 70 us, while running, 100 mVpp tone | codestep bench, tt, ss_cold, ff_hot | output CM within 1.64 mV of vcm 10 us after each step, excursions up to 26.3 mV |

@@ -124,17 +124,17 @@ replica's current at fs 70 C, code 0, instead of 0.67.
 
 ## Crossings: `make crossings` (benches/crossings.py)
 
-Each block's shortest bench (cutoff, function at codes 32, 0 and 63, cmloop at codes 0 and 63,
-dac, gyrator) at the nine crossings, one folder a corner, from a scratch copy of
+Each block's shortest bench (cutoff, function at codes 32, 0 and 63, cmloop at codes 0 and 63, dac,
+gyrator) at the nine crossings, one folder a corner, from a scratch copy of
 signoff/towchannelfilter.toml with the crossings added as corners. The gyrator is its extraction
-(layout/gyrator.py, Magic, C only), and every other cell is the schematic. Corner names give process,
-supply, temperature and, where set, res and cap (caphi is both high, caplo both low). The node CM
-figure is the largest |V(node) - vcm| over nodes 1, x and 3, 40 to 60 us after power-up. The CM
-margin is the worst of the six loops (nodes 1, x and 3 at codes 0 and 63), and the margin with
-the gain cut by 20 dB is the worst of the same six loops with each loop gain scaled by 0.1
-(pm_cut20 of the cmloop bench). The gain reduction margin is the further cut at which a loop
-whose phase passes -180 degrees above unity would go unstable (gmr_db; none where the phase never
-passes it). L is Im(Z)/w at 100 kHz (gyrator bench).
+(layout/gyrator.py, Magic, C only), and every other cell is the schematic. Corner names give
+process, supply, temperature and, where set, res and cap (caphi is both high, caplo both low). The
+node CM figure is the largest |V(node) - vcm| over nodes 1, x and 3, 40 to 60 us after power-up. The
+CM margin is the worst of the six loops (nodes 1, x and 3 at codes 0 and 63), and the margin with
+the gain cut by 20 dB is the worst of the same six loops with each loop gain scaled by 0.1 (pm_cut20
+of the cmloop bench). The gain reduction margin is the further cut at which a loop whose phase
+passes -180 degrees above unity would go unstable (gmr_db; none where the phase never passes it). L
+is Im(Z)/w at 100 kHz (gyrator bench).
 
 This run is on the final design (the loads of attempt 1 and the hold with XHSN, *Design failures*,
 F26): `make crossings`, one run, 24 Dec 2026.
@@ -286,9 +286,10 @@ of one code step. The gyrator's share is taken as its nets' whole capacitance to
 
 ## Shared code checked against the benches before it
 
-SPICE values, the filter's topology and the test tone were each written once (measure/spice_value.py,
-model/topology.py, measure/tone.py), and every user now calls them. The benches that use them were
-run at tt with the extracted gyrator, before and after, and print the same figures:
+SPICE values, the filter's topology and the test tone were each written once
+(measure/spice_value.py, model/topology.py, measure/tone.py), and every user now calls them. The
+benches that use them were run at tt with the extracted gyrator, before and after, and print the
+same figures:
 
 | bench | command | figures compared |
 |---|---|---|
@@ -380,10 +381,10 @@ in *Crossings* above.
 | model cutoff against transistors (%) | 0.35 | 0.22 | 0.47 | 5 |
 | THD (dBc) | -51.1 | -52.4 | -49.7 | -40 (stretch -50) |
 
-At tt, the step over 10 mismatch samples is 6.01 to 6.60% (sim cutoff tt), the input noise 213.7 nV/rtHz
-(sim noise tt), the power 61.3 uW at code 38 (sim power tt) and the gyrator's L at 100 kHz
-5.24 mH with G = 17.97 uS (sim gyrator tt). signoff/gyrator.toml ends SIGNOFF PASS (DRC, LVS,
-PEX, gyrator_inductive, wells_merged caught).
+At tt, the step over 10 mismatch samples is 6.01 to 6.60% (sim cutoff tt), the input noise 213.7
+nV/rtHz (sim noise tt), the power 61.3 uW at code 38 (sim power tt) and the gyrator's L at 100 kHz
+5.24 mH with G = 17.97 uS (sim gyrator tt). signoff/gyrator.toml ends SIGNOFF PASS (DRC, LVS, PEX,
+gyrator_inductive, wells_merged caught).
 
 Attempt 1 at the crossings, extracted gyrator (crossings as above, function and cmloop at every
 crossing, cutoff at the three that bound the range):
@@ -413,13 +414,13 @@ code 63), and power-up in every order ends within 2.25 mV of vcm at every corner
 (*Power-up in every order*), so the low-gain state does not latch. The runs below are the first
 ones, on a scratch copy of the post-processing before the bench printed them.
 
-Node x's loop is now conditionally stable only at 0 C and 0.57 V (gain reduction margin 26.1 dB
-at ss_cold, 26.2, 32.3 and 22.9 dB at the ss, sf and fs crossings with cap high). At tt, ff_hot
-and the other crossings its phase never passes -180 degrees above unity. To show the margin that is left when the CMFB's
-gain falls by 20 dB, a scratch copy of benches/cmloop_post.py (build/cmloop_minus20.py) scales
-each loop gain T of the cmloop bench's runs by 0.1 before it takes the margins. Tian's T is the
-return ratio at the break between vcnK and vcnK_fb, so 0.1 T is the loop with an ideal 20 dB
-attenuator placed there. The runs are sim cmloop C, extracted gyrator.
+Node x's loop is now conditionally stable only at 0 C and 0.57 V (gain reduction margin 26.1 dB at
+ss_cold, 26.2, 32.3 and 22.9 dB at the ss, sf and fs crossings with cap high). At tt, ff_hot and the
+other crossings its phase never passes -180 degrees above unity. To show the margin that is left
+when the CMFB's gain falls by 20 dB, a scratch copy of benches/cmloop_post.py
+(build/cmloop_minus20.py) scales each loop gain T of the cmloop bench's runs by 0.1 before it takes
+the margins. Tian's T is the return ratio at the break between vcnK and vcnK_fb, so 0.1 T is the
+loop with an ideal 20 dB attenuator placed there. The runs are sim cmloop C, extracted gyrator.
 
 | corner | node x, code 0: margin (deg) / crossover (MHz) | node x, code 63 | a further reduction that it holds | nodes 1 and 3, worst |
 |---|---|---|---|---|
@@ -500,13 +501,13 @@ and the power-up runs were made again on it (*Crossings*, *Power-up in every ord
 
 vdd, vcm and iref each ramp over 10 us, in the slots that the order's digits give (vdd, vcm, iref),
 each slot 20 us after the one before, with the inputs at vcm and a 100 mVpp 200 kHz tone. 112 is
-iref 20 us behind vdd and vcm. The bench prints the worst node CM error over four tone periods
-from 40 us after the start of the last ramp, the largest vdd minus the lowest well (input, node
-or vcm) over the run, and the tone's growth over the next four periods. The runs use the extracted
-gyrator, code 0, `signoff sim signoff/towchannelfilter.toml powerup --corner C --samples 0 -j 2
---at code=0 --at order=112,123,132,213,231,312,321` at the three corners, and
-`benches/crossings.py --benches powerup --at code=0 order=...` at the crossings. Worst node CM
-error in mV:
+iref 20 us behind vdd and vcm. The bench prints the worst node's CM error, averaged over four tone
+periods from 40 us after the start of the last ramp, the largest vdd minus the lowest well (input,
+node or vcm) over the run, and the tone's growth over the next four periods. The runs use the
+extracted gyrator, code 0, `signoff sim signoff/towchannelfilter.toml powerup --corner C --samples 0
+-j 2 --at code=0 --at order=112,123,132,213,231,312,321` at the three corners, and
+`benches/crossings.py --benches powerup --at code=0 order=...` at the crossings. Worst node CM error
+in mV:
 
 | corner | 112 | 123 | 132 | 213 | 231 | 312 | 321 | forward bias, worst (V) | growth, worst (dB) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -528,10 +529,11 @@ within 2.25 mV of vcm at every corner, crossing and order, and the tone's growth
 0.08 dB, so no run latched. The worst case is sf 0.57 V 0 C cap high with vcm last (order 231).
 Before F26 the same runs missed 5 mV there (7.25 mV) and at ss 0.63 V 0 C (5.64 mV, order 123).
 
-With iref 20 us behind vdd and vcm at code 63 the worst node is within 0.43, 1.28 and 0.58 mV at
-tt, ss_cold and ff_hot, with no growth (same bench, `--at code=63 --at order=112`, `make powerup`). The forward bias reaches the
-supply only in the orders with vcm after vdd, while vcm is absent. CI holds order 112 at code 0
-at the three corners (project row powerup_node_cm), which took about 50 s a corner here.
+With iref 20 us behind vdd and vcm at code 63 the worst node is within 0.43, 1.28 and 0.58 mV at tt,
+ss_cold and ff_hot, with no growth (same bench, `--at code=63 --at order=112`, `make powerup`). The
+forward bias reaches the supply only in the orders with vcm after vdd, while vcm is absent. CI holds
+order 112 at code 0 at the three corners (project row powerup_node_cm), which took about 50 s a
+corner here.
 
 ## vbp settling after a code step (DR-12): `make codestep`
 
@@ -545,13 +547,13 @@ of each step, and its overshoot. The runs are `signoff sim signoff/towchannelfil
 | ss_cold | 2.44 / 0.42 | 2.65 / 0.02 | 1.64 / -0.10 |
 | ff_hot | 2.55 / 0.36 | 1.94 / 0.01 | 0.91 / -0.92 |
 
-vbp settles in 1.9 to 2.7 us without ringing, against DR-12's 1 us (signoff/pending vbp_settling). A scratch AC run of the whole
-filter at tt (a 1 A AC current into vbp, extracted gyrator) gives 1/gm of 28.6 kOhm and a pole at
-354 kHz at code 0, so vbp holds 15.7 pF: the 4 pF MIM and about 12 pF of the pfet gates on vbp.
-The time constant is 0.45 us, and a step of several tens of mV needs four to five of them to come
-within 1 mV.
-At code 63 the same run gives 6.1 kOhm and 18.9 pF (0.12 us), so the step to code 63 is set mostly
-by the DAC's own switching (its gate nets take 0.5 to 0.9 us for bit 5, *Bias and DAC*).
+vbp settles in 1.9 to 2.7 us without ringing, against DR-12's 1 us (signoff/pending vbp_settling). A
+scratch AC run of the whole filter at tt (a 1 A AC current into vbp, extracted gyrator) gives 1/gm
+of 28.6 kOhm and a pole at 354 kHz at code 0, so vbp holds 15.7 pF: the 4 pF MIM and about 12 pF of
+the pfet gates on vbp. The time constant is 0.45 us, and a step of several tens of mV needs four to
+five of them to come within 1 mV. At code 63 the same run gives 6.1 kOhm and 18.9 pF (0.12 us), so
+the step to code 63 is set mostly by the DAC's own switching (its gate nets take 0.5 to 0.9 us for
+bit 5, *Bias and DAC*).
 
 A scratch copy of the codestep run at tt with the 4 pF vbp MIM removed (build/, never committed,
 extracted gyrator, on the hold before F26) settled in 2.40 and 1.92 us, against about 2.38 and

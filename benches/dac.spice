@@ -235,7 +235,11 @@ if s6 < smin
   let smin = s6
 end
 
+* Fixed offset in units of the code 0 to 1 step
+let offset = $i0 /( $i1 - $i0 )
+
 * Print steps and bias levels
+echo "offset_units = $&offset"
 echo "step_max_pct = $&smax"
 echo "step_min_pct = $&smin"
 echo "vbp_code0_v = $vbp0"

@@ -29,10 +29,12 @@ IREF_RUNS = [
     ("ss_057_0c_caphi_iref08", "ss", 0.57, 0, "high", 0.8e-6),
     ("tt_iref08", "tt", 0.60, 27, None, 0.8e-6),
     ("sf_057_0c_caphi_iref12", "sf", 0.57, 0, "high", 1.2e-6),
+    ("fs_063_70c_caplo_iref105", "fs", 0.63, 70, "low", 1.05e-6),
     ("fs_063_70c_caplo_iref11", "fs", 0.63, 70, "low", 1.1e-6),
     ("fs_063_70c_caplo_iref115", "fs", 0.63, 70, "low", 1.15e-6),
     ("sf_057_0c_caphi_iref095", "sf", 0.57, 0, "high", 0.95e-6),
     ("sf_057_0c_caphi_iref09", "sf", 0.57, 0, "high", 0.9e-6),
+    ("sf_057_0c_caphi_iref085", "sf", 0.57, 0, "high", 0.85e-6),
 ]
 
 BENCHES = ["cutoff", "function", "cmloop", "dac", "gyrator"]

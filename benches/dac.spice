@@ -1,7 +1,8 @@
 * dac testbench, replica current against the code
 
 * Supplies and reference
-* The DAC has its own supply, so its current less the well current to vcm is the replica's.
+* The DAC has its own supply. Its current less the well current to vcm is the replica's plus the
+* leakage of the bit inverters, which the control section measures with iref off and removes.
 vdd vdd 0 {vdd}
 vddd vddd 0 {vdd}
 vcm vcm 0 {vdd-0.2}
@@ -31,146 +32,38 @@ set num_threads=1
 
 * Read the supply level
 op
-let vv = v(vdd)
-set vhi = $&vv
+let t = v(vdd)
+set vhi = $&t
 
-* Measure code 0
-alter vd5 dc = 0
-alter vd4 dc = 0
-alter vd3 dc = 0
-alter vd2 dc = 0
-alter vd1 dc = 0
-alter vd0 dc = 0
-op
-let t = 1e6*(-i(vddd) - i(vcm))
-set i0 = $&t
-let t = v(vbp)
-set vbp0 = $&t
-let t = v(vbn)
-set vbn0 = $&t
-
-* Measure code 1
-alter vd5 dc = 0
-alter vd4 dc = 0
-alter vd3 dc = 0
-alter vd2 dc = 0
-alter vd1 dc = 0
-alter vd0 dc = $vhi
-op
-let t = 1e6*(-i(vddd) - i(vcm))
-set i1 = $&t
-
-* Measure code 2
-alter vd5 dc = 0
-alter vd4 dc = 0
-alter vd3 dc = 0
-alter vd2 dc = 0
-alter vd1 dc = $vhi
-alter vd0 dc = 0
-op
-let t = 1e6*(-i(vddd) - i(vcm))
-set i2 = $&t
-
-* Measure code 3
-alter vd5 dc = 0
-alter vd4 dc = 0
-alter vd3 dc = 0
-alter vd2 dc = 0
-alter vd1 dc = $vhi
-alter vd0 dc = $vhi
-op
-let t = 1e6*(-i(vddd) - i(vcm))
-set i3 = $&t
-
-* Measure code 4
-alter vd5 dc = 0
-alter vd4 dc = 0
-alter vd3 dc = 0
-alter vd2 dc = $vhi
-alter vd1 dc = 0
-alter vd0 dc = 0
-op
-let t = 1e6*(-i(vddd) - i(vcm))
-set i4 = $&t
-
-* Measure code 7
-alter vd5 dc = 0
-alter vd4 dc = 0
-alter vd3 dc = 0
-alter vd2 dc = $vhi
-alter vd1 dc = $vhi
-alter vd0 dc = $vhi
-op
-let t = 1e6*(-i(vddd) - i(vcm))
-set i7 = $&t
-
-* Measure code 8
-alter vd5 dc = 0
-alter vd4 dc = 0
-alter vd3 dc = $vhi
-alter vd2 dc = 0
-alter vd1 dc = 0
-alter vd0 dc = 0
-op
-let t = 1e6*(-i(vddd) - i(vcm))
-set i8 = $&t
-
-* Measure code 15
-alter vd5 dc = 0
-alter vd4 dc = 0
-alter vd3 dc = $vhi
-alter vd2 dc = $vhi
-alter vd1 dc = $vhi
-alter vd0 dc = $vhi
-op
-let t = 1e6*(-i(vddd) - i(vcm))
-set i15 = $&t
-
-* Measure code 16
-alter vd5 dc = 0
-alter vd4 dc = $vhi
-alter vd3 dc = 0
-alter vd2 dc = 0
-alter vd1 dc = 0
-alter vd0 dc = 0
-op
-let t = 1e6*(-i(vddd) - i(vcm))
-set i16 = $&t
-
-* Measure code 31
-alter vd5 dc = 0
-alter vd4 dc = $vhi
-alter vd3 dc = $vhi
-alter vd2 dc = $vhi
-alter vd1 dc = $vhi
-alter vd0 dc = $vhi
-op
-let t = 1e6*(-i(vddd) - i(vcm))
-set i31 = $&t
-
-* Measure code 32
-alter vd5 dc = $vhi
-alter vd4 dc = 0
-alter vd3 dc = 0
-alter vd2 dc = 0
-alter vd1 dc = 0
-alter vd0 dc = 0
-op
-let t = 1e6*(-i(vddd) - i(vcm))
-set i32 = $&t
-
-* Measure code 63
-alter vd5 dc = $vhi
-alter vd4 dc = $vhi
-alter vd3 dc = $vhi
-alter vd2 dc = $vhi
-alter vd1 dc = $vhi
-alter vd0 dc = $vhi
-op
-let t = 1e6*(-i(vddd) - i(vcm))
-set i63 = $&t
-let t = v(vbp)
-set vbp63 = $&t
+* Measure each code, iref on then off
+* With iref off the units carry nothing, so the DAC's supply carries only the inverters' leakage
+* (8 nA from an off 0.42/1 pfet at fs 0.63 V 70 C, against a 126 nA unit).
+foreach code 0 1 2 3 4 7 8 15 16 31 32 63
+  let t = $vhi*($code % 2)
+  alter vd0 dc = $&t
+  let t = $vhi*(floor($code/2) % 2)
+  alter vd1 dc = $&t
+  let t = $vhi*(floor($code/4) % 2)
+  alter vd2 dc = $&t
+  let t = $vhi*(floor($code/8) % 2)
+  alter vd3 dc = $&t
+  let t = $vhi*(floor($code/16) % 2)
+  alter vd4 dc = $&t
+  let t = $vhi*(floor($code/32) % 2)
+  alter vd5 dc = $&t
+  alter iref dc = 1u
+  op
+  let t = -i(vddd) - i(vcm)
+  set on = $&t
+  let t = v(vbp)
+  set vbp$code = $&t
+  let t = v(vbn)
+  set vbn$code = $&t
+  alter iref dc = 0
+  op
+  let t = 1e6*($on + i(vddd) + i(vcm))
+  set i$code = $&t
+end
 
 * Print the currents
 echo "i_code0_ua = $i0"
@@ -198,41 +91,13 @@ let s6 = 100*( $i32 - $i31 )/ $i31
 * Find the largest and smallest
 let smax = s0
 let smin = s0
-if s1 > smax
-  let smax = s1
-end
-if s1 < smin
-  let smin = s1
-end
-if s2 > smax
-  let smax = s2
-end
-if s2 < smin
-  let smin = s2
-end
-if s3 > smax
-  let smax = s3
-end
-if s3 < smin
-  let smin = s3
-end
-if s4 > smax
-  let smax = s4
-end
-if s4 < smin
-  let smin = s4
-end
-if s5 > smax
-  let smax = s5
-end
-if s5 < smin
-  let smin = s5
-end
-if s6 > smax
-  let smax = s6
-end
-if s6 < smin
-  let smin = s6
+foreach step s1 s2 s3 s4 s5 s6
+  if $step > smax
+    let smax = $step
+  end
+  if $step < smin
+    let smin = $step
+  end
 end
 
 * Fixed offset in units of the code 0 to 1 step

@@ -6,8 +6,8 @@ vcm vcm 0 {vdd-0.2}
 
 * Bias
 * The bench makes vbp with its own copy of the DAC's replica, fed the nominal code-32 current
-* (46 units of 118 nA), so that the drawn gyrator is the only cell of the project in the run.
-ibias vbp 0 dc 5.43u
+* (48 units of 118 nA), so that the drawn gyrator is the only cell of the project in the run.
+ibias vbp 0 dc 5.66u
 XR vbp vbp vdd vcm sky130_fd_pr__pfet_01v8_lvt w=240 l=1 nf=16 ad=69.6 as=69.6 pd=480.6 ps=480.6
 XCB vdd vbp sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
 

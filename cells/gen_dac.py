@@ -7,7 +7,7 @@ import pathlib
 UNIT_DEV = "sky130_fd_pr__nfet_01v8_lvt"
 UNIT_W, UNIT_L = 3.0, 2.0
 DEVS_PER_UNIT = 2
-FIXED_UNITS = 14               # 14 rather than 16 widens the span to 5.5 (R3-1)
+FIXED_UNITS = 16               # the first step is 1/16 of code 0's current
 BITS = 6
 
 # Bit switches

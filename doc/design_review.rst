@@ -85,8 +85,8 @@ or a budget is at risk, and low means that a user must be told.
      - medium
      - DAC unit of 12 um^2 (sigma about 4%).
      - Row cutoff_step_mismatch, 10 fixed-seed samples at typical (CI).
-     - Shown (datasheet, Results, cutoff_step_mismatch). The 14-unit offset makes the 0 to
-       1 step 7.1% of current nominal (*Design failures*, F14).
+     - Shown (datasheet, Results, cutoff_step_mismatch). With 16 fixed units the 0 to 1 step is
+       6.2% of current nominal (dac bench).
    * - DR-8
      - A model built from G(v), output conductance and MIM values alone misses 20 to 30% of each
        node's capacitance.
@@ -152,9 +152,11 @@ or a budget is at risk, and low means that a user must be told.
      - At sf, 0.57 V, 0 C the replica leaves the DAC units 14 mV of vbp at code 63, and fc_hi is
        1.49 MHz with cap high.
      - high
-     - Pair, replica and CMFB pfets at L = 1 um with the same gate area, the replica 1.6 times a
-       core side and 14 fixed units. This is attempt 2 of the three allowed (*Recorded runs
-       outside CI*, DAC headroom, and *Design failures*, F14).
+     - Pair, replica and CMFB pfets at L = 1 um with the same gate area and the replica 1.6 times a
+       core side. This is attempt 2 of the three allowed (*Recorded runs outside CI*, DAC headroom,
+       and *Design failures*, F14). Attempt 2 also cut the offset to 14 units, which the replica
+       alone made unneeded. It is back at the specification's 16, held by the project row
+       dac_offset (*Design failures*, F27).
      - Cutoff and dac benches at sf 0.57 V 0 C cap high (make crossings, *Recorded runs outside
        CI*).
      - Fixed. fc_hi at sf 0.57 V 0 C cap high is in *Recorded runs outside CI*

@@ -14,7 +14,7 @@ filter; the other blocks are simulated as schematics with junction areas and est
  inp,inn ---+-> [Gm_in: 3 cores] --> node 1 (C1) <== gyrator: Gm_a1, Gm_a3 -> node x (Cx) ===> node 3 (C3) -+-> outp,outn
  (1 kOhm a  |                     [Rs: core, wells on node 1]   Gm_b1, Gm_b3 <- node x     [RL: core]        |   (0.5 pF
   side)     |                      CMFB1 on node 1              CMFBx on node x            CMFB3 on node 3   |    each)
- iref ------+-> bias --vbn--> dac (14 + code units) --> replica pfet (well at vcm) --> vbp to every core and CMFB
+ iref ------+-> bias --vbn--> dac (16 + code units) --> replica pfet (well at vcm) --> vbp to every core and CMFB
  d5..d0 ----+---------------------^                                                                         |
  vcm -------+-> replica well, CMFB references                                                               |
             +-----------------------------------------------------------------------------------------------+

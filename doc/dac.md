@@ -24,13 +24,13 @@ survive LVS. There is no loop, so there is no start-up circuit.
 
 ## Units and their ratio
 
-The DAC has 77 units, each of two instances of the bias diode's device (12 um^2 a unit). The 14
+The DAC has 79 units, each of two instances of the bias diode's device (12 um^2 a unit). The 16
 fixed units have their gates on vbn, and bit b's 2^b units share the gate net gb. Every drain is
 on vbp and every source on vss.
 
 A unit copies iref x 2/16 by device count alone. In circuit the units run at Vds = vbp (0.24 to
 0.33 V at tt, dac bench) while the diode runs at 0.38 V, and DIBL takes a few percent. A switched
-unit carries 119.6 nA at tt, (i_code63 - i_code0)/63 from the table below, close to the iref/8.5
+unit carries 119.5 nA at tt, (i_code63 - i_code0)/63 from the table below, close to the iref/8.5
 of the budget. In the first cut, counting 17 diode devices (2/17) gave 1.83 and 8.79 uA at codes
 0 and 63, and 16 gave 1.94 and 9.32 uA.
 
@@ -48,13 +48,14 @@ It puts vbn at 0.38 V (0.42 V at ss 0 C).
 
 The replica is pfet_01v8_lvt 240/1 in 16 fingers, diode-connected, with its source at vdd and its
 well at vcm like the cores. It is 1.6 times one gm_core side's width at the pair's L, so each core
-side carries 0.62 of the DAC current. L = 1 at the pair's gate area lowers Vsg and gives the
-units about 50 mV more vbp at sf 0.57 V 0 C (R3-1). The ratio of 1.6 rather than 1.5 lowers the
-whole fc law by 4% to keep fc_lo under 1.0 MHz at fs 0.63 V 70 C. There vbp reaches 0.575 V, and
-the replica's Vsd (its own Vsg) is only 2 Ut.
+side carries 0.62 of the DAC current. L = 1 at the pair's gate area lowers Vsg and gives the units
+about 50 mV more vbp at sf 0.57 V 0 C (R3-1). The ratio of 1.6 rather than 1.5 lowers the whole fc
+law by 4% to keep fc_lo under 1.0 MHz at fs 0.63 V 70 C. There vbp reaches 0.569 V at code 0 (dac
+bench at that crossing), and the replica's Vsd (its own Vsg) is only about 2 Ut.
 
-The first cut had 16 fixed units and a replica of 150/1.5 (1.5 times a side of 100/1.5). Design
-review R3-1 moved both (*Recorded runs outside CI*, DAC headroom).
+The fixed units are the specification's 16, so code 0 carries 16 steps and the span is 79/16,
+4.8 in circuit at tt. The first cut had a replica of 150/1.5 (1.5 times a side of 100/1.5), which
+design review R3-1 moved (*Recorded runs outside CI*, DAC headroom).
 
 ## Switches
 
@@ -97,8 +98,8 @@ stub at 0.1 fF/um, and at least 5 fF. vcm carries 50 fF for the replica's n-well
 
 | net | estimate |
 |---|---|
-| vbp | 64 fF |
-| vbn | 18 fF |
+| vbp | 66 fF |
+| vbn | 20 fF |
 | vcm | 50 fF |
 | g5, g4, g3, g2 | 29, 16, 10, 6 fF |
 | g1, g0, every db and d | 5 fF |
@@ -106,50 +107,54 @@ stub at 0.1 fF/um, and at least 5 fF. vcm carries 50 fF for the replica's n-well
 ## Testbench figures
 
 The dac testbench instantiates bias and dac by name and drives the code pins through 1 kOhm from
-static sources. The DAC has its own vdd source, and the replica's current is that supply's
-current less what the replica's well passes to vcm. Inverter leakage adds at most 9 nA (0.1%) at
-ff 70 C, checked against a 0 V probe in series with the replica in a scratch copy.
+static sources. The DAC has its own vdd source. Each code is run with iref on and again with iref
+off, and the replica's current is the difference of that supply's current less what the wells pass
+to vcm. With iref off the units carry nothing, and what is left is the bit inverters' leakage, up to
+8 nA for an off 0.42/1 pfet at fs 0.63 V 70 C against a 126 nA unit. A scratch copy with a 0 V
+probe in series with the replica agreed within 1 nA at that crossing.
 
 The table below comes from `signoff sim signoff/towchannelfilter.toml dac --corner C` at the three
-locked corners, on the DAC as built (14 fixed units, the 240/1 replica). Currents are in uA and
-voltages in V.
+locked corners, on the DAC as built (16 fixed units, the 240/1 replica). Currents are in uA and
+voltages in V. offset_units is the code 0 current over the step from code 0 to 1, which the
+project row dac_offset holds between 15.5 and 16.5 at every corner.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| i_code0_ua | 1.7279 | 1.6151 | 1.8345 |
-| i_code1_ua | 1.8495 | 1.7282 | 1.9648 |
-| i_code2_ua | 1.9711 | 1.8411 | 2.0941 |
-| i_code3_ua | 2.0925 | 1.9539 | 2.2242 |
-| i_code4_ua | 2.2138 | 2.0665 | 2.3527 |
-| i_code7_ua | 2.5772 | 2.4032 | 2.7414 |
-| i_code8_ua | 2.6981 | 2.5151 | 2.8690 |
-| i_code15_ua | 3.5424 | 3.2941 | 3.7717 |
-| i_code16_ua | 3.6626 | 3.4048 | 3.8964 |
-| i_code31_ua | 5.4602 | 5.0477 | 5.8197 |
-| i_code32_ua | 5.5795 | 5.1560 | 5.9413 |
-| i_code63_ua | 9.2617 | 8.4303 | 9.8858 |
-| step_max_pct | 7.04 | 7.00 | 7.10 |
-| step_min_pct | 2.18 | 2.15 | 2.09 |
-| vbp_code0_v | 0.334 | 0.168 | 0.525 |
-| vbp_code63_v | 0.244 | 0.083 | 0.432 |
+| i_code0_ua | 1.9709 | 1.8410 | 2.0911 |
+| i_code1_ua | 2.0923 | 1.9538 | 2.2204 |
+| i_code2_ua | 2.2136 | 2.0663 | 2.3495 |
+| i_code3_ua | 2.3348 | 2.1787 | 2.4786 |
+| i_code4_ua | 2.4560 | 2.2910 | 2.6077 |
+| i_code7_ua | 2.8188 | 2.6267 | 2.9944 |
+| i_code8_ua | 2.9395 | 2.7383 | 3.1224 |
+| i_code15_ua | 3.7827 | 3.5153 | 4.0219 |
+| i_code16_ua | 3.9028 | 3.6257 | 4.1484 |
+| i_code31_ua | 5.6987 | 5.2641 | 6.0663 |
+| i_code32_ua | 5.8179 | 5.3721 | 6.1913 |
+| i_code63_ua | 9.4978 | 8.6350 | 10.1279 |
+| offset_units | 16.23 | 16.33 | 16.17 |
+| step_max_pct | 6.16 | 6.12 | 6.18 |
+| step_min_pct | 2.09 | 2.05 | 2.06 |
+| vbp_code0_v | 0.327 | 0.161 | 0.519 |
+| vbp_code63_v | 0.242 | 0.081 | 0.431 |
 | vbn_v (iref pin) | 0.381 | 0.425 | 0.325 |
 
 The steps are taken between adjacent codes among those printed (0-1, 1-2, 2-3, 3-4, 7-8, 15-16
 and 31-32).
 
-- **Monotonic** at every corner. The largest step is always 0 to 1, 1/14 nominal.
+- **Monotonic** at every corner. The largest step is always 0 to 1, 1/16 nominal.
 - **All 64 codes** are monotonic at every corner, as the cutoff bench shows on the whole filter
   (step_pct and its monotonic flag). The first cut's scratch sweep of the DAC alone gave a
   smallest step of 0.79 to 1.28% at 62 to 63, and it was not repeated for the DAC as built.
-- **Mismatch.** The row cutoff_step_mismatch covers the DAC's units on the whole filter (10
-  samples at tt, 6.75% worst, CI run). The first cut's `--samples 10` on this bench gave
-  step_max_pct 6.11 to 6.66, and it was not repeated.
-- **Headroom at ss_cold.** vbp is 0.168 V at code 0 and 83 mV at code 63. The units leave
-  saturation near the top codes, so code 63 gives 8.43 uA against 9.26 at tt (a span of 5.2
-  against 5.4). That is the weak-inversion bound 1 - exp(-Vds/Ut). No unit device does better.
+- **Mismatch.** The row cutoff_step_mismatch covers the DAC's units on the whole filter (10 samples
+  at each locked corner, 5.92% worst at ss_cold, `signoff sim` cutoff, extracted gyrator). The first
+  cut's `--samples 10` on this bench gave step_max_pct 6.11 to 6.66, and it was not repeated.
+- **Headroom at ss_cold.** vbp is 0.161 V at code 0 and 81 mV at code 63. The units leave
+  saturation near the top codes, so code 63 gives 8.64 uA against 9.50 at tt (a span of 4.69
+  against 4.82). That is the weak-inversion bound 1 - exp(-Vds/Ut). No unit device does better.
   Only a wider replica (vbp up by nUt ln(ratio)) would, at the cost of the ratio to the core.
 - **Compliance.** vbn, the iref pin, leaves the iref source 0.145 V at ss_cold (0.57 V supply).
-- **Power.** DAC plus replica draw the replica current, 1.73 to 9.26 uA at tt, and the bias draws
+- **Power.** DAC plus replica draw the replica current, 1.97 to 9.50 uA at tt, and the bias draws
   iref itself.
 - **Log warning.** ngspice warns that the kit's metal-1 resistor model has a parameter (tref) that
   it ignores. The warning comes from the kit's model line, and there is no other warning.
@@ -194,4 +199,3 @@ area, but mismatch would rise (DR-7).
 - The DAC is not drawn.
 - The DR-12 transient and the 64-code sweep are scratch decks. They need make targets to become
   recorded runs.
-- The testbench table above has not been remade for the DAC as built.

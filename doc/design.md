@@ -31,8 +31,8 @@ least 20 mV below vdd - 0.1 V at every corner, crossing and code (the CMFB's ref
 at vcn). Their length stays at 1 um, because their gate capacitance on vcn sets the CM loops'
 second pole (*Design failures*, wider and longer loads).
 
-One core side at the code-32 current (5.43 uA into the replica, the gyrator bench's reference
-side, tt) has G = 17.97 uS (sim gyrator tt).
+One core side at the code-32 current (5.66 uA into the replica, the gyrator bench's reference
+side, tt) has G = 18.65 uS (sim gyrator tt).
 
 ## Ladder (cells/tcf_core.spice, cells/gyrator.spice)
 
@@ -54,8 +54,7 @@ it as grounded too, and DR-4's doubling of floating capacitors does not arise. F
 CLx is a lead from node x to its loads' gates (CMFB below). Once the trim's sense wells and the
 fingered pair had lowered the fc law, every MIM was cut by about 11% of its node's total (*Design
 failures*, F17). The 150 um loads' drains then took about 307, 97 and 113 fF a side from C1, CLx
-and C3, which keeps the fc law (0.623 to 2.834 MHz at tt, against 0.623 to 2.833 before, sim
-cutoff tt). If you change one, keep the ratios.
+and C3, which kept the fc law within 0.1% (sim cutoff tt). If you change one, keep the ratios.
 
 | capacitor | cell | value a side | MIM (um) |
 |---|---|---|---|
@@ -95,10 +94,10 @@ ADC load add the same to nodes 1 and 3 in both columns.
 
 | node, a side | schematic (sim gyrator tt schematic, final design) | extracted (sim gyrator tt, final design) |
 |---|---|---|
-| node 1, the gyrator's part (port a) | 1195.7 fF | 1216.1 fF |
-| node x, total | 2105.8 fF | 2104.4 fF |
-| node 3, the gyrator's part (port b) | 1195.6 fF | 1221.5 fF |
-| inductance Cx/G^2 | 6.52 mH | 6.52 mH |
+| node 1, the gyrator's part (port a) | 1195.5 fF | 1216.1 fF |
+| node x, total (from port a) | 2105.2 fF | 2103.3 fF |
+| node 3, the gyrator's part (port b) | 1195.3 fF | 1221.0 fF |
+| inductance Cx/G^2 (from port a) | 6.05 mH | 6.05 mH |
 
 The extraction adds 140 to 230 fF of wiring and well to each net (table below). Its drawn
 junctions share diffusion between fingers, while the schematic's carry 0.29 um a side over the
@@ -106,8 +105,8 @@ whole width, so the totals differ by only 0 to 2%. The cutoff follows.
 
 | cutoff at tt | code 0 | code 32 | code 63 |
 |---|---|---|---|
-| schematic (sim cutoff tt schematic) | 0.624 MHz | 1.794 MHz | 2.836 MHz |
-| extracted (sim cutoff tt) | 0.622 MHz | 1.790 MHz | 2.830 MHz |
+| schematic (sim cutoff tt schematic) | 0.702 MHz | 1.863 MHz | 2.898 MHz |
+| extracted (sim cutoff tt) | 0.700 MHz | 1.858 MHz | 2.891 MHz |
 
 ### The drawn gyrator
 
@@ -227,12 +226,12 @@ node, joined by a kit metal-1 resistor of about 0.1 Ohm (with an rm1 marker once
 both port names survive LVS. The bias has no self-biased loop and needs no start-up circuit. Its
 vdd port is unused and kept for a uniform interface.
 
-14 fixed and 63 switched units (a span of 5.5) feed the replica, 240/1 um in 16 fingers, 1.6 times
-one core side, so a core side carries 0.62 of the DAC current. The replica's Vsd is its own Vsg,
-so the units' headroom at sf 0.57 V 0 C and the replica's saturation at fs 0.63 V 70 C pull the
-current density in opposite directions (*Recorded runs outside CI*, DAC headroom). vbp at
-code 0 / 63 is 168 / 83 mV at ss 0.57 V 0 C and 114 / 38 mV at sf 0.57 V 0 C (crossings), so the
-top codes compress at the slow cold corners while every step still rises. *Bias and DAC* has the
+16 fixed and 63 switched units (a span of 79/16, 4.8 in circuit at tt) feed the replica, 240/1 um in
+16 fingers, 1.6 times one core side, so a core side carries 0.62 of the DAC current. The replica's
+Vsd is its own Vsg, so the units' headroom at sf 0.57 V 0 C and the replica's saturation at fs 0.63
+V 70 C pull the current density in opposite directions (*Recorded runs outside CI*, DAC headroom).
+vbp at code 0 / 63 is 161 / 81 mV at ss 0.57 V 0 C and 108 / 37 mV at sf 0.57 V 0 C (crossings), so
+the top codes compress at the slow cold corners while every step still rises. *Bias and DAC* has the
 unit, replica and switch sizes in full.
 
 ## Testbenches

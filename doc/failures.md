@@ -418,3 +418,33 @@ with either gate, and the stack is four times wider (XHV 16/0.6, XHD 8/1). On th
 every node was within 1.4 mV of vcm 40 us after the last arrival in the three missed cases and
 at fs 0.57 V 0 C and fs 0.63 V 70 C (*Recorded runs outside CI*, Trim start-up hold at the cold
 crossings). The crossings and the power-up runs were then made again on the drawn design.
+
+## F27. The DAC's fixed offset was 14 units against the specification's 16
+
+**Seen.** cells/dac.spice had 14 fixed units (XF0 to XF13). On the bias and DAC alone at the
+locked corners the code 0 current was 14.1 to 14.3 times the step from code 0 to 1, the first step
+7.0% of the current and the span 5.4, against the specification's 16 units, 1/16 and about 4.9. No
+row held the offset, so no CI run could see it.
+
+**Cause.** Attempt 2 of R3-1 (F14) cut the offset to 14 together with the 240/1 replica, to hold
+fc_lo under 1.0 MHz at fs 0.63 V 70 C cap low and fc_hi over 2.0 MHz at sf 0.57 V 0 C cap high.
+Those crossings are not bound by the specification, and the replica alone now holds both.
+
+**Fix.** 16 fixed units in cells/gen_dac.py, held by the project row dac_offset (15.5 to 16.5
+units, dac bench): 16.17 to 16.33 at the locked corners. The whole filter with the extracted
+gyrator then gives fc_lo 0.952 MHz at fs 0.63 V 70 C cap low and fc_hi 2.183 MHz at sf 0.57 V 0 C
+cap high (make crossings), and the largest step falls from 6.27 to 5.47% (cutoff bench). The
+costs are small but real: the iref range over which the code range holds narrows from 0.90 to
+1.15 uA to 0.90 to 1.05 uA (make irefrange), vbp at code 63 falls by 1.3 mV at ss_cold and at sf
+0.57 V 0 C cap high (81 and 37 mV, pending dac_headroom), and node 1's vcn margin at fs 0.57 V 0 C
+cap high, code 63, falls from 22.9 to 22.0 mV against its 20 mV target.
+
+The first crossing run found the row missed at fs 0.63 V 70 C cap low (15.28 units). Part of that
+was the bench. It took the replica's current from the DAC's supply, which also feeds the bit
+inverters, and an off 0.42/1 inverter pfet leaks about 8 nA there against a 126 nA unit. The dac
+bench now repeats each code with iref off and takes that current away, which a scratch copy with a
+0 V probe in series with the replica confirmed within 1 nA. The rest is the DAC's own: the off
+bits' pass pfets leak from vbn, so bit 0 turning on raises every unit by 0.24%, and the row stays
+missed there at 15.59. At sf 0.57 V 0 C cap high it reads 16.56, because the units lose current as
+vbp falls from 108 mV. Both stand in signoff/pending (dac_offset_crossings). The gyrator bench's
+reference current moved from 5.43 to 5.66 uA, the nominal code-32 current with 16 fixed units.

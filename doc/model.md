@@ -129,44 +129,35 @@ are not scaled, because they come from the kit's device models at the corner.
 
 The figures below are from `signoff sim signoff/towchannelfilter.toml model --corner C`, one
 run a corner on the final design, with the gyrator as its extraction (the models configuration as
-CI runs it), and one run at tt with `--schematic`, 24 Dec 2026. The transistor figures beside them
+CI runs it), and one run at tt with `--schematic`, 25 Dec 2026. The transistor figures beside them
 are the model bench's own AC runs for the cutoff, and the noise bench, the offset bench and `make
 iip3` for the rest (*Recorded runs outside CI*). The codes are the ones nearest 1.0 and 2.0 MHz at
-each corner (10 and 38 at tt,
-13 and 44 at ss_cold,
-7 and 34 at ff_hot).
+each corner (8 and 36 at tt, 11 and 42 at ss_cold, 5 and 32 at ff_hot).
 
 | figure | tt | ss_cold | ff_hot | tt, schematic gyrator |
 |---|---|---|---|---|
-| cutoff error against the transistors, worst of codes 0, 1 MHz, 2 MHz, 63 (fc_err_pct, limit 5%) | 0.36% | 0.21% | 0.48% | 0.33% |
-| the same without the node CM correction (fc_err_nocm_pct) | 0.74% | 0.44% | 1.01% | 0.73% |
-| worst node CM error in the operating point, four codes | 0.84 mV | 0.45 mV | 1.19 mV | 0.84 mV |
-| step from code 0 to code 1, model / transistors | 6.26 / 6.26% | 6.24 / 6.27% | 5.73 / 5.75% | 6.24 / 6.26% |
+| cutoff error against the transistors, worst of codes 0, 1 MHz, 2 MHz, 63 (fc_err_pct, limit 5%) | 0.29% | 0.21% | 0.38% | 0.30% |
+| the same without the node CM correction (fc_err_nocm_pct) | 0.74% | 0.43% | 1.01% | 0.73% |
+| worst node CM error in the operating point, four codes | 0.83 mV | 0.42 mV | 1.17 mV | 0.83 mV |
+| step from code 0 to code 1, model / transistors | 5.48 / 5.47% | 5.49 / 5.46% | 5.10 / 5.11% | 5.48 / 5.46% |
 | node 1 / x / 3 total capacitance a side, code nearest 1 MHz | 2492 / 2124 / 2502 fF | 2544 / 2117 / 2501 fF | 2442 / 2136 / 2506 fF | 2476 / 2132 / 2475 fF |
 | of which well to substrate, node 1 / x / 3 (cwell1_ff, cwellx_ff, cwell3_ff) | 123.5 / 120.0 / 125.4 fF | 123.5 / 120.0 / 125.4 fF | 123.5 / 120.0 / 125.4 fF | 45.0 / 0.0 / 45.0 fF |
 | cutoff change for +10% / -10% of the wells, largest of the four codes (fc_well_p10_pct, fc_well_m10_pct) | -0.54 / +0.55% | -0.54 / +0.54% | -0.54 / +0.55% | -0.09 / +0.09% |
 | input noise at 100 kHz, 1 MHz code | 213.72 nV/rtHz | 202.47 nV/rtHz | 230.24 nV/rtHz | 213.72 nV/rtHz |
-| input noise at 100 kHz, 2 MHz code | 156.45 nV/rtHz | 146.88 nV/rtHz | 170.18 nV/rtHz | 156.46 nV/rtHz |
+| input noise at 100 kHz, 2 MHz code | 156.45 nV/rtHz | 146.88 nV/rtHz | 170.19 nV/rtHz | 156.46 nV/rtHz |
 | SNDR, 100 mVpp 200 kHz, 1 MHz / 2 MHz code | 41.51 / 41.75 dB | 41.87 / 42.24 dB | 40.94 / 41.03 dB | 41.48 / 41.72 dB |
 | IIP3, mV peak differential a tone, 1 MHz / 2 MHz code | 777 / 851 | 724 / 783 | 853 / 949 | 777 / 851 |
 | pair / load offset sigma drawn, referred to the input | 1.43 / 1.44 mV | 1.42 / 1.47 mV | 1.46 / 1.40 mV | 1.43 / 1.44 mV |
 | output offset sigma, pairs / loads / CMFBs / total | 2.85 / 2.86 / 0.00 / 4.04 mV | 2.85 / 2.93 / 0.00 / 4.09 mV | 2.85 / 2.74 / 0.00 / 3.96 mV | 2.85 / 2.86 / 0.00 / 4.04 mV |
 
-At tt the transistors give the same noise (213.71 and
-156.45 nV/rtHz, noise bench, extracted gyrator), with the same
-split: Gm_in 16.3%, Rs and RL
-21.5%, the gyrator's cores
-62.1% in the model, against
-16.32, 21.54 and
-62.07% from the noise bench's per-device split. The
-CMFBs, bias and DAC give under 0.01% there, as the model assumes. The offset bench gives
-3.95 mV (extracted gyrator) and
-5.10 mV (schematic) over its 20 samples of the whole
-filter, against the model's 4.04 mV. The transistor two-tone run
-gives an IIP3 of 590.6 and 563.7 mV at codes 10 and 38 (`make iip3`), so the model reads 2.4 and
-3.6 dB high. The SNDR is set by the noise. The THD of the same tone is
--52.2 and -51.1 dBc (thd bench, tt),
-and the integrated output noise is about 42 dB below the tone.
+At tt the transistors give the same noise (213.71 and 156.45 nV/rtHz, noise bench, extracted
+gyrator), with the same split: Gm_in 16.3%, Rs and RL 21.5%, the gyrator's cores 62.1% in the model,
+against 16.32, 21.54 and 62.07% from the noise bench's per-device split. The CMFBs, bias and DAC
+give under 0.01% there, as the model assumes. The offset bench gives 3.96 mV (extracted gyrator) and
+5.10 mV (schematic) over its 20 samples of the whole filter, against the model's 4.04 mV. The
+transistor two-tone run gives an IIP3 of 590.6 and 563.7 mV at codes 8 and 36 (`make iip3`), so the
+model reads 2.4 and 3.6 dB high. The SNDR is set by the noise. The THD of the same tone is -52.2 and
+-51.1 dBc (thd bench, tt), and the integrated output noise is about 42 dB below the tone.
 
 ## What the model leaves out
 

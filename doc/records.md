@@ -13,13 +13,13 @@ The kit check runs single-device operating points. You find the full table in *K
 vdd ramps from 0 in 10 us, and vcm and the inputs ramp 5 us later. The table gives the output and
 node CM against vcm after the ramp, in mV. fwd_max is the largest vdd - vcm during the lag (the
 source-to-well forward bias). The runs are `signoff sim signoff/towchannelfilter.toml vcmlag
---corner C` on the final design with the extracted gyrator (24 Dec 2026).
+--corner C` on the final design with the extracted gyrator (25 Dec 2026).
 
 | corner | fwd_max (V) | output CM at 50 us | output CM at 80 us | node 1 at 80 us | node x at 80 us |
 |---|---|---|---|---|---|
-| tt | 0.400 | -0.64 | -0.64 | -0.65 | -0.64 |
-| ss_cold | 0.385 | -0.11 | -0.11 | -0.11 | -0.11 |
-| ff_hot | 0.415 | -0.99 | -0.99 | -1.00 | -0.98 |
+| tt | 0.400 | -0.63 | -0.63 | -0.65 | -0.63 |
+| ss_cold | 0.385 | -0.09 | -0.09 | -0.09 | -0.09 |
+| ff_hot | 0.415 | -0.98 | -0.98 | -0.99 | -0.98 |
 
 The filter starts with the source-to-well junctions forward biased by up to 0.415 V for about
 5 us, recovers to within 1.0 mV of vcm at every node, and no node latches. This bench has no
@@ -31,16 +31,16 @@ iref arriving late is run by the powerup bench (*Power-up in every order*).
 The code is 32 until 40 us, 0 until 70 us, then 63, with the code pins driven through 1 kOhm
 with 1 ns edges and a 100 mVpp 200 kHz tone throughout. The table gives the output CM minus vcm,
 in mV, from `signoff sim signoff/towchannelfilter.toml codestep --corner C` on the final design
-with the extracted gyrator (24 Dec 2026).
+with the extracted gyrator (25 Dec 2026).
 
 | corner | before | step 32 to 0: peak / min | 10 us after | 25 us after | step 0 to 63: peak / min | 10 us after | 25 us after |
 |---|---|---|---|---|---|---|---|
-| tt | 0.18 | 21.97 / -2.99 | 1.64 | -0.42 | 18.69 / -21.74 | -0.64 | -0.51 |
-| ss_cold | 0.85 | 14.70 / -2.72 | 1.64 | 0.16 | 15.30 / -13.89 | -0.10 | 0.16 |
-| ff_hot | -0.31 | 26.34 / -3.18 | 0.91 | -0.99 | 17.55 / -25.95 | -0.92 | -0.86 |
+| tt | 0.18 | 19.86 / -2.91 | 1.11 | -0.56 | 20.07 / -21.12 | -0.62 | -0.50 |
+| ss_cold | 0.85 | 13.21 / -2.62 | 1.21 | -0.03 | 15.82 / -13.27 | -0.05 | 0.17 |
+| ff_hot | -0.31 | 24.02 / -3.13 | 0.46 | -1.05 | 19.25 / -25.14 | -0.90 | -0.86 |
 
-Each step kicks the output CM by up to 26.3 mV (ff_hot, 32 to 0), and 10 us later it is within
-1.7 mV of vcm at every corner, within 1.0 mV after 25 us. vbp's settling is in *vbp settling
+Each step kicks the output CM by up to 25.1 mV (ff_hot, 0 to 63), and 10 us later it is within
+1.3 mV of vcm at every corner, within 1.1 mV after 25 us. vbp's settling is in *vbp settling
 after a code step* below.
 
 ## DAC headroom at sf 0.57 V, 0 C (R3-1)
@@ -79,7 +79,8 @@ DAC bench at sf_057_0c_caphi:
 | vbp, code 0 / 63 (mV) | 58.5 / 13.8 | 105.8 / 35.1 | 115.1 / 38.1 |
 
 Attempt 1 met fc_hi at the crossing (2.32 MHz). It lost cutoff_low at fs 0.63 V 70 C cap low
-(1.094 MHz) and was stopped there. Attempt 2 meets both, and it is the design now in cells/.
+(1.094 MHz) and was stopped there. Attempt 2 meets both. Its pair and replica are the design
+now in cells/, while the fixed units are the specification's 16 (*Design failures*, F27).
 
 Attempt 2 at the locked corners, against the baseline run the same way:
 
@@ -136,62 +137,74 @@ of the cmloop bench). The gain reduction margin is the further cut at which a lo
 passes -180 degrees above unity would go unstable (gmr_db; none where the phase never passes it). L
 is Im(Z)/w at 100 kHz (gyrator bench).
 
-This run is on the final design (the loads of attempt 1 and the hold with XHSN, *Design failures*,
-F26): `make crossings`, one run, 24 Dec 2026.
+This run is on the final design (the loads of attempt 1, the hold with XHSN of *Design failures*,
+F26, and the DAC's 16 fixed units of F27): `make crossings`, one run, 25 Dec 2026. The dac bench
+was changed to take the inverters' leakage off its currents while that run went on, so its column
+here is from `signoff sim` of the dac bench alone at each crossing, from the same scratch
+configuration.
 
-| corner | fc_lo / fc_hi (MHz) | step (%) | 3 fc (dB) | gain, codes 32 / 0 / 63 (dB) | node CM worst, codes 32 / 0 / 63 (mV) | vcn1 margin, codes 0 / 32 / 63 (mV) | CM margin (deg) | CM margin, gain cut 20 dB (deg) | gain reduction margin (dB) | vbp, codes 0 / 63 (mV) | L (mH) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| ff_057_70c | 0.714 / 2.986 | 5.77 | 25.1 | -3.594 / -3.335 / -3.835 | 0.462 / 0.65 / 0.429 | 195.74 / 150.08 / 128.87 | 62.76 | 57.32 (code 0) | none | 466 / 373 | 4.87 |
-| ff_063_0c | 0.682 / 3.139 | 6.27 | 25.4 | -3.308 / -3.284 / -3.357 | 0.394 / 0.757 / 0.347 | 192.82 / 153.58 / 135.64 | 64.06 | 51.99 (code 63) | none | 392 / 304 | 4.54 |
-| ff_063_70c_caplo | 0.735 / 3.067 | 5.74 | 25.2 | -3.524 / -3.263 / -3.766 | 0.609 / 0.765 / 0.583 | 255.89 / 210.21 / 189.09 | 58.9 | 59.81 (code 0) | none | 525 / 432 | 4.80 |
-| fs_057_0c_caphi | 0.675 / 3.060 | 6.33 | 25.5 | -3.325 / -3.382 / -3.403 | 0.705 / 2.286 / 1.089 | 79.56 / 40.92 / 22.92 | 69.25 | 18.93 (code 63) | code 0 38.83, code 63 22.95 | 391 / 303 | 4.41 |
-| fs_063_70c_caplo | 0.874 / 3.162 | 4.59 | 25.3 | -3.535 / -3.263 / -3.822 | 0.596 / 0.738 / 0.587 | 195.6 / 155.4 / 134.79 | 59.44 | 57.03 (code 0) | none | 574 / 489 | 4.18 |
-| sf_057_0c_caphi | 0.538 / 2.150 | 6.16 | 25.1 | -3.267 / -3.232 / -3.281 | 0.83 / 1.828 / 0.9 | 148.26 / 110.99 / 97.07 | 60.33 | 36.18 (code 63) | code 63 32.32 | 114 / 38 | 5.84 |
-| ss_057_0c_caphi | 0.548 / 2.500 | 6.25 | 25.3 | -3.231 / -3.191 / -3.244 | 1.054 / 0.754 / 1.28 | 95.58 / 56.63 / 39.18 | 64.26 | 27.88 (code 63) | code 0 41.25, code 63 26.19 | 168 / 83 | 5.65 |
-| ss_057_70c | 0.568 / 2.564 | 6.25 | 25.3 | -3.337 / -3.139 / -3.505 | 0.532 / 0.373 / 0.583 | 161.38 / 113.47 / 91.91 | 58.82 | 46.84 (code 63) | none | 304 / 210 | 6.12 |
-| ss_063_0c | 0.569 / 2.647 | 6.26 | 25.4 | -3.164 / -3.117 / -3.178 | 0.652 / 0.878 / 0.703 | 155.67 / 116.39 / 98.45 | 60.77 | 43.71 (code 63) | none | 227 / 141 | 5.55 |
+| corner | fc_lo / fc_hi (MHz) | step (%) | 3 fc (dB) | gain, codes 32 / 0 / 63 (dB) | node CM worst, codes 32 / 0 / 63 (mV) | vcn1 margin, codes 0 / 32 / 63 (mV) | CM margin (deg) | CM margin, gain cut 20 dB (deg) | gain reduction margin (dB) | vbp, codes 0 / 63 (mV) | DAC offset (units) | L (mH) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ff_057_70c | 0.795 / 3.048 | 5.06 | 25.1 | -3.609 / -3.35 / -3.851 | 0.458 / 0.607 / 0.428 | 190.88 / 148.36 / 127.8 | 62.77 | 57.40 (code 0, nx) | none | 459 / 372 | 16.08 | 4.53 |
+| ff_063_0c | 0.767 / 3.210 | 5.53 | 25.4 | -3.31 / -3.283 / -3.362 | 0.389 / 0.631 / 0.346 | 188.56 / 152.12 / 134.74 | 64.04 | 51.97 (code 63, nx) | none | 385 / 303 | 16.24 | 4.21 |
+| ff_063_70c_caplo | 0.819 / 3.135 | 5.10 | 25.2 | -3.54 / -3.279 / -3.782 | 0.606 / 0.731 / 0.583 | 251.02 / 208.5 / 188.02 | 58.88 | 59.95 (code 0, nx) | none | 519 / 431 | 16.17 | 4.46 |
+| fs_057_0c_caphi | 0.758 / 3.129 | 5.63 | 25.5 | -3.328 / -3.356 / -3.41 | 0.726 / 1.541 / 1.119 | 75.45 / 39.47 / 22.02 | 69.22 | 17.92 (code 63, nx) | code 0 38.14, code 63 22.70 | 385 / 302 | 15.81 | 4.10 |
+| fs_063_70c_caplo | 0.952 / 3.224 | 4.20 | 25.3 | -3.552 / -3.279 / -3.841 | 0.594 / 0.704 / 0.588 | 191.74 / 153.79 / 133.75 | 59.47 | 57.20 (code 0, nx) | none | 569 / 487 | 15.59 | 3.91 |
+| sf_057_0c_caphi | 0.604 / 2.183 | 5.43 | 25.1 | -3.269 / -3.211 / -3.281 | 0.837 / 1.136 / 0.903 | 144.11 / 109.73 / 96.48 | 60.26 | 35.87 (code 63, nx) | code 63 31.82 | 108 / 37 | 16.56 | 5.40 |
+| ss_057_0c_caphi | 0.617 / 2.555 | 5.49 | 25.3 | -3.232 / -3.181 / -3.245 | 1.069 / 0.611 / 1.295 | 91.35 / 55.19 / 38.31 | 64.20 | 27.28 (code 63, nx) | code 0 41.25, code 63 25.89 | 161 / 81 | 16.33 | 5.24 |
+| ss_057_70c | 0.639 / 2.623 | 5.52 | 25.3 | -3.349 / -3.142 / -3.515 | 0.536 / 0.408 / 0.586 | 156.12 / 111.71 / 90.83 | 58.92 | 46.71 (code 63, nx) | none | 297 / 208 | 16.22 | 5.67 |
+| ss_063_0c | 0.640 / 2.709 | 5.54 | 25.4 | -3.165 / -3.109 / -3.18 | 0.657 / 0.529 / 0.705 | 151.42 / 114.93 / 97.55 | 60.71 | 43.53 (code 63, nx) | none | 220 / 139 | 16.27 | 5.14 |
 
-Every locked row and every project row holds at every crossing. The smallest margins are node 1's
-vcn at fs 0.57 V 0 C cap high, code 63 (22.92 mV against the 20 mV target), the gain at ff 0.57 V
-70 C, code 63 (-3.84 dB against -4 dB), node x's CM loop with its gain cut by 20 dB at the same fs
-crossing, code 63 (18.93 degrees, still stable), and vbp at code 63 at sf 0.57 V 0 C cap high
-(38 mV, signoff/pending dac_headroom). The node CM error is at most 2.29 mV (fs 0.57 V 0 C cap
-high, code 0), and growth_db is at most 0.06 dB, so no run grew or latched.
+Every locked row holds at every crossing, and so do the project rows vcn1_headroom and node_cm.
+The project row dac_offset (15.5 to 16.5 units) misses at two crossings. At fs 0.63 V 70 C cap
+low it is 15.59: the off bits' pass pfets leak from vbn there, so turning bit 0 on stops its own
+leak, raises vbn by 90 uV and adds 0.24% to every unit, so the first step is 2.6% larger than
+i_code0/16 (a scratch copy with a 0 V probe in series with the replica gave the same 15.60). At sf
+0.57 V 0 C cap high it is 16.56, because vbp is only 108 mV at code 0 and the units lose current
+as vbp falls with the code. Both stand in signoff/pending (dac_offset_crossings).
+
+The smallest margins are node 1's vcn at fs 0.57 V 0 C cap high, code 63 (22.02 mV against the
+20 mV target), the gain at ff 0.57 V 70 C, code 63 (-3.85 dB against -4 dB), node x's CM loop with
+its gain cut by 20 dB at the same fs crossing, code 63 (17.92 degrees, still stable), and vbp at
+code 63 at sf 0.57 V 0 C cap high (37 mV, signoff/pending dac_headroom). The node CM error is at
+most 1.54 mV (fs 0.57 V 0 C cap high, code 0), and growth_db is at most 0.04 dB, so no run grew
+or latched. The cutoff rises with every code at every crossing (the cutoff bench's monotonic flag).
 
 ## Reference current off nominal: `make irefrange` (R3-5)
 
 The cutoff bench with iref set through a corner parameter, from the same kind of scratch
 configuration as the crossings, extracted gyrator, on the final design (`make irefrange`, one
-run, 24 Dec 2026). The runs at the crossings that bound the range (fs 0.63 V 70 C cap low for the
+run, 25 Dec 2026). The runs at the crossings that bound the range (fs 0.63 V 70 C cap low for the
 lowest cutoff, sf 0.57 V 0 C cap high for the highest) decide it.
 
 | corner | iref (uA) | fc_lo / fc_hi (MHz) | codes nearest 1.0 / 2.0 MHz | step (%) | 3 fc (dB) |
 |---|---|---|---|---|---|
-| fs 0.63 V 70 C cap low | 1.10 | 0.927 / 3.404 | 2 / 26 | 4.74 | 25.2 |
-| fs 0.63 V 70 C cap low | 1.15 | 0.954 / 3.525 | 1 / 24 | 4.87 | 25.2 |
-| ff 0.63 V 70 C cap low | 1.20 | 0.851 / 3.566 | 3 / 25 | 5.85 | 25.1 |
-| tt | 1.20 | 0.729 / 3.315 | 6 / 29 | 6.27 | 25.4 |
-| tt | 0.80 | 0.513 / 2.324 | 16 / 51 | 6.21 | 25.4 |
-| ss 0.57 V 0 C cap high | 0.80 | 0.452 / 2.055 | 20 / 61 | 6.20 | 25.3 |
-| sf 0.57 V 0 C cap high | 1.20 | 0.631 / 2.378 | 10 / 43 | 6.19 | 25.1 |
-| sf 0.57 V 0 C cap high | 0.95 | 0.515 / 2.084 | 16 / 58 | 6.17 | 25.1 |
-| sf 0.57 V 0 C cap high | 0.90 | 0.491 / 2.015 | 18 / 62 | 6.17 | 25.1 |
+| fs 0.63 V 70 C cap low | 1.05 | 0.982 / 3.352 | 0 / 26 | 4.29 | 25.3 |
+| fs 0.63 V 70 C cap low | 1.10 | 1.013 / 3.473 | 0 / 24 | 4.39 | 25.2 |
+| fs 0.63 V 70 C cap low | 1.15 | 1.043 / 3.597 | 0 / 22 | 4.40 | 25.2 |
+| ff 0.63 V 70 C cap low | 1.20 | 0.950 / 3.638 | 1 / 23 | 5.16 | 25.1 |
+| tt | 1.20 | 0.820 / 3.390 | 4 / 27 | 5.51 | 25.4 |
+| tt | 0.80 | 0.576 / 2.380 | 14 / 49 | 5.47 | 25.4 |
+| ss 0.57 V 0 C cap high | 0.80 | 0.508 / 2.103 | 18 / 59 | 5.48 | 25.3 |
+| sf 0.57 V 0 C cap high | 1.20 | 0.708 / 2.407 | 8 / 41 | 5.37 | 25.1 |
+| sf 0.57 V 0 C cap high | 0.95 | 0.578 / 2.119 | 14 / 56 | 5.41 | 25.1 |
+| sf 0.57 V 0 C cap high | 0.90 | 0.552 / 2.047 | 16 / 60 | 5.39 | 25.1 |
+| sf 0.57 V 0 C cap high | 0.85 | 0.525 / 1.974 | 18 / 63 | 5.38 | 25.1 |
 
-At 1.0 uA the same two crossings give fc_lo 0.874 MHz and fc_hi 2.150 MHz (*Crossings*). The code
+At 1.0 uA the same two crossings give fc_lo 0.952 MHz and fc_hi 2.183 MHz (*Crossings*). The code
 range therefore covers 1.0 and 2.0 MHz at every corner and crossing run for iref from 0.90 to
-1.15 uA. At 0.90 uA fc_hi is 2.015 MHz at sf 0.57 V 0 C cap high, 0.7% above 2.0 MHz. Neither
-0.85 uA at that crossing nor 1.20 uA at fs 0.63 V 70 C cap low was run, so the range is given as
-0.90 to 1.15 uA.
+1.05 uA. It is lost at 1.10 uA at fs 0.63 V 70 C cap low (fc_lo 1.013 MHz) and at 0.85 uA at sf
+0.57 V 0 C cap high (fc_hi 1.974 MHz).
 
 ## Noise by block (DR-6): `signoff sim signoff/towchannelfilter.toml noise --corner tt`
 
 The noise bench splits the output noise at 100 kHz by device (the noise command's summary count)
 and sums it by block. Inside the extracted gyrator each transistor is placed in its cell by its
 finger size and its gate, body, drain and source nets (measure/noise_groups.py). The run was at tt
-with the extracted gyrator, nominal, on the final design (24 Dec 2026). Shares are of the input
+with the extracted gyrator, nominal, on the final design (25 Dec 2026). Shares are of the input
 noise power, in percent, as the bench prints them (two decimals).
 
-| group | budget | code 10 (1.002 MHz) | code 38 (1.997 MHz) |
+| group | budget | code 8 (1.002 MHz) | code 36 (1.997 MHz) |
 |---|---|---|---|
 | Gm_in (three cores) | 25 | 16.32 | 16.06 |
 | Rs and RL | 25 | 21.54 | 21.58 |
@@ -221,12 +234,12 @@ Two tones of equal amplitude at 180 and 220 kHz drive the filter at the codes ne
 bin of a 50 us record (1280 points at 25.6 MHz, bins of 20 kHz), taken after the same 60 us of
 settling as the THD bench. Levels are differential peak-to-peak at the sources, each tone, so
 20 mVpp is 10 mV peak differential. The run was at tt with the extracted gyrator, on the final
-design (`signoff sim signoff/towchannelfilter.toml iip3 --corner tt -j 2`, 24 Dec 2026).
+design (`signoff sim signoff/towchannelfilter.toml iip3 --corner tt -j 2`, 25 Dec 2026).
 
 | code (cutoff) | IM3 at 20 mVpp (dBc) | IM3 at 40 mVpp (dBc) | IM3 slope | IIP3 (mV peak, a tone) | IIP3 (dBV, rms of a tone) |
 |---|---|---|---|---|---|
-| 10 (1.002 MHz) | -70.85 | -58.56 | 3.04 | 590.6 | -7.58 |
-| 38 (1.997 MHz) | -70.04 | -57.77 | 3.03 | 563.7 | -7.99 |
+| 8 (1.002 MHz) | -70.85 | -58.56 | 3.04 | 590.6 | -7.58 |
+| 36 (1.997 MHz) | -70.04 | -57.77 | 3.03 | 563.7 | -7.99 |
 
 IM3 rises 3.0 dB per dB of input between the two levels, so the IIP3 is quoted from the 20 mVpp
 run. The IIP3 from the 40 mVpp run is 582.3 and 556.2 mV. The model's IIP3 at the same codes,
@@ -235,7 +248,7 @@ tones and level is 2.4 and 3.6 dB higher (`signoff sim signoff/towchannelfilter.
 output held at the operating point (*Filter model*), so the difference is what the output swing
 and the junctions add.
 
-| source | IIP3, code 10 | IIP3, code 38 |
+| source | IIP3, code 8 | IIP3, code 36 |
 |---|---|---|
 | transistors, extracted gyrator (this run) | 590.6 mV | 563.7 mV |
 | model, same tones and level (model bench, tt) | 776.8 mV | 850.9 mV |
@@ -245,12 +258,12 @@ and the junctions add.
 The THD bench's own deck and record (a coherent 200 kHz tone, 8 cycles after 60 us) at five
 amplitudes, differential peak-to-peak at the sources, at the codes nearest 1.0 and 2.0 MHz. The run
 was at tt with the extracted gyrator, on the final design (`signoff sim
-signoff/towchannelfilter.toml thdsweep --corner tt -j 2`, 24 Dec 2026). It writes thd_sweep.csv
+signoff/towchannelfilter.toml thdsweep --corner tt -j 2`, 25 Dec 2026). It writes thd_sweep.csv
 in its run folder for the datasheet's plot. THD and harmonics are in dBc.
 
-| amplitude (mVpp) | THD, code 10 | HD2, code 10 | HD3, code 10 | THD, code 38 | HD2, code 38 | HD3, code 38 |
+| amplitude (mVpp) | THD, code 8 | HD2, code 8 | HD3, code 8 | THD, code 36 | HD2, code 36 | HD3, code 36 |
 |---|---|---|---|---|---|---|
-| 20 | -80.39 | -106.04 | -80.64 | -79.39 | -114.12 | -79.60 |
+| 20 | -80.39 | -106.04 | -80.64 | -79.39 | -114.04 | -79.60 |
 | 50 | -64.57 | -98.13 | -64.58 | -63.55 | -106.16 | -63.55 |
 | 100 | -52.18 | -92.29 | -52.18 | -51.12 | -100.10 | -51.12 |
 | 200 | -38.75 | -86.93 | -38.76 | -37.69 | -93.69 | -37.69 |
@@ -258,29 +271,29 @@ in its run folder for the datasheet's plot. THD and harmonics are in dBc.
 
 HD3 sets the THD at every point and rises close to 2 dB per dB up to 200 mVpp. The 100 mVpp
 points equal the locked thd bench's figures at tt. At 200 mVpp (twice full scale) THD is
--37.7 dBc at code 38. Interpolated in dB between 100 and 200 mVpp, the -40 dBc limit is reached
-near 178 mVpp at code 38 and 188 mVpp at code 10.
+-37.7 dBc at code 36. Interpolated in dB between 100 and 200 mVpp, the -40 dBc limit is reached
+near 178 mVpp at code 36 and 188 mVpp at code 8.
 
 ## Well sensitivity of the cutoff (R4-6): `signoff sim signoff/towchannelfilter.toml model --corner C`
 
 The model bench scales the capacitance to substrate of every n-well that is a signal node by +10%
 and -10% at the four codes it tests (*Filter model*, well capacitance). One run was made at each
 locked corner with the extracted gyrator and one at tt with `--schematic`, on the final design
-(24 Dec 2026). The wells are the same at every corner, because neither the estimates nor Magic's
+(25 Dec 2026). The wells are the same at every corner, because neither the estimates nor Magic's
 value has a corner.
 
 | corner, netlist | codes | well to substrate a side, node 1 / x / 3 | fc change, +10% | fc change, -10% |
 |---|---|---|---|---|
-| tt, extracted gyrator | 0, 10, 38, 63 | 123.5 / 120.0 / 125.4 fF | -0.53 to -0.54% | +0.54 to +0.55% |
-| ss_cold, extracted gyrator | 0, 13, 44, 63 | 123.5 / 120.0 / 125.4 fF | -0.53 to -0.54% | +0.54% |
-| ff_hot, extracted gyrator | 0, 7, 34, 63 | 123.5 / 120.0 / 125.4 fF | -0.54% | +0.54 to +0.55% |
-| tt, schematic gyrator | 0, 10, 38, 63 | 45.0 / 0 / 45.0 fF | -0.08 to -0.09% | +0.08 to +0.09% |
+| tt, extracted gyrator | 0, 8, 36, 63 | 123.5 / 120.0 / 125.4 fF | -0.53 to -0.54% | +0.54 to +0.55% |
+| ss_cold, extracted gyrator | 0, 11, 42, 63 | 123.5 / 120.0 / 125.4 fF | -0.53 to -0.54% | +0.54% |
+| ff_hot, extracted gyrator | 0, 5, 32, 63 | 123.5 / 120.0 / 125.4 fF | -0.54% | +0.54 to +0.55% |
+| tt, schematic gyrator | 0, 8, 36, 63 | 45.0 / 0 / 45.0 fF | -0.08 to -0.09% | +0.08 to +0.09% |
 
 The schematic gyrator carries no well capacitor, so its run scales only the undrawn cores' 45 fF
 estimates. The wells that have no corner are about 5% of each node (124 of 2492 fF at node 1, 120
 of 2124 fF at node x, tt), not the 85% that the review assumed. The rest of each node's device
 capacitance is the pfets' junctions and gate-to-body capacitance, which the kit's device models
-give at each corner. So a 10% error in the wells moves the untuned cutoff by about 0.5%, a twelfth
+give at each corner. So a 10% error in the wells moves the untuned cutoff by about 0.5%, a tenth
 of one code step. The gyrator's share is taken as its nets' whole capacitance to vss, which holds
 15 to 21% of routing besides the well, so the figure is slightly high.
 
@@ -358,7 +371,7 @@ capacitance on vcn grows with L (*Design failures*, longer loads). Attempt 2 als
 20 mV target at the fs crossing.
 
 On the final design, whose hold (F26) adds one device to each CMFB and so changes the mismatch
-draw of every device after it, the offset bench gives 3.95 mV with the extracted gyrator and
+draw of every device after it, the offset bench gives 3.96 mV with the extracted gyrator and
 5.10 mV on the schematic over the same 20 samples (datasheet, Results). Over the runs of attempt
 1 the draws have given 3.95, 4.35, 5.10, 5.17 and 5.29 mV, so the design sits at the 5 mV stretch
 goal, within the 16% that a 20-sample sigma carries, and signoff/pending stretch_offset says so.
@@ -511,25 +524,26 @@ in mV:
 
 | corner | 112 | 123 | 132 | 213 | 231 | 312 | 321 | forward bias, worst (V) | growth, worst (dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.52 | 0.61 | 0.51 | 0.52 | 0.51 | 0.42 | 0.42 | 0.623 | 0.009 |
-| ss_cold | 0.74 | 0.64 | 0.59 | 0.74 | 0.55 | 0.61 | 0.61 | 0.595 | 0.027 |
-| ff_hot | 0.77 | 0.78 | 0.76 | 0.77 | 0.76 | 0.71 | 0.71 | 0.630 | 0.001 |
-| ff_057_70c | 0.68 | 0.69 | 0.65 | 0.67 | 0.65 | 0.58 | 0.58 | 0.584 | 0.003 |
-| ff_063_0c | 0.74 | 0.85 | 0.74 | 0.74 | 0.74 | 0.63 | 0.63 | 0.654 | 0.011 |
-| ff_063_70c_caplo | 0.77 | 0.78 | 0.76 | 0.77 | 0.76 | 0.71 | 0.71 | 0.630 | 0.001 |
-| fs_057_0c_caphi | 0.45 | 0.48 | 0.47 | 0.45 | 0.47 | 0.38 | 0.37 | 0.595 | 0.009 |
-| fs_063_70c_caplo | 0.69 | 0.69 | 0.70 | 0.69 | 0.70 | 0.68 | 0.68 | 0.630 | 0.000 |
-| sf_057_0c_caphi | 1.76 | 1.06 | 0.92 | 1.76 | 2.25 | 1.82 | 1.79 | 0.595 | 0.081 |
-| ss_057_0c_caphi | 0.76 | 0.65 | 0.59 | 0.76 | 0.55 | 0.60 | 0.60 | 0.595 | 0.027 |
-| ss_057_70c | 0.37 | 0.36 | 0.38 | 0.37 | 0.38 | 0.40 | 0.40 | 0.584 | 0.005 |
-| ss_063_0c | 0.83 | 0.81 | 0.46 | 0.83 | 0.48 | 0.65 | 0.64 | 0.654 | 0.024 |
+| tt | 0.41 | 0.46 | 0.41 | 0.41 | 0.41 | 0.37 | 0.37 | 0.623 | 0.005 |
+| ss_cold | 0.62 | 0.62 | 0.70 | 0.62 | 0.68 | 0.65 | 0.65 | 0.595 | 0.016 |
+| ff_hot | 0.73 | 0.73 | 0.73 | 0.73 | 0.73 | 0.70 | 0.70 | 0.630 | 0.001 |
+| ff_057_70c | 0.62 | 0.62 | 0.60 | 0.62 | 0.60 | 0.57 | 0.57 | 0.584 | 0.001 |
+| ff_063_0c | 0.62 | 0.67 | 0.62 | 0.62 | 0.62 | 0.57 | 0.57 | 0.654 | 0.005 |
+| ff_063_70c_caplo | 0.73 | 0.73 | 0.73 | 0.73 | 0.73 | 0.70 | 0.70 | 0.630 | 0.001 |
+| fs_057_0c_caphi | 0.40 | 0.39 | 0.39 | 0.40 | 0.39 | 0.42 | 0.42 | 0.595 | 0.006 |
+| fs_063_70c_caplo | 0.68 | 0.68 | 0.68 | 0.68 | 0.68 | 0.67 | 0.67 | 0.630 | 0.000 |
+| sf_057_0c_caphi | 1.02 | 0.62 | 0.58 | 1.03 | 1.38 | 1.12 | 1.10 | 0.595 | 0.051 |
+| ss_057_0c_caphi | 0.61 | 0.62 | 0.70 | 0.61 | 0.68 | 0.65 | 0.65 | 0.595 | 0.016 |
+| ss_057_70c | 0.41 | 0.40 | 0.41 | 0.41 | 0.41 | 0.42 | 0.42 | 0.584 | 0.002 |
+| ss_063_0c | 0.49 | 0.48 | 0.48 | 0.49 | 0.48 | 0.46 | 0.46 | 0.654 | 0.013 |
 
-The runs are on the final design (the hold with XHSN, *Design failures*, F26). Every node is
-within 2.25 mV of vcm at every corner, crossing and order, and the tone's growth is at most
-0.08 dB, so no run latched. The worst case is sf 0.57 V 0 C cap high with vcm last (order 231).
-Before F26 the same runs missed 5 mV there (7.25 mV) and at ss 0.63 V 0 C (5.64 mV, order 123).
+The runs are on the final design (the hold with XHSN of *Design failures*, F26, and the DAC's 16
+fixed units of F27), 25 Dec 2026. Every node is within 1.38 mV of vcm at every corner, crossing and
+order, and the tone's growth is at most 0.05 dB, so no run latched. The worst case is sf 0.57 V 0 C
+cap high with vcm last (order 231). Before F26 the same runs missed 5 mV there (7.25 mV) and at
+ss 0.63 V 0 C (5.64 mV, order 123).
 
-With iref 20 us behind vdd and vcm at code 63 the worst node is within 0.43, 1.28 and 0.58 mV at tt,
+With iref 20 us behind vdd and vcm at code 63 the worst node is within 0.43, 1.30 and 0.58 mV at tt,
 ss_cold and ff_hot, with no growth (same bench, `--at code=63 --at order=112`, `make powerup`). The
 forward bias reaches the supply only in the orders with vcm after vdd, while vcm is absent. CI holds
 order 112 at code 0 at the three corners (project row powerup_node_cm), which took about 50 s a
@@ -539,13 +553,13 @@ corner here.
 
 The codestep bench now also prints the time for vbp to stay within 1 mV of its level at the end
 of each step, and its overshoot. The runs are `signoff sim signoff/towchannelfilter.toml codestep
---corner C -j 1` on the final design, extracted gyrator (24 Dec 2026).
+--corner C -j 1` on the final design, extracted gyrator (25 Dec 2026).
 
 | corner | step 32 to 0: settling (us) / overshoot (mV) | step 0 to 63: settling (us) / overshoot (mV) | output CM 10 us after the steps (mV) |
 |---|---|---|---|
-| tt | 2.56 / 0.41 | 2.00 / 0.02 | 1.64 / -0.64 |
-| ss_cold | 2.44 / 0.42 | 2.65 / 0.02 | 1.64 / -0.10 |
-| ff_hot | 2.55 / 0.36 | 1.94 / 0.01 | 0.91 / -0.92 |
+| tt | 2.16 / 0.40 | 2.00 / 0.02 | 1.11 / -0.62 |
+| ss_cold | 1.92 / 0.42 | 2.65 / 0.02 | 1.21 / -0.05 |
+| ff_hot | 2.19 / 0.34 | 1.93 / 0.01 | 0.46 / -0.90 |
 
 vbp settles in 1.9 to 2.7 us without ringing, against DR-12's 1 us (signoff/pending vbp_settling). A
 scratch AC run of the whole filter at tt (a 1 A AC current into vbp, extracted gyrator) gives 1/gm

@@ -86,7 +86,9 @@ or a budget is at risk, and low means that a user must be told.
      - DAC unit of 12 um^2 (sigma about 4%).
      - Row cutoff_step_mismatch, 10 fixed-seed samples at typical (CI).
      - Shown (datasheet, Results, cutoff_step_mismatch). With 16 fixed units the 0 to 1 step is
-       6.2% of current nominal (dac bench).
+       6.2% of current nominal (dac bench). At fs 0.57 V 70 C the off bits' pass pfets leak from
+       vbn, and the cutoff falls at three carries (datasheet, Using the filter; signoff/pending
+       cutoff_monotonic).
    * - DR-8
      - A model built from G(v), output conductance and MIM values alone misses 20 to 30% of each
        node's capacitance.

@@ -142,10 +142,16 @@ project row dac_offset holds between 15.5 and 16.5 at every corner.
 The steps are taken between adjacent codes among those printed (0-1, 1-2, 2-3, 3-4, 7-8, 15-16
 and 31-32).
 
-- **Monotonic** at every corner. The largest step is always 0 to 1, 1/16 nominal.
-- **All 64 codes** are monotonic at every corner, as the cutoff bench shows on the whole filter
-  (step_pct and its monotonic flag). The first cut's scratch sweep of the DAC alone gave a
-  smallest step of 0.79 to 1.28% at 62 to 63, and it was not repeated for the DAC as built.
+- **Monotonic** among the printed codes at the three locked corners and the nine crossings
+  (step_min_pct above zero, `make crossings`). The largest step is always 0 to 1, 1/16 nominal. At
+  fs 0.57 V 70 C it is not: the replica current falls by 0.69% from code 31 to 32 (dac bench on a
+  scratch configuration), because an off bit's pass pfet leaks from vbn to its pull-down there.
+- **All 64 codes** are monotonic at the three locked corners and the nine crossings, as the cutoff
+  bench shows on the whole filter (step_pct and its monotonic flag). At fs 0.57 V 70 C, with res
+  and cap low and with them high, the cutoff falls at the carries 31 to 32, 47 to 48 and 55 to 56
+  (*Recorded runs outside CI*, Cutoff at fs 0.57 V 70 C). The first cut's scratch sweep of the DAC
+  alone gave a smallest step of 0.79 to 1.28% at 62 to 63, and it was not repeated for the DAC as
+  built.
 - **Mismatch.** The row cutoff_step_mismatch covers the DAC's units on the whole filter (10 samples
   at each locked corner, 5.92% worst at ss_cold, `signoff sim` cutoff, extracted gyrator). The first
   cut's `--samples 10` on this bench gave step_max_pct 6.11 to 6.66, and it was not repeated.

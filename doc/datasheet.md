@@ -29,9 +29,14 @@ Sink 1.0 uA into iref from a current source referred to vdd. The pin settles at 
 the corners, which leaves the source at least 0.145 V (ss_cold). The cutoff scales with iref, and
 the code range holds for iref from 0.90 to 1.05 uA (see Crossings and reference current).
 
-Set d5 to d0 (d5 the MSB) from static CMOS levels, each through about 1 kOhm. The cutoff rises with
-every code, by at most 5.47% a step at nominal and 5.92% in the worst of 10 mismatch samples at any
-of the three corners. The IP has no tuning logic yet, and you choose the code from your own tuning
+Set d5 to d0 (d5 the MSB) from static CMOS levels, each through about 1 kOhm. At the three locked
+corners and the nine recorded crossings the cutoff rises with every code, by at most 5.47% a step at
+nominal and 5.92% in the worst of 10 mismatch samples at any of the three corners (cutoff bench,
+`make crossings`). At fs 0.57 V 70 C, with res and cap low and with them high, it does not. There
+an off bit's pass pfet leaks part of iref from vbn to its pull-down, and the cutoff falls at the
+carries 31 to 32, 47 to 48 and 55 to 56, by up to 0.55, 0.99 and 0.20% (*Recorded runs outside CI*,
+Cutoff at fs 0.57 V 70 C). A tuning loop or a table that assumes a monotonic code must allow for
+those three carries. The IP has no tuning logic yet, and you choose the code from your own tuning
 loop or table. The codes nearest 1.0 and 2.0 MHz are 8 and 36 at tt, 11 and 42 at ss_cold, and 5
 and 32 at ff_hot (cutoff bench, extracted gyrator). The kit gives the n-wells' capacitance to
 substrate no corner, so these codes do not show its spread on silicon; 10% of that capacitance moves
@@ -252,11 +257,17 @@ mVpp differential each at 180 and 220 kHz for the IIP3.
 | | nearest 2.0 MHz | 42.24 | 41.75 | 41.03 |
 | IIP3, mV peak differential a tone | nearest 1.0 MHz | 724 | 777 | 853 |
 | | nearest 2.0 MHz | 783 | 851 | 949 |
+| IIP3 on transistors, mV peak differential a tone (`make iip3`, extracted gyrator) | nearest 1.0 MHz | not run | 591 | not run |
+| | nearest 2.0 MHz | not run | 564 | not run |
 | output offset sigma, pairs / loads / total (mV) | 32 | 2.85 / 2.93 / 4.09 | 2.85 / 2.86 / 4.04 | 2.85 / 2.74 / 3.96 |
 | cutoff change for +10% / -10% of the wells' capacitance to substrate (%) | worst of 0, 1.0 MHz, 2.0 MHz and 63 | -0.54 / +0.54 | -0.54 / +0.55 | -0.54 / +0.55 |
 
-The noise sets the SNDR. At tt the offset bench gives 3.96 mV against the model's 4.04 mV. Take the
-transistor figures where both exist.
+The noise sets the SNDR. The transistor two-tone run at tt (`make iip3`, the same tones at 20 mVpp a
+tone, *Recorded runs outside CI*, Two-tone IIP3) gives 590.6 and 563.7 mV at codes 8 and 36, so the
+model reads 2.4 and 3.6 dB high there, because it bends only each core's transconductance. No
+transistor two-tone run was made at ss_cold or ff_hot, so the model's figures there are unchecked.
+Budget linearity from the transistor figures. At tt the offset bench gives 3.96 mV against the
+model's 4.04 mV. Take the transistor figures where both exist.
 
 The kit gives the n-wells' capacitance to substrate no corner, so the cutoffs in *Results* and the
 code table in *Using the filter* do not show its spread on silicon. It is about 5% of each node (124
@@ -274,7 +285,8 @@ These figures are not met, or are met only in part. Each stands in the project's
 | THD stretch | -49.70 dBc at ff_hot against the -50 dBc stretch goal (-49.61 on the schematic); the locked -40 dBc is met | thd, ff_hot |
 | offset stretch | met with the extracted gyrator (3.96 mV, the netlist that CI runs) and missed on the schematic (5.10 mV) against the 5 mV stretch goal; a sigma from 20 samples is uncertain by about 16%, so the goal is met only in part | offset, tt, 20 samples |
 | DAC headroom | vbp at code 63 is 81 mV at ss_cold and 37 mV at sf 0.57 V 0 C cap high against a 0.1 V target, and the top codes compress there while every step still rises | dac at ss_cold, and crossings |
-| DAC offset at two crossings | dac_offset is 15.59 units at fs 0.63 V 70 C cap low and 16.56 at sf 0.57 V 0 C cap high against 15.5 to 16.5, while the three locked corners give 16.17 to 16.33 | dac, crossings |
+| DAC offset at the crossings | dac_offset is 15.59 units at fs 0.63 V 70 C cap low and 16.56 at sf 0.57 V 0 C cap high against 15.5 to 16.5, and 14.09 at fs 0.57 V 70 C outside the crossings, while the three locked corners give 16.17 to 16.33 | dac, crossings and a scratch run |
+| monotonic code | the cutoff falls at the carries 31 to 32, 47 to 48 and 55 to 56 at fs 0.57 V 70 C, by up to 0.99% | cutoff, scratch configuration |
 | gyrator inductance | apparent L = Im(Z)/w at 100 kHz is 4.87 mH against 6.05 mH from Cx/G^2 (19% low), while L stays positive | gyrator (signoff/gyrator.toml), tt |
 
 ## Plots

@@ -446,5 +446,25 @@ bench now repeats each code with iref off and takes that current away, which a s
 0 V probe in series with the replica confirmed within 1 nA. The rest is the DAC's own: the off
 bits' pass pfets leak from vbn, so bit 0 turning on raises every unit by 0.24%, and the row stays
 missed there at 15.59. At sf 0.57 V 0 C cap high it reads 16.56, because the units lose current as
-vbp falls from 108 mV. Both stand in signoff/pending (dac_offset_crossings). The gyrator bench's
+vbp falls from 108 mV. A scratch run at fs 0.57 V 70 C, outside the crossings, reads 14.09 for
+the same leak (F28). All three stand in signoff/pending (dac_offset_crossings). The gyrator bench's
 reference current moved from 5.43 to 5.66 uA, the nominal code-32 current with 16 fixed units.
+
+## F28. The cutoff falls at three carries at fs 0.57 V 70 C
+
+**Seen.** The cutoff bench at fs 0.57 V 70 C, with res and cap low and with them high, prints
+monotonic = 0. The cutoff falls by up to 0.55% at 31 to 32, 0.99% at 47 to 48 and 0.20% at 55 to
+56 (scratch configuration, extracted gyrator). The datasheet had said that the cutoff rises with
+every code, and the recorded crossings hold no fs corner at 0.57 V and 70 C.
+
+**Cause.** With a bit off, its pass pfet (L = 0.35, gate at vdd, source at vbn, well at vcm) leaks
+from vbn to the bit's pull-down and takes part of iref from the bias diode. The fs pfet is fast and
+leaks most at 70 C, and at 0.57 V its gate at vdd is only 0.20 V above vbn, against 0.26 V at
+0.63 V, where the cutoff still rises with every code. At code 32 the five low bits off
+leak more than bit 5 alone at code 31, so vbn falls by 1.21 mV and every unit loses about 3%,
+more than the carry's 2.1%.
+
+**Fix.** None in the circuit yet. The datasheet and doc/dac.md bound the monotonic claim to the
+corners and crossings that were run and name the three carries, and signoff/pending holds
+cutoff_monotonic. A pass pfet that leaks less with its gate at vdd (longer, or with its well at
+vdd) would cut the leak at the cost of the switch's speed at ss 0 C (DR-12). That was not tried.

@@ -196,6 +196,29 @@ range therefore covers 1.0 and 2.0 MHz at every corner and crossing run for iref
 1.05 uA. It is lost at 1.10 uA at fs 0.63 V 70 C cap low (fc_lo 1.013 MHz) and at 0.85 uA at sf
 0.57 V 0 C cap high (fc_hi 1.974 MHz).
 
+## Cutoff at fs 0.57 V 70 C
+
+This combination is not among the nine crossings. It was run as the cutoff bench and the dac bench
+at one corner each, `signoff sim CONFIG cutoff --corner C --samples 0` and the same for dac, on a
+scratch copy of signoff/towchannelfilter.toml with the corners fs_057_70c_caplo and
+fs_057_70c_caphi added (fs, 0.57 V, 70 C, res and cap low or high), extracted gyrator, on the final
+design (25 Dec 2026). The cutoff bench prints monotonic = 0 at both. The falling steps, from the
+run folder's 64 responses with measure/cutoff.py:
+
+| corner | 31 to 32 | 47 to 48 | 55 to 56 | fc_lo / fc_hi (MHz) | largest step (%) |
+|---|---|---|---|---|---|
+| fs 0.57 V 70 C cap low | -0.55% | -0.99% | -0.18% | 0.902 / 3.174 | 4.59 |
+| fs 0.57 V 70 C cap high | -0.52% | -0.93% | -0.20% | 0.881 / 3.098 | 4.52 |
+
+Every other step rises. The dac bench there gives the replica current 5.827 uA at code 31 and
+5.786 uA at code 32 (step_min_pct -0.69), and offset_units 14.09, against dac_offset's 15.5. With
+a bit off, its pass pfet (L = 0.35, gate at vdd, source at vbn, well at vcm) leaks from vbn to the
+bit's pull-down, which takes part of iref from the bias diode. At code 32 the five low bits off
+leak more than bit 5 alone does at code 31. A scratch copy of the dac bench that prints vbn at
+those codes gives 373.82 mV at code 31 and 372.61 mV at code 32 (no change at tt), so every unit
+loses about 3%, more than the 2.1% that the carry adds. Every locked row holds at both
+combinations (cutoff_low, cutoff_high, cutoff_step and stopband on this run).
+
 ## Noise by block (DR-6): `signoff sim signoff/towchannelfilter.toml noise --corner tt`
 
 The noise bench splits the output noise at 100 kHz by device (the noise command's summary count)

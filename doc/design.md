@@ -54,7 +54,8 @@ it as grounded too, and DR-4's doubling of floating capacitors does not arise. F
 CLx is a lead from node x to its loads' gates (CMFB below). Once the trim's sense wells and the
 fingered pair had lowered the fc law, every MIM was cut by about 11% of its node's total (*Design
 failures*, F17). The 150 um loads' drains then took about 307, 97 and 113 fF a side from C1, CLx
-and C3, which kept the fc law within 0.1% (sim cutoff tt). If you change one, keep the ratios.
+and C3, which kept the fc law within 0.1% (sim cutoff tt before and after that change). If you
+change one, keep the ratios.
 
 | capacitor | cell | value a side | MIM (um) |
 |---|---|---|---|
